@@ -1,0 +1,61 @@
+# each case edits one line of specs/sar10.toml; "error" is the key that the message must name
+
+[unit_below]
+replace = "unit_cap_ff = 60.0"
+with = "unit_cap_ff = 9.99"
+error = "array.unit_cap_ff"
+
+[unit_above]
+replace = "unit_cap_ff = 60.0"
+with = "unit_cap_ff = 500.01"
+error = "array.unit_cap_ff"
+
+[unit_text]
+replace = "unit_cap_ff = 60.0"
+with = "unit_cap_ff = \"60\""
+error = "array.unit_cap_ff"
+
+[nokit]
+replace = "kit = \"ihp-sg13g2\""
+with = "kit = \"nokit\""
+error = "converter.kit"
+
+[unknown_key]
+replace = "vcm_v = 0.6"
+with = "vcm_v = 0.6\nspeed = \"fast\""
+error = "converter.speed"
+
+[unknown_section]
+replace = "[layout]"
+with = "[extras]\ncolour = 1\n\n[layout]"
+error = "extras"
+
+[missing_key]
+replace = "low_bits = 4"
+with = ""
+error = "array.low_bits"
+
+[bits_disagree]
+replace = "high_bits = 5"
+with = "high_bits = 4"
+error = "array.high_bits"
+
+[no_end_dummies]
+replace = "row_units = 35"
+with = "row_units = 31"
+error = "array.row_units"
+
+[even_row]
+replace = "row_units = 35"
+with = "row_units = 36"
+error = "array.row_units"
+
+[vcm_above_supply]
+replace = "supply_v = 1.2\nvcm_v = 0.6"
+with = "supply_v = 0.9\nvcm_v = 0.95"
+error = "converter.vcm_v"
+
+[resolution]
+replace = "resolution_bits = 10"
+with = "resolution_bits = 12"
+error = "converter.resolution_bits"

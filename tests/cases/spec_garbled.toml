@@ -1,0 +1,3 @@
+[converter
+name = "sar10"
+kit = "ihp-sg13g2

@@ -1,0 +1,129 @@
+import collections
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from wetcap import array, build, cli, files, kit, netlist, spec
+from wetcap.layout import cdac
+from wetcap.layout import layers as L
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = spec.load(ROOT / "specs" / "sar10.toml")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    build.run(SPEC, out, echo=lambda line: None)
+    return out
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if re.match(r"C\S+ ", line)]
+
+
+def test_unit_from_kit_density():
+    side = kit.mim_side_um(60.0, 0.005)
+    assert kit.mim_cap_ff(side, side) == pytest.approx(60.0, rel=5e-3)
+    # 1.5 fF/um2 and 0.04 fF/um from the kit's typical corner, at the PCell's default of 6.99 um
+    assert kit.mim_cap_ff(6.99, 6.99) == pytest.approx(1.5 * 6.99**2 + 0.04 * 4 * 6.99)
+
+
+def test_netlist_counts():
+    rows = devices(netlist.cdac(SPEC))
+    assert len(rows) == 2 * len(array.ROWS) * SPEC.row_units
+    for side in array.SIDES:
+        count = collections.Counter(row[2] for row in rows if row[1] in (f"top_{side}", f"lowtop_{side}") and row[2].startswith("bot"))
+        assert [count[f"bot_{side}{k}"] for k in range(9)] == [1, 2, 4, 8, 1, 2, 4, 8, 16]
+        low = {row[2] for row in rows if row[1] == f"lowtop_{side}" and row[2].startswith("bot")}
+        assert low == {f"bot_{side}{k}" for k in range(4)}
+        bridge = [row for row in rows if row[0] == f"C{side}bridge"]
+        assert [row[1:3] for row in bridge] == [[f"lowtop_{side}", f"top_{side}"]]
+    dummies = [row for row in rows if "dummy" in row[0]]
+    assert all(row[1] == row[2] == "avss" for row in dummies)
+
+
+def test_bridge_grows_with_parasitic():
+    wider = spec.Spec(**{**SPEC.__dict__, "bridge_parasitic_ff": 30.0})
+    sizes = array.sizes(wider)
+    assert sizes["bridge_ff"] == pytest.approx(sizes["unit_ff"] + 2.0, abs=0.05)
+    line = next(row for row in devices(netlist.cdac(wider)) if row[0] == "Cpbridge")
+    assert line[4] == f"w={sizes['bridge_um']:.3f}u"
+
+
+@pytest.mark.parametrize("kind", ["low", "high"])
+def test_every_branch_centred(kind):
+    row = array.ROWS.index(kind)
+    centre = SPEC.row_units // 2
+    columns = collections.defaultdict(list)
+    for slot in array.slots(SPEC):
+        if slot.row == row and slot.role == "unit":
+            columns[slot.branch].append(slot.column)
+    for branch, placed in columns.items():
+        assert sum(placed) / len(placed) == centre
+        assert len(placed) == 2 ** (branch if branch < 4 else branch - 4)
+
+
+def test_builds_repeat(built, tmp_path):
+    # a second build in a fresh interpreter, so the PCell library is loaded anew
+    subprocess.run([sys.executable, "-m", "wetcap.cli", "build", str(ROOT / "specs" / "sar10.toml"), "--out", str(tmp_path)], check=True, capture_output=True)
+    for name in ("gds/cdac.gds", "netlist/cdac.spice"):
+        assert (tmp_path / name).read_bytes() == (built / name).read_bytes()
+
+
+def test_layout_matches_netlist_counts(built):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "cdac.gds"))
+    top = layout.top_cell()
+    assert top.name == "cdac"
+    mim = db.Region(top.begin_shapes_rec(layout.layer(*L.MIM)))
+    assert mim.count() == len(devices(netlist.cdac(SPEC)))
+
+
+def test_every_port_labelled_in_top_cell(built):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "cdac.gds"))
+    top = layout.top_cell()
+    metals = [L.METAL3, L.METAL4, L.METAL5, L.TOPMETAL1, L.TOPMETAL2]
+    labels = {}
+    for metal in metals:
+        pins = db.Region(top.shapes(layout.layer(*L.pin(metal))))
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(*metal)))
+        for shape in top.shapes(layout.layer(*L.text(metal))).each():
+            point = shape.text.trans.disp
+            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            assert not (spot & pins).is_empty() and not (spot & drawn).is_empty(), shape.text.string
+            labels[shape.text.string] = metal
+    assert sorted(labels) == sorted(array.ports(SPEC))
+
+
+def test_shield_covers_top_plate_mim(built):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "cdac.gds"))
+    top = layout.top_cell()
+    shield = db.Region(top.begin_shapes_rec(layout.layer(*L.TOPMETAL2)))
+    mim = db.Region(top.begin_shapes_rec(layout.layer(*L.MIM)))
+    assert (mim - shield).is_empty()
+
+
+def test_failed_write_leaves_nothing(tmp_path):
+    target = tmp_path / "gds" / "cdac.gds"
+
+    def broken(path):
+        Path(path).write_bytes(b"half")
+        raise RuntimeError("stopped")
+
+    with pytest.raises(RuntimeError):
+        files.replace(target, broken)
+    assert list(target.parent.iterdir()) == []
+
+
+def test_build_command_prints_each_step(tmp_path, capsys):
+    assert cli.main(["build", str(ROOT / "specs" / "sar10.toml"), "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in lines] == ["spec", "netlist", "layout", "build"]
+    assert all(line.rstrip().endswith(" s") for line in lines[1:])

@@ -1,0 +1,73 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from wetcap import cli, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "sar10.toml"
+CASES = ROOT / "tests" / "cases"
+EDITS = tomllib.loads((CASES / "spec_cases.toml").read_text())
+
+
+def edited(tmp_path, case):
+    text = SPEC.read_text()
+    assert case["replace"] in text
+    path = tmp_path / "sar10.toml"
+    path.write_text(text.replace(case["replace"], case["with"]))
+    return path
+
+
+def test_product_spec_loads():
+    converter = spec.load(SPEC)
+    assert converter.kit == "ihp-sg13g2"
+    assert converter.low_units == 15 and converter.high_units == 31
+    assert converter.bridge_cap_ff == converter.unit_cap_ff
+
+
+def test_bridge_takes_parasitic_over_fifteen(tmp_path):
+    path = edited(tmp_path, {"replace": "bridge_parasitic_ff = 0.0", "with": "bridge_parasitic_ff = 30.0"})
+    assert spec.load(path).bridge_cap_ff == pytest.approx(62.0)
+
+
+@pytest.mark.parametrize("name", sorted(EDITS))
+def test_bad_spec_names_file_and_key(tmp_path, name):
+    path = edited(tmp_path, EDITS[name])
+    with pytest.raises(spec.SpecError) as error:
+        spec.load(path)
+    message = str(error.value)
+    assert message.startswith(f"{path}: {EDITS[name]['error']}")
+    assert "\n" not in message
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(spec.SpecError, match="no such file"):
+        spec.load(tmp_path / "absent.toml")
+
+
+def test_garbled_toml():
+    with pytest.raises(spec.SpecError, match="not valid TOML"):
+        spec.load(CASES / "spec_garbled.toml")
+
+
+def test_kit_not_installed(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spec.SpecError, match="converter.kit: ihp-sg13g2 is not installed"):
+        spec.load(SPEC)
+
+
+@pytest.mark.parametrize("name", ["nokit", "unit_above"])
+def test_build_stops_before_writing(tmp_path, capsys, name):
+    path = edited(tmp_path, EDITS[name])
+    out = tmp_path / "build"
+    assert cli.main(["build", str(path), "--out", str(out)]) == 2
+    assert not out.exists()
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and EDITS[name]["error"] in lines[0]
+
+
+def test_garbled_build_writes_nothing(tmp_path):
+    out = tmp_path / "build"
+    assert cli.main(["build", str(CASES / "spec_garbled.toml"), "--out", str(out)]) == 2
+    assert not out.exists()

@@ -1,0 +1,79 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_root(kit="ihp-sg13g2"):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not root.is_dir():
+        raise KitError(f"kit {kit} not found under {root.parent} (set PDK_ROOT)")
+    return root
+
+
+def model_dir(kit="ihp-sg13g2"):
+    return kit_root(kit) / "libs.tech" / "ngspice" / "models"
+
+
+def _number(text):
+    return float(text.replace("E", "e"))
+
+
+def mim_density(kit="ihp-sg13g2", corner="typ"):
+    """Area and perimeter capacitance of cap_cmim in F/um2 and F/um, read from the kit's model files."""
+    corners = model_dir(kit) / "cornerCAP.lib"
+    core = model_dir(kit) / "capacitors_mod.lib"
+    try:
+        corner_text = corners.read_text()
+        core_text = core.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the cap_cmim model: {error}") from None
+
+    block = re.search(rf"\.LIB cap_{corner}\s*\n(.*?)\.ENDL cap_{corner}", corner_text, re.S)
+    area = block and re.search(r"cap_carea\s*=\s*(?:([0-9.]+)\s*\*\s*)?([0-9.Ee+-]+)", block.group(1))
+    perimeter = re.search(r"\.model cmim_core C \(.*CJSW=([0-9.Ee+-]+)", core_text)
+    if not area or not perimeter:
+        raise KitError(f"cap_cmim density for corner {corner} not found in {corners.name} or {core.name}")
+    scale = float(area.group(1)) if area.group(1) else 1.0
+    return scale * _number(area.group(2)), _number(perimeter.group(1))
+
+
+def mim_side_um(cap_ff, grid_um, kit="ihp-sg13g2"):
+    """Side of a square cap_cmim of the given capacitance, on the grid."""
+    if cap_ff <= 0:
+        raise ValueError("capacitance must be positive")
+    area, perimeter = mim_density(kit)
+    target = cap_ff * 1e-15
+    side = (-4 * perimeter + math.sqrt(16 * perimeter**2 + 4 * area * target)) / (2 * area)
+    return round(side / grid_um) * grid_um
+
+
+def mim_cap_ff(width_um, length_um, kit="ihp-sg13g2"):
+    area, perimeter = mim_density(kit)
+    return (area * width_um * length_um + 2 * perimeter * (width_um + length_um)) * 1e15
+
+
+def load_pcells(kit="ihp-sg13g2"):
+    """Registers the kit's SG13_dev PCell library with the klayout module."""
+    import klayout.db as db
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is not None:
+        return library
+    python = kit_root(kit) / "libs.tech" / "klayout" / "python"
+    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if not path.is_dir():
+            raise KitError(f"PCell sources missing: {path}")
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise KitError("the kit's PCell library SG13_dev did not register")
+    return library

@@ -1,0 +1,30 @@
+from . import array
+
+
+def _value(um):
+    return f"{um:.3f}u"
+
+
+def cdac(spec):
+    sizes = array.sizes(spec)
+    unit = _value(sizes["unit_um"])
+    bridge = _value(sizes["bridge_um"])
+    lines = [
+        f"* cdac: split capacitor array, Cu {sizes['unit_ff']:.2f} fF, Cbridge {sizes['bridge_ff']:.2f} fF",
+        f"* written by wetcap from {spec.path}",
+        f".subckt cdac {' '.join(array.ports(spec))}",
+    ]
+    for side in array.SIDES:
+        count = {}
+        for slot in array.slots(spec):
+            if slot.role == "unit":
+                count[slot.branch] = count.get(slot.branch, 0) + 1
+                top = f"lowtop_{side}" if slot.branch < spec.low_bits else f"top_{side}"
+                name = f"C{side}{slot.branch}_{count[slot.branch]}"
+                lines.append(f"{name} {top} bot_{side}{slot.branch} cap_cmim w={unit} l={unit}")
+            elif slot.role == "bridge":
+                lines.append(f"C{side}bridge lowtop_{side} top_{side} cap_cmim w={bridge} l={bridge}")
+            else:
+                lines.append(f"C{side}dummy_{slot.row}_{slot.column} avss avss cap_cmim w={unit} l={unit}")
+    lines += [".ends cdac", ""]
+    return "\n".join(lines)

@@ -1,0 +1,40 @@
+# Wetcap
+
+Wetcap turns a converter specification into device sizes, SPICE netlists and layout for a 10-bit differential split-capacitor SAR ADC with top-plate sampling on IHP SG13G2, and takes the result through sign-off. The method follows the split-capacitor 65 nm paper (A 1-V 10-bit 80-MS/s 1.6-mW SAR ADC in 65-nm GP CMOS). The first product is the converter at 5 MS/s and 1.2 V, described by `specs/sar10.toml`.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: netlists go to `build/netlist/` and layouts to `build/gds/`. `make test` runs the tests.
+
+The machine must provide ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the machine (`signoff help`). It runs the kit's DRC, LVS with Magic and Netgen, extraction, and the project's benches at the corners of the specification table in `signoff/sar10.limits.toml`.
+
+```
+make signoff
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. No release is cut while that list holds a row.
+
+## Commands
+
+| command | result |
+|---|---|
+| `wetcap build specs/sar10.toml` | every netlist and layout, one line a step with its time |
+| `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
+| `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
+| `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/flow.rst` | run times and the figures of the current build, each with its command |
+| `doc/design_review.rst` | findings of the plan's design review and the tests or runs that show them |
