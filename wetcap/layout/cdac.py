@@ -47,7 +47,7 @@ def box(x1, y1, x2, y2):
 class Cmim:
     """A static copy of the kit's cmim PCell, with the extents of its layers."""
 
-    def __init__(self, layout, library, side_um, name):
+    def __init__(self, layout, side_um, name):
         proxy = layout.create_cell("cmim", "SG13_dev", {"w": f"{side_um:.3f}u", "l": f"{side_um:.3f}u"})
         if proxy is None:
             raise kit.KitError("the SG13_dev cmim PCell could not be placed")
@@ -248,10 +248,10 @@ def build(spec):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    library = kit.load_pcells(spec.kit)
+    kit.load_pcells(spec.kit)
     sizes = array.sizes(spec)
-    unit = Cmim(layout, library, sizes["unit_um"], "cdac_unit")
-    bridge = Cmim(layout, library, sizes["bridge_um"], "cdac_bridge")
+    unit = Cmim(layout, sizes["unit_um"], "cdac_unit")
+    bridge = Cmim(layout, sizes["bridge_um"], "cdac_bridge")
     half = Half(layout, spec, unit, bridge).draw()
 
     top = layout.create_cell("cdac")
