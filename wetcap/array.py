@@ -14,11 +14,6 @@ class Slot:
     branch: int | None = None
 
 
-def branch_units(spec):
-    """Units of each branch, LSB branch first (0 to 3 low side, 4 to 8 high side)."""
-    return [2**k for k in range(spec.low_bits)] + [2**k for k in range(spec.high_bits)]
-
-
 def nested(count, first_branch):
     """Branch of each used slot of a row, listed from the centre outwards and symmetric about it.
 

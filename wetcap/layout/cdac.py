@@ -102,10 +102,11 @@ class Half:
 
     def draw(self):
         slots = array.slots(self.spec)
+        self.bridge_slot = next(slot for slot in slots if slot.role == "bridge")
         for slot in slots:
             x, y = self.centre(slot.row, slot.column)
             (self.bridge if slot.role == "bridge" else self.unit).place(self.cell, x, y)
-        self.ground_mesh(slots)
+        self.ground_mesh()
         for slot in slots:
             if slot.role == "dummy":
                 self.dummy(slot)
@@ -116,8 +117,8 @@ class Half:
         self.shield(slots)
         return self
 
-    def ground_mesh(self, slots):
-        bridge = next(slot for slot in slots if slot.role == "bridge")
+    def ground_mesh(self):
+        bridge = self.bridge_slot
         bx, by = self.centre(bridge.row, bridge.column)
         below_bridge = by - self.bridge.plate / 2 - GAP_Y / 2
         for j in range(self.columns + 1):
@@ -167,7 +168,7 @@ class Half:
                 x2, _ = self.centre(row, column + 1)
                 self.shape(L.TOPMETAL1, box(x1 + plate_top - 0.5, y - JOINT / 2, x2 - plate_top + 0.5, y + JOINT / 2))
 
-        bridge = next(slot for slot in slots if slot.role == "bridge")
+        bridge = self.bridge_slot
         bx, by = self.centre(bridge.row, bridge.column)
         _, low_y = self.centre(bridge.row - 1, bridge.column)
         _, high_y = self.centre(bridge.row + 1, bridge.column)
@@ -210,8 +211,7 @@ class Half:
 
     def shield(self, slots):
         # the shield is held under the 30 um slit limit by rows of holes in the gaps
-        bridge = next(slot for slot in slots if slot.role == "bridge")
-        bx, _ = self.centre(bridge.row, bridge.column)
+        bx, _ = self.centre(self.bridge_slot.row, self.bridge_slot.column)
         rows = len(array.ROWS)
         wired = {
             1: (bx - 1.0 - HOLE_CLEAR, self.width),
