@@ -3,30 +3,44 @@ Design review findings
 
 The converter ``sar10``, a 10-bit differential split-capacitor SAR ADC on IHP
 SG13G2, is signed off against the specification table at five corners. The
-plan's design review, made by reading the plan against that table, found nine
-cases in which the plan as first written would fail. This document keeps each
-finding with the fix now in the plan, the test or run that must show it, and
-the step of the plan's order of work that builds it.
+plan's design review found ten cases in which the plan as first written would
+fail. Nine were found by reading the plan against the specification table, and
+the tenth (R10) by timing a stand-in of the converter after the first build.
+The review is given in full in Design review of the plan, and the plan in
+Wetcap architecture. This document keeps each finding with its severity, the
+fix now in the plan, the test or run that must cover it, and the step of the
+plan's order of work (Wetcap architecture, section Order of work) that builds
+it.
 
-A finding stays open until the named test or run exists and passes. The parts
-built so far are the project skeleton, the paper model (``wetcap/paper.py`` and
-its tests), the specification reader and the split array ``cdac`` through
-sign-off. None of them shows any of the findings, and all nine are open.
+A finding stays open until its covering test or run exists and passes. The
+parts built so far are the project skeleton, the paper model (``wetcap.paper``
+and its tests), the specification reader and the split array ``cdac`` through
+DRC, LVS and extraction. The dnl bench that measures the array is not built
+yet. No finding has a covering test or run yet, and every finding in both
+tables is open. Each row names the row of the sign-off pending list that keeps
+it open. The findings of the first table stand under
+``wetcap:study:design_review``, which holds every finding of this document
+until its test or run exists.
 
 Findings of the plan's review
 -----------------------------
 
+The severities are those given by the review.
+
 .. list-table::
    :header-rows: 1
-   :widths: 5 28 28 23 11 5
+   :widths: 4 6 22 22 17 10 7 12
 
    * - Id
+     - Severity
      - Failing case
      - Fix in the plan
-     - Test or run that must show it
+     - Test or run that must cover it
      - Step
      - State
+     - Pending row
    * - R1
+     - high
      - The beta-multiplier bias runs faster when hot, which makes ss_cold
        (about 1.5 times the tt period) and ff_hot (about 0.6) the clock
        extremes. A clock sized at ss_hot converts in 152 to 217 ns at
@@ -37,19 +51,24 @@ Findings of the plan's review
      - osc and conv benches at all five corners, and a test that the
        ss_cold and ff_hot predictions come from those corners' tables
      - Step 5, the oscillator and its bias (conv bench in step 6)
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R2
-     - One extracted conversion costs 25 to 35 s of one core, and the
-       transistor-level benches as first planned need 111 to 186
-       core-minutes, which is past 60 minutes on two cores.
+     - high
+     - One extracted conversion was estimated at 25 to 35 s of one core,
+       and the transistor-level benches as first planned need 111 to 186
+       core-minutes, which is past 60 minutes on two cores. R10 later
+       found the real cost to be higher.
      - CI runs short forms of the adc, conv and carry benches, the long
        forms run outside CI for the datasheet, and one conversion is timed
        before the top cell is drawn.
      - The recorded time of one transistor-level conversion, and the CI
        time of a clean clone in each closing note
      - Step 6, the SAR register, router and top cell
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R3
+     - high
      - With a DAC gain g of about 0.975 the actual full scale is below
        2.4 V (2.34 V at tt, 2.22 V at 1.14 V and ss_hot). A 2.4 V input
        clips and gives 30 to 51 dB at every corner.
@@ -60,8 +79,10 @@ Findings of the plan's review
        with a case just past full scale that clips, and the adc bench at
        ss_hot
      - Step 7, the transistor-level SNDR, supply current and ripple benches
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R4
+     - high
      - A 64-point record of a 56 dB converter scatters from 53.4 to
        57.1 dB, and trnoise does not repeat under sign-off. The same commit
        can pass and then fail.
@@ -71,8 +92,10 @@ Findings of the plan's review
      - Two adc runs at one seed giving the same figure, and sndrmc of 1024
        points at 40 seeds
      - Step 7, the transistor-level SNDR, supply current and ripple benches
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R5
+     - medium
      - Because the top plates tracked while sample was high and again
        after eoc, a 20 % duty cycle halves the sampling time and the codes
        depend on the duty cycle.
@@ -81,8 +104,10 @@ Findings of the plan's review
        falling edge of sample are not used.
      - conv bench at 20 % and at 80 % duty cycle giving the same codes
      - Step 6, the SAR register, router and top cell
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R6
+     - medium
      - With the timing capacitor tripled the conversion overruns the
        200 ns frame and no eoc comes, and the failed measure voids the run
        instead of failing tconv.
@@ -92,8 +117,10 @@ Findings of the plan's review
      - The timing_cap_tripled fault failing spec tconv with a printed
        figure
      - Step 6, the SAR register, router and top cell
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R7
+     - medium
      - The sampling switch leaks 29 times more at ff_hot than at ss_hot
        (36.4 nA against 1.24 nA for a 4 um by 0.13 um sg13_lv_nmos), so a
        droop that passes at ss_hot can fail at ff_hot.
@@ -101,8 +128,10 @@ Findings of the plan's review
        against 0.25 LSB.
      - hold bench at ff_hot in sign-off
      - Step 4, the sampling switches and switch banks
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R8
+     - medium
      - The MIM capacitance moves by about 10 % at the capacitance corners
        and the wiring does not. About 0.03 LSB of gain error stays at
        ss_hot and ff_cold, and a loop that stops below 0.02 LSB never
@@ -113,8 +142,10 @@ Findings of the plan's review
      - A test of the correction loop with a residue that stays above
        0.02 LSB, which must end within three steps
      - Step 2, the array weights, unit size and bridge correction
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
    * - R9
+     - medium
      - An S-curve from a transient with trnoise at the input returns only
        the sigma of that source, so it matches the prediction even with
        the preamplifier sized wrong by a factor of 2.
@@ -124,61 +155,144 @@ Findings of the plan's review
      - The test comparing the hand calculation with .noise, and a planted
        factor of 2 in the prediction that must fail it
      - Step 3, the gm/ID tables and the comparator
-     - open
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
+   * - R10
+     - high
+     - A 947-transistor stand-in of the converter took 326 s of one core
+       over 200 ns at a 10 ps maximum step and 104 s at 50 ps, so one
+       conversion costs 80 to 245 s and not the 25 to 35 s of R2. The adc
+       short form of 32 points at three corners then needs 125 to 390
+       core-minutes, two to six times the CI budget on two cores.
+     - The points of a record run as separate transients side by side,
+       and the maximum step is left to ngspice and fixed once against a
+       10 ps run. The adc record in CI is 8 to 16 points a corner, fixed
+       after one conversion of the real cells is timed. The SNDR design
+       margin covers twice the spread of an SNDR at that record length,
+       taken from sndrmc over 40 seeds.
+     - The timed conversion of the switches step, and the spread at the
+       short record length printed by sndrmc
+     - Step 4 for the timed conversion, step 7 for the sndrmc spread
+     - open, no test or run yet
+     - ``wetcap:study:design_review``
 
-Cases from a second reading
----------------------------
+Cases from a second reading and from the array
+----------------------------------------------
 
-A second reading of the plan found three further cases. Nothing was simulated
-for them, and they are entered because they hold for the plan as written. The
-plan carries no fix for them yet. In place of the fix, the table gives the rule
-that the part must meet when it is built.
+A second reading of the plan, with only the requirements and the plan, found
+three further cases (C1 to C3), and drawing the split array found a fourth
+(A1). Nothing was simulated for any of them. The plan now carries a fix for
+each, given in Wetcap architecture, sections Conversion sequence (C1 and C3),
+Comparator (C2) and Switches (A1). Each case stands under a case row of its
+own in the pending list until its part covers it.
+
+The severities of C1 to C3 are those given by the review. The review gives no
+severity for A1, so its severity is the project's own. It is medium, because
+the differential offset that it causes is random but the fix is a small
+switch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 28 28 23 11 5
+   :widths: 4 6 22 22 17 10 7 12
 
    * - Id
+     - Severity
      - Failing case
-     - Rule for the part
-     - Test or run that must show it
+     - Fix in the plan
+     - Test or run that must cover it
      - Step
      - State
+     - Pending row
    * - C1
+     - high
      - ``sar10`` has no reset and no defined start state. Flip-flops that
        power up converting with no active stage keep the oscillator running
-       with no tenth decision and eoc never rises. Each rising edge of
-       sample then comes before eoc and is ignored until a power cycle.
-       Benches that start from an operating point or set initial
+       with no tenth decision, and eoc never rises. Each rising edge of
+       sample then comes before eoc and is ignored, and the converter stays
+       dead. Benches that start from an operating point or set initial
        conditions do not see it.
-     - From any start state of the flip-flops, eoc and then sampling are
-       reached within a fixed number of selfclk edges, or a drawn power-on
-       reset is added.
-     - A bench that starts the SAR register from each stuck state
+     - Any state of the flip-flops reaches eoc, with the oscillator stopped,
+       within twelve selfclk edges, and a sample edge then starts a normal
+       conversion. The sequence logic forces every state without exactly
+       one active stage to idle, or a drawn power-on reset clears it.
+     - A logic-level test over every start state of the sequence
+       flip-flops, and transistor-level conv runs from a few stuck states
      - Step 6, the SAR register, router and top cell
-     - not built yet
+     - open, no test or run yet
+     - ``wetcap:case:startup_states``
    * - C2
+     - high
      - .noise of the preamplifier alone leaves out the sampled noise of the
        latch. Two 5 fF latch nodes at 125 C give 1.48 mV differential,
        which is 0.37 mV at the input behind a gain of 4, so a 0.65 mV
        preamplifier passes the 0.7 mV limit while the comparator has
        0.75 mV. The hand calculation and the SNDR noise sources carry the
        same low figure.
-     - The cmp bench, its prediction and the injected noise sources
-       include the latch noise divided by the simulated preamplifier gain
-       at the latching instant.
-     - cmp bench and its prediction with the latch term, and the sndrmc
-       and adc noise sources taking the same total
+     - The latch kT/C, referred to the input through the preamplifier gain
+       at the latching instant (from a transient of the comparator), is
+       added in power to the cmp_noise figure, its prediction and the
+       injected trrandom sources.
+     - The cmp bench printing the preamplifier and latch shares, and the
+       hand calculation of both at one point
      - Step 3, the gm/ID tables and the comparator
-     - not built yet
+     - open, no test or run yet
+     - ``wetcap:case:latch_noise``
    * - C3
-     - The plan states only that d is valid at eoc, with no setup or hold
-       time. Clearing the SAR register to return the bottom plates to vcm
-       would clear d as well, and a user who captures d at the next sample
-       edge reads zeros.
-     - d is stable before eoc rises, and d and eoc hold until the next
-       accepted rising edge of sample. The bottom plates return to vcm by
-       gating, or d is latched apart from the register.
-     - conv bench checking d from eoc to the next accepted sample edge
+     - medium
+     - The port table stated only that d is valid at eoc. Clearing the SAR
+       register to return the bottom plates to vcm would clear d as well.
+       Such a design passes a bench that reads d at the eoc edge, while a
+       user who captures d at the next sample edge reads zeros.
+     - d is stable before eoc rises and held until the next accepted
+       rising edge of sample. The bottom plates return to vcm by gating the
+       switch-bank drive with the converting state, and only the next
+       accepted sample edge clears the code register.
+     - conv bench reading d at eoc and again just before the next sample
+       edge
      - Step 6, the SAR register, router and top cell
-     - not built yet
+     - open, no test or run yet
+     - ``wetcap:case:d_hold``
+   * - A1
+     - medium (project's own)
+     - The low-side top plates (lowtop_p, lowtop_n) have no DC path. Their
+       charge is set at power-up and never cleared, which gives a random
+       differential offset.
+     - Each low-side top plate is reset to vcm by a small switch while the
+       top plates track. The switch opens no later than the sampling
+       switch, so its injected charge is the same every sample and matched
+       between the sides.
+     - The settle or dnl bench started from unequal charge on the two
+       low-side top plates giving the same codes as one started from zero
+     - Step 4, the sampling switches and switch banks
+     - open, no test or run yet
+     - ``wetcap:case:lowtop_reset``
+
+Random draw of faults
+---------------------
+
+At review, five layout faults were drawn at random (seed 1224) from a list of
+eight and planted one at a time in copies of the generator at commit 5290f6a.
+Each copy was taken through the build, the tests and
+``signoff run --only drc,lvs,pex``. Four faults were caught and one survived.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Planted fault
+     - Caught by
+   * - Column gaps halved
+     - DRC, rule M5.b
+   * - Bottom-plate buses at half pitch
+     - DRC, rule M3.b
+   * - Second half placed unmirrored
+     - LVS, DRC and a test
+   * - Pins of the two smallest branches exchanged
+     - LVS, by device area
+   * - TopVia2 ties of the TopMetal2 shield dropped
+     - nothing (survived)
+
+With the TopVia2 ties dropped, the shield still covers every top plate but
+floats, and DRC, LVS, extraction and the tests all pass. The project's shield
+check must therefore fail a shield that is not joined to avss as well as one
+that leaves a top plate uncovered. That check is not written yet, and the
+surviving fault stays open under ``wetcap:rule:shield``.

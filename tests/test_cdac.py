@@ -41,31 +41,73 @@ def test_netlist_counts():
         assert [count[f"bot_{side}{k}"] for k in range(9)] == [1, 2, 4, 8, 1, 2, 4, 8, 16]
         low = {row[2] for row in rows if row[1] == f"lowtop_{side}" and row[2].startswith("bot")}
         assert low == {f"bot_{side}{k}" for k in range(4)}
+        # the bridge's MIM plate is on the high side, its Metal5 on the low side
         bridge = [row for row in rows if row[0] == f"C{side}bridge"]
-        assert [row[1:3] for row in bridge] == [[f"lowtop_{side}", f"top_{side}"]]
+        assert [row[1:3] for row in bridge] == [[f"top_{side}", f"lowtop_{side}"]]
+        flanks = [row for row in rows if "flank" in row[0]]
+        assert len(flanks) == 2 and all(row[1] == row[2] for row in flanks)
     dummies = [row for row in rows if "dummy" in row[0]]
     assert all(row[1] == row[2] == "avss" for row in dummies)
 
 
-def test_bridge_grows_with_parasitic():
-    wider = spec.Spec(**{**SPEC.__dict__, "bridge_parasitic_ff": 30.0})
+@pytest.mark.parametrize("parasitic, expected", [(30.0, 62.0), (100.0, 60.0 + 100 / 15)])
+def test_bridge_grows_with_parasitic(parasitic, expected):
+    wider = spec.Spec(**{**SPEC.__dict__, "bridge_parasitic_ff": parasitic})
     sizes = array.sizes(wider)
-    assert sizes["bridge_ff"] == pytest.approx(sizes["unit_ff"] + 2.0, abs=0.05)
+    assert array.bridge_ff(wider) == pytest.approx(expected)
+    assert sizes["bridge_ff"] == pytest.approx(sizes["unit_ff"] + parasitic / 15, abs=0.1)
+    assert sizes["bridge_l_um"] == sizes["unit_um"]
     line = next(row for row in devices(netlist.cdac(wider)) if row[0] == "Cpbridge")
-    assert line[4] == f"w={sizes['bridge_um']:.3f}u"
+    assert line[4:] == [f"w={sizes['bridge_w_um']:.3f}u", f"l={sizes['unit_um']:.3f}u"]
 
 
 @pytest.mark.parametrize("kind", ["low", "high"])
 def test_every_branch_centred(kind):
     row = array.ROWS.index(kind)
-    centre = SPEC.row_units // 2
     columns = collections.defaultdict(list)
     for slot in array.slots(SPEC):
         if slot.row == row and slot.role == "unit":
             columns[slot.branch].append(slot.column)
+    everything = [column for placed in columns.values() for column in placed]
+    centre = sum(everything) / len(everything)
+    assert centre == int(centre)
     for branch, placed in columns.items():
         assert sum(placed) / len(placed) == centre
         assert len(placed) == 2 ** (branch if branch < 4 else branch - 4)
+
+
+def test_high_row_ends():
+    high = array.ROWS.index("high")
+    roles = [slot.role for slot in array.slots(SPEC) if slot.row == high]
+    assert roles == ["flank"] + ["unit"] * SPEC.high_units + ["bridge"]
+
+
+def window(layout, top, spec_layer, frame):
+    region = db.Region(top.begin_shapes_rec(layout.layer(*spec_layer))) & db.Region(frame)
+    return region.moved(-frame.left, -frame.bottom)
+
+
+def test_every_high_unit_sees_the_same_metal(built):
+    # Magic couples plates within 8 um, so every high unit must see the same shapes that far out
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "cdac.gds"))
+    top = layout.top_cell()
+    half = next(cell for cell in layout.each_cell() if cell.name == "cdac_half")
+    plates = db.Region(half.begin_shapes_rec(layout.layer(*L.MIM)))
+    high = array.ROWS.index("high")
+    units = [slot for slot in array.slots(SPEC) if slot.row == high and slot.role == "unit"]
+    row_plates = sorted((polygon.bbox() for polygon in plates.each()), key=lambda b: (-b.bottom, b.left))
+    ordered = row_plates[high * SPEC.row_units:(high + 1) * SPEC.row_units]
+    assert len({b.bottom for b in ordered}) == 1
+    reach = 8600
+    views = {}
+    for slot in units:
+        plate = ordered[slot.column].enlarged(reach, reach)
+        views[slot.column] = tuple(window(layout, half, spec_layer, plate) for spec_layer in (L.METAL5, L.MIM, L.TOPVIA1, L.TOPMETAL1))
+    first = views[units[0].column]
+    for column, view in views.items():
+        for layer_index, (a, b) in enumerate(zip(first, view)):
+            assert (a ^ b).is_empty(), (column, layer_index)
 
 
 def test_builds_repeat(built, tmp_path):
@@ -127,3 +169,34 @@ def test_build_command_prints_each_step(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ["spec", "netlist", "layout", "build"]
     assert all(line.rstrip().endswith(" s") for line in lines[1:])
+
+
+CONDUCTORS = [L.METAL3, L.VIA3, L.METAL4, L.VIA4, L.METAL5, L.TOPVIA1, L.TOPMETAL1, L.TOPVIA2, L.TOPMETAL2]
+
+
+def port_nets(layout, top):
+    top.flatten(True)
+    connectivity = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = [connectivity.make_layer(layout.layer(*spec_layer), f"l{index}") for index, spec_layer in enumerate(CONDUCTORS)]
+    for index, region in enumerate(regions):
+        connectivity.connect(region)
+        if index:
+            connectivity.connect(regions[index - 1], region)
+    connectivity.extract_netlist()
+    nets = {}
+    for spec_layer, region in zip(CONDUCTORS, regions):
+        for shape in top.shapes(layout.layer(*L.text(spec_layer))).each():
+            net = connectivity.probe_net(region, shape.text.trans.disp)
+            assert net is not None, shape.text.string
+            nets[shape.text.string] = net.cluster_id
+    return nets
+
+
+@pytest.mark.parametrize("parasitic", [0.0, 31.6, cdac.BRIDGE_PARASITIC_MAX_FF])
+def test_no_bridge_shorts_a_port(parasitic):
+    # a bridge larger than the unit once shorted top_p to top_n and avss
+    wider = spec.Spec(**{**SPEC.__dict__, "bridge_parasitic_ff": parasitic})
+    layout, top = cdac.build(wider)
+    nets = port_nets(layout, top)
+    assert sorted(nets) == sorted(array.ports(SPEC))
+    assert len(set(nets.values())) == len(nets)

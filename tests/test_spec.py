@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from wetcap import cli, spec
+from wetcap import array, cli, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "sar10.toml"
@@ -23,12 +23,12 @@ def test_product_spec_loads():
     converter = spec.load(SPEC)
     assert converter.kit == "ihp-sg13g2"
     assert converter.low_units == 15 and converter.high_units == 31
-    assert converter.bridge_cap_ff == converter.unit_cap_ff
+    assert array.bridge_ff(converter) == pytest.approx(converter.unit_cap_ff + converter.bridge_parasitic_ff / 15)
 
 
 def test_bridge_takes_parasitic_over_fifteen(tmp_path):
-    path = edited(tmp_path, {"replace": "bridge_parasitic_ff = 0.0", "with": "bridge_parasitic_ff = 30.0"})
-    assert spec.load(path).bridge_cap_ff == pytest.approx(62.0)
+    path = edited(tmp_path, {"replace": "bridge_parasitic_ff = 34.0", "with": "bridge_parasitic_ff = 30.0"})
+    assert array.bridge_ff(spec.load(path)) == pytest.approx(62.0)
 
 
 @pytest.mark.parametrize("name", sorted(EDITS))

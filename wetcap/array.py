@@ -1,16 +1,16 @@
 from dataclasses import dataclass
 
-from . import kit
+from . import kit, paper
 
 SIDES = ("p", "n")
-ROWS = ("dummy", "low", "bridge", "high", "dummy")
+ROWS = ("dummy", "low", "dummy", "high", "dummy")
 
 
 @dataclass(frozen=True)
 class Slot:
     row: int
     column: int
-    role: str  # "unit", "bridge" or "dummy"
+    role: str  # "unit", "flank", "bridge" or "dummy"
     branch: int | None = None
 
 
@@ -31,44 +31,65 @@ def nested(count, first_branch):
 
 
 def slots(spec):
+    """Every site of one half, with the inner edge on the right.
+
+    The high row holds its units between a flank at the outer end and the bridge at the
+    inner end. Both carry top-plate metal on top_SIDE, so the two end units see the same
+    neighbours as every other high unit. The low units sit towards the inner end, one
+    dummy short of it, which keeps the route from their top plates to the bridge short.
+    """
     columns = spec.row_units
-    centre = columns // 2
+    high = array_row("high")
     placed = []
     for row, kind in enumerate(ROWS):
         used = {}
-        if kind == "low":
-            branches = nested(spec.low_units, 0)
-        elif kind == "high":
-            branches = nested(spec.high_units, spec.low_bits)
-        else:
-            branches = []
-        # centre first, then right and left alternately
-        offsets = [0]
-        for step in range(1, columns):
-            offsets += [step, -step]
-        if branches:
-            used[centre] = branches[0]
-            for index, branch in enumerate(branches[1:]):
-                used[centre + offsets[index + 1]] = branch
+        if kind in ("low", "high"):
+            if kind == "low":
+                branches = nested(spec.low_units, 0)
+                centre = columns - 2 - spec.low_units // 2
+            else:
+                branches = nested(spec.high_units, spec.low_bits)
+                centre = columns // 2
+            offsets = [0]
+            for step in range(1, columns):
+                offsets += [step, -step]
+            for offset, branch in zip(offsets, branches):
+                used[centre + offset] = branch
+        first, last = min(used, default=0), max(used, default=0)
         for column in range(columns):
-            if kind == "bridge" and column == centre:
-                placed.append(Slot(row, column, "bridge"))
-            elif column in used:
+            if column in used:
                 placed.append(Slot(row, column, "unit", used[column]))
+            elif row == high and column == last + 1:
+                placed.append(Slot(row, column, "bridge"))
+            elif row == high and column == first - 1:
+                placed.append(Slot(row, column, "flank"))
             else:
                 placed.append(Slot(row, column, "dummy"))
     return placed
 
 
+def array_row(kind):
+    return ROWS.index(kind)
+
+
+def bridge_ff(spec):
+    return paper.binary_bridge(spec.unit_cap_ff, spec.bridge_parasitic_ff)
+
+
 def sizes(spec):
-    """Drawn sides of the unit and the bridge in um, and their capacitance in fF."""
+    """Drawn sides of the unit and the bridge in um, and their capacitance in fF.
+
+    The bridge keeps the unit's height and grows in width only, so that it stays in its
+    row at every value.
+    """
     unit = kit.mim_side_um(spec.unit_cap_ff, spec.grid_um, spec.kit)
-    bridge = kit.mim_side_um(spec.bridge_cap_ff, spec.grid_um, spec.kit)
+    width = kit.mim_width_um(bridge_ff(spec), unit, spec.grid_um, spec.kit)
     return {
         "unit_um": unit,
-        "bridge_um": bridge,
+        "bridge_w_um": width,
+        "bridge_l_um": unit,
         "unit_ff": kit.mim_cap_ff(unit, unit, spec.kit),
-        "bridge_ff": kit.mim_cap_ff(bridge, bridge, spec.kit),
+        "bridge_ff": kit.mim_cap_ff(width, unit, spec.kit),
     }
 
 

@@ -1,13 +1,25 @@
+import functools
+import math
 import re
+from typing import NamedTuple
+
+from . import kit
 
 GROUNDS = ("avss", "untied_substrate", "0", "gnd")
+DEVICE = "cap_cmim"
 
 _VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnumkKMG]?)F?$")
-_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "K": 1e3, "M": 1e6, "G": 1e9}
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "K": 1e3, "M": 1e-3, "G": 1e9}
+_LENGTH = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)$")
 
 
 class NetlistError(Exception):
     pass
+
+
+class Netlist(NamedTuple):
+    wiring: list
+    devices: list
 
 
 def _farads(text, where):
@@ -17,21 +29,72 @@ def _farads(text, where):
     return float(match.group(1)) * _SCALE[match.group(2)]
 
 
-def wiring(path):
-    """Wiring capacitors of an extracted netlist as (net, net, farads), devices left out."""
+def _microns(name, text, where):
+    match = _LENGTH.match(text)
+    value = float(match.group(1)) * _SCALE[match.group(2)] * 1e6 if match else math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise NetlistError(f"{where}: {DEVICE} {name}={text} not understood")
+    return value
+
+
+@functools.cache
+def _device_farads(width_um, length_um):
+    return kit.mim_cap_ff(width_um, length_um) * 1e-15
+
+
+def _device(words, where):
+    nets = [word for word in words[1:] if "=" not in word]
+    parameters = [word for word in words[1:] if "=" in word]
+    if len(nets) != 3 or nets[-1].lower() != DEVICE:
+        raise NetlistError(f"{where}: device {words[0]} is not a two-terminal {DEVICE}")
+
+    given = {}
+    for parameter in parameters:
+        name, _, text = parameter.partition("=")
+        given[name.lower()] = text
+    unknown = sorted(set(given) - {"w", "l", "m"})
+    if unknown:
+        raise NetlistError(f"{where}: {DEVICE} parameter {unknown[0]} not understood")
+    for name in ("w", "l"):
+        if name not in given:
+            raise NetlistError(f"{where}: {DEVICE} without {name}")
+    multiplier = given.get("m", "1")
+    if not multiplier.isdigit() or int(multiplier) < 1:
+        raise NetlistError(f"{where}: {DEVICE} m={multiplier} not understood")
+
+    width = _microns("w", given["w"], where)
+    length = _microns("l", given["l"], where)
+    return nets[0], nets[1], int(multiplier) * _device_farads(width, length)
+
+
+def _statements(lines, path):
+    # a "+" line continues the statement above it, comments in between
+    statements = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not statements:
+                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
+            rest = [words[0][1:]] if len(words[0]) > 1 else []
+            statements[-1][1].extend(rest + words[1:])
+            continue
+        statements.append((number, words, line.strip()))
+    return statements
+
+
+def _parse(path, with_devices):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise NetlistError(f"{path}: cannot be read ({error.strerror})") from None
 
-    capacitors = []
+    wiring, devices = [], []
     inside = False
-    for number, line in enumerate(lines, 1):
+    for number, words, line in _statements(lines, path):
         where = f"{path}:{number}"
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt":
             inside = True
@@ -44,14 +107,43 @@ def wiring(path):
         elif head.startswith("c"):
             if len(words) < 4:
                 raise NetlistError(f"{where}: capacitor line too short")
-            capacitors.append((words[1], words[2], _farads(words[3], where)))
-        elif head[0] in "xrm+":
+            wiring.append((words[1], words[2], _farads(words[3], where)))
+        elif not with_devices and head[0] in "xrm":
             continue
+        elif head[0] == "x":
+            first, second, farads = _device(words, where)
+            # a device with both plates on one net stores no charge
+            if first != second:
+                devices.append((first, second, farads))
+        elif head[0] == "r" and len(words) >= 3 and words[1] in GROUNDS and words[2] in GROUNDS:
+            continue
+        elif head[0] in "rm":
+            raise NetlistError(f"{where}: device not understood in a capacitor network: {line}")
         else:
-            raise NetlistError(f"{where}: line not understood: {line.strip()}")
+            raise NetlistError(f"{where}: line not understood: {line}")
+    return Netlist(wiring, devices)
+
+
+def wiring(path):
+    """Wiring capacitors of an extracted netlist as (net, net, farads), devices left out."""
+    capacitors = _parse(path, with_devices=False).wiring
     if not capacitors:
         raise NetlistError(f"{path}: no wiring capacitance found")
     return capacitors
+
+
+def netlist(path):
+    """Wiring capacitors and cap_cmim devices of an extracted netlist, each as (net, net, farads)."""
+    parsed = _parse(path, with_devices=True)
+    if not parsed.wiring and not parsed.devices:
+        raise NetlistError(f"{path}: no capacitors found")
+    return parsed
+
+
+def capacitors(path):
+    """Every capacitor of an extracted netlist as (net, net, farads), cap_cmim devices included."""
+    parsed = netlist(path)
+    return parsed.wiring + parsed.devices
 
 
 def to_ground(path, net, grounds=GROUNDS):

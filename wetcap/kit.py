@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 
@@ -53,6 +55,15 @@ def mim_side_um(cap_ff, grid_um, kit="ihp-sg13g2"):
     return round(side / grid_um) * grid_um
 
 
+def mim_width_um(cap_ff, length_um, grid_um, kit="ihp-sg13g2"):
+    """Width of a cap_cmim of the given capacitance and length, on the grid."""
+    if cap_ff <= 0 or length_um <= 0:
+        raise ValueError("capacitance and length must be positive")
+    area, perimeter = mim_density(kit)
+    width = (cap_ff * 1e-15 - 2 * perimeter * length_um) / (area * length_um + 2 * perimeter)
+    return round(width / grid_um) * grid_um
+
+
 def mim_cap_ff(width_um, length_um, kit="ihp-sg13g2"):
     area, perimeter = mim_density(kit)
     return (area * width_um * length_um + 2 * perimeter * (width_um + length_um)) * 1e15
@@ -71,7 +82,16 @@ def load_pcells(kit="ihp-sg13g2"):
             raise KitError(f"PCell sources missing: {path}")
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # load in a private temporary folder, because the kit's loader writes and deletes fixed file names in the shared one
+    previous = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="wetcap-pcells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = previous
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

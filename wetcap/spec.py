@@ -59,10 +59,6 @@ class Spec:
         return 2**self.high_bits - 1
 
     @property
-    def bridge_cap_ff(self):
-        return self.unit_cap_ff + self.bridge_parasitic_ff / self.low_units
-
-    @property
     def kit_root(self):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.kit
 
@@ -119,7 +115,7 @@ def load(path):
     if values["low_bits"] + values["high_bits"] != values["resolution_bits"] - 1:
         raise SpecError(f"{path}: array.high_bits: low_bits + high_bits must be resolution_bits - 1")
     if values["row_units"] < 2**values["high_bits"] + 1:
-        raise SpecError(f"{path}: array.row_units: {values['row_units']} leaves no dummy at the ends of the high row")
+        raise SpecError(f"{path}: array.row_units: {values['row_units']} leaves no room for the flank and the bridge at the ends of the high row")
     if values["row_units"] % 2 == 0:
         raise SpecError(f"{path}: array.row_units: must be odd, so that every row has a centre unit")
     if not 0 < values["vcm_v"] < values["supply_v"]:

@@ -41,13 +41,13 @@ with = "high_bits = 4"
 error = "array.high_bits"
 
 [no_end_dummies]
-replace = "row_units = 35"
+replace = "row_units = 33"
 with = "row_units = 31"
 error = "array.row_units"
 
 [even_row]
-replace = "row_units = 35"
-with = "row_units = 36"
+replace = "row_units = 33"
+with = "row_units = 34"
 error = "array.row_units"
 
 [vcm_above_supply]

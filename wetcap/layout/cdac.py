@@ -1,39 +1,50 @@
 import klayout.db as db
 
-from .. import array, kit
+from .. import array, kit, spec as specs
 from . import layers as L
 
-# gaps between Metal5 plates, and the grounded Metal5 strip in each
+# gaps between Metal5 plates, each carrying a grounded Metal5 strip
 GAP_X = 1.2
-GAP_Y = 4.0
-STRIP_X = 0.5
-STRIP_Y = 2.0
+STRIP = 0.5
+# below row 0 the low-side route runs on TopMetal1, below the low row the shield has its slits
+ROW_GAPS = (4.0, 2.5, 1.2, 1.2)
+MARGIN_Y = 1.2
+LEFT = 3.2
 
 # top-plate wiring on TopMetal1
 JOINT = 2.0
-EXIT = 1.8
+EXIT = 2.0
+TM1_WIDTH = 1.64
 TM1_SPACE = 1.64
+STUB_OFFSET = 0.8
 
-# bottom-plate taps and buses
-LINE = 0.3
-VIA4 = 0.19
-VIA3 = 0.19
-TRACK = 0.4
-TRACK_PITCH = 1.0
-BUS_MARGIN = 1.5
-
-# TopVia1 rules, and the centre gap between the two halves
+# TopVia1, TopVia2 and their enclosures
 TV1 = 0.42
 TV1_M5 = 0.1
 TV1_TM1 = 0.42
 TV2 = 0.9
-CENTRE_GAP = 10.0
+TV2_ENCLOSURE = 0.5
 
-# holes in the TopMetal2 shield, kept clear of the top-plate wiring
+# bottom-plate taps, buses and their grounded screens
+LINE = 0.3
+VIA4 = 0.19
+VIA3 = 0.19
+VIA_END = 0.05
+TRACK = 0.4
+SCREEN = 0.3
+TRACK_PITCH = 1.3
+BUS_MARGIN = 1.0
+
+# slits in the TopMetal2 shield, and the centre gap between the two halves
 HOLE_HEIGHT = 2.8
 HOLE_LENGTH = 20.0
 HOLE_BRIDGE = 2.0
-HOLE_CLEAR = 3.0
+HOLE_EDGE = 2.5
+HOLE_CLEAR = 2.0
+CENTRE_GAP = 10.0
+
+# largest bridge the generator must draw, Cu + 100 fF / 15
+BRIDGE_PARASITIC_MAX_FF = specs.SCHEMA["array"]["bridge_parasitic_ff"][2]
 
 
 def um(value):
@@ -47,196 +58,250 @@ def box(x1, y1, x2, y2):
 class Cmim:
     """A static copy of the kit's cmim PCell, with the extents of its layers."""
 
-    def __init__(self, layout, side_um, name):
-        proxy = layout.create_cell("cmim", "SG13_dev", {"w": f"{side_um:.3f}u", "l": f"{side_um:.3f}u"})
+    def __init__(self, layout, width_um, length_um, name):
+        proxy = layout.create_cell("cmim", "SG13_dev", {"w": f"{width_um:.3f}u", "l": f"{length_um:.3f}u"})
         if proxy is None:
             raise kit.KitError("the SG13_dev cmim PCell could not be placed")
         self.cell = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
         self.cell.name = name
         layout.delete_cell(proxy.cell_index())
-        self.side = side_um
 
         def extent(spec):
             found = self.cell.bbox_per_layer(layout.layer(*spec))
             if found.empty():
                 raise kit.KitError(f"cmim PCell drew nothing on {spec}")
-            return found.width() / 1000.0
+            return found
 
-        self.plate = extent(L.METAL5)
-        self.top = extent(L.TOPMETAL1)
-        self.mim = extent(L.MIM)
-        if abs(self.mim - side_um) > 1e-6:
-            raise kit.KitError(f"cmim PCell drew {self.mim} um for a side of {side_um} um")
+        plate = extent(L.METAL5)
+        mim = extent(L.MIM)
+        self.width = plate.width() / 1000.0
+        self.height = plate.height() / 1000.0
+        self.border = (mim.left - plate.left) / 1000.0
+        self.top_inset = (extent(L.TOPMETAL1).left - plate.left) / 1000.0
+        if abs(mim.width() / 1000.0 - width_um) > 1e-6 or abs(mim.height() / 1000.0 - length_um) > 1e-6:
+            raise kit.KitError(f"cmim PCell drew {mim} for {width_um} um by {length_um} um")
+        self.origin = plate.p1
 
-    def place(self, parent, x_centre, y_centre):
-        offset = self.cell.bbox().center()
-        parent.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(um(x_centre) - offset.x, um(y_centre) - offset.y)))
+    def place(self, parent, left, bottom):
+        parent.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(um(left) - self.origin.x, um(bottom) - self.origin.y)))
 
 
 class Half:
     """One side of the converter, drawn with its inner edge on the right."""
 
-    def __init__(self, layout, spec, unit, bridge):
+    def __init__(self, layout, spec, unit, bridge, widest_bridge_um):
         self.layout = layout
         self.spec = spec
         self.unit = unit
         self.bridge = bridge
         self.cell = layout.create_cell("cdac_half")
         self.columns = spec.row_units
-        self.pitch_x = unit.plate + GAP_X
-        self.pitch_y = unit.plate + GAP_Y
-        self.width = self.columns * self.pitch_x + GAP_X
-        self.height = len(array.ROWS) * self.pitch_y + GAP_Y
-        self.lines = {}
-        self.exit_y = None
+        self.plate = unit.width
+        self.pitch_x = self.plate + GAP_X
+        self.rows = len(array.ROWS)
+
+        # rows from the bottom up
+        self.bottoms = [0.0] * self.rows
+        y = MARGIN_Y
+        for row in reversed(range(self.rows)):
+            self.bottoms[row] = y
+            y += self.plate + (ROW_GAPS[row - 1] if row > 0 else MARGIN_Y)
+        self.height = y
+
+        # right margin sized for the widest bridge
+        self.inner = self.left(self.columns - 1) + self.plate
+        self.route_x = self.inner + (widest_bridge_um - (unit.width - 2 * unit.border)) - unit.top_inset + TM1_SPACE
+        self.width = self.route_x + TM1_WIDTH + 0.6
         self.low_tracks = {}
         self.high_tracks = {}
+        self.lines = []
+        self.exit_y = None
 
     def shape(self, spec, rect):
         self.cell.shapes(self.layout.layer(*spec)).insert(rect)
 
+    def left(self, column):
+        return LEFT + column * self.pitch_x
+
     def centre(self, row, column):
-        x = GAP_X + column * self.pitch_x + self.unit.plate / 2
-        y = GAP_Y + (len(array.ROWS) - 1 - row) * self.pitch_y + self.unit.plate / 2
-        return x, y
+        return self.left(column) + self.plate / 2, self.bottoms[row] + self.plate / 2
+
+    def gap_centre(self, row):
+        return self.bottoms[row] - ROW_GAPS[row] / 2
 
     def draw(self):
         slots = array.slots(self.spec)
-        self.bridge_slot = next(slot for slot in slots if slot.role == "bridge")
+        self.sites = {(slot.row, slot.column): slot for slot in slots}
         for slot in slots:
-            x, y = self.centre(slot.row, slot.column)
-            (self.bridge if slot.role == "bridge" else self.unit).place(self.cell, x, y)
+            left, bottom = self.left(slot.column), self.bottoms[slot.row]
+            (self.bridge if slot.role == "bridge" else self.unit).place(self.cell, left, bottom)
         self.ground_mesh()
         for slot in slots:
             if slot.role == "dummy":
                 self.dummy(slot)
             elif slot.role == "unit":
                 self.tap(slot)
-        self.top_plates(slots)
+        self.joints()
+        self.flank_tie()
+        self.bridge_wiring()
+        self.low_route()
         self.buses()
-        self.shield(slots)
+        self.shield()
         return self
 
     def ground_mesh(self):
-        bridge = self.bridge_slot
-        bx, by = self.centre(bridge.row, bridge.column)
-        below_bridge = by - self.bridge.plate / 2 - GAP_Y / 2
-        for j in range(self.columns + 1):
-            x = j * self.pitch_x + GAP_X / 2
-            self.shape(L.METAL5, box(x - STRIP_X / 2, GAP_Y / 2 - STRIP_Y / 2, x + STRIP_X / 2, self.height - GAP_Y / 2 + STRIP_Y / 2))
-        for i in range(len(array.ROWS) + 1):
-            y = i * self.pitch_y + GAP_Y / 2
-            left = GAP_X / 2 - STRIP_X / 2
-            right = self.width - GAP_X / 2 + STRIP_X / 2
-            if abs(y - below_bridge) < 1e-6:
-                # the bridge's bottom plate drops through this strip to the top plate below
-                cut = 0.5 + 0.6
-                self.shape(L.METAL5, box(left, y - STRIP_Y / 2, bx - cut, y + STRIP_Y / 2))
-                self.shape(L.METAL5, box(bx + cut, y - STRIP_Y / 2, right, y + STRIP_Y / 2))
-            else:
-                self.shape(L.METAL5, box(left, y - STRIP_Y / 2, right, y + STRIP_Y / 2))
+        bottom = MARGIN_Y / 2 - STRIP / 2
+        top = self.height - MARGIN_Y / 2 + STRIP / 2
+        ring_left, ring_right = self.left(0) - 2.3, self.left(0) - 1.4
+        self.shape(L.METAL5, box(ring_left, bottom, ring_right, top))
+        for column in range(self.columns - 1):
+            x = self.left(column) + self.plate + GAP_X / 2
+            self.shape(L.METAL5, box(x - STRIP / 2, bottom, x + STRIP / 2, top))
+
+        # margins reach the inner edge, where the top cell joins the two halves
+        for y in (MARGIN_Y / 2, self.height - MARGIN_Y / 2):
+            self.shape(L.METAL5, box(ring_left, y - STRIP / 2, self.width, y + STRIP / 2))
+
+        # no strip under the low-side route, to keep its capacitance down
+        stub_right = self.stub_x() + TM1_WIDTH + 0.3
+        for row in range(self.rows - 1):
+            y = self.gap_centre(row)
+            right = stub_right if row == 0 else self.inner + GAP_X / 2 + STRIP / 2
+            self.shape(L.METAL5, box(ring_right - 0.1, y - STRIP / 2, right, y + STRIP / 2))
 
     def dummy(self, slot):
         x, y = self.centre(slot.row, slot.column)
-        half = self.unit.plate / 2
-        inset = (self.unit.plate - self.unit.top) / 2
-        # the bottom dummy row ties down, every other row ties up
-        sign = -1 if slot.row == len(array.ROWS) - 1 else 1
-        edge = y + sign * half
-        strip = edge + sign * (GAP_Y - STRIP_Y) / 2
-        self.shape(L.METAL5, box(x - 0.5, edge, x + 0.5, strip + sign * 0.1))
-        via = edge + sign * (0.14 + TV1 / 2)
-        self.shape(L.TOPVIA1, box(x - TV1 / 2, via - TV1 / 2, x + TV1 / 2, via + TV1 / 2))
-        self.shape(L.TOPMETAL1, box(x - 0.82, edge - sign * (inset + 0.5), x + 0.82, via + sign * (TV1 / 2 + TV1_TM1)))
+        left = self.left(slot.column)
+        reach = left - (1.4 if slot.column == 0 else GAP_X / 2)
+        self.shape(L.METAL5, box(reach, y - 0.5, left + 0.1, y + 0.5))
+        self.shape(L.TOPVIA2, box(x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2))
 
     def tap(self, slot):
         x, y = self.centre(slot.row, slot.column)
-        half = self.unit.plate / 2
-        border = (self.unit.plate - self.unit.mim) / 2
         low = slot.branch < self.spec.low_bits
         sign = 1 if low else -1
-        via = y + sign * (half - border / 2)
+        via = y + sign * (self.plate / 2 - self.unit.border / 2)
         self.shape(L.VIA4, box(x - VIA4 / 2, via - VIA4 / 2, x + VIA4 / 2, via + VIA4 / 2))
-        self.lines[(slot.row, slot.column)] = (x, via - sign * (VIA4 / 2 + 0.05), slot.branch)
+        self.lines.append((x, via - sign * (VIA4 / 2 + VIA_END), slot.branch))
 
-    def top_plates(self, slots):
-        used = {(slot.row, slot.column): slot for slot in slots if slot.role == "unit"}
-        plate_top = self.unit.top / 2
-        for (row, column) in used:
-            if (row, column + 1) in used:
-                x1, y = self.centre(row, column)
-                x2, _ = self.centre(row, column + 1)
-                self.shape(L.TOPMETAL1, box(x1 + plate_top - 0.5, y - JOINT / 2, x2 - plate_top + 0.5, y + JOINT / 2))
+    def top_net(self, slot):
+        if slot is None or slot.role == "dummy":
+            return None
+        if slot.role == "unit" and slot.branch < self.spec.low_bits:
+            return "low"
+        return "high"
 
-        bridge = self.bridge_slot
-        bx, by = self.centre(bridge.row, bridge.column)
-        _, low_y = self.centre(bridge.row - 1, bridge.column)
-        _, high_y = self.centre(bridge.row + 1, bridge.column)
-        bridge_top = self.bridge.top / 2
+    def joints(self):
+        for (row, column), slot in self.sites.items():
+            right = self.sites.get((row, column + 1))
+            net = self.top_net(slot)
+            if net is None or net != self.top_net(right):
+                continue
+            _, y = self.centre(row, column)
+            start = self.left(column) + self.plate - self.unit.top_inset - 0.5
+            end = self.left(column + 1) + self.unit.top_inset + 0.5
+            self.shape(L.TOPMETAL1, box(start, y - JOINT / 2, end, y + JOINT / 2))
 
-        # bridge top plate up to the low row
-        self.shape(L.TOPMETAL1, box(bx - JOINT / 2, by + bridge_top - 0.5, bx + JOINT / 2, low_y - plate_top + 0.5))
+    def flank_tie(self):
+        # the flank's plates are both on top_SIDE, joined by one TopVia1 in the left margin
+        flank = next(slot for slot in self.sites.values() if slot.role == "flank")
+        left = self.left(flank.column)
+        _, y = self.centre(flank.row, flank.column)
+        via = left - 0.7
+        self.shape(L.METAL5, box(via - TV1 / 2 - TV1_M5, y - TV1 / 2 - TV1_M5, left + 0.1, y + TV1 / 2 + TV1_M5))
+        self.shape(L.TOPVIA1, box(via - TV1 / 2, y - TV1 / 2, via + TV1 / 2, y + TV1 / 2))
+        self.shape(L.TOPMETAL1, box(via - TV1 / 2 - TV1_TM1, y - TM1_WIDTH / 2, left + self.unit.top_inset + 0.5, y + TM1_WIDTH / 2))
 
-        # bridge bottom plate down to the high row
-        plate_bottom = by - self.bridge.plate / 2
-        inset = (self.bridge.plate - self.bridge.top) / 2
-        via = plate_bottom + inset - TM1_SPACE - 0.1 - TV1 / 2 - TV1_TM1
-        self.shape(L.METAL5, box(bx - 0.5, plate_bottom + 0.1, bx + 0.5, via - TV1 / 2 - TV1_M5))
-        self.shape(L.TOPVIA1, box(bx - TV1 / 2, via - TV1 / 2, bx + TV1 / 2, via + TV1 / 2))
-        self.shape(L.TOPMETAL1, box(bx - JOINT / 2, via + TV1 / 2 + TV1_TM1, bx + JOINT / 2, high_y + plate_top - 0.5))
+        # the shield and the dummy top plates reach avss through pads on the ring
+        for row in (0, self.rows - 1):
+            _, y = self.centre(row, 0)
+            x = self.left(0) - 1.055 - TV2 / 2 - TV2_ENCLOSURE
+            ring = self.left(0) - 1.85
+            self.shape(L.TOPMETAL1, box(x - TV2 / 2 - TV2_ENCLOSURE, y - TV2 / 2 - TV2_ENCLOSURE, self.left(0) - 1.055, y + TV2 / 2 + TV2_ENCLOSURE))
+            self.shape(L.TOPVIA1, box(ring - TV1 / 2, y - TV1 / 2, ring + TV1 / 2, y + TV1 / 2))
+            self.shape(L.TOPVIA2, box(x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2))
 
-        # high-side top plate out along the gap below the high row
-        self.exit_y = high_y - self.unit.plate / 2 - GAP_Y / 2
-        self.shape(L.TOPMETAL1, box(bx - JOINT / 2, high_y - plate_top + 0.5, bx + JOINT / 2, self.exit_y - EXIT / 2))
-        self.shape(L.TOPMETAL1, box(bx - JOINT / 2, self.exit_y - EXIT / 2, self.width, self.exit_y + EXIT / 2))
+    def bridge_wiring(self):
+        slot = next(slot for slot in self.sites.values() if slot.role == "bridge")
+        left, bottom = self.left(slot.column), self.bottoms[slot.row]
+        right = left + self.bridge.width
+
+        # the PCell's TopMetal1 covers only its via array, so cover the whole MIM as a unit's does
+        inset = self.unit.top_inset
+        self.shape(L.TOPMETAL1, box(left + inset, bottom + inset, right - inset, bottom + self.bridge.height - inset))
+
+        # top_SIDE leaves along the lower part of the bridge
+        low = bottom + inset
+        self.exit_y = low + EXIT / 2
+        self.shape(L.TOPMETAL1, box(right - inset - 0.5, low, self.width, low + EXIT))
+
+        # lowtop_SIDE from the bridge's Metal5 up the route
+        via_y = low + EXIT + TM1_SPACE + TV1_TM1 + TV1 / 2
+        via_x = self.route_x + TV1_TM1 + TV1 / 2
+        self.shape(L.METAL5, box(right - 0.1, via_y - TV1 / 2 - TV1_M5, via_x + TV1 / 2 + TV1_M5, via_y + TV1 / 2 + TV1_M5))
+        self.shape(L.TOPVIA1, box(via_x - TV1 / 2, via_y - TV1 / 2, via_x + TV1 / 2, via_y + TV1 / 2))
+        self.route_bottom = via_y - TV1 / 2 - TV1_TM1
+
+    def stub_x(self):
+        low = array.array_row("low")
+        last = max(slot.column for slot in self.sites.values() if slot.row == low and slot.role == "unit")
+        x, _ = self.centre(low, last)
+        return x + STUB_OFFSET
+
+    def low_route(self):
+        low = array.array_row("low")
+        y = self.gap_centre(0)
+        stub = self.stub_x()
+        plate_top = self.bottoms[low] + self.plate - self.unit.top_inset
+        self.shape(L.TOPMETAL1, box(stub, plate_top - 0.5, stub + TM1_WIDTH, y + TM1_WIDTH / 2))
+        self.shape(L.TOPMETAL1, box(stub, y - TM1_WIDTH / 2, self.route_x + TM1_WIDTH, y + TM1_WIDTH / 2))
+        self.shape(L.TOPMETAL1, box(self.route_x, self.route_bottom, self.route_x + TM1_WIDTH, y + TM1_WIDTH / 2))
 
     def buses(self):
-        low_branches = list(range(self.spec.low_bits))
-        high_branches = list(range(self.spec.low_bits, self.spec.low_bits + self.spec.high_bits))
+        low_branches = list(range(self.spec.low_bits - 1, -1, -1))
+        high_branches = list(range(self.spec.low_bits + self.spec.high_bits - 1, self.spec.low_bits - 1, -1))
         for index, branch in enumerate(low_branches):
             self.low_tracks[branch] = self.height + BUS_MARGIN + index * TRACK_PITCH
         for index, branch in enumerate(high_branches):
             self.high_tracks[branch] = -BUS_MARGIN - index * TRACK_PITCH
 
         reach = {}
-        for x, start, branch in self.lines.values():
+        for x, start, branch in self.lines:
             track = self.low_tracks.get(branch, self.high_tracks.get(branch))
             sign = 1 if track > start else -1
-            self.shape(L.METAL4, box(x - LINE / 2, start, x + LINE / 2, track + sign * (VIA3 / 2 + 0.05)))
+            self.shape(L.METAL4, box(x - LINE / 2, start, x + LINE / 2, track + sign * (VIA3 / 2 + VIA_END)))
             self.shape(L.VIA3, box(x - VIA3 / 2, track - VIA3 / 2, x + VIA3 / 2, track + VIA3 / 2))
             reach[branch] = min(reach.get(branch, x), x)
         for branch, x in reach.items():
             y = self.low_tracks.get(branch, self.high_tracks.get(branch))
             self.shape(L.METAL3, box(x - LINE, y - TRACK / 2, self.width, y + TRACK / 2))
 
-    def shield(self, slots):
-        # the shield is held under the 30 um slit limit by rows of holes in the gaps
-        bx, _ = self.centre(self.bridge_slot.row, self.bridge_slot.column)
-        rows = len(array.ROWS)
-        wired = {
-            1: (bx - 1.0 - HOLE_CLEAR, self.width),
-            rows - 2: (bx - 1.0 - HOLE_CLEAR, bx + 1.0 + HOLE_CLEAR),
-            rows - 3: (bx - 1.0 - HOLE_CLEAR, bx + 1.0 + HOLE_CLEAR),
-        }
+        # grounded Metal3 screens between neighbouring buses, tied to the ring
+        spine_left, spine_right = self.left(0) - 2.3, self.left(0) - 1.4
+        for tracks, sign in ((self.low_tracks, 1), (self.high_tracks, -1)):
+            ordered = sorted(tracks.values(), key=abs)
+            screens = [(a + b) / 2 for a, b in zip(ordered, ordered[1:])]
+            for y in screens:
+                self.shape(L.METAL3, box(spine_left, y - SCREEN / 2, self.width, y + SCREEN / 2))
+            edge = self.height - MARGIN_Y / 2 if sign > 0 else MARGIN_Y / 2
+            far = screens[-1] + sign * SCREEN / 2
+            self.shape(L.METAL3, box(spine_left, edge - sign * 0.3, spine_right, far))
+            self.shape(L.METAL4, box(spine_left, edge - 0.3, spine_right, edge + 0.3))
+            x = (spine_left + spine_right) / 2
+            for spec, size in ((L.VIA3, VIA3), (L.VIA4, VIA4)):
+                self.shape(spec, box(x - size / 2, edge - size / 2, x + size / 2, edge + size / 2))
+
+    def shield(self):
         shield = db.Region(box(0, 0, self.width, self.height))
         holes = db.Region()
-        edge = 2.5
-        for gap in range(1, rows):
-            y = gap * self.pitch_y + GAP_Y / 2
-            spans = [(edge, self.width - edge)]
-            if gap in wired:
-                left, right = wired[gap]
-                spans = [(edge, left), (right, self.width - edge)]
-            for start, end in spans:
-                while end - start >= HOLE_HEIGHT:
-                    stop = min(start + HOLE_LENGTH, end)
-                    holes.insert(box(start, y - HOLE_HEIGHT / 2, stop, y + HOLE_HEIGHT / 2))
-                    start = stop + HOLE_BRIDGE
+        low = array.array_row("low")
+        y = self.gap_centre(low)
+        start, end = HOLE_EDGE, self.route_x - HOLE_CLEAR
+        while end - start >= HOLE_HEIGHT:
+            stop = min(start + HOLE_LENGTH, end)
+            holes.insert(box(start, y - HOLE_HEIGHT / 2, stop, y + HOLE_HEIGHT / 2))
+            start = stop + HOLE_BRIDGE
         self.cell.shapes(self.layout.layer(*L.TOPMETAL2)).insert(shield - holes)
-        for slot in slots:
-            if slot.role == "dummy" and slot.row in (0, len(array.ROWS) - 1) and slot.column % 4 == 1:
-                x, y = self.centre(slot.row, slot.column)
-                self.shape(L.TOPVIA2, box(x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2))
 
 
 def label(cell, layout, spec, name, x, y, size=0.4):
@@ -250,9 +315,10 @@ def build(spec):
     layout.technology_name = "sg13g2"
     kit.load_pcells(spec.kit)
     sizes = array.sizes(spec)
-    unit = Cmim(layout, sizes["unit_um"], "cdac_unit")
-    bridge = Cmim(layout, sizes["bridge_um"], "cdac_bridge")
-    half = Half(layout, spec, unit, bridge).draw()
+    unit = Cmim(layout, sizes["unit_um"], sizes["unit_um"], "cdac_unit")
+    bridge = Cmim(layout, sizes["bridge_w_um"], sizes["bridge_l_um"], "cdac_bridge")
+    widest = kit.mim_width_um(spec.unit_cap_ff + BRIDGE_PARASITIC_MAX_FF / spec.low_units, sizes["unit_um"], spec.grid_um, spec.kit)
+    half = Half(layout, spec, unit, bridge, widest).draw()
 
     top = layout.create_cell("cdac")
     top.insert(db.CellInstArray(half.cell.cell_index(), db.Trans()))
@@ -260,8 +326,8 @@ def build(spec):
     top.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.M90, um(right), 0)))
 
     # grounds of the two halves joined across the centre gap
-    for y in (GAP_Y / 2, half.height - GAP_Y / 2):
-        top.shapes(layout.layer(*L.METAL5)).insert(box(half.width - 1.0, y - STRIP_Y / 2, half.width + CENTRE_GAP + 1.0, y + STRIP_Y / 2))
+    for y in (MARGIN_Y / 2, half.height - MARGIN_Y / 2):
+        top.shapes(layout.layer(*L.METAL5)).insert(box(half.width - 1.0, y - STRIP / 2, half.width + CENTRE_GAP + 1.0, y + STRIP / 2))
 
     # pins at the inner edges
     for side, mirror in (("p", False), ("n", True)):
@@ -271,7 +337,7 @@ def build(spec):
         label(top, layout, L.TOPMETAL1, f"top_{side}", x_of(half.width - 1.0), half.exit_y)
         for branch, y in {**half.low_tracks, **half.high_tracks}.items():
             label(top, layout, L.METAL3, f"bot_{side}{branch}", x_of(half.width - 0.3), y, size=0.3)
-    label(top, layout, L.METAL5, "avss", half.width + CENTRE_GAP / 2, half.height - GAP_Y / 2)
+    label(top, layout, L.METAL5, "avss", half.width + CENTRE_GAP / 2, half.height - MARGIN_Y / 2)
     return layout, top
 
 

@@ -1,0 +1,40 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILDS = 4
+
+
+def outputs(out):
+    return {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*")) if path.is_file()}
+
+
+def test_four_builds_at_once(tmp_path):
+    folders = [tmp_path / f"build{index}" for index in range(BUILDS)]
+    logs = [tmp_path / f"build{index}.log" for index in range(BUILDS)]
+    command = [sys.executable, "-m", "wetcap.cli", "build", str(ROOT / "specs" / "sar10.toml"), "--out"]
+
+    runs = []
+    try:
+        for out, log in zip(folders, logs):
+            with open(log, "w") as handle:
+                runs.append(subprocess.Popen(command + [str(out)], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT))
+        codes = [run.wait(timeout=600) for run in runs]
+    finally:
+        for run in runs:
+            if run.poll() is None:
+                run.kill()
+                run.wait()
+
+    failures = [f"{out.name} exited {code}\n{log.read_text()}" for out, log, code in zip(folders, logs, codes) if code != 0]
+    assert not failures, "\n".join(failures)
+
+    first = outputs(folders[0])
+    assert Path("gds", "cdac.gds") in first
+    assert Path("netlist", "cdac.spice") in first
+    for out in folders[1:]:
+        other = outputs(out)
+        assert sorted(other) == sorted(first)
+        for name in first:
+            assert other[name] == first[name], f"{out.name}/{name} differs from {folders[0].name}/{name}"

@@ -29,6 +29,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `wetcap build specs/sar10.toml` | every netlist and layout, one line a step with its time |
 | `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
+| `wetcap weights build/extracted/cdac.spice` | capacitance per unit of each branch, bus coupling, bottom-plate capacitance, the exact bridge and the DNL and INL of the nodal solve |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
 
