@@ -17,7 +17,7 @@ Magic couples two conductors only where one lies in front of an edge of the othe
 * The bottom plates leave on Metal4 lines from a Via4 in the plate border, up from the low row and down from the high row. They run only under grounded dummies.
 * Dummy top plates are tied to the TopMetal2 shield by one TopVia2 each, and the shield is tied to the Metal5 ring by two pads in the left margin. Dummy bottom plates are tied to the strip on their left. No dummy tie needs a wide gap, so the gaps are 1.2 um except the 4 um gap above the low row (the route) and the 2.5 um gap below it (the shield slits).
 
-The low row does not have this property at its ends, where the end units see a dummy instead of a top plate and the last unit carries the route's stub. A low unit weighs one sixteenth of a high unit, so the difference of 0.005 fF a unit in branch 3 moves its weight by 0.0006 LSB. The low units may sit off the centre of the high row because a change of the low units' size moves the low-side gain by about a tenth as much, while a change of the bridge moves it by about nine tenths (derivatives of the ratio Cbridge / (15 Cu + Cparasitic + Cbridge) at the drawn values).
+The low row does not have this property at its ends, where the end units see a dummy instead of a top plate and the last unit carries the route's stub. A low unit weighs one sixteenth of a high unit, so the difference of 0.005 fF a unit in branch 3 moves its weight by 0.0006 LSB. The low units may sit off the centre of the high row because a relative change of the low units' size moves the low-side gain by about a tenth of that change, while one of the bridge moves it by about nine tenths (derivatives of the ratio Cbridge / (15 Cu + Cparasitic + Cbridge) at the drawn values).
 
 The Metal3 buses run above the array (low branches) and below it (high branches), each with the largest branch nearest the array. A grounded Metal3 screen, tied to the Metal5 ring through a Via3 and Via4 stack, runs between every two neighbouring buses, so buses couple only where a Metal4 line crosses another bus. The shield is broken by a row of 2.8 um slits in the gap below the low row, which keeps every piece of TopMetal2 under the kit's 30 um slit limit (Slt.c.TM2). The slits stop 2 um short of the lowtop_p route, and no slit uncovers a MIM plate.
 
