@@ -108,7 +108,7 @@ class Half:
             y += self.plate + (ROW_GAPS[row - 1] if row > 0 else MARGIN_Y)
         self.height = y
 
-        # right margin sized for the widest bridge
+        # the lowtop_SIDE route keeps its spacing to the top plate of the widest bridge
         self.inner = self.left(self.columns - 1) + self.plate
         self.route_x = self.inner + (widest_bridge_um - (unit.width - 2 * unit.border)) - unit.top_inset + TM1_SPACE
         self.width = self.route_x + TM1_WIDTH + 0.6
@@ -143,6 +143,7 @@ class Half:
                 self.tap(slot)
         self.joints()
         self.flank_tie()
+        self.shield_ties()
         self.bridge_wiring()
         self.low_route()
         self.buses()
@@ -212,6 +213,7 @@ class Half:
         self.shape(L.TOPVIA1, box(via - TV1 / 2, y - TV1 / 2, via + TV1 / 2, y + TV1 / 2))
         self.shape(L.TOPMETAL1, box(via - TV1 / 2 - TV1_TM1, y - TM1_WIDTH / 2, left + self.unit.top_inset + 0.5, y + TM1_WIDTH / 2))
 
+    def shield_ties(self):
         # the shield and the dummy top plates reach avss through pads on the ring
         for row in (0, self.rows - 1):
             _, y = self.centre(row, 0)
