@@ -9,8 +9,16 @@ $(VENV)/installed: pyproject.toml
 	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
+# run as a module from the project's root, so that a copy of the project builds from its own sources
 build: $(VENV)/installed
-	$(VENV)/bin/wetcap build $(SPEC)
+	$(PYTHON) -m wetcap.cli build $(SPEC)
+
+rules: build
+	$(PYTHON) rules/shield.py build/gds/cdac.gds
+
+carries: build
+	signoff extract signoff/sar10.toml cdac
+	$(PYTHON) -m wetcap.cli carries build/extracted/cdac.spice
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
@@ -21,4 +29,4 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: all build test signoff clean
+.PHONY: all build rules carries test signoff clean

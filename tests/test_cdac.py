@@ -35,7 +35,8 @@ def test_unit_from_kit_density():
 
 def test_netlist_counts():
     rows = devices(netlist.cdac(SPEC))
-    assert len(rows) == 2 * len(array.ROWS) * SPEC.row_units
+    # every site of both halves, and a bridge beyond each high row
+    assert len(rows) == 2 * len(array.ROWS) * SPEC.row_units + 2
     for side in array.SIDES:
         count = collections.Counter(row[2] for row in rows if row[1] in (f"top_{side}", f"lowtop_{side}") and row[2].startswith("bot"))
         assert [count[f"bot_{side}{k}"] for k in range(9)] == [1, 2, 4, 8, 1, 2, 4, 8, 16]
@@ -45,12 +46,12 @@ def test_netlist_counts():
         bridge = [row for row in rows if row[0] == f"C{side}bridge"]
         assert [row[1:3] for row in bridge] == [[f"top_{side}", f"lowtop_{side}"]]
         flanks = [row for row in rows if "flank" in row[0]]
-        assert len(flanks) == 2 and all(row[1] == row[2] for row in flanks)
+        assert len(flanks) == 4 and all(row[1] == row[2] for row in flanks)
     dummies = [row for row in rows if "dummy" in row[0]]
     assert all(row[1] == row[2] == "avss" for row in dummies)
 
 
-@pytest.mark.parametrize("parasitic, expected", [(30.0, 62.0), (100.0, 60.0 + 100 / 15)])
+@pytest.mark.parametrize("parasitic, expected", [(30.0, 29.0), (100.0, 27.0 + 100 / 15)])
 def test_bridge_grows_with_parasitic(parasitic, expected):
     wider = spec.Spec(**{**SPEC.__dict__, "bridge_parasitic_ff": parasitic})
     sizes = array.sizes(wider)
@@ -79,35 +80,55 @@ def test_every_branch_centred(kind):
 def test_high_row_ends():
     high = array.ROWS.index("high")
     roles = [slot.role for slot in array.slots(SPEC) if slot.row == high]
-    assert roles == ["flank"] + ["unit"] * SPEC.high_units + ["bridge"]
+    assert roles == ["flank"] + ["unit"] * SPEC.high_units + ["flank", "bridge"]
 
 
-def window(layout, top, spec_layer, frame):
-    region = db.Region(top.begin_shapes_rec(layout.layer(*spec_layer))) & db.Region(frame)
-    return region.moved(-frame.left, -frame.bottom)
+def extracted_nets(layout, top, conductors):
+    connectivity = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = [connectivity.make_layer(layout.layer(*spec_layer), f"l{index}") for index, spec_layer in enumerate(conductors)]
+    for index, region in enumerate(regions):
+        connectivity.connect(region)
+        if index:
+            connectivity.connect(regions[index - 1], region)
+    connectivity.extract_netlist()
+    return connectivity, regions
 
 
-def test_every_high_unit_sees_the_same_metal(built):
-    # Magic couples plates within 8 um, so every high unit must see the same shapes that far out
+def test_every_high_unit_sees_the_same_top_plate_metal(built):
+    # Magic couples a plate only to what lies in front of one of its edges, out to 8 um; every high
+    # unit must find the same top_p metal there, on TopMetal1 and MIM
     layout = db.Layout()
     layout.read(str(built / "gds" / "cdac.gds"))
     top = layout.top_cell()
-    half = next(cell for cell in layout.each_cell() if cell.name == "cdac_half")
-    plates = db.Region(half.begin_shapes_rec(layout.layer(*L.MIM)))
+    top.flatten(True)
+    stack = [L.METAL5, L.TOPVIA1, L.TOPMETAL1]
+    connectivity, regions = extracted_nets(layout, top, stack)
+    label = next(shape.text for shape in top.shapes(layout.layer(*L.text(L.TOPMETAL1))).each() if shape.text.string == "top_p")
+    net = connectivity.probe_net(regions[2], label.trans.disp)
+    high_plate = connectivity.shapes_of_net(net, regions[2], True)
+    mim = db.Region(top.begin_shapes_rec(layout.layer(*L.MIM)))
+    vmim = db.Region(top.begin_shapes_rec(layout.layer(*L.VMIM)))
+    high_mim = mim.interacting(vmim.interacting(high_plate))
+
+    plates = db.Region(top.begin_shapes_rec(layout.layer(*L.METAL5)))
     high = array.ROWS.index("high")
     units = [slot for slot in array.slots(SPEC) if slot.row == high and slot.role == "unit"]
-    row_plates = sorted((polygon.bbox() for polygon in plates.each()), key=lambda b: (-b.bottom, b.left))
-    ordered = row_plates[high * SPEC.row_units:(high + 1) * SPEC.row_units]
-    assert len({b.bottom for b in ordered}) == 1
-    reach = 8600
-    views = {}
+    boxes = [polygon.bbox() for polygon in mim.each()]
+    bottoms = sorted({b.bottom for b in boxes}, reverse=True)
+    assert len(bottoms) == len(array.ROWS)
+    row = sorted((b for b in boxes if b.bottom == bottoms[high]), key=lambda b: b.left)[:SPEC.row_units]
+    halo = cdac.um(cdac.HALO)
+    views = []
     for slot in units:
-        plate = ordered[slot.column].enlarged(reach, reach)
-        views[slot.column] = tuple(window(layout, half, spec_layer, plate) for spec_layer in (L.METAL5, L.MIM, L.TOPVIA1, L.TOPMETAL1))
-    first = views[units[0].column]
-    for column, view in views.items():
-        for layer_index, (a, b) in enumerate(zip(first, view)):
-            assert (a ^ b).is_empty(), (column, layer_index)
+        plate = row[slot.column].enlarged(cdac.um(0.6), cdac.um(0.6))
+        assert not (plates & db.Region(plate)).is_empty()
+        cross = db.Region(plate.enlarged(halo, 0)) + db.Region(plate.enlarged(0, halo))
+        view = [((region & cross) - db.Region(plate)).moved(-plate.left, -plate.bottom) for region in (high_plate, high_mim)]
+        views.append((slot.column, view))
+    first = views[0][1]
+    for column, view in views:
+        for a, b in zip(first, view):
+            assert (a ^ b).is_empty(), column
 
 
 def test_builds_repeat(built, tmp_path):
@@ -176,13 +197,7 @@ CONDUCTORS = [L.METAL3, L.VIA3, L.METAL4, L.VIA4, L.METAL5, L.TOPVIA1, L.TOPMETA
 
 def port_nets(layout, top):
     top.flatten(True)
-    connectivity = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regions = [connectivity.make_layer(layout.layer(*spec_layer), f"l{index}") for index, spec_layer in enumerate(CONDUCTORS)]
-    for index, region in enumerate(regions):
-        connectivity.connect(region)
-        if index:
-            connectivity.connect(regions[index - 1], region)
-    connectivity.extract_netlist()
+    connectivity, regions = extracted_nets(layout, top, CONDUCTORS)
     nets = {}
     for spec_layer, region in zip(CONDUCTORS, regions):
         for shape in top.shapes(layout.layer(*L.text(spec_layer))).each():

@@ -225,15 +225,41 @@ def test_transitions_agree_with_bisection_on_the_sar_model(tmp_path):
     assert abs(result.dnl[32 - 1]) > 0.3
 
 
-@pytest.mark.parametrize("top_weight, fails", [(255, True), (256, False)])
-def test_missing_code_fails(top_weight, fails):
-    # the branch 8 carry is top_weight - 255 wide, exactly zero at 255
-    weights = [top_weight] + [2**k for k in range(7, -1, -1)]
-    if fails:
-        with pytest.raises(nodal.NodalError, match="code 512 does not rise"):
-            nodal.linearity(weights)
-    else:
-        assert np.abs(nodal.linearity(weights).dnl).max() < 1e-12
+@pytest.mark.parametrize("top_weight", [254.6, 255.0])
+def test_missing_codes_count_as_minus_one(top_weight):
+    # the branch 8 carry is top_weight - 255 wide, so codes go missing at and below 255
+    weights = np.array([top_weight] + [2**k for k in range(7, -1, -1)]) / 511
+    result = nodal.linearity(weights)
+    assert result.dnl.min() == pytest.approx(-1.0, abs=1e-12)
+    lsb = (bisected_transition(1023, weights) - bisected_transition(1, weights)) / 1022
+    for code in (510, 511, 512, 513):
+        width = bisected_transition(code + 1, weights) - bisected_transition(code, weights)
+        assert result.dnl[code - 1] == pytest.approx(width / lsb - 1, abs=1e-9)
+
+
+def test_low_side_twice_too_heavy_leaves_codes_missing():
+    # the low branches weigh twice their share, as with a bridge of two units
+    weights = np.array([2**k for k in range(8, 3, -1)] + [2.0 * 2**k for k in range(3, -1, -1)]) / 511
+    result = nodal.linearity(weights)
+    lsb = (bisected_transition(1023, weights) - bisected_transition(1, weights)) / 1022
+    for code in (29, 30, 31, 32, 33, 479, 480):
+        width = bisected_transition(code + 1, weights) - bisected_transition(code, weights)
+        assert result.dnl[code - 1] == pytest.approx(width / lsb - 1, abs=1e-9)
+    assert result.dnl.min() == pytest.approx(-1.0)
+
+
+def test_whole_code_list_matches_a_fine_ramp():
+    # second method over every code: a ramp of 64 points an LSB through the loop of Eq. (2)
+    weights = np.array([256.4, 127.8, 64.1, 31.9, 16.2, 7.9, 4.05, 2.0, 1.02]) / 511
+    result = nodal.linearity(weights)
+    ramp = np.linspace(-1.01, 1.01, 64 * 1024) + 1e-7 / 3
+    reached = np.array([paper.sar_code(value, 1.0, weights) for value in ramp])
+    assert np.all(np.diff(reached) >= 0)
+    assert np.array_equal(nodal.codes(ramp, weights), reached)
+    rising = np.flatnonzero(np.diff(reached)) + 1
+    for index in rising:
+        for code in range(reached[index - 1] + 1, reached[index] + 1):
+            assert ramp[index - 1] < result.transitions[code - 1] <= ramp[index]
 
 
 def test_wrong_weight_count_fails():

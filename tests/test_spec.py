@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from wetcap import array, cli, spec
+from wetcap import array, bridge, cli, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "sar10.toml"
@@ -27,8 +27,11 @@ def test_product_spec_loads():
 
 
 def test_bridge_takes_parasitic_over_fifteen(tmp_path):
-    path = edited(tmp_path, {"replace": "bridge_parasitic_ff = 34.0", "with": "bridge_parasitic_ff = 30.0"})
-    assert array.bridge_ff(spec.load(path)) == pytest.approx(62.0)
+    path = tmp_path / "sar10.toml"
+    path.write_text(SPEC.read_text())
+    bridge.write(path, 30.0)
+    converter = spec.load(path)
+    assert array.bridge_ff(converter) == pytest.approx(converter.unit_cap_ff + 2.0)
 
 
 @pytest.mark.parametrize("name", sorted(EDITS))

@@ -33,10 +33,11 @@ def nested(count, first_branch):
 def slots(spec):
     """Every site of one half, with the inner edge on the right.
 
-    The high row holds its units between a flank at the outer end and the bridge at the
-    inner end. Both carry top-plate metal on top_SIDE, so the two end units see the same
-    neighbours as every other high unit. The low units sit towards the inner end, one
-    dummy short of it, which keeps the route from their top plates to the bridge short.
+    The high row holds its units between two flanks, shorted sites with both plates on
+    top_SIDE, so the two end units see the same neighbours as every other high unit. The
+    bridge stands beyond the inner flank, one column outside the array. The low units sit
+    towards the inner end, one dummy short of it, which keeps the route from their top
+    plates to the bridge short.
     """
     columns = spec.row_units
     high = array_row("high")
@@ -59,12 +60,11 @@ def slots(spec):
         for column in range(columns):
             if column in used:
                 placed.append(Slot(row, column, "unit", used[column]))
-            elif row == high and column == last + 1:
-                placed.append(Slot(row, column, "bridge"))
-            elif row == high and column == first - 1:
+            elif row == high and column in (first - 1, last + 1):
                 placed.append(Slot(row, column, "flank"))
             else:
                 placed.append(Slot(row, column, "dummy"))
+    placed.append(Slot(high, columns, "bridge"))
     return placed
 
 
@@ -79,8 +79,7 @@ def bridge_ff(spec):
 def sizes(spec):
     """Drawn sides of the unit and the bridge in um, and their capacitance in fF.
 
-    The bridge keeps the unit's height and grows in width only, so that it stays in its
-    row at every value.
+    The bridge keeps the unit's height and grows in width only, away from the array.
     """
     unit = kit.mim_side_um(spec.unit_cap_ff, spec.grid_um, spec.kit)
     width = kit.mim_width_um(bridge_ff(spec), unit, spec.grid_um, spec.kit)

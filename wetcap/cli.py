@@ -1,7 +1,13 @@
 import argparse
 import sys
 
-from . import build, extracted, kit, nodal, spec
+import numpy as np
+
+from . import bridge, build, dnl, extracted, kit, mismatch, nodal, paper, spec
+
+
+ERRORS = (spec.SpecError, kit.KitError, extracted.NetlistError, nodal.NodalError, mismatch.MismatchError,
+          bridge.BridgeError, dnl.BenchError)
 
 
 def main(argv=None):
@@ -16,34 +22,74 @@ def main(argv=None):
     weights = commands.add_parser("weights", help="branch weights, bridge and DNL of the split array in an extracted netlist")
     weights.add_argument("netlist", help="extracted netlist, e.g. build/extracted/cdac.spice")
     weights.add_argument("--side", choices=nodal.SIDES, help="print the tables of one side only (default both)")
+    unit = commands.add_parser("unit", help="unit capacitor from a Monte Carlo of the kit's cap_cmim mismatch")
+    unit.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
+    correction = commands.add_parser("bridge", help="set the bridge from at most three extractions at tt")
+    correction.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
+    correction.add_argument("--write", action="store_true", help="write the result into the specification and build it")
+    carries = commands.add_parser("carries", help="DNL at every xxxxx1111 code of an extracted array, in ngspice at tt")
+    carries.add_argument("netlist", help="extracted netlist, e.g. build/extracted/cdac.spice")
+    carries.add_argument("--out", default="build/carries", help="run folder (default build/carries)")
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "weights":
-        try:
-            _weights(arguments.netlist, arguments.side)
-        except (extracted.NetlistError, nodal.NodalError, kit.KitError) as error:
-            print(f"wetcap: {error}", file=sys.stderr)
-            return 2
-        return 0
-
-    if arguments.command == "parasitic":
-        try:
-            for net in arguments.net:
-                print(f"{net} = {extracted.to_ground(arguments.netlist, net) * 1e15:.2f} fF")
-        except extracted.NetlistError as error:
-            print(f"wetcap: {error}", file=sys.stderr)
-            return 2
-        return 0
-
-
+    handlers = {
+        "build": lambda: _build(arguments.spec, arguments.out),
+        "parasitic": lambda: _parasitic(arguments.netlist, arguments.net),
+        "weights": lambda: _weights(arguments.netlist, arguments.side),
+        "unit": lambda: _unit(spec.load(arguments.spec)),
+        "bridge": lambda: _bridge(arguments.spec, arguments.write),
+        "carries": lambda: _carries(arguments.netlist, arguments.out),
+    }
     try:
-        converter = spec.load(arguments.spec)
-        print(f"{'spec':<16} {converter.name} from {arguments.spec}")
-        build.run(converter, arguments.out)
-    except (spec.SpecError, kit.KitError) as error:
+        return handlers[arguments.command]() or 0
+    except ERRORS as error:
         print(f"wetcap: {error}", file=sys.stderr)
         return 2
-    return 0
+
+
+def _build(path, out):
+    converter = spec.load(path)
+    print(f"{'spec':<16} {converter.name} from {path}")
+    build.run(converter, out)
+
+
+def _parasitic(path, nets):
+    for net in nets:
+        print(f"{net} = {extracted.to_ground(path, net) * 1e15:.2f} fF")
+
+
+def _bridge(path, write):
+    converter = spec.load(path)
+    print(f"{'extraction':>10} {'parasitic fF':>12} {'drawn fF':>9} {'exact fF':>9}")
+    chosen, steps, settled = bridge.correct(converter, bridge.extract_exact)
+    for number, step in enumerate(steps, 1):
+        print(f"{number:>10} {step.parasitic_ff:>12.2f} {step.drawn_ff:>9.4f} {step.exact_ff:>9.4f}")
+    grid = bridge.grid_step_ff(chosen)
+    if settled:
+        print(f"settled: the next bridge moves less than one grid step ({grid:.4f} fF)")
+    else:
+        print(f"not settled after {len(steps)} extractions; the last value has not been extracted")
+    print(f"bridge_parasitic_ff = {chosen.bridge_parasitic_ff:.2f}")
+    if write:
+        bridge.write(path, chosen.bridge_parasitic_ff)
+        build.run(spec.load(path), "build", echo=lambda line: None)
+        print(f"written to {path} and built")
+
+
+def _carries(path, out):
+    found = dnl.carries(path, out, kit.model_dir())
+    past = {code: value for code, value in found.items() if abs(value) > dnl.CARRY_LIMIT_LSB}
+    code, value = max(found.items(), key=lambda item: abs(item[1]))
+    print(f"largest |DNL| at an xxxxx1111 code: {value:+.4f} LSB at code {code}")
+    if not past:
+        print(f"no xxxxx1111 code past {dnl.CARRY_LIMIT_LSB} LSB")
+        return 0
+    if len(past) == len(found):
+        print(f"|DNL| past {dnl.CARRY_LIMIT_LSB} LSB at every one of the {len(found)} xxxxx1111 codes")
+    else:
+        print(f"|DNL| past {dnl.CARRY_LIMIT_LSB} LSB at {len(past)} of the {len(found)} xxxxx1111 codes: "
+              + ", ".join(str(code) for code in sorted(past)))
+    return 1
 
 
 def _weights(path, only):
@@ -77,6 +123,37 @@ def _weights(path, only):
     for name, result in (("drawn bridge", drawn), ("exact bridge", binary)):
         (dnl_code, dnl), (inl_code, inl) = result.worst_dnl, result.worst_inl
         print(f"{name}: largest |DNL| {dnl:+.3f} LSB at code {dnl_code}, largest |INL| {inl:+.3f} LSB at code {inl_code}")
+
+
+def _unit(converter):
+    runs = {}
+
+    def run(unit_ff):
+        if unit_ff not in runs:
+            runs[unit_ff] = mismatch.monte_carlo(unit_ff, converter.grid_um, kit=converter.kit)
+        return runs[unit_ff]
+
+    choice = mismatch.choose(lambda unit_ff: run(unit_ff).worst_dnl)
+    seeds = mismatch.SEEDS
+    print(f"seeds {seeds[0]} to {seeds[-1]}, top-plate wiring {mismatch.LOW_PARASITIC_FF} fF low side "
+          f"and {mismatch.HIGH_PARASITIC_FF} fF high side, exact bridge")
+    print(f"{'Cu fF':>6} {'side um':>8} {'drawn fF':>9} {'sigma %':>8}   {'|DNL| median':>12} {'90th':>6} {'worst':>6}   {'worst |INL|':>11}")
+    for unit_ff in sorted({*mismatch.TABLE_FF, choice.unit_ff}):
+        result = run(unit_ff)
+        largest = result.largest_dnl
+        print(f"{unit_ff:>6} {result.drawn.side_um:>8.3f} {result.drawn.unit_ff:>9.3f} {result.drawn.sigma * 100:>8.4f}   "
+              f"{np.median(largest):>12.3f} {np.percentile(largest, 90):>6.3f} {result.worst_dnl:>6.3f}   {result.worst_inl:>11.3f}")
+
+    chosen = run(choice.unit_ff)
+    worst = max(chosen.samples, key=lambda sample: abs(sample.dnl))
+    print(f"chosen Cu = {choice.unit_ff} fF, smallest from {mismatch.GRID_FF[0]} to {mismatch.GRID_FF[-1]} fF in 1 fF steps "
+          f"with a worst |DNL| of at most {mismatch.TARGET_LSB} LSB: {choice.worst_lsb:.4f} LSB (seed {worst.seed}, code {worst.dnl_code})")
+    if choice.below_ff is not None:
+        print(f"next grid point down, {choice.below_ff} fF: {choice.below_lsb:.4f} LSB")
+    print(f"kT/C of 32 drawn units at 125 C, differential: {mismatch.sampling_noise_v(chosen.drawn.unit_ff) * 1e3:.4f} mV rms "
+          f"({mismatch.sampling_noise_v(60) * 1e3:.4f} mV at 60 fF)")
+    print(f"Eq. (8) at the drawn {chosen.drawn.unit_ff:.3f} fF with {mismatch.LOW_PARASITIC_FF} fF on the low side: "
+          f"{paper.split_dnl(chosen.drawn.unit_ff, mismatch.LOW_PARASITIC_FF):.4f} LSB without the bridge correction")
 
 
 if __name__ == "__main__":

@@ -38,11 +38,11 @@ def _microns(name, text, where):
 
 
 @functools.cache
-def _device_farads(width_um, length_um):
-    return kit.mim_cap_ff(width_um, length_um) * 1e-15
+def _device_farads(width_um, length_um, corner):
+    return kit.mim_cap_ff(width_um, length_um, corner=corner) * 1e-15
 
 
-def _device(words, where):
+def _device(words, where, corner):
     nets = [word for word in words[1:] if "=" not in word]
     parameters = [word for word in words[1:] if "=" in word]
     if len(nets) != 3 or nets[-1].lower() != DEVICE:
@@ -64,7 +64,7 @@ def _device(words, where):
 
     width = _microns("w", given["w"], where)
     length = _microns("l", given["l"], where)
-    return nets[0], nets[1], int(multiplier) * _device_farads(width, length)
+    return nets[0], nets[1], int(multiplier) * _device_farads(width, length, corner)
 
 
 def _statements(lines, path):
@@ -84,7 +84,7 @@ def _statements(lines, path):
     return statements
 
 
-def _parse(path, with_devices):
+def _parse(path, with_devices, corner="typ"):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -111,7 +111,7 @@ def _parse(path, with_devices):
         elif not with_devices and head[0] in "xrm":
             continue
         elif head[0] == "x":
-            first, second, farads = _device(words, where)
+            first, second, farads = _device(words, where, corner)
             # a device with both plates on one net stores no charge
             if first != second:
                 devices.append((first, second, farads))
@@ -132,9 +132,13 @@ def wiring(path):
     return capacitors
 
 
-def netlist(path):
-    """Wiring capacitors and cap_cmim devices of an extracted netlist, each as (net, net, farads)."""
-    parsed = _parse(path, with_devices=True)
+def netlist(path, corner="typ"):
+    """Wiring capacitors and cap_cmim devices of an extracted netlist, each as (net, net, farads).
+
+    The devices take the kit's MIM density at the given capacitance corner (typ, bcs or wcs). The
+    wiring has no corner, because Magic extracts it at one.
+    """
+    parsed = _parse(path, with_devices=True, corner=corner)
     if not parsed.wiring and not parsed.devices:
         raise NetlistError(f"{path}: no capacitors found")
     return parsed

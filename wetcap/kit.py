@@ -64,8 +64,8 @@ def mim_width_um(cap_ff, length_um, grid_um, kit="ihp-sg13g2"):
     return round(width / grid_um) * grid_um
 
 
-def mim_cap_ff(width_um, length_um, kit="ihp-sg13g2"):
-    area, perimeter = mim_density(kit)
+def mim_cap_ff(width_um, length_um, kit="ihp-sg13g2", corner="typ"):
+    area, perimeter = mim_density(kit, corner)
     return (area * width_um * length_um + 2 * perimeter * (width_um + length_um)) * 1e15
 
 

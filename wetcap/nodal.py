@@ -158,13 +158,38 @@ class Side:
         return plates
 
 
-def sides(path, names=SIDES):
-    parsed = extracted.netlist(path)
+def sides(path, names=SIDES, corner="typ"):
+    parsed = extracted.netlist(path, corner)
     return [Side(path, name, parsed) for name in names]
 
 
 def differential_weights(halves, bridge=None):
     return np.mean([half.weights(bridge) for half in halves], axis=0)
+
+
+def branch_weights(capacitances, bridge, low_ground=0.0, high_ground=0.0):
+    """Step of the high top plate for a unit step of each bottom plate, branch 8 first.
+
+    capacitances holds each branch's capacitance to its own top plate, branch 0 first, and
+    low_ground and high_ground are the top plates' wiring to ground, all in one unit.
+    """
+    capacitances = np.asarray(capacitances, dtype=float)
+    if capacitances.shape != (BRANCH_COUNT,) or not np.all(np.isfinite(capacitances)) or not np.all(capacitances > 0):
+        raise NodalError(f"expected {BRANCH_COUNT} positive branch capacitances, got {capacitances!r}")
+    if not bridge > 0:
+        raise NodalError(f"bridge must be positive, got {bridge!r}")
+    if not (low_ground >= 0 and high_ground >= 0):
+        raise NodalError(f"top-plate wiring must not be negative, got {low_ground!r} and {high_ground!r}")
+
+    low, high = capacitances[:LOW_BRANCHES], capacitances[LOW_BRANCHES:]
+    matrix = np.array([
+        [low.sum() + low_ground + bridge, -bridge],
+        [-bridge, high.sum() + high_ground + bridge],
+    ])
+    drive = np.zeros((2, BRANCH_COUNT))
+    drive[0, :LOW_BRANCHES] = low
+    drive[1, LOW_BRANCHES:] = high
+    return np.linalg.solve(matrix, drive)[1][::-1]
 
 
 def exact_bridge(halves):
@@ -200,12 +225,41 @@ def transitions(weights_msb_first):
     return thresholds[np.arange(len(codes)), parting]
 
 
-def linearity(weights_msb_first):
+def codes(inputs, weights_msb_first):
+    """Output codes of the loop of Eq. (2) for the given inputs, with a decision of 1 where the input reaches the threshold."""
+    weights = np.asarray(weights_msb_first, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+
+    # thresholds summed in the order that transitions() sums them, so that an input equal to one is decided alike
+    threshold = np.zeros(inputs.shape)
+    code = np.zeros(inputs.shape, dtype=int)
+    for depth in range(BRANCH_COUNT + 1):
+        decision = inputs >= threshold
+        code = 2 * code + decision
+        if depth < BRANCH_COUNT:
+            threshold = threshold + np.where(decision, weights[depth], -weights[depth])
+    return code
+
+
+def edges(weights_msb_first):
+    """Lowest input of each code from 1 to 1023, found among the decision thresholds.
+
+    Where a lower branch outweighs a higher one, codes go missing and the thresholds no longer
+    rise with the code, so each edge is the first threshold at which the loop reaches that code.
+    """
     levels = transitions(weights_msb_first)
-    falls = np.flatnonzero(np.diff(levels) <= 0)
-    if falls.size:
-        code = falls[0] + 2
-        raise NodalError(f"transition into code {code} does not rise above the one into code {code - 1}, a missing or non-monotonic code")
+    ordered = np.unique(levels)
+    reached = codes(ordered, weights_msb_first)
+    if np.any(np.diff(reached) < 0):
+        raise NodalError("the codes of the loop fall as the input rises")
+    found = np.searchsorted(reached, np.arange(1, CODES), side="left")
+    if found[-1] >= len(ordered):
+        raise NodalError("the loop never reaches code 1023")
+    return ordered[found]
+
+
+def linearity(weights_msb_first):
+    levels = edges(weights_msb_first)
 
     # endpoint line taken about its midpoint so that mirrored codes get INL of exactly opposite sign
     lsb = (levels[-1] - levels[0]) / (CODES - 2)

@@ -1,17 +1,17 @@
 # each case edits one line of specs/sar10.toml; "error" is the key that the message must name
 
 [unit_below]
-replace = "unit_cap_ff = 60.0"
+replace = "unit_cap_ff = 27.0"
 with = "unit_cap_ff = 9.99"
 error = "array.unit_cap_ff"
 
 [unit_above]
-replace = "unit_cap_ff = 60.0"
+replace = "unit_cap_ff = 27.0"
 with = "unit_cap_ff = 500.01"
 error = "array.unit_cap_ff"
 
 [unit_text]
-replace = "unit_cap_ff = 60.0"
+replace = "unit_cap_ff = 27.0"
 with = "unit_cap_ff = \"60\""
 error = "array.unit_cap_ff"
 

@@ -16,7 +16,7 @@ JOINT = 2.0
 EXIT = 2.0
 TM1_WIDTH = 1.64
 TM1_SPACE = 1.64
-STUB_OFFSET = 0.8
+TM1_OVER_MIM = 0.015
 
 # TopVia1, TopVia2 and their enclosures
 TV1 = 0.42
@@ -42,6 +42,10 @@ HOLE_BRIDGE = 2.0
 HOLE_EDGE = 2.5
 HOLE_CLEAR = 2.0
 CENTRE_GAP = 10.0
+
+# Magic's side halo in the kit's extraction rules; top-plate metal that differs between the
+# high units stays further than this from every one of them
+HALO = 8.0
 
 # largest bridge the generator must draw, Cu + 100 fF / 15
 BRIDGE_PARASITIC_MAX_FF = specs.SCHEMA["array"]["bridge_parasitic_ff"][2]
@@ -72,8 +76,10 @@ class Cmim:
                 raise kit.KitError(f"cmim PCell drew nothing on {spec}")
             return found
 
+        # the PCell's TopMetal1 covers only its via array, so the whole MIM is covered as at 6.27 um
         plate = extent(L.METAL5)
         mim = extent(L.MIM)
+        self.cell.shapes(layout.layer(*L.TOPMETAL1)).insert(mim.enlarged(um(TM1_OVER_MIM), um(TM1_OVER_MIM)))
         self.width = plate.width() / 1000.0
         self.height = plate.height() / 1000.0
         self.border = (mim.left - plate.left) / 1000.0
@@ -108,9 +114,10 @@ class Half:
             y += self.plate + (ROW_GAPS[row - 1] if row > 0 else MARGIN_Y)
         self.height = y
 
-        # the lowtop_SIDE route keeps its spacing to the top plate of the widest bridge
+        # the bridge stands one column outside the array, and the lowtop_SIDE route clears the widest bridge
         self.inner = self.left(self.columns - 1) + self.plate
-        self.route_x = self.inner + (widest_bridge_um - (unit.width - 2 * unit.border)) - unit.top_inset + TM1_SPACE
+        grown = widest_bridge_um - (unit.width - 2 * unit.border)
+        self.route_x = self.left(self.columns) + self.plate + grown - unit.top_inset + TM1_SPACE
         self.width = self.route_x + TM1_WIDTH + 0.6
         self.low_tracks = {}
         self.high_tracks = {}
@@ -204,14 +211,24 @@ class Half:
             self.shape(L.TOPMETAL1, box(start, y - JOINT / 2, end, y + JOINT / 2))
 
     def flank_tie(self):
-        # the flank's plates are both on top_SIDE, joined by one TopVia1 in the left margin
-        flank = next(slot for slot in self.sites.values() if slot.role == "flank")
-        left = self.left(flank.column)
-        _, y = self.centre(flank.row, flank.column)
+        # each flank has both plates on top_SIDE, joined by one TopVia1 outside the first unit's reach
+        flanks = sorted((slot for slot in self.sites.values() if slot.role == "flank"), key=lambda slot: slot.column)
+        outer, inner = flanks
+        left = self.left(outer.column)
+        _, y = self.centre(outer.row, outer.column)
         via = left - 0.7
         self.shape(L.METAL5, box(via - TV1 / 2 - TV1_M5, y - TV1 / 2 - TV1_M5, left + 0.1, y + TV1 / 2 + TV1_M5))
         self.shape(L.TOPVIA1, box(via - TV1 / 2, y - TV1 / 2, via + TV1 / 2, y + TV1 / 2))
-        self.shape(L.TOPMETAL1, box(via - TV1 / 2 - TV1_TM1, y - TM1_WIDTH / 2, left + self.unit.top_inset + 0.5, y + TM1_WIDTH / 2))
+
+        # shaped as a joint, out past the first unit's halo, so that the first unit sees what the others see
+        reach = min(via - TV1 / 2 - TV1_TM1, self.left(outer.column + 1) - HALO - 0.1)
+        self.shape(L.TOPMETAL1, box(reach, y - JOINT / 2, left + self.unit.top_inset + 0.5, y + JOINT / 2))
+
+        # the inner flank's via sits under its joint to the bridge, which covers it
+        right = self.left(inner.column) + self.plate
+        via = right + TV1_M5 + TV1 / 2
+        self.shape(L.METAL5, box(right - 0.1, y - TV1 / 2 - TV1_M5, via + TV1 / 2 + TV1_M5, y + TV1 / 2 + TV1_M5))
+        self.shape(L.TOPVIA1, box(via - TV1 / 2, y - TV1 / 2, via + TV1 / 2, y + TV1 / 2))
 
     def shield_ties(self):
         # the shield and the dummy top plates reach avss through pads on the ring
@@ -227,28 +244,27 @@ class Half:
         slot = next(slot for slot in self.sites.values() if slot.role == "bridge")
         left, bottom = self.left(slot.column), self.bottoms[slot.row]
         right = left + self.bridge.width
+        _, middle = self.centre(slot.row, slot.column)
 
-        # the PCell's TopMetal1 covers only its via array, so cover the whole MIM as a unit's does
-        inset = self.unit.top_inset
-        self.shape(L.TOPMETAL1, box(left + inset, bottom + inset, right - inset, bottom + self.bridge.height - inset))
+        # top_SIDE leaves at the height of a joint, so the last unit sees a joint beyond the bridge
+        self.exit_y = middle
+        self.shape(L.TOPMETAL1, box(right - self.unit.top_inset - 0.5, middle - JOINT / 2, self.width, middle + JOINT / 2))
 
-        # top_SIDE leaves along the lower part of the bridge
-        low = bottom + inset
-        self.exit_y = low + EXIT / 2
-        self.shape(L.TOPMETAL1, box(right - inset - 0.5, low, self.width, low + EXIT))
-
-        # lowtop_SIDE from the bridge's Metal5 up the route
-        via_y = low + EXIT + TM1_SPACE + TV1_TM1 + TV1 / 2
+        # lowtop_SIDE from the bridge's Metal5, above the exit, to the foot of the route
+        top = bottom + self.plate
+        via_y = middle + JOINT / 2 + TM1_SPACE + TV1_TM1 + TV1 / 2
         via_x = self.route_x + TV1_TM1 + TV1 / 2
-        self.shape(L.METAL5, box(right - 0.1, via_y - TV1 / 2 - TV1_M5, via_x + TV1 / 2 + TV1_M5, via_y + TV1 / 2 + TV1_M5))
+        leg = TV1 + 2 * TV1_M5
+        self.shape(L.METAL5, box(right - 0.1, top - leg, via_x + leg / 2, top))
+        self.shape(L.METAL5, box(via_x - leg / 2, top - leg, via_x + leg / 2, via_y + leg / 2))
         self.shape(L.TOPVIA1, box(via_x - TV1 / 2, via_y - TV1 / 2, via_x + TV1 / 2, via_y + TV1 / 2))
         self.route_bottom = via_y - TV1 / 2 - TV1_TM1
 
     def stub_x(self):
+        # flush with the right edge of the last low unit's top plate, clear of its Metal4 line
         low = array.array_row("low")
         last = max(slot.column for slot in self.sites.values() if slot.row == low and slot.role == "unit")
-        x, _ = self.centre(low, last)
-        return x + STUB_OFFSET
+        return self.left(last) + self.plate - self.unit.top_inset - TM1_WIDTH
 
     def low_route(self):
         low = array.array_row("low")

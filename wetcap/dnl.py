@@ -1,0 +1,168 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import nodal, paper
+
+SIDES = ("p", "n")
+BRANCHES = range(nodal.BRANCH_COUNT)
+FREQUENCY = "1meg"
+# every node gets 1e-15 S to ground, so the floating top plates have an operating point
+RSHUNT = "1e15"
+NGSPICE_TIMEOUT = 300
+CARRY_LIMIT_LSB = 0.5
+
+_WEIGHT = re.compile(r"^weight_(bot_[pn][0-9])_(top_[pn]) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def ports():
+    names = ["top_p", "top_n"]
+    for side in SIDES:
+        names += [f"bot_{side}{branch}" for branch in BRANCHES]
+    return names + ["avss"]
+
+
+def deck(header, netlist):
+    """ngspice deck that steps each bottom plate alone and reads both high-side top plates."""
+    lines = [
+        "* dnl bench: branch weights of the extracted split array",
+        f".include {header}",
+        f".include {netlist}",
+        f"xdut {' '.join(ports())} cdac",
+        "vavss avss 0 dc 0",
+    ]
+    lines += [f"v{side}{branch} bot_{side}{branch} 0 dc 0 ac 0" for side in SIDES for branch in BRANCHES]
+    lines += [f".option rshunt={RSHUNT}", ".control", "set noaskquit", "set numdgt=12"]
+    for side in SIDES:
+        for branch in BRANCHES:
+            source = f"v{side}{branch}"
+            lines += [
+                f"alter @{source}[acmag] = 1",
+                f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                *(line for top in SIDES for line in (
+                    f"let weight_bot_{side}{branch}_top_{top} = real(v(top_{top}))",
+                    f"print weight_bot_{side}{branch}_top_{top}",
+                )),
+                f"alter @{source}[acmag] = 0",
+            ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_weights(text):
+    """Weights of each side, branch 8 first, from the bench's ngspice output."""
+    found = {}
+    for line in text.splitlines():
+        match = _WEIGHT.match(line.strip())
+        if match:
+            bottom, top, value = match.groups()
+            number = float(value)
+            if not math.isfinite(number):
+                raise BenchError(f"weight of {bottom} at {top} is {value}")
+            found[(bottom, top)] = number
+
+    weights = {}
+    for side in SIDES:
+        missing = [f"bot_{side}{branch}" for branch in BRANCHES if (f"bot_{side}{branch}", f"top_{side}") not in found]
+        if missing:
+            raise BenchError(f"no weight of {', '.join(missing)} at top_{side}")
+        weights[side] = np.array([found[(f"bot_{side}{branch}", f"top_{side}")] for branch in reversed(BRANCHES)])
+    return weights
+
+
+def simulate(header, netlist, folder):
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: no such file")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "dnl.sp"
+    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve()))
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                             timeout=NGSPICE_TIMEOUT, env=environment)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish within {NGSPICE_TIMEOUT} s") from None
+    (folder / "dnl.log").write_text(run.stdout + run.stderr)
+    errors = [line for line in (run.stdout + run.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
+    if run.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed (exit {run.returncode}): {errors[0] if errors else 'see dnl.log'}")
+    return read_weights(run.stdout)
+
+
+def figures(weights, vdd):
+    """Figures of the bench from the weights of both sides."""
+    differential = np.mean([weights[side] for side in SIDES], axis=0)
+    result = nodal.linearity(differential)
+    gain = float(differential.sum())
+    return {
+        "dnl_max_lsb": abs(result.worst_dnl[1]),
+        "dnl_worst_code": result.worst_dnl[0],
+        "inl_max_lsb": abs(result.worst_inl[1]),
+        "inl_worst_code": result.worst_inl[0],
+        "carry_dnl_lsb": float(paper.carry_dnl(differential)),
+        "gain": gain,
+        "full_scale_v": paper.full_scale_pp(vdd, 0.0, gain),
+    }
+
+
+def compared_branch(code):
+    """Branch whose step against all lower branches sets the width of this code."""
+    even = code if code % 2 == 0 else code + 1
+    return (even & -even).bit_length() - 2
+
+
+def carry_codes(low_branches=nodal.LOW_BRANCHES):
+    """Codes where the low array rolls over into the high array, the xxxxx1111 codes of Eq. (8)."""
+    return [code for code in range(1, nodal.CODES - 1) if compared_branch(code) >= low_branches]
+
+
+def typical_header(folder, kit_models):
+    path = Path(folder) / "typical.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* typical capacitors\n.lib {kit_models}/cornerCAP.lib cap_typ\n.temp 27\n")
+    return path
+
+
+def carries(netlist, folder, kit_models):
+    """DNL at every carry code of the array in an extracted netlist, from the bench's own deck at tt."""
+    weights = simulate(typical_header(folder, kit_models), netlist, folder)
+    differential = np.mean([weights[side] for side in SIDES], axis=0)
+    result = nodal.linearity(differential)
+    return {code: float(result.dnl[code - 1]) for code in carry_codes()}
+
+
+def main(environ=os.environ):
+    try:
+        header, netlist, folder = (environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"dnl: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"dnl: SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']!r}", file=sys.stderr)
+        return 2
+    try:
+        values = figures(simulate(header, netlist, folder), vdd)
+    except (BenchError, nodal.NodalError) as error:
+        print(f"dnl: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
