@@ -14,13 +14,14 @@ it.
 
 A finding stays open until its covering test or run exists and passes. The
 parts built so far are the project skeleton, the paper model (``wetcap.paper``
-and its tests), the specification reader and the split array ``cdac`` through
-DRC, LVS and extraction. The dnl bench that measures the array is not built
-yet. No finding has a covering test or run yet, and every finding in both
-tables is open. Each row names the row of the sign-off pending list that keeps
-it open. The findings of the first table stand under
-``wetcap:study:design_review``, which holds every finding of this document
-until its test or run exists.
+and its tests), the specification reader, and the split array ``cdac`` through
+DRC, LVS, extraction, its dnl bench at every corner and on 40 samples, and its
+two faults. R8 and the surviving fault of the random draw are closed by tests
+and runs of commit 426587f. R3 has its full-scale tests but not yet the adc
+bench at ss_hot, which is part of its covering run, so it stays open. Every
+other finding has no covering test or run yet. Each row names the row of the
+sign-off pending list that keeps it open. The open findings of the first table
+stand under ``wetcap:study:design_review``.
 
 Findings of the plan's review
 -----------------------------
@@ -79,7 +80,12 @@ The severities are those given by the review.
        with a case just past full scale that clips, and the adc bench at
        ss_hot
      - Step 7, the transistor-level SNDR, supply current and ripple benches
-     - open, no test or run yet
+     - open. ``tests/test_fullscale.py`` covers the first part: an input
+       0.1 dB above full scale clips and one 0.5 dB below does not, and g
+       at ss_hot comes from that corner's 1.14 V and wcs capacitors. The dnl
+       bench prints g and the full scale at every corner (2.146 V at
+       ss_hot, and 2.119 V at ff_hot, the smallest). The adc bench does not
+       exist yet.
      - ``wetcap:study:design_review``
    * - R4
      - high
@@ -142,8 +148,12 @@ The severities are those given by the review.
      - A test of the correction loop with a residue that stays above
        0.02 LSB, which must end within three steps
      - Step 2, the array weights, unit size and bridge correction
-     - open, no test or run yet
-     - ``wetcap:study:design_review``
+     - closed by ``test_ends_within_three_extractions_while_the_residue_stays``
+       in ``tests/test_bridge.py``. The drawn array's residue at the
+       capacitance corners is 0.055 to 0.065 LSB (dnl bench, commit
+       426587f), above the 0.03 to 0.05 LSB budgeted, and is held by the
+       rows dnl_corners and inl_corners.
+     - none
    * - R9
      - medium
      - An S-curve from a transient with trnoise at the input returns only
@@ -289,10 +299,14 @@ Each copy was taken through the build, the tests and
    * - Pins of the two smallest branches exchanged
      - LVS, by device area
    * - TopVia2 ties of the TopMetal2 shield dropped
-     - nothing (survived)
+     - nothing at commit 5290f6a; ``rules/shield.py`` since commit 426587f
 
 With the TopVia2 ties dropped, the shield still covers every top plate but
-floats, and DRC, LVS, extraction and the tests all pass. The project's shield
-check must therefore fail a shield that is not joined to avss as well as one
-that leaves a top plate uncovered. That check is not written yet, and the
-surviving fault stays open under ``wetcap:rule:shield``.
+floated, and DRC, LVS, extraction and the tests all passed. The project's
+shield check, ``rules/shield.py``, runs in CI on ``cdac`` and takes as the
+shield only TopMetal2 on the net of the avss label, so it fails a floating
+shield as well as one that leaves a top-plate shape uncovered. In a copy of
+commit 426587f with every TopVia2 dropped it failed with "no TopMetal2 on
+avss". Since that commit the dummy top plates reach avss only through the
+shield, so the same change also fails LVS. The listed fault shield_removed
+(the shield left out) is caught by the check in sign-off.

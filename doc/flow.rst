@@ -1,25 +1,27 @@
 Flow figures
 ============
 
-The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains one cell, the split capacitor array ``cdac``. This page records its floor plan, the figures of its extraction and the run times. Each figure names the command and the commit that produced it.
+The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains one cell, the split capacitor array ``cdac``. This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
 
 Split array
 -----------
 
-Each half of ``cdac`` has five rows of 33 cap_cmim sites. From top to bottom they are a dummy row, the low row, a dummy row, the high row and a dummy row. The high row holds its 31 units between a flank at the outer end and the bridge at the inner end. The low row holds its 15 units towards the inner end, with one dummy between them and the end of the row. In each used row the branches are nested about the centre of the row's units, so every branch of a row has its centroid on the same column. The p half is drawn with its inner edge on the right, and the n half is its mirror image.
+Each half of ``cdac`` has five rows of 33 cap_cmim sites. From top to bottom they are a dummy row, the low row, a dummy row, the high row and a dummy row. The unit is a 4.19 um square of 27.005 fF, chosen from the kit's mismatch (see Unit capacitor). The high row holds its 31 units between two flanks, and the bridge stands beyond the inner flank, one column outside the array. The low row holds its 15 units towards the inner end, with one dummy between them and the end of the row. In each used row the branches are nested about the centre of the row's units, so every branch of a row has its centroid on the same column. The p half is drawn with its inner edge on the right, and the n half is its mirror image.
 
-Magic couples two conductors only where one lies in front of an edge of the other, out to 8 um (``sidehalo 8`` in the kit's extraction rules), and counts nothing on the diagonal. In a Magic extraction with the kit's rules of one 7.47 um plate beside one TopMetal1 shape (a throw-away test layout, not kept in the project), the plate coupled 0.30 fF to the shape at 1.2 um and 0.02 fF at 6 um, nothing at 9 um, and a grounded Metal5 strip between them removed only a third of the coupling. The array is therefore drawn so that every high unit has exactly the same top-plate metal within 8 um of its bottom plate:
+Magic couples two conductors only where one lies in front of an edge of the other, out to 8 um (``sidehalo 8`` in the kit's extraction rules), and counts nothing on the diagonal. In a Magic extraction with the kit's rules of one 7.47 um plate beside one TopMetal1 shape (a throw-away test layout, not kept in the project), the plate coupled 0.30 fF to the shape at 1.2 um and 0.02 fF at 6 um, nothing at 9 um, and a grounded Metal5 strip between them removed only a third of the coupling. The same extraction showed that a Metal5 strip between two Metal5 edges removes their coupling entirely. The array is therefore drawn so that every high unit has exactly the same top-plate metal within 8 um of its bottom plate:
 
 * Neighbouring top plates of a row are joined by 2 um TopMetal1 joints, and no other top-plate wiring passes a used unit.
-* The flank is a cap_cmim with both plates on top_p (a shorted device, which LVS drops). Its top plate and joint give the first high unit the neighbour that every other high unit has. Its plates are tied by one TopVia1 in the left margin, more than 8 um from the first unit.
-* The bridge does the same for the last high unit. Its MIM plate is on top_p, joined to the last unit like any unit, and its Metal5 plate is on lowtop_p. The kit's PCell covers only its via array with TopMetal1, so the generator covers the whole MIM as it is on a unit. The bridge keeps the unit's height and grows to the right, into a margin sized for the largest bridge, Cu + 100 fF / 15.
-* top_p leaves the bridge to the right. lowtop_p leaves the bridge's Metal5 through a TopVia1 in the right margin and runs up the margin and along the 4 um gap above the low row to the last low unit. That route is more than 8 um from every high unit.
+* A flank is a cap_cmim with both plates on top_p, a shorted device that LVS drops. Its top plate and its joint give the end unit of the row the neighbour that every other high unit has. The outer flank's plates are joined by one TopVia1 in the left margin, under a TopMetal1 tab shaped as a joint that reaches past the first unit's 8 um. The inner flank's TopVia1 sits under its joint to the bridge, which covers it.
+* The bridge's MIM plate is on top_p, joined to the inner flank like any unit, and its Metal5 plate is on lowtop_p. It keeps the unit's height and grows to the right, into a margin sized for the largest bridge, Cu + 100 fF / 15, so its size never reaches the last unit's 8 um. The kit's PCell covers only its via array with TopMetal1, so the generator covers every MIM plate with TopMetal1 to 15 nm beyond it.
+* top_p leaves the bridge to the right at the height of a joint. lowtop_p leaves the bridge's Metal5 through a TopVia1 above the exit, and runs up the right margin and along the 4 um gap above the low row to the last low unit.
 * The bottom plates leave on Metal4 lines from a Via4 in the plate border, up from the low row and down from the high row. They run only under grounded dummies.
 * Dummy top plates are tied to the TopMetal2 shield by one TopVia2 each, and the shield is tied to the Metal5 ring by two pads in the left margin. Dummy bottom plates are tied to the strip on their left. No dummy tie needs a wide gap, so the gaps are 1.2 um except the 4 um gap above the low row (the route) and the 2.5 um gap below it (the shield slits).
 
-The low row does not have this property at its ends, where the end units see a dummy instead of a top plate and the last unit carries the route's stub. A low unit weighs one sixteenth of a high unit, so the difference of 0.005 fF a unit in branch 3 moves its weight by 0.0006 LSB. The low units may sit off the centre of the high row because a relative change of the low units' size moves the low-side gain by about a tenth of that change, while one of the bridge moves it by about nine tenths (derivatives of the ratio Cbridge / (15 Cu + Cparasitic + Cbridge) at the drawn values).
+``tests/test_cdac.py`` (``test_every_high_unit_sees_the_same_top_plate_metal``) extracts the nets of the generated layout with KLayout and requires the top_p shapes on TopMetal1 and MIM in front of every high unit's edges, out to 8 um, to be identical for all 31 units.
 
-The Metal3 buses run above the array (low branches) and below it (high branches), each with the largest branch nearest the array. A grounded Metal3 screen, tied to the Metal5 ring through a Via3 and Via4 stack, runs between every two neighbouring buses, so buses couple only where a Metal4 line crosses another bus. The shield is broken by a row of 2.8 um slits in the gap below the low row, which keeps every piece of TopMetal2 under the kit's 30 um slit limit (Slt.c.TM2). The slits stop 2 um short of the lowtop_p route, and no slit uncovers a MIM plate.
+The low row does not have this property at its ends, where the end units see a dummy instead of a top plate and the last unit carries the route's stub. A low unit weighs one sixteenth of a high unit, so the difference of 0.002 fF a unit in branch 3 moves that branch's weight by about 0.0006 LSB. The low units may sit off the centre of the high row because a relative change of the low units' size moves the low-side gain by about a tenth of that change, while one of the bridge moves it by about nine tenths (derivatives of the ratio Cbridge / (15 Cu + Cparasitic + Cbridge) at the drawn values).
+
+The Metal3 buses run above the array (low branches) and below it (high branches), each with the largest branch nearest the array. A grounded Metal3 screen, tied to the Metal5 ring through a Via3 and Via4 stack, runs between every two neighbouring buses, so buses couple only where a Metal4 line crosses another bus. The shield is broken by a row of 2.8 um slits in the gap below the low row, which keeps every piece of TopMetal2 under the kit's 30 um slit limit (Slt.c.TM2). The slits stop 2 um short of the lowtop_p route, and no slit uncovers a MIM plate. ``rules/shield.py`` checks in CI that every shape of the four top-plate nets on TopMetal1 and below lies under TopMetal2 on avss.
 
 .. list-table:: Ports of cdac
    :header-rows: 1
@@ -38,123 +40,181 @@ The low-side top plates (lowtop_p, lowtop_n) are internal nets.
 Figures
 -------
 
-The figures below come from commit 9a1227f. The netlist was extracted by ``signoff extract signoff/sar10.toml cdac`` and read by ``wetcap weights build/extracted/cdac.spice``, which solves the two floating top plates of each side with every other net at AC ground. Both sides give the same figures.
+The figures below come from commit 426587f unless a row names another. The netlist was extracted by ``signoff extract signoff/sar10.toml cdac`` and read by ``wetcap weights build/extracted/cdac.spice``, which solves the two floating top plates of each side with every other net at AC ground. Both sides give the same figures.
 
-.. list-table:: Capacitance to the own top plate, device and wiring, per unit
+.. list-table:: Capacitance to the own top plate, device and wiring, per unit (fF)
    :header-rows: 1
 
    * - branch
      - units
      - top plate
-     - commit 5290f6a (fF)
-     - commit 9a1227f (fF)
+     - commit 5290f6a, 60 fF unit
+     - commit 9a1227f, 60 fF unit
+     - commit 426587f, 27 fF unit
    * - 0
      - 1
      - lowtop_p
      - not read
      - 60.6931
+     - 27.5173
    * - 1
      - 2
      - lowtop_p
      - not read
      - 60.6931
+     - 27.5173
    * - 2
      - 4
      - lowtop_p
      - not read
      - 60.6931
+     - 27.5173
    * - 3
      - 8
      - lowtop_p
      - not read
      - 60.6884
+     - 27.5153
    * - 4
      - 1
      - top_p
      - 61.0006
      - 60.6879
+     - 27.5121
    * - 5
      - 2
      - top_p
      - 60.7413
      - 60.6879
+     - 27.5121
    * - 6
      - 4
      - top_p
      - 60.7336
      - 60.6879
+     - 27.5121
    * - 7
      - 8
      - top_p
      - 60.7336
      - 60.6879
+     - 27.5121
    * - 8
      - 16
      - top_p
      - 60.7208
      - 60.6880
+     - 27.5122
 
-The device share is 59.9725 fF a unit (6.27 um square, from the kit's 1.5 fF/um2 and 0.04 fF/um). The wiring share of the high units is 0.71535 fF in branches 4 to 7 and 0.71540 fF in branch 8, whose two end units have a Metal4 line 4.9 um from the plates of the flank and the bridge. The high units therefore agree to within 0.0001 %. The figures of commit 5290f6a come from the same command run on that commit's extraction.
+The device share is 27.0045 fF a unit. The high branches agree to within 0.0001 fF, or 0.0004 %. The extra 0.0001 fF of branch 8 is put down to its two end units, whose Metal4 lines pass 3.9 um from the Metal5 plate of a flank (on top_p) where every other unit's line passes the plate of another branch. No separate run isolated it. The figures of commit 5290f6a come from the same command run on that commit's extraction. At commit 9a1227f the bridge stood in place of the inner flank, which the 60 fF pitch (8.67 um) allowed and the 27 fF pitch (6.59 um) does not.
 
 .. list-table:: Linearity of the nodal solve (differential weights, every code)
    :header-rows: 1
 
-   * - bridge
+   * - array
      - largest abs(DNL)
      - largest abs(INL)
-   * - exact bridge, commit 5290f6a
+   * - commit 5290f6a, exact bridge
      - 0.199 LSB at codes 511 and 512, 0.145 LSB at codes 127, 128, 255 and 256
      - 0.270 LSB at code 961
-   * - exact bridge, 62.2653 fF
-     - 0.001 LSB at code 15
-     - 0.001 LSB at code 497
-   * - drawn bridge, 62.2490 fF
-     - 0.004 LSB at code 511
-     - 0.007 LSB at code 31
+   * - commit 426587f, exact bridge (28.2435 fF)
+     - 0.001 LSB at code 511
+     - 0.002 LSB at code 497
+   * - commit 426587f, drawn bridge (28.2457 fF)
+     - 0.001 LSB at code 31
+     - 0.002 LSB at code 481
 
-The exact bridge is the bridge capacitance at which the carry into the high array (the width of codes 15 and 16) is exactly one LSB. The carry of branch 8 against all lower branches is the width of codes 511 and 512, which is code 255 of a nine-bit count of the DAC steps. With the exact bridge every code stays within 0.001 LSB, against the limit of 0.03 LSB for the wiring alone.
+The exact bridge is the bridge capacitance at which the carry into the high array (the width of codes 31 and 32) is exactly one LSB. The carry of branch 8 against all lower branches is the width of codes 511 and 512, which is code 255 of a nine-bit count of the DAC steps. With the exact bridge every code stays within 0.002 LSB, against the limit of 0.03 LSB for the wiring alone.
 
-The bridge was set from two extractions at tt. With ``bridge_parasitic_ff = 32.8`` the drawn bridge was 62.2015 fF and the exact one 62.2657 fF. With 34.0 the drawn bridge is 62.2490 fF (6.51 um by 6.27 um) and the exact one 62.2653 fF. The change between the two extractions, 0.0004 fF, is below one grid step of the bridge (0.047 fF for 0.005 um of width), so the correction stopped there. The drawn bridge is the grid step nearest the exact one.
+The bridge was set by ``wetcap bridge specs/sar10.toml --write``, which builds, extracts at tt and reads the exact bridge, at most three times. From the value of the previous floor plan, 23.28 fF, the first extraction gave a drawn bridge of 28.5640 fF and an exact one of 28.2427 fF. With 18.64 fF the drawn bridge is 28.2457 fF (4.385 um by 4.19 um) and the exact one 28.2435 fF, and the next bridge would move by less than one grid step (0.0318 fF for 0.005 um of width), so the loop stopped at the second extraction. The parasitic is taken in the sense of Eq. (9) of the split-capacitor 65 nm paper, 15 (Cbridge,exact - Cu). It is smaller than the wiring of lowtop_p to ground (26.30 fF), because every unit and the bridge carry wiring of their own to the top plates.
 
-With every device scaled by 0.9 and by 1.1 in the same nodal solve, as the kit's cap_bcs and cap_wcs corners scale the MIM while the wiring stays, the largest abs(DNL) is 0.060 LSB at code 511 and 0.043 LSB at code 31. This is a scaled solve of the tt extraction, not the dnl bench, which is not built yet.
+.. list-table:: dnl bench in sign-off, commit 426587f
+   :header-rows: 1
 
-.. list-table:: Coupling between bottom-plate buses of one side, above 0.1 fF
+   * - corner
+     - largest abs(DNL)
+     - largest abs(INL)
+     - carry into the high array
+     - g
+     - full scale
+   * - tt, 40 mismatch samples
+     - 0.276 LSB (sample 8)
+     - 0.458 LSB (sample 8)
+     - not read
+     - not read
+     - not read
+   * - tt
+     - 0.001 LSB
+     - 0.002 LSB
+     - -0.001 LSB
+     - 0.9357
+     - 2.246 V
+   * - ss_hot
+     - 0.055 LSB
+     - 0.107 LSB
+     - -0.055 LSB
+     - 0.9410
+     - 2.146 V
+   * - ff_cold
+     - 0.065 LSB
+     - 0.124 LSB
+     - +0.064 LSB
+     - 0.9294
+     - 2.342 V
+   * - ss_cold
+     - 0.055 LSB
+     - 0.106 LSB
+     - -0.055 LSB
+     - 0.9410
+     - 2.145 V
+   * - ff_hot
+     - 0.065 LSB
+     - 0.123 LSB
+     - +0.063 LSB
+     - 0.9294
+     - 2.119 V
+
+The dnl bench (``wetcap.dnl``, run by sign-off as a command on the extracted netlist) steps each bottom plate alone in an ngspice AC analysis and reads both high-side top plates, then converts every code by the loop of Eq. (2). The locked rows dnl and inl draw their 40 samples at tt only, so the project's own rows dnl_corners and inl_corners hold the same limits at every corner without mismatch. The corners move the MIM by 10 % and leave the wiring, which leaves the carry residue of the table, about 0.06 LSB. That is above the 0.03 to 0.05 LSB that the plan budgets for it. The nodal solve of the tt extraction with every device at the kit's bcs and wcs density gives the same residue to 0.001 LSB.
+
+The full scale is smallest at ff_hot, where the bcs capacitors lower g and the supply is 1.14 V, and not at ss_hot, where the plan's noise budget is written.
+
+.. list-table:: Coupling between bottom-plate buses of one side, above 0.1 fF, commit 426587f
    :header-rows: 1
 
    * - pair
      - coupling
      - share of the smaller branch
+   * - bot_p0, bot_p1
+     - 0.289 fF
+     - 1.07 %
+   * - bot_p4, bot_p5
+     - 0.265 fF
+     - 0.98 %
    * - bot_p7, bot_p8
-     - 0.492 fF
-     - 0.10 %
-   * - bot_p2, bot_p3
-     - 0.247 fF
-     - 0.10 %
-   * - bot_p6, bot_p8
-     - 0.242 fF
-     - 0.10 %
-   * - bot_p6, bot_p7
-     - 0.214 fF
-     - 0.09 %
-   * - bot_p1, bot_p3
-     - 0.121 fF
-     - 0.10 %
-   * - bot_p5, bot_p8
-     - 0.121 fF
-     - 0.10 %
+     - 0.635 fF
+     - 0.29 %
    * - bot_p1, bot_p2
-     - 0.108 fF
-     - 0.09 %
+     - 0.320 fF
+     - 0.59 %
    * - bot_p5, bot_p6
-     - 0.108 fF
-     - 0.09 %
+     - 0.297 fF
+     - 0.55 %
+   * - bot_p2, bot_p3
+     - 0.437 fF
+     - 0.40 %
+   * - bot_p6, bot_p7
+     - 0.380 fF
+     - 0.35 %
+   * - bot_p1, bot_p3, bot_p5 and bot_p8, bot_p6 and bot_p8
+     - 0.119 to 0.239 fF
+     - 0.22 %
    * - bot_p5, bot_p7
-     - 0.104 fF
-     - 0.09 %
+     - 0.103 fF
+     - 0.19 %
 
 Every pair stays below 2 % of the smaller branch. At commit 5290f6a, with the buses 1 um apart and unscreened, bot_p0 coupled 10.3 fF to bot_p1 and bot_p7 14.8 fF to bot_p8.
 
-.. list-table:: Bottom-plate capacitance of each branch (fF), for sizing the switch banks
+.. list-table:: Bottom-plate capacitance of each branch (fF), commit 426587f, for sizing the switch banks
    :header-rows: 1
 
    * - branch
@@ -164,92 +224,105 @@ Every pair stays below 2 % of the smaller branch. At commit 5290f6a, with the bu
      - top plates
      - total
    * - bot_p0
-     - 59.973
-     - 19.764
-     - 0.168
-     - 0.721
-     - 80.625
+     - 27.005
+     - 16.014
+     - 0.400
+     - 0.513
+     - 43.931
    * - bot_p1
-     - 119.945
-     - 36.595
-     - 0.285
-     - 1.441
-     - 158.266
+     - 54.009
+     - 29.248
+     - 0.729
+     - 1.025
+     - 85.011
    * - bot_p2
-     - 239.890
-     - 52.268
-     - 0.408
-     - 2.882
-     - 295.448
+     - 108.018
+     - 40.260
+     - 0.809
+     - 2.051
+     - 151.138
    * - bot_p3
-     - 479.780
-     - 68.951
-     - 0.429
-     - 5.727
-     - 554.887
+     - 216.036
+     - 50.590
+     - 0.617
+     - 4.086
+     - 271.330
    * - bot_p4
-     - 59.973
-     - 33.853
-     - 0.220
-     - 0.715
-     - 94.761
+     - 27.005
+     - 26.672
+     - 0.428
+     - 0.508
+     - 54.611
    * - bot_p5
-     - 119.945
-     - 60.080
-     - 0.389
-     - 1.431
-     - 181.845
+     - 54.009
+     - 46.993
+     - 0.784
+     - 1.015
+     - 102.801
    * - bot_p6
-     - 239.890
-     - 78.521
-     - 0.616
-     - 2.861
-     - 321.889
+     - 108.018
+     - 60.006
+     - 0.968
+     - 2.030
+     - 171.022
    * - bot_p7
-     - 479.780
-     - 115.047
-     - 0.862
-     - 5.723
-     - 601.411
+     - 216.036
+     - 85.794
+     - 1.170
+     - 4.060
+     - 307.060
    * - bot_p8
-     - 959.561
-     - 158.603
-     - 0.915
-     - 11.446
-     - 1130.525
+     - 432.073
+     - 114.344
+     - 1.054
+     - 8.123
+     - 555.594
 
-Most of the wiring to ground is the coupling of each bus to the screens on both sides of it. The total is 1.18 to 1.58 times the device capacitance, so the switch banks must be scaled to these totals and not to the unit count.
+Most of the wiring to ground is the coupling of each bus to the screens on both sides of it. The total is 1.26 to 2.02 times the device capacitance, so the switch banks must be scaled to these totals and not to the unit count.
 
-.. list-table:: Other figures of cdac, commit 9a1227f
+.. list-table:: Other figures of cdac
    :header-rows: 1
 
    * - figure
      - value
      - command
    * - area
-     - 35,742 um2 (594.22 um by 60.15 um), against 44,435 um2 at commit 5290f6a
+     - 23,422 um2 (470.8 um by 49.75 um), against 35,742 um2 at commit 9a1227f and 44,435 um2 at commit 5290f6a
      - ``signoff run signoff/sar10.toml``, figure cdac.area_um2
    * - half
-     - 292.11 um by 60.15 um, 17,570 um2, against 21,900 um2
+     - 230.4 um by 49.75 um, 11,462 um2
      - the GDS of ``wetcap build specs/sar10.toml``
    * - low-side top-plate wiring to ground
-     - 39.88 fF
+     - 26.30 fF
      - ``wetcap parasitic build/extracted/cdac.spice lowtop_p``
    * - high-side top-plate wiring to ground
-     - 79.80 fF
+     - 58.71 fF
      - ``wetcap parasitic build/extracted/cdac.spice top_p``
-   * - attenuation g at tt
-     - 0.959 (full scale 2.30 V peak to peak at 1.2 V and 2.19 V at 1.14 V)
-     - sum of the differential weights of ``wetcap.nodal``, with ``wetcap.paper.full_scale_pp``
 
-The low-side wiring grew from 31.62 fF at commit 5290f6a, because the bridge's Metal5 plate and the route to the right margin are now on lowtop_p. The exact bridge takes it in. No simulation was run for any figure on this page.
+A bridge of any size from Cu to Cu + 100 fF / 15 is drawn without a short and without moving the high units' figures. Copies of the project at commit 426587f with ``bridge_parasitic_ff`` set to 0.0 (a bridge of 4.19 um by 4.19 um) and to 100.0 (5.235 um by 4.19 um) passed ``signoff run signoff/sar10.toml --only drc,lvs,pex`` with the same area, and both gave the per-unit figures of the table above. At commit 5290f6a a copy at 31.6 fF failed LVS with top_p shorted to top_n and to avss. The test ``test_no_bridge_shorts_a_port`` checks the port nets of the generated layout at 0, 31.6 and 100 fF.
 
-A bridge of any size from Cu to Cu + 100 fF / 15 is drawn without a short. Copies of the project with ``bridge_parasitic_ff`` set to 31.6 (a bridge of 62.11 fF) and to 100.0 (66.66 fF) passed ``signoff run signoff/sar10.toml --only drc,lvs,pex`` at commit 9a1227f with the same area, and the copy at 100.0 gave the same per-unit figures for the high branches. At commit 5290f6a the copy at 31.6 failed LVS with top_p shorted to top_n and to avss. The test ``test_no_bridge_shorts_a_port`` checks the port nets of the generated layout at 0, 31.6 and 100 fF.
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted change
+     - caught by
+   * - bridge_two_units
+     - the bridge drawn as two unit capacitors in parallel (``tests/faults/bridge_two_units.patch``)
+     - spec dnl (1 LSB on all 40 samples), and ``make carries``, which prints abs(DNL) past 0.5 LSB at every one of the 62 xxxxx1111 codes
+   * - shield_removed
+     - the TopMetal2 shield left out (``tests/faults/shield_removed.patch``)
+     - ``make rules``, which prints that no TopMetal2 lies on avss
+
+Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault.
 
 Run times
 ---------
 
-The times below come from ``.ci/run`` on a clean clone of commit 9a1227f in a folder beside the shared lock, with HOME set to a new empty folder, on a machine with 8 cores.
+The times below come from ``.ci/run`` on a clean clone of commit 426587f in a folder beside the shared lock, with HOME set to a new empty folder, on a machine with 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -259,15 +332,17 @@ The times below come from ``.ci/run`` on a clean clone of commit 9a1227f in a fo
    * - tool check
      - 0 s
    * - virtual environment and pip install
-     - 26 s
-   * - tests (``make test``, 103 tests)
+     - 24 s
+   * - tests (``make test``, 186 tests)
      - 8 s
    * - build (``make``)
      - 1 s
+   * - shield check (``make rules``)
+     - 2 s
    * - ``signoff run signoff/sar10.toml``
-     - 6 s
+     - 84 s
    * - whole ``.ci/run``
-     - 41 s
+     - 119 s
 
 .. list-table:: Sign-off groups in that run
    :header-rows: 1
@@ -288,16 +363,19 @@ The times below come from ``.ci/run`` on a clean clone of commit 9a1227f in a fo
      - pass
      - 1 s
    * - spec
-     - open, no bench exists yet
-     - 0 s
-   * - lef, rebuilt, goals, faults
+     - open, 5 of 15 items passed, among them the rows dnl, inl, dnl_corners and inl_corners
+     - 10 s
+   * - faults
+     - pass, 3 of 3 caught
+     - 74 s
+   * - lef, rebuilt, goals
      - not applicable, nothing listed yet
      - 0 s
 
 The verdict line was::
 
-    SIGNOFF OPEN sar10 (not signed off): 4 passed; open: spec; not applicable: lef, rebuilt, goals, faults
+    SIGNOFF OPEN sar10 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 
-Every spec row is open because no bench exists yet. Each row stands in ``signoff/pending`` with its reason.
+Every other spec row is open because its bench does not exist yet. Each row stands in ``signoff/pending`` with its reason.
 
 Four ``wetcap build`` runs started together, each into its own folder, give four identical layouts and netlists (``tests/test_parallel_build.py``). The kit's PCell loader writes and deletes fixed file names in the shared temporary folder, so ``wetcap.kit.load_pcells`` gives it a private folder. With the loader as it was at commit 5290f6a, 15 of 60 such builds crashed over 15 runs of four.

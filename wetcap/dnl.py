@@ -9,7 +9,7 @@ import numpy as np
 
 from . import nodal, paper
 
-SIDES = ("p", "n")
+SIDES = nodal.SIDES
 BRANCHES = range(nodal.BRANCH_COUNT)
 FREQUENCY = "1meg"
 # every node gets 1e-15 S to ground, so the floating top plates have an operating point

@@ -30,6 +30,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `wetcap build specs/sar10.toml` | every netlist and layout, one line a step with its time |
 | `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
 | `wetcap weights build/extracted/cdac.spice` | capacitance per unit of each branch, bus coupling, bottom-plate capacitance, the exact bridge and the DNL and INL of the nodal solve |
+| `wetcap unit specs/sar10.toml` | unit capacitor from a fixed-seed Monte Carlo of the kit's cap_cmim mismatch |
+| `wetcap bridge specs/sar10.toml --write` | bridge set from at most three extractions at tt, written into the specification |
+| `wetcap carries build/extracted/cdac.spice` | DNL at every xxxxx1111 code of an extracted array, in ngspice at tt; fails past 0.5 LSB |
+| `make rules` | the project's shield check on the split array (`rules/shield.py`) |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
 
@@ -39,3 +43,4 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `doc/flow.rst` | run times and the figures of the current build, each with its command |
 | `doc/design_review.rst` | findings of the plan's design review and the tests or runs that show them |
+| `doc/unit_capacitor.rst` | the unit capacitor from the kit's mismatch |
