@@ -13,7 +13,6 @@ LEFT = 3.2
 
 # top-plate wiring on TopMetal1
 JOINT = 2.0
-EXIT = 2.0
 TM1_WIDTH = 1.64
 TM1_SPACE = 1.64
 TM1_OVER_MIM = 0.015
