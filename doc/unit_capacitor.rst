@@ -17,7 +17,7 @@ Monte Carlo
 
 Every unit of both sides and each bridge gets its own relative error, sigma x N(0, 1), from ``numpy.random.default_rng(seed)`` for seeds 1 to 40. The same standard-normal draws are used at every Cu, so the curve against Cu is smooth and its steps come only from the grid of the drawn side.
 
-The low-side and high-side top plates carry 39.9 fF and 79.8 fF of wiring to ground, which are the values of the current extraction at Cu = 60 fF. The bridge is the exact one of the nominal array, Cbridge = Cu + 39.9 fF / 15 for the drawn Cu (Eq. (9) of the split-capacitor 65 nm paper, A 1-V 10-bit 80-MS/s 1.6-mW SAR ADC in 65-nm GP CMOS). The weights of each side come from the nodal solve of its two floating top plates (``wetcap.nodal.branch_weights``), and the DNL and INL of the mean weights at every code come from ``wetcap.nodal.linearity``, with the endpoint LSB.
+The low-side and high-side top plates carry 39.9 fF and 79.8 fF of wiring to ground, which are the values of the current extraction at Cu = 60 fF. The bridge is the exact one of the nominal array, Cbridge = Cu + 39.9 fF / 15 for the drawn Cu (Eq. (9) of the split-capacitor 65 nm paper, A 1-V 10-bit 80-MS/s 1.6-mW SAR ADC in 65-nm GP CMOS). The weights of each side come from the nodal solve of its two floating top plates (``wetcap.paper.network_weights``, the network of Eqs. (3) to (5) with each branch's own capacitance), and the DNL and INL of the mean weights at every code come from ``wetcap.nodal.linearity``, with the endpoint LSB.
 
 Two tests in ``tests/test_mismatch.py`` hold the method to a second calculation. With every sigma set to zero the largest DNL and INL stay below 1e-9 LSB, so the exact bridge removes the parasitic (``test_exact_bridge_leaves_no_dnl_without_mismatch``). At 40 fF the standard deviation of the DNL at code 511, the carry of branch 8, over the 40 seeds is within 30 % of sqrt(31) x 16 x sigma_u / sqrt(2) LSB, which counts 31 high units of 16 LSB on each of two independent sides (``test_carry_spread_matches_hand_estimate``).
 

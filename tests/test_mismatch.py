@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wetcap import cli, kit, mismatch, nodal
+from wetcap import cli, kit, mismatch, nodal, paper
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "sar10.toml"
@@ -145,11 +145,13 @@ def test_errors_of_wrong_shape_fail():
         mismatch.sample_linearity(40.0, 42.7, np.zeros((2, mismatch.DRAWS - 1)), 39.9, 79.8)
 
 
-def test_branch_weights_reject_bad_capacitances():
-    with pytest.raises(nodal.NodalError, match="positive branch"):
-        nodal.branch_weights(UNITS[:8], 1.0)
-    with pytest.raises(nodal.NodalError, match="bridge"):
-        nodal.branch_weights(UNITS, 0.0)
+def test_network_weights_reject_bad_capacitances():
+    with pytest.raises(ValueError, match="expected 9 branch weights"):
+        paper.network_weights(UNITS[:8], 1.0)
+    with pytest.raises(ValueError, match="positive"):
+        paper.network_weights([0.0] + list(UNITS[1:]), 1.0)
+    with pytest.raises(ValueError, match="cbridge"):
+        paper.network_weights(UNITS, 0.0)
 
 
 # choice over the grid

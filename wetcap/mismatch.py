@@ -144,7 +144,7 @@ def sample_linearity(unit_ff, bridge_ff, errors, low_parasitic_ff, high_parasiti
     weights = []
     for side in errors:
         branches = np.bincount(UNIT_BRANCH, weights=unit_ff * (1 + side[:-1]), minlength=nodal.BRANCH_COUNT)
-        weights.append(nodal.branch_weights(branches, bridge_ff * (1 + side[-1]), low_parasitic_ff, high_parasitic_ff))
+        weights.append(paper.network_weights(branches[::-1], bridge_ff * (1 + side[-1]), low_parasitic_ff, high_parasitic_ff))
     return nodal.linearity(np.mean(weights, axis=0))
 
 

@@ -167,31 +167,6 @@ def differential_weights(halves, bridge=None):
     return np.mean([half.weights(bridge) for half in halves], axis=0)
 
 
-def branch_weights(capacitances, bridge, low_ground=0.0, high_ground=0.0):
-    """Step of the high top plate for a unit step of each bottom plate, branch 8 first.
-
-    capacitances holds each branch's capacitance to its own top plate, branch 0 first, and
-    low_ground and high_ground are the top plates' wiring to ground, all in one unit.
-    """
-    capacitances = np.asarray(capacitances, dtype=float)
-    if capacitances.shape != (BRANCH_COUNT,) or not np.all(np.isfinite(capacitances)) or not np.all(capacitances > 0):
-        raise NodalError(f"expected {BRANCH_COUNT} positive branch capacitances, got {capacitances!r}")
-    if not bridge > 0:
-        raise NodalError(f"bridge must be positive, got {bridge!r}")
-    if not (low_ground >= 0 and high_ground >= 0):
-        raise NodalError(f"top-plate wiring must not be negative, got {low_ground!r} and {high_ground!r}")
-
-    low, high = capacitances[:LOW_BRANCHES], capacitances[LOW_BRANCHES:]
-    matrix = np.array([
-        [low.sum() + low_ground + bridge, -bridge],
-        [-bridge, high.sum() + high_ground + bridge],
-    ])
-    drive = np.zeros((2, BRANCH_COUNT))
-    drive[0, :LOW_BRANCHES] = low
-    drive[1, LOW_BRANCHES:] = high
-    return np.linalg.solve(matrix, drive)[1][::-1]
-
-
 def exact_bridge(halves):
     """Bridge capacitance, the same on every half, at which the carry into the high array is one LSB."""
     drawn = np.mean([half.bridge for half in halves])

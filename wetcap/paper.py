@@ -106,16 +106,26 @@ def symbolic_low_top_steps(cu=None, cparasitic=None, cbridge=None, chigh=0):
 def branch_weights(cu, cparasitic=0.0, cbridge=None, chigh=0.0):
     cbridge = cu if cbridge is None else cbridge
     _positive(cu=cu, cbridge=cbridge)
+    return network_weights([units * cu for units in UNITS], cbridge, cparasitic, chigh)
+
+
+def network_weights(capacitances_msb_first, cbridge, cparasitic=0.0, chigh=0.0):
+    """Weights of the network with each branch's own capacitance to its top plate, branch 8 first."""
+    capacitances = _nine_weights(capacitances_msb_first)
+    if not np.all(capacitances > 0):
+        raise ValueError(f"branch capacitances must be positive, got {capacitances!r}")
+    _positive(cbridge=cbridge)
     _non_negative(cparasitic=cparasitic, chigh=chigh)
+    low = np.array([name.endswith("L") for name in BRANCHES])
 
     # nodal matrix of top plates L and H, one right-hand column per branch step
     nodal = np.array([
-        [LOW_UNITS * cu + cparasitic + cbridge, -cbridge],
-        [-cbridge, HIGH_UNITS * cu + chigh + cbridge],
+        [capacitances[low].sum() + cparasitic + cbridge, -cbridge],
+        [-cbridge, capacitances[~low].sum() + chigh + cbridge],
     ])
     drive = np.zeros((2, len(BRANCHES)))
-    for k, (name, units) in enumerate(zip(BRANCHES, UNITS)):
-        drive[0 if name.endswith("L") else 1, k] = units * cu
+    drive[0, low] = capacitances[low]
+    drive[1, ~low] = capacitances[~low]
     return np.linalg.solve(nodal, drive)[1]
 
 
