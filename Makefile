@@ -1,6 +1,7 @@
 SPEC := specs/sar10.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+WORKERS ?= 2
 
 all: build
 
@@ -11,7 +12,7 @@ $(VENV)/installed: pyproject.toml
 
 # run as a module from the project's root, so that a copy of the project builds from its own sources
 build: $(VENV)/installed
-	$(PYTHON) -m wetcap.cli build $(SPEC)
+	$(PYTHON) -m wetcap.cli build $(SPEC) --workers $(WORKERS)
 
 rules: build
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
@@ -19,6 +20,10 @@ rules: build
 carries: build
 	signoff extract signoff/sar10.toml cdac
 	$(PYTHON) -m wetcap.cli carries build/extracted/cdac.spice
+
+# the comparator's noise against a hand calculation from gm, load capacitance and integration time
+second-method: $(VENV)/installed
+	$(PYTHON) -m pytest -q tests/test_comparator.py -k hand_calculation
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
@@ -29,4 +34,4 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: all build rules carries test signoff clean
+.PHONY: all build rules carries second-method test signoff clean

@@ -7,7 +7,10 @@ BUILDS = 4
 
 
 def outputs(out):
-    return {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*")) if path.is_file()}
+    """Every built file but the ngspice run folders of the tables, whose logs carry run times."""
+    runs = out / "tables" / "run"
+    return {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*"))
+            if path.is_file() and runs not in path.parents}
 
 
 def test_four_builds_at_once(tmp_path):
@@ -33,6 +36,8 @@ def test_four_builds_at_once(tmp_path):
     first = outputs(folders[0])
     assert Path("gds", "cdac.gds") in first
     assert Path("netlist", "cdac.spice") in first
+    assert Path("netlist", "comparator.spice") in first
+    assert Path("tables", "ss_cold_sg13_lv_pmos.npz") in first
     for out in folders[1:]:
         other = outputs(out)
         assert sorted(other) == sorted(first)

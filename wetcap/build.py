@@ -1,12 +1,18 @@
 import time
 from pathlib import Path
 
-from . import files, netlist
+from . import comparator, files, netlist, tables
 from .layout import cdac
 
 
-def steps(spec, out):
+def steps(spec, out, workers=2):
     out = Path(out)
+
+    def gmid_tables():
+        tables.sweep(workers=workers, out=out / "tables")
+
+    def comparator_netlist():
+        comparator.write(out)
 
     def cdac_netlist():
         files.write_text(out / "netlist" / "cdac.spice", netlist.cdac(spec))
@@ -18,12 +24,14 @@ def steps(spec, out):
     return [
         ("netlist cdac", cdac_netlist),
         ("layout cdac", cdac_layout),
+        ("gm/ID tables", gmid_tables),
+        ("comparator", comparator_netlist),
     ]
 
 
-def run(spec, out="build", echo=print):
+def run(spec, out="build", echo=print, workers=2):
     total = time.monotonic()
-    for name, step in steps(spec, out):
+    for name, step in steps(spec, out, workers):
         start = time.monotonic()
         step()
         echo(f"{name:<16} {time.monotonic() - start:6.2f} s")

@@ -3,11 +3,11 @@ import sys
 
 import numpy as np
 
-from . import bridge, build, dnl, extracted, kit, mismatch, nodal, paper, spec
+from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, spec, tables
 
 
 ERRORS = (spec.SpecError, kit.KitError, extracted.NetlistError, nodal.NodalError, mismatch.MismatchError,
-          bridge.BridgeError, dnl.BenchError)
+          bridge.BridgeError, dnl.BenchError, tables.TablesError, comparator.ComparatorError)
 
 
 def main(argv=None):
@@ -16,6 +16,12 @@ def main(argv=None):
     make = commands.add_parser("build", help="write every netlist and layout of a converter")
     make.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
     make.add_argument("--out", default="build", help="output folder (default build)")
+    make.add_argument("--workers", type=int, default=2, help="ngspice runs at once for the gm/ID tables (default 2)")
+    sweep = commands.add_parser("tables", help="sweep the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner")
+    sweep.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
+    sweep.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
+    sizing = commands.add_parser("comparator", help="size the comparator from the gm/ID tables and print its prediction")
+    sizing.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
     parasitic = commands.add_parser("parasitic", help="wiring capacitance of a net to ground in an extracted netlist")
     parasitic.add_argument("netlist", help="extracted netlist, e.g. build/extracted/cdac.spice")
     parasitic.add_argument("net", nargs="+", help="net names, e.g. lowtop_p")
@@ -33,7 +39,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     handlers = {
-        "build": lambda: _build(arguments.spec, arguments.out),
+        "build": lambda: _build(arguments.spec, arguments.out, arguments.workers),
+        "tables": lambda: _tables(arguments.out, arguments.workers),
+        "comparator": lambda: _comparator(arguments.tables),
         "parasitic": lambda: _parasitic(arguments.netlist, arguments.net),
         "weights": lambda: _weights(arguments.netlist, arguments.side),
         "unit": lambda: _unit(spec.load(arguments.spec)),
@@ -47,10 +55,31 @@ def main(argv=None):
         return 2
 
 
-def _build(path, out):
+def _build(path, out, workers):
     converter = spec.load(path)
     print(f"{'spec':<16} {converter.name} from {path}")
-    build.run(converter, out)
+    build.run(converter, out, workers=workers)
+
+
+def _tables(out, workers):
+    for path in tables.sweep(workers=workers, out=out):
+        print(path)
+
+
+PREDICTION = (("tail_ua", "tail uA", "{:.1f}"), ("gm_us", "gm uS", "{:.0f}"), ("gain", "gain", "{:.2f}"),
+              ("out_cm_v", "out V", "{:.3f}"), ("load_ff", "load fF", "{:.1f}"), ("tau_preamp_ns", "tau ns", "{:.3f}"),
+              ("preamp_noise_mv", "pre mV", "{:.3f}"), ("latch_node_ff", "node fF", "{:.1f}"),
+              ("latch_noise_mv", "latch mV", "{:.3f}"), ("noise_mv", "noise mV", "{:.3f}"),
+              ("tau_regen_ps", "regen ps", "{:.1f}"), ("eq15_margin_decades", "Eq15 dec", "{:.1f}"))
+
+
+def _comparator(folder):
+    sizes, predictions = comparator.design(folder)
+    for name, value in vars(sizes).items():
+        print(f"{name:<16} {value}")
+    print(f"{'corner':<8}" + "".join(f"{title:>10}" for _, title, _ in PREDICTION))
+    for corner, values in predictions.items():
+        print(f"{corner:<8}" + "".join(f"{form.format(values[key]):>10}" for key, _, form in PREDICTION))
 
 
 def _parasitic(path, nets):

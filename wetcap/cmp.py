@@ -1,0 +1,301 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import comparator, spice
+
+BOLTZMANN = comparator.BOLTZMANN
+STRENGTH = 1e-3
+WHISPER = 3e-6
+EDGE_S = 1e-9
+SLEW_S = 20e-12
+LOAD = "5f"
+SETTLED_S = 0.5e-9
+ADMITTANCE_HZ = 3e9
+
+NOISE_FIGURES = ("gain_lf", "onoise_total")
+LATCH_FIGURES = ("node_imag", "node_real", "balance")
+
+
+class BenchError(Exception):
+    pass
+
+
+def testbench(title, header, netlist, vdd, sources):
+    return [
+        f"* cmp bench: {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f"vavdd avdd 0 dc {vdd:g}",
+        "vavss avss 0 dc 0",
+        f"iibias avdd ibias dc {comparator.IBIAS_UA:g}u",
+        *sources,
+        f"xdut {' '.join(comparator.PORTS)} comparator",
+        f"cq q 0 {LOAD}",
+        f"cqb qb 0 {LOAD}",
+    ]
+
+
+def noise_deck(header, netlist, vdd):
+    """.noise of the preamplifier with the latch in reset, which is the amplifying phase."""
+    low = comparator.NOISE_LOW_HZ
+    lines = testbench("preamplifier noise", header, netlist, vdd, [
+        f"vip vip 0 dc {comparator.INPUT_CM_V:g} ac 0.5",
+        f"vin vin 0 dc {comparator.INPUT_CM_V:g} ac -0.5",
+        "vclk clk 0 dc 0",
+    ])
+    lines += [
+        ".control", "set noaskquit", "set numdgt=10",
+        f"ac lin 1 {low:g} {low:g}",
+        "let gain_lf = mag(v(xdut.prep) - v(xdut.pren))",
+        "print gain_lf",
+        f"noise v(xdut.prep, xdut.pren) vip dec 40 {low:g} 100g",
+        "setplot noise2",
+        "print onoise_total",
+        "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def latch_deck(header, netlist, vdd):
+    """Admittance between the latch outputs at its balanced point with clk high, from a current between them."""
+    lines = testbench("latch node", header, netlist, vdd, [
+        f"vip vip 0 dc {comparator.INPUT_CM_V:g}",
+        f"vin vin 0 dc {comparator.INPUT_CM_V:g}",
+        f"vclk clk 0 dc {vdd:g}",
+        "iinject xdut.outn xdut.outp dc 0 ac 1",
+    ])
+    lines += [
+        ".control", "set noaskquit", "set numdgt=10",
+        "op",
+        "let balance = v(xdut.outp) - v(xdut.outn)",
+        "print balance",
+        f"ac lin 1 {ADMITTANCE_HZ:g} {ADMITTANCE_HZ:g}",
+        "let admittance = 2 / (v(xdut.outp) - v(xdut.outn))",
+        "let node_imag = imag(admittance)",
+        "let node_real = real(admittance)",
+        "print node_imag node_real",
+        "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def transient_deck(header, netlist, vdd, cases):
+    """One transient per case, each a differential input held through one comparison window."""
+    stop = max(window for _, _, window in cases) + EDGE_S + 2e-9
+    lines = testbench("decisions", header, netlist, vdd, [
+        f"vip vip 0 dc {comparator.INPUT_CM_V:g}",
+        f"vin vin 0 dc {comparator.INPUT_CM_V:g}",
+        f"vclk clk 0 pulse(0 {vdd:g} {EDGE_S:g} {SLEW_S:g} {SLEW_S:g} {comparator.compare_time_s():g} 100n)",
+    ])
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for name, differential, window in cases:
+        lines += [
+            f"alter vip dc = {comparator.INPUT_CM_V + differential / 2:.12g}",
+            f"alter vin dc = {comparator.INPUT_CM_V - differential / 2:.12g}",
+            f"alter @vclk[pulse] = [ 0 {vdd:g} {EDGE_S:g} {SLEW_S:g} {SLEW_S:g} {window:g} 100n ]",
+            f"tran 1p {stop:g} 0 2p",
+            f"wrdata {name}.txt v(clk) v(xdut.prep) v(xdut.pren) v(xdut.outp) v(xdut.outn) v(xdut.dp) v(xdut.dn) v(q)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_wave(path):
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: cannot read the waveform ({error})") from None
+    if data.ndim != 2 or data.shape[1] != 9 or len(data) < 100 or not np.isfinite(data).all():
+        raise BenchError(f"{path}: waveform has {data.shape} values, expected 9 columns of at least 100 finite rows")
+    names = ("time", "clk", "prep", "pren", "outp", "outn", "dp", "dn", "q")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossing(time, values, level, after=None):
+    """First rising crossing of level, interpolated, or None; with after, the first that starts below level after it."""
+    above = values >= level
+    if after is not None:
+        below = np.flatnonzero((time >= after) & ~above)
+        if len(below) == 0:
+            return None
+        above[:below[0]] = False
+    above = np.flatnonzero(above)
+    if len(above) == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def decision(wave, vdd):
+    """Time from the rising clk edge until either buffered latch output passes half the supply, and its sign."""
+    edge = crossing(wave["time"], wave["clk"], vdd / 2)
+    if edge is None:
+        raise BenchError("clk never rises")
+    rise_p = crossing(wave["time"], wave["dp"], vdd / 2, after=edge)
+    rise_n = crossing(wave["time"], wave["dn"], vdd / 2, after=edge)
+    times = [(value, sign) for value, sign in ((rise_p, 1), (rise_n, -1)) if value is not None and value > edge]
+    if not times:
+        return None, 0
+    value, sign = min(times)
+    return value - edge, sign
+
+
+def value_at(wave, name, moment):
+    return float(np.interp(moment, wave["time"], wave[name]))
+
+
+def preamp_output(wave, vdd):
+    edge = crossing(wave["time"], wave["clk"], vdd / 2)
+    return value_at(wave, "prep", edge - 5e-12) - value_at(wave, "pren", edge - 5e-12)
+
+
+def final_q(wave, vdd, window):
+    """q after the window has closed, as 1 or 0, or None when it sits between the rails."""
+    moment = EDGE_S + window + SETTLED_S + 2 * SLEW_S
+    if wave["time"][-1] < moment:
+        raise BenchError(f"the waveform ends at {wave['time'][-1] * 1e9:g} ns, before q is read at {moment * 1e9:g} ns")
+    level = value_at(wave, "q", moment)
+    if level > 0.8 * vdd:
+        return 1
+    if level < 0.2 * vdd:
+        return 0
+    return None
+
+
+def growth_tau(wave, low=2e-3, high=50e-3):
+    """Time constant of the exponential growth of the latch's output difference, fitted between two levels."""
+    difference = np.abs(wave["outp"] - wave["outn"])
+    start = np.flatnonzero(difference >= low)
+    if len(start) == 0:
+        raise BenchError(f"the latch outputs never differ by {low * 1e3:g} mV")
+    first = start[0]
+    past = np.flatnonzero(difference[first:] >= high)
+    if len(past) == 0:
+        raise BenchError(f"the latch outputs never differ by {high * 1e3:g} mV")
+    last = first + past[0]
+    if last - first < 5:
+        raise BenchError("too few points in the growth of the latch outputs to fit a time constant")
+    slope, _ = np.polyfit(wave["time"][first:last + 1], np.log(difference[first:last + 1]), 1)
+    if slope <= 0:
+        raise BenchError("the latch outputs do not grow")
+    return 1 / slope
+
+
+def simulate(header, netlist, folder, vdd, temp):
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: no such file")
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder)
+    kelvin = temp + 273.15
+
+    try:
+        noise = spice.figures(spice.run(noise_deck(header, netlist, vdd), folder, "noise"), NOISE_FIGURES, "noise")
+        node = spice.figures(spice.run(latch_deck(header, netlist, vdd), folder, "latch"), LATCH_FIGURES, "latch")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    if abs(node["balance"]) > 1e-3:
+        raise BenchError(f"the latch did not settle at its balanced point (outp - outn = {node['balance']:g} V)")
+    capacitance = node["node_imag"] / (2 * math.pi * ADMITTANCE_HZ)
+    if capacitance <= 0:
+        raise BenchError(f"latch node capacitance {capacitance:g} F is not positive")
+
+    # long window first: decision times and gain, then windows cut between the two decision times
+    window = comparator.compare_time_s()
+    cases = [("strong_p", STRENGTH, window), ("strong_n", -STRENGTH, window),
+             ("whisper_p", WHISPER, window), ("whisper_n", -WHISPER, window)]
+    waves = run_cases(header, netlist, folder, vdd, cases, "long")
+    times = {}
+    for name, differential, _ in cases:
+        elapsed, sign = decision(waves[name], vdd)
+        if elapsed is None or sign != np.sign(differential):
+            raise BenchError(f"{name}: {differential * 1e6:+g} uV gave no correct decision in {window * 1e9:g} ns")
+        times[name] = elapsed
+    gain = (preamp_output(waves["strong_p"], vdd) - preamp_output(waves["strong_n"], vdd)) / (2 * STRENGTH)
+
+    strong = max(times["strong_p"], times["strong_n"])
+    weak = min(times["whisper_p"], times["whisper_n"])
+    if weak - strong < 30e-12:
+        raise BenchError(f"decisions at {WHISPER * 1e6:g} uV come only {(weak - strong) * 1e12:.1f} ps after those at "
+                         f"{STRENGTH * 1e3:g} mV, too close to cut a window between them")
+    cut = (strong + weak) / 2
+    short = [(f"cut_{name}", differential, cut) for name, differential, _ in cases]
+    cut_waves = run_cases(header, netlist, folder, vdd, short, "cut")
+    expected = {"strong_p": 1, "strong_n": 0, "whisper_p": 0, "whisper_n": 0}
+    wrong = sum(final_q(cut_waves[f"cut_{name}"], vdd, cut) != expected[name] for name in expected)
+    held = final_q(waves["strong_p"], vdd, window) == 1 and final_q(waves["strong_n"], vdd, window) == 0
+
+    tau = growth_tau(waves["whisper_p"])
+    # ngspice integrates the spectrum and prints its square root, in volts rms
+    preamp = noise["onoise_total"] / noise["gain_lf"]
+    latch = math.sqrt(2 * BOLTZMANN * kelvin / capacitance) / gain
+    vini, margin = comparator.eq15(tau, vdd)
+    return {
+        "noise_mv": math.hypot(preamp, latch) * 1e3,
+        "preamp_noise_mv": preamp * 1e3,
+        "latch_noise_mv": latch * 1e3,
+        "gain_lf": noise["gain_lf"],
+        "gain_latching": gain,
+        "latch_node_ff": capacitance * 1e15,
+        "tau_regen_ps": tau * 1e12,
+        "tau_regen_ac_ps": capacitance / -node["node_real"] * 1e12 if node["node_real"] < 0 else math.inf,
+        "eq15_margin_decades": margin,
+        "decision_ps": strong * 1e12,
+        "decision_whisper_ps": weak * 1e12,
+        "cut_window_ps": cut * 1e12,
+        "unresolved_wrong": wrong + (0 if held else 1),
+    }
+
+
+def run_cases(header, netlist, folder, vdd, cases, name):
+    try:
+        spice.run(transient_deck(header, netlist, vdd, cases), folder, name)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return {case: read_wave(Path(folder) / f"{case}.txt") for case, _, _ in cases}
+
+
+def compare(simulated, predicted):
+    """Adds the prediction of the corner and its error to the simulated figures."""
+    figures = dict(simulated)
+    figures["noise_pred_mv"] = predicted["noise_mv"]
+    figures["noise_pred_err_pct"] = abs(simulated["noise_mv"] - predicted["noise_mv"]) / predicted["noise_mv"] * 100
+    figures["tau_regen_pred_ps"] = predicted["tau_regen_ps"]
+    return figures
+
+
+def main(environ=os.environ):
+    try:
+        header, netlist, folder, corner = (environ[name] for name in
+                                           ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"))
+        vdd = float(environ["SIGNOFF_VDD"])
+        temp = float(environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        print(f"cmp: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print("cmp: SIGNOFF_VDD or SIGNOFF_TEMP is not a number", file=sys.stderr)
+        return 2
+    design = environ.get("WETCAP_COMPARATOR", "build/comparator/design.json")
+    try:
+        _, predictions = comparator.read(design)
+        if corner not in predictions:
+            raise comparator.ComparatorError(f"{design} has no prediction at corner {corner}")
+        values = compare(simulate(header, netlist, folder, vdd, temp), predictions[corner])
+    except (BenchError, comparator.ComparatorError) as error:
+        print(f"cmp: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,557 @@
+import dataclasses
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import files, tables
+from .kit import KitError, mim_cap_ff, model_dir
+
+BOLTZMANN = 1.380649e-23
+NMOS, PMOS = tables.MODELS
+PORTS = ("vip", "vin", "clk", "ibias", "q", "qb", "avdd", "avss")
+
+# design targets, the 58 dB budget at the hottest corners
+NOISE_TARGET_MV = 0.35
+LATCH_SHARE = 0.35
+PREAMP_TAU_NS = 0.6
+LATCH_TAU_PS = 80.0
+PHASE_NS = 13.5
+COMPARE_SHARE = 0.3
+
+# preamplifier choices
+INPUT_CM_V = 0.6
+IBIAS_UA = 5.0
+PREAMP_GM_ID = 18.0
+PREAMP_L_UM = 0.36
+LOAD_DROP_V = 0.3
+LOAD_W_UM = 0.5
+MIRROR_L_UM = 1.0
+MIRROR_FINGER_UM = 2.0
+INPUT_FINGER_MAX_UM = 5.0
+
+# latch and logic choices, lengths at the kit's minimum
+LATCH_L_UM = 0.13
+LOGIC_N_UM = 0.5
+LOGIC_P_UM = 0.5
+MIM_MIN_UM = 1.14
+
+# noise band: a 1024-point record of the converter at 5 MS/s starts near 5 kHz
+NOISE_LOW_HZ = 5e3
+
+DESIGN_CORNER = "tt"
+SLOW_CORNER = "ss_cold"
+
+NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
+
+
+class ComparatorError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizes:
+    bias_fingers: int
+    tail_fingers: int
+    input_w_um: float
+    input_fingers: int
+    load_l_um: float
+    load_cap_um: float
+    latch_n_w_um: float
+    latch_cap_um: float
+
+    # fixed ratios of the latch to its cross-coupled nmos
+    @property
+    def latch_input_w_um(self):
+        return snap(2 * self.latch_n_w_um)
+
+    @property
+    def latch_tail_w_um(self):
+        return snap(2 * self.latch_n_w_um)
+
+    @property
+    def latch_p_w_um(self):
+        return self.latch_n_w_um
+
+    @property
+    def latch_reset_w_um(self):
+        return snap(max(0.3, self.latch_n_w_um / 2))
+
+    @property
+    def tail_ua(self):
+        return IBIAS_UA * self.tail_fingers / self.bias_fingers
+
+
+def snap(um, grid=0.005):
+    return round(round(um / grid) * grid, 6)
+
+
+def corner_table(limits="signoff/sar10.limits.toml"):
+    try:
+        return {corner["name"]: corner for corner in tables.read_corners(limits)}
+    except tables.TablesError as error:
+        raise ComparatorError(str(error)) from None
+
+
+# rppd from the kit's model: sheet and temperature terms of the body, contact terms at each end
+
+def rppd_law(kit="ihp-sg13g2"):
+    folder = model_dir(kit)
+    try:
+        corners = (folder / "cornerRES.lib").read_text()
+        model = (folder / "resistors_mod.lib").read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the rppd model: {error}") from None
+
+    sheets = {}
+    for name, body in re.findall(r"\.LIB res_(\w+)\s*\n(.*?)\.ENDL", corners, re.S):
+        found = re.search(rf"rsh_rppd\s*=\s*{NUMBER}", body)
+        if found and not name.endswith(("_mismatch", "_stat")):
+            sheets[name] = float(found.group(1))
+    block = re.search(r"\.model res_rppd r3_cmc(.*?)(?:\n\s*\n|\n\.)", model, re.S)
+    subckt = re.search(r"\.subckt rppd\b(.*?)\n\s*NR1", model, re.S)
+    if not block or not subckt or not {"typ", "bcs", "wcs"} <= sheets.keys():
+        raise KitError("rppd sheet resistance or model card not found in cornerRES.lib or resistors_mod.lib")
+
+    def value(text, name):
+        found = re.search(rf"\b{name}\s*=\s*{NUMBER}", text)
+        if not found:
+            raise KitError(f"rppd model lacks {name}")
+        return float(found.group(1))
+
+    card = block.group(1)
+    widening = re.search(rf"weff\s*=\s*w\s*\+\s*{NUMBER}", subckt.group(1))
+    if not widening:
+        raise KitError("rppd model lacks its width offset")
+    return {
+        "sheets": sheets,
+        "tc1": value(card, "tc1"),
+        "tc2": value(card, "tc2"),
+        "tc1rc": value(card, "tc1rc"),
+        "xw_um": value(card, "xw"),
+        "dw_um": float(widening.group(1)) * 1e6,
+        "rzspec": value(subckt.group(1), "rzspec"),
+        "cax": value(subckt.group(1), "cax"),
+        "cpx": value(subckt.group(1), "cpx"),
+        "lhead_um": value(subckt.group(1), "lhead") * 1e6,
+    }
+
+
+def rppd_ohm(width_um, length_um, res, temp, law):
+    """Resistance of an unbent rppd, body and both contacts."""
+    delta = temp - 27.0
+    width = width_um + law["dw_um"] + law["xw_um"]
+    body = law["sheets"][res] * length_um / width * (1 + law["tc1"] * delta + law["tc2"] * delta**2)
+    contacts = 2 * law["rzspec"] / (width_um * 1e-6) * (1 + law["tc1rc"] * delta)
+    return body + contacts
+
+
+def rppd_cap_f(width_um, length_um, law):
+    """Capacitance to the substrate at each end of an rppd."""
+    area = 0.5 * (length_um + law["lhead_um"]) * width_um
+    perimeter = length_um + law["lhead_um"] + width_um
+    return law["cax"] * area * 1e12 * 1e-12 + law["cpx"] * perimeter
+
+
+def load_length_um(resistance, law, temp=27.0, res="typ"):
+    per_um = rppd_ohm(LOAD_W_UM, 1.0, res, temp, law) - rppd_ohm(LOAD_W_UM, 0.0, res, temp, law)
+    return snap((resistance - rppd_ohm(LOAD_W_UM, 0.0, res, temp, law)) / per_um)
+
+
+# table lookups by gate voltage, for devices whose bias is set by voltages rather than currents
+
+def at_vgs(table, name, vgs, l, vds):
+    values = table.column(name)
+
+    def point(vds_index, length_index):
+        axis = table.vgs_axis
+        if not axis[0] <= vgs <= axis[-1]:
+            raise tables.TablesError(f"{table.name}: vgs = {vgs:g} V outside the sweep")
+        return float(np.interp(vgs, axis, values[vds_index, length_index]))
+
+    return table._blend(point, l, vds)
+
+
+class Corner:
+    """Tables and passives of one corner."""
+
+    def __init__(self, corner, folder="build/tables", law=None, kit="ihp-sg13g2"):
+        self.name = corner["name"]
+        self.vdd = corner["vdd"]
+        self.temp = corner["temp"]
+        self.res = corner["res"]
+        self.cap = corner["cap"]
+        self.kelvin = self.temp + 273.15
+        try:
+            self.nmos = tables.load(self.name, NMOS, folder)
+            self.pmos = tables.load(self.name, PMOS, folder)
+        except tables.TablesError as error:
+            raise ComparatorError(f"{error} (run `wetcap tables` first)") from None
+        self.law = law or rppd_law(kit)
+        self.kit = kit
+
+    def resistor(self, length_um):
+        return rppd_ohm(LOAD_W_UM, length_um, self.res, self.temp, self.law)
+
+    def mim_f(self, side_um):
+        if side_um <= 0:
+            return 0.0
+        return mim_cap_ff(side_um, side_um, self.kit, corner=self.cap) * 1e-15
+
+
+def junction_ratio(fingers):
+    """Drain area against the table's single-finger device, from the kit's area formulas for sg13_lv_nmos and pmos."""
+    first, inner = 0.34, 0.38
+    if fingers < 1:
+        raise ComparatorError(f"a device needs at least one finger, not {fingers}")
+    if fingers % 2:
+        return (first + (fingers - 1) / 2 * inner) / fingers / first
+    return inner / 2 / first
+
+
+def drain_f(table, density, l, vds, width_um, fingers):
+    total = table.by_density("cdd_w", density, l, vds)
+    junction = table.by_density("cjd", density, l, vds) / tables.WIDTH_UM
+    return (total - junction + junction * junction_ratio(fingers)) * width_um
+
+
+def clamp_vds(vds):
+    return min(max(vds, tables.VDS[0]), tables.VDS[-1])
+
+
+def mirror_gate_v(sizes, corner):
+    """Gate voltage of the diode-connected bias device carrying the bias current."""
+    width = MIRROR_FINGER_UM * sizes.bias_fingers
+    target = IBIAS_UA * 1e-6 / width
+
+    def excess(vgs):
+        return math.log(at_vgs(corner.nmos, "id_w", vgs, MIRROR_L_UM, clamp_vds(vgs)) / target)
+
+    try:
+        return brentq(excess, 0.1, corner.vdd, xtol=1e-6)
+    except ValueError:
+        raise ComparatorError(f"{corner.name}: no gate voltage carries the bias current") from None
+
+
+def preamp(sizes, corner):
+    """Operating point, gain, bandwidth and input-referred noise of the preamplifier at one corner."""
+    # the tail copies the bias device at the same gate voltage but at its own drain voltage, the input less one vgs
+    gate = mirror_gate_v(sizes, corner)
+    tail_width = MIRROR_FINGER_UM * sizes.tail_fingers
+    current = sizes.tail_ua * 1e-6 / 2
+    for _ in range(4):
+        vgs = corner.nmos.by_density("vgs", current / sizes.input_w_um, PREAMP_L_UM, tables.VDS[-2])
+        tail_vds = clamp_vds(INPUT_CM_V - vgs)
+        current = at_vgs(corner.nmos, "id_w", gate, MIRROR_L_UM, tail_vds) * tail_width / 2
+    resistance = corner.resistor(sizes.load_l_um)
+    out_cm = corner.vdd - current * resistance
+    density = current / sizes.input_w_um
+
+    # the source follows the input less one gate-source drop, which itself depends on the drain voltage
+    vds = clamp_vds(out_cm - INPUT_CM_V + 0.45)
+    for _ in range(3):
+        vgs = corner.nmos.by_density("vgs", density, PREAMP_L_UM, vds)
+        vds = clamp_vds(out_cm - (INPUT_CM_V - vgs))
+    gm = corner.nmos.by_density("gm_id", density, PREAMP_L_UM, vds) * current
+    gds = corner.nmos.by_density("gds_gm", density, PREAMP_L_UM, vds) * gm
+    gamma = corner.nmos.by_density("gamma", density, PREAMP_L_UM, vds)
+    knee = corner.nmos.by_density("fknee", density, PREAMP_L_UM, vds)
+    drain = drain_f(corner.nmos, density, PREAMP_L_UM, vds, sizes.input_w_um, sizes.input_fingers)
+    output = 1 / (1 / resistance + gds)
+
+    # in reset the latch input pair is cut off, its tail open and its drains pulled to avdd, so only the overlaps remain
+    latch_gate = at_vgs(corner.nmos, "cgg_w", 0.0, LATCH_L_UM, tables.VDS[-2]) * sizes.latch_input_w_um
+    load = corner.mim_f(sizes.load_cap_um) + drain + latch_gate + rppd_cap_f(LOAD_W_UM, sizes.load_l_um, corner.law)
+    tau = output * load
+    gain = gm * output
+
+    kt = BOLTZMANN * corner.kelvin
+    bandwidth = 1 / (4 * tau)
+    thermal = 2 * (4 * kt * gamma / gm + 4 * kt / (resistance * gm**2)) * bandwidth
+    pole = 1 / (2 * math.pi * tau)
+    flicker = 2 * (4 * kt * gamma / gm) * knee * math.log(pole / NOISE_LOW_HZ)
+    return {
+        "current": current, "resistance": resistance, "out_cm": out_cm, "vds": vds, "gm": gm, "gds": gds,
+        "gamma": gamma, "knee": knee, "load": load, "tau": tau, "gain": gain,
+        "thermal": thermal, "flicker": flicker, "noise": math.sqrt(thermal + flicker),
+    }
+
+
+def switching_point(sizes, corner):
+    """Gate voltage where the latch's cross-coupled inverters carry equal currents, with their gm."""
+    n_w, p_w = sizes.latch_n_w_um, sizes.latch_p_w_um
+    vds = clamp_vds(corner.vdd / 2)
+
+    def unbalance(vgs):
+        n = at_vgs(corner.nmos, "id_w", vgs, LATCH_L_UM, vds) * n_w
+        p = at_vgs(corner.pmos, "id_w", corner.vdd - vgs, LATCH_L_UM, vds) * p_w
+        return math.log(n / p)
+
+    try:
+        vgs = brentq(unbalance, 0.2 * corner.vdd, 0.8 * corner.vdd, xtol=1e-6)
+    except ValueError:
+        raise ComparatorError(f"{corner.name}: the latch inverters have no switching point") from None
+    gm_n = at_vgs(corner.nmos, "gm", vgs, LATCH_L_UM, vds) * n_w / tables.WIDTH_UM
+    gm_p = at_vgs(corner.pmos, "gm", corner.vdd - vgs, LATCH_L_UM, vds) * p_w / tables.WIDTH_UM
+    return vgs, gm_n, gm_p
+
+
+def latch(sizes, corner, gain):
+    """Regeneration node capacitance, time constant and input-referred kT/C of the dynamic latch."""
+    vgs, gm_n, gm_p = switching_point(sizes, corner)
+    vds = clamp_vds(corner.vdd / 2)
+
+    def column(table, name, voltage, width):
+        return at_vgs(table, name, voltage, LATCH_L_UM, vds) * width
+
+    def overlap(table, voltage):
+        return column(table, "cgdol", voltage, 1 / tables.WIDTH_UM)
+
+    low, high = vgs, corner.vdd - vgs
+    n_w, p_w = sizes.latch_n_w_um, sizes.latch_p_w_um
+
+    # each node: own inverter drains, the other inverter's gates, the reset switch and the output buffer
+    node = (column(corner.nmos, "cdd_w", low, n_w) + column(corner.pmos, "cdd_w", high, p_w)
+            + column(corner.nmos, "cgg_w", low, n_w) + column(corner.pmos, "cgg_w", high, p_w)
+            + column(corner.pmos, "cdd_w", 0.0, sizes.latch_reset_w_um)
+            + column(corner.nmos, "cgg_w", low, LOGIC_N_UM) + column(corner.pmos, "cgg_w", high, LOGIC_P_UM)
+            + corner.mim_f(sizes.latch_cap_um))
+
+    # the gate-drain overlaps between the two outputs see twice the node swing, and the buffer sits at its own
+    # switching point, so its gate-drain overlap is multiplied by its gain
+    bridging = 2 * (overlap(corner.nmos, low) * n_w + overlap(corner.pmos, high) * p_w)
+    buffer_gain = ((column(corner.nmos, "gm", low, 1) + column(corner.pmos, "gm", high, 1))
+                   / (column(corner.nmos, "gds", low, 1) + column(corner.pmos, "gds", high, 1)))
+    miller = buffer_gain * (overlap(corner.nmos, low) * LOGIC_N_UM + overlap(corner.pmos, high) * LOGIC_P_UM)
+    node += bridging
+
+    # the kT/C noise spreads up to the node's own bandwidth of several GHz, above the buffer's pole, so it sees the
+    # node without the buffer's Miller multiplication; the slower drift away from balance sees it whole
+    kt = BOLTZMANN * corner.kelvin
+    tau = (node + miller) / (gm_n + gm_p)
+    differential = 2 * kt / node
+    return {"vgs": vgs, "gm": gm_n + gm_p, "node": node, "miller": miller, "tau": tau,
+            "differential": math.sqrt(differential), "noise": math.sqrt(differential) / gain}
+
+
+def compare_time_s():
+    return PHASE_NS * COMPARE_SHARE * 1e-9
+
+
+def eq15(tau, vdd):
+    """Smallest latch input that reaches the logic threshold within the comparison share, Eq. (15) with A - 1 folded into tau."""
+    vini = (vdd / 2) * math.exp(-compare_time_s() / tau)
+    lsb = 2 * vdd / 1024
+    return vini, math.log10(lsb) - (math.log10(vdd / 2) - compare_time_s() / tau / math.log(10))
+
+
+def predict(sizes, corner):
+    pre = preamp(sizes, corner)
+    regen = latch(sizes, corner, pre["gain"])
+    total = math.hypot(pre["noise"], regen["noise"])
+    vini, margin = eq15(regen["tau"], corner.vdd)
+    return {
+        "corner": corner.name,
+        "tail_ua": pre["current"] * 2e6,
+        "gm_us": pre["gm"] * 1e6,
+        "gamma": pre["gamma"],
+        "load_ohm": pre["resistance"],
+        "out_cm_v": pre["out_cm"],
+        "gain": pre["gain"],
+        "load_ff": pre["load"] * 1e15,
+        "tau_preamp_ns": pre["tau"] * 1e9,
+        "preamp_thermal_mv": math.sqrt(pre["thermal"]) * 1e3,
+        "preamp_flicker_mv": math.sqrt(pre["flicker"]) * 1e3,
+        "preamp_noise_mv": pre["noise"] * 1e3,
+        "latch_node_ff": regen["node"] * 1e15,
+        "latch_gm_us": regen["gm"] * 1e6,
+        "latch_kt_c_mv": regen["differential"] * 1e3,
+        "latch_noise_mv": regen["noise"] * 1e3,
+        "noise_mv": total * 1e3,
+        "tau_regen_ps": regen["tau"] * 1e12,
+        "eq15_vini_v": vini,
+        "eq15_margin_decades": margin,
+    }
+
+
+# sizing
+
+def input_width_um(current, corner):
+    density = corner.nmos.at("id_w", PREAMP_GM_ID, PREAMP_L_UM, tables.VDS[-1])
+    return snap(current / density)
+
+
+def fingers(width_um, largest):
+    return max(1, math.ceil(width_um / largest - 1e-9))
+
+
+def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER):
+    """Sizes for the noise target at every corner and the preamplifier and latch time constants at the slow corner."""
+    typical, slowest = corners[design], corners[slow]
+    preamp_target = NOISE_TARGET_MV * 1e-3 * math.sqrt(1 - LATCH_SHARE)
+    latch_target = NOISE_TARGET_MV * 1e-3 * math.sqrt(LATCH_SHARE)
+
+    tail_fingers = 2
+    load_cap = MIM_MIN_UM
+    latch_n = 1.0
+    latch_cap = 0.0
+    previous = None
+    for _ in range(12):
+        current = IBIAS_UA * 1e-6 * tail_fingers / 2
+        width = input_width_um(current, typical)
+        load_l = load_length_um(LOAD_DROP_V / current, typical.law)
+        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap)
+
+        # load capacitor: thermal noise falls as 1 / C, so scale to the worst corner
+        worst = max(preamp(sizes, corner)["noise"] ** 2 / preamp_target**2 for corner in corners.values())
+        extra = (worst - 1) * preamp(sizes, typical)["load"]
+        load_cap = mim_side_for(max(typical.mim_f(load_cap) + extra, 0.0), typical)
+
+        # tail current: the load resistance scales as 1 / I, so the time constant does too; it only grows,
+        # because the input width and the load capacitor follow the current and could otherwise make it alternate
+        tau = preamp(dataclasses.replace(sizes, load_cap_um=load_cap), slowest)["tau"]
+        tail_fingers = max(tail_fingers, math.ceil(tail_fingers * tau / (PREAMP_TAU_NS * 1e-9) - 1e-9))
+
+        # latch node for its share of the noise, then widths for the regeneration time at the slow corner
+        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap)
+        node = max(2 * BOLTZMANN * corner.kelvin / (preamp(sizes, corner)["gain"] * latch_target) ** 2
+                   for corner in corners.values())
+        latch_n = latch_width_um(sizes, slowest, node)
+        sizes = dataclasses.replace(sizes, latch_n_w_um=latch_n, latch_cap_um=0.0)
+        intrinsic = latch(sizes, typical, 1.0)["node"]
+        latch_cap = mim_side_for(max(node - intrinsic, 0.0), typical)
+
+        final = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap)
+        if final == previous:
+            return final
+        previous = final
+    raise ComparatorError("the comparator sizes did not settle in 12 passes")
+
+
+def mim_side_for(farads, corner):
+    if farads <= 0:
+        return 0.0
+    side = brentq(lambda um: corner.mim_f(um) - farads, 0.1, 200.0, xtol=1e-4)
+    return snap(max(side, MIM_MIN_UM))
+
+
+def latch_width_um(sizes, corner, node):
+    def excess(width):
+        trial = dataclasses.replace(sizes, latch_n_w_um=snap(width), latch_cap_um=0.0)
+        result = latch(trial, corner, 1.0)
+        return (max(node, result["node"]) + result["miller"]) / result["gm"] - LATCH_TAU_PS * 1e-12
+
+    if excess(0.5) <= 0:
+        return 0.5
+    try:
+        return snap(brentq(excess, 0.5, 40.0, xtol=1e-3) + 0.0025)
+    except ValueError:
+        raise ComparatorError("no latch width up to 40 um meets the regeneration time") from None
+
+
+# netlist
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def netlist(sizes, source="wetcap"):
+    s = sizes
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    bias_w = MIRROR_FINGER_UM * s.bias_fingers
+    tail_w = MIRROR_FINGER_UM * s.tail_fingers
+    latch = f"l={_um(LATCH_L_UM)}"
+    logic_n, logic_p = f"w={_um(LOGIC_N_UM)} {latch}", f"w={_um(LOGIC_P_UM)} {latch}"
+    lines = [
+        f"* comparator: preamplifier, dynamic latch and SR latch, tail {s.tail_ua:g} uA from {IBIAS_UA:g} uA at ibias",
+        f"* written by {source} from the gm/ID tables",
+        f".subckt comparator {' '.join(PORTS)}",
+        "* bias and tail",
+        f"XMB ibias ibias avss avss {n} w={_um(bias_w)} l={_um(MIRROR_L_UM)} ng={s.bias_fingers}",
+        f"XMT tail ibias avss avss {n} w={_um(tail_w)} l={_um(MIRROR_L_UM)} ng={s.tail_fingers}",
+        "* preamplifier",
+        f"XM1 pren vip tail avss {n} w={_um(s.input_w_um)} l={_um(PREAMP_L_UM)} ng={s.input_fingers}",
+        f"XM2 prep vin tail avss {n} w={_um(s.input_w_um)} l={_um(PREAMP_L_UM)} ng={s.input_fingers}",
+        f"XR1 avdd pren avss rppd w={_um(LOAD_W_UM)} l={_um(s.load_l_um)}",
+        f"XR2 avdd prep avss rppd w={_um(LOAD_W_UM)} l={_um(s.load_l_um)}",
+    ]
+    if s.load_cap_um > 0:
+        lines += [f"XC1 pren avss cap_cmim w={_um(s.load_cap_um)} l={_um(s.load_cap_um)}",
+                  f"XC2 prep avss cap_cmim w={_um(s.load_cap_um)} l={_um(s.load_cap_um)}"]
+    lines += [
+        "* dynamic latch, reset while clk is low",
+        f"XL0 lt clk avss avss {n} w={_um(s.latch_tail_w_um)} {latch}",
+        f"XL1 xn prep lt avss {n} w={_um(s.latch_input_w_um)} {latch}",
+        f"XL2 xp pren lt avss {n} w={_um(s.latch_input_w_um)} {latch}",
+        f"XL3 outn outp xn avss {n} w={_um(s.latch_n_w_um)} {latch}",
+        f"XL4 outp outn xp avss {n} w={_um(s.latch_n_w_um)} {latch}",
+        f"XL5 outn outp avdd avdd {p} w={_um(s.latch_p_w_um)} {latch}",
+        f"XL6 outp outn avdd avdd {p} w={_um(s.latch_p_w_um)} {latch}",
+        f"XL7 outn clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
+        f"XL8 outp clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
+        f"XL9 xn clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
+        f"XL10 xp clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
+    ]
+    if s.latch_cap_um > 0:
+        lines += [f"XC3 outn avss cap_cmim w={_um(s.latch_cap_um)} l={_um(s.latch_cap_um)}",
+                  f"XC4 outp avss cap_cmim w={_um(s.latch_cap_um)} l={_um(s.latch_cap_um)}"]
+    lines += [
+        "* four equal inverters on each latch output; the SR latch holds one state while the latch decides,",
+        "* and fewer stages let its load reach back to the latch as an offset of several microvolts",
+    ]
+    chains = (("outn", ("dp", "nb1", "dp2", "nb")), ("outp", ("dn", "pb1", "dn2", "pb")))
+    for side, (start, stages) in enumerate(chains):
+        for stage, (source, drain) in enumerate(zip((start,) + stages[:-1], stages)):
+            number = 2 * (4 * side + stage) + 1
+            lines += [f"XB{number} {drain} {source} avdd avdd {p} {logic_p}",
+                      f"XB{number + 1} {drain} {source} avss avss {n} {logic_n}"]
+    lines += [
+        "* SR latch; q is held low while clk is high until the latch decides, so an unresolved comparison reads 0",
+        f"XS1 x clk avdd avdd {p} {logic_p}",
+        f"XS2 x nb avdd avdd {p} {logic_p}",
+        f"XS3 x clk xs avss {n} {logic_n}",
+        f"XS4 xs nb avss avss {n} {logic_n}",
+        f"XS5 q nb avdd avdd {p} {logic_p}",
+        f"XS6 q qb avdd avdd {p} {logic_p}",
+        f"XS7 q nb qs avss {n} {logic_n}",
+        f"XS8 qs qb avss avss {n} {logic_n}",
+        f"XS9 qb pb avdd avdd {p} {logic_p}",
+        f"XS10 qb x avdd avdd {p} {logic_p}",
+        f"XS11 qb q avdd avdd {p} {logic_p}",
+        f"XS12 qb pb qs1 avss {n} {logic_n}",
+        f"XS13 qs1 x qs2 avss {n} {logic_n}",
+        f"XS14 qs2 q avss avss {n} {logic_n}",
+        ".ends comparator",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# files
+
+def design(folder="build/tables", limits="signoff/sar10.limits.toml"):
+    law = rppd_law()
+    corners = {name: Corner(corner, folder, law) for name, corner in corner_table(limits).items()}
+    sizes = size(corners)
+    return sizes, {name: predict(sizes, corner) for name, corner in corners.items()}
+
+
+def write(out="build", folder=None, limits="signoff/sar10.limits.toml"):
+    out = Path(out)
+    sizes, predictions = design(folder or out / "tables", limits)
+    files.write_text(out / "netlist" / "comparator.spice", netlist(sizes))
+    record = {"sizes": dataclasses.asdict(sizes), "prediction": predictions}
+    files.write_text(out / "comparator" / "design.json", json.dumps(record, indent=1) + "\n")
+    return sizes, predictions
+
+
+def read(path="build/comparator/design.json"):
+    try:
+        record = json.loads(Path(path).read_text())
+        return Sizes(**record["sizes"]), record["prediction"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ComparatorError(f"{path}: cannot read the comparator design ({error})") from None

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: netlists go to `build/netlist/` and layouts to `build/gds/`. `make test` runs the tests.
+`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests.
 
 The machine must provide ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -27,12 +27,15 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | result |
 |---|---|
-| `wetcap build specs/sar10.toml` | every netlist and layout, one line a step with its time |
+| `wetcap build specs/sar10.toml` | gm/ID tables, every netlist and layout, one line a step with its time |
+| `wetcap tables --workers 2` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the five corners, in `build/tables/` |
+| `wetcap comparator` | comparator sizes from the tables and their predicted figures at every corner |
 | `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
 | `wetcap weights build/extracted/cdac.spice` | capacitance per unit of each branch, bus coupling, bottom-plate capacitance, the exact bridge and the DNL and INL of the nodal solve |
 | `wetcap unit specs/sar10.toml` | unit capacitor from a fixed-seed Monte Carlo of the kit's cap_cmim mismatch |
 | `wetcap bridge specs/sar10.toml --write` | bridge set from at most three extractions at tt, written into the specification |
 | `wetcap carries build/extracted/cdac.spice` | DNL at every xxxxx1111 code of an extracted array, in ngspice at tt; fails past 0.5 LSB |
+| `make second-method` | the comparator's noise from .noise and from the tables against a hand calculation at tt |
 | `make rules` | the project's shield check on the split array (`rules/shield.py`) |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
@@ -44,3 +47,4 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `doc/flow.rst` | run times and the figures of the current build, each with its command |
 | `doc/design_review.rst` | findings of the plan's design review and the tests or runs that show them |
 | `doc/unit_capacitor.rst` | the unit capacitor from the kit's mismatch |
+| `doc/comparator.rst` | the comparator, its sizes from the gm/ID tables, and its predicted and simulated figures |
