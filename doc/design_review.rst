@@ -16,8 +16,9 @@ A finding stays open until its covering test or run exists and passes. The
 parts built so far are the project skeleton, the paper model (``wetcap.paper``
 and its tests), the specification reader, and the split array ``cdac`` through
 DRC, LVS, extraction, its dnl bench at every corner and on 40 samples, and its
-two faults. R8 and the surviving fault of the random draw are closed by tests
-and runs of commit 426587f. R3 has its full-scale tests but not yet the adc
+two faults, and the gm/ID tables with the comparator's schematic and its cmp
+bench. R8 and the surviving fault of the random draw are closed by tests
+and runs of commit 426587f, R9 and C2 by tests and runs of commit c647881. R3 has its full-scale tests but not yet the adc
 bench at ss_hot, which is part of its covering run, so it stays open. Every
 other finding has no covering test or run yet. Each row names the row of the
 sign-off pending list that keeps it open. The open findings of the first table
@@ -165,8 +166,11 @@ The severities are those given by the review.
      - The test comparing the hand calculation with .noise, and a planted
        factor of 2 in the prediction that must fail it
      - Step 3, the gm/ID tables and the comparator
-     - open, no test or run yet
-     - ``wetcap:study:design_review``
+     - closed by ``test_noise_agrees_with_a_hand_calculation`` in
+       ``tests/test_comparator.py`` and the faults
+       noise_prediction_doubled and noise_prediction_doubled_spec (sign-off
+       run of commit c647881)
+     - none
    * - R10
      - high
      - A 947-transistor stand-in of the converter took 326 s of one core
@@ -245,8 +249,11 @@ switch.
      - The cmp bench printing the preamplifier and latch shares, and the
        hand calculation of both at one point
      - Step 3, the gm/ID tables and the comparator
-     - open, no test or run yet
-     - ``wetcap:case:latch_noise``
+     - closed for cmp_noise and its prediction by the cmp bench (both
+       shares at every corner, commit c647881) and
+       ``test_noise_agrees_with_a_hand_calculation``. The trrandom sources
+       of the SNDR benches do not exist yet and must carry the same sum.
+     - none
    * - C3
      - medium
      - The port table stated only that d is valid at eoc. Clearing the SAR

@@ -1,7 +1,7 @@
 Flow figures
 ============
 
-The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains one cell, the split capacitor array ``cdac``. This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
+The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains the split capacitor array ``cdac`` and the schematic of the comparator (see Comparator). This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
 
 Split array
 -----------
@@ -322,7 +322,7 @@ Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 4
 Run times
 ---------
 
-The times below come from ``.ci/run`` on a clean clone of commit 426587f in a folder beside the shared lock, with HOME set to a new empty folder, on a machine with 8 cores.
+The times below come from ``.ci/run`` on a clean clone of commit c647881 in a folder beside the shared lock, with HOME set to a new empty folder, on a machine with 8 cores. The same run at commit 426587f, before the gm/ID tables and the comparator, took 119 s.
 
 .. list-table::
    :header-rows: 1
@@ -332,17 +332,17 @@ The times below come from ``.ci/run`` on a clean clone of commit 426587f in a fo
    * - tool check
      - 0 s
    * - virtual environment and pip install
-     - 24 s
-   * - tests (``make test``, 186 tests)
-     - 8 s
-   * - build (``make``)
-     - 1 s
+     - 26 s
+   * - tests (``make test``, 293 tests)
+     - 30 s
+   * - build (``make``), with the gm/ID tables of five corners at two ngspice runs at once
+     - 4 s
    * - shield check (``make rules``)
-     - 2 s
+     - 4 s
    * - ``signoff run signoff/sar10.toml``
-     - 84 s
+     - 180 s
    * - whole ``.ci/run``
-     - 119 s
+     - 244 s
 
 .. list-table:: Sign-off groups in that run
    :header-rows: 1
@@ -354,8 +354,8 @@ The times below come from ``.ci/run`` on a clean clone of commit 426587f in a fo
      - pass
      - 0 s
    * - drc
-     - pass, cdac clean
-     - 6 s
+     - pass, cdac clean (the comparator has no layout yet)
+     - 8 s
    * - lvs
      - pass
      - 1 s
@@ -363,11 +363,11 @@ The times below come from ``.ci/run`` on a clean clone of commit 426587f in a fo
      - pass
      - 1 s
    * - spec
-     - open, 5 of 15 items passed, among them the rows dnl, inl, dnl_corners and inl_corners
-     - 10 s
+     - open, 7 of 17 items passed, among them the rows dnl, inl, dnl_corners and inl_corners, and cmp_noise and cmp_noise_pred on the comparator's schematic
+     - 22 s
    * - faults
-     - pass, 3 of 3 caught
-     - 74 s
+     - pass, 5 of 5 caught
+     - 158 s
    * - lef, rebuilt, goals
      - not applicable, nothing listed yet
      - 0 s
@@ -375,6 +375,8 @@ The times below come from ``.ci/run`` on a clean clone of commit 426587f in a fo
 The verdict line was::
 
     SIGNOFF OPEN sar10 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+
+The two faults of the comparator's noise prediction rebuild the copy and rerun the cmp bench or the hand calculation, so they take most of the faults group. The time on two cores was not measured.
 
 Every other spec row is open because its bench does not exist yet. Each row stands in ``signoff/pending`` with its reason.
 
