@@ -14,8 +14,11 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed
 	$(PYTHON) -m wetcap.cli build $(SPEC) --workers $(WORKERS)
 
+# every drawn cell gets the latch-up measurement
 rules: build
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
+	$(PYTHON) rules/latchup.py build/gds/cdac.gds
+	$(PYTHON) rules/latchup.py build/gds/comparator.gds
 
 carries: build
 	signoff extract signoff/sar10.toml cdac

@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,9 +11,8 @@ from wetcap import cmp, comparator, tables
 from wetcap.kit import model_dir
 
 VDD = 1.2
-KEYS = ("time", "clk", "prep", "pren", "outp", "outn", "dp", "dn", "q")
-VECTORS = ("time", "v(clk)", "v(xdut.prep)", "v(xdut.pren)", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.dp)",
-           "v(xdut.dn)", "v(q)")
+KEYS = tuple(name for name, _ in cmp.WAVE)
+VECTORS = tuple(vector for _, vector in cmp.WAVE)
 WINDOW = comparator.compare_time_s()
 SAMPLED = cmp.EDGE_S + WINDOW + cmp.SETTLED_S + 2 * cmp.SLEW_S
 
@@ -25,7 +25,8 @@ def wave(stop=3e-9, step=1e-12, **signals):
     """A comparison with clk rising at EDGE_S, the latch outputs at avdd and the rest low unless given."""
     time = np.linspace(0, stop, round(stop / step) + 1)
     columns = {key: np.zeros_like(time) for key in KEYS}
-    columns.update(time=time, clk=ramp(cmp.EDGE_S)(time), outp=np.full_like(time, VDD), outn=np.full_like(time, VDD))
+    columns.update(time=time, clk=ramp(cmp.EDGE_S)(time), outp=np.full_like(time, VDD), outn=np.full_like(time, VDD),
+                   nb=np.full_like(time, VDD), pb=np.full_like(time, VDD))
     for key, signal in signals.items():
         columns[key] = signal(time) if callable(signal) else np.full_like(time, signal)
     return columns
@@ -139,7 +140,7 @@ def test_growth_tau_recovers_a_known_time_constant(tmp_path, tau, sign):
     assert cmp.growth_tau(through_file(tmp_path, growing(tau, sign))) == pytest.approx(tau, rel=0.01)
 
 
-@pytest.mark.parametrize("ceiling, message", [(1.99e-3, "never differ by 2 mV"), (49.9e-3, "never differ by 50 mV")])
+@pytest.mark.parametrize("ceiling, message", [(1.99e-3, "never differ by 50 mV"), (49.9e-3, "never differ by 50 mV")])
 def test_growth_that_stops_short_fails(ceiling, message):
     with pytest.raises(cmp.BenchError, match=message):
         cmp.growth_tau(growing(40e-12, ceiling=ceiling))
@@ -162,9 +163,15 @@ def test_growth_that_does_not_grow_fails():
         with pytest.raises(cmp.BenchError):
             cmp.growth_tau({"time": time, "outp": VDD + difference / 2, "outn": VDD - difference / 2})
 
-    # a decay from 40 mV to 3 mV that jumps past 50 mV only at its last point
+    # a decay from 40 mV to 3 mV that jumps past 50 mV only at its last point never starts below 2 mV
     difference = np.concatenate([40e-3 * np.exp(-np.arange(50) * np.log(40 / 3) / 49), [60e-3]])
     time = np.arange(51) * 1e-12
+    with pytest.raises(cmp.BenchError, match="less than 2 mV before they part"):
+        cmp.growth_tau({"time": time, "outp": VDD + difference / 2, "outn": VDD - difference / 2})
+
+    # the same decay after a first point at 1 mV fits a falling line
+    difference = np.concatenate([[1e-3], 40e-3 * np.exp(-np.arange(50) * np.log(40 / 3) / 49), [60e-3]])
+    time = np.arange(52) * 1e-12
     with pytest.raises(cmp.BenchError, match="do not grow"):
         cmp.growth_tau({"time": time, "outp": VDD + difference / 2, "outn": VDD - difference / 2})
 
@@ -185,7 +192,7 @@ def test_read_wave_missing_file(tmp_path):
 
 def test_read_wave_eight_columns(tmp_path):
     path = write_wave(tmp_path / "short.txt", wave(), keys=KEYS[:-1])
-    with pytest.raises(cmp.BenchError, match="9 columns"):
+    with pytest.raises(cmp.BenchError, match=f"{len(cmp.WAVE)} columns"):
         cmp.read_wave(path)
 
 
@@ -254,6 +261,8 @@ def environment(tmp_path):
     design = tmp_path / "design.json"
     design.write_text(json.dumps({"sizes": dataclasses.asdict(sizes),
                                   "prediction": {"tt": {"noise_mv": 0.3, "tau_regen_ps": 80.0}}}))
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    (tmp_path / "comparator.spice").write_text("* comparator without wiring\n")
     return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "comparator.spice"),
             "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
             "SIGNOFF_TEMP": "27", "WETCAP_COMPARATOR": str(design)}
@@ -271,10 +280,10 @@ def test_bench_with_garbled_supply_exits_2(environment, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
-def test_bench_without_the_corner_exits_1(environment, capsys):
-    environment["SIGNOFF_CORNER"] = "ss_cold"
+def test_bench_at_an_unknown_corner_exits_1(environment, capsys):
+    environment["SIGNOFF_CORNER"] = "hot"
     assert cmp.main(environment) == 1
-    assert "no prediction at corner ss_cold" in capsys.readouterr().err
+    assert "no corner named hot" in capsys.readouterr().err
 
 
 def test_bench_without_a_design_exits_1(environment, tmp_path, capsys):
@@ -284,6 +293,7 @@ def test_bench_without_a_design_exits_1(environment, tmp_path, capsys):
 
 
 def test_bench_without_a_netlist_exits_1(environment, capsys):
+    Path(environment["SIGNOFF_NETLIST"]).unlink()
     assert cmp.main(environment) == 1
     assert "no such file" in capsys.readouterr().err
 

@@ -77,12 +77,14 @@ NODE_GATES = [device(name, model, quantity) for name, model in (("xl4", "sg13_lv
 def test_noise_agrees_with_a_hand_calculation(design, bench, tmp_path):
     out, sizes, predictions = design
     simulated, corner = bench
+    # pren: the drains of the two halves of XM1 and the gates of the two halves of XL2
     nmos = "sg13_lv_nmos"
-    probes = [device("xm1", nmos, "gm"), device("xm1", nmos, "gds"), device("xm1", nmos, "ids"), "v(xdut.pren)"]
-    drain = [device("xm1", nmos, quantity) for quantity in ("cjd", "cgdol", "cdd")]
-    gate = [device("xl1", nmos, quantity) for quantity in ("cgg", "cgsol", "cgdol")]
+    halves = ("xm1a", "xm1b")
+    probes = [device(name, nmos, quantity) for quantity in ("gm", "gds", "ids") for name in halves] + ["v(xdut.pren)"]
+    drain = [device(name, nmos, quantity) for name in halves for quantity in ("cjd", "cgdol", "cdd")]
+    gate = [device(name, nmos, quantity) for name in ("xl2a", "xl2b") for quantity in ("cgg", "cgsol", "cgdol")]
     values, _ = operating_point(out, tmp_path / "preamp", False, probes + drain + gate)
-    gm, gds, current = (values[probe] for probe in probes[:3])
+    gm, gds, current = (values[probes[2 * index]] + values[probes[2 * index + 1]] for index in range(3))
     resistance = (corner["vdd"] - values["v(xdut.pren)"]) / current
     output = 1 / (1 / resistance + gds)
 
@@ -209,3 +211,23 @@ def test_latch_width_grows_with_its_regeneration_target(design):
     corner = comparator.Corner(comparator.corner_table()[comparator.SLOW_CORNER], out / "tables")
     node = comparator.latch(dataclasses.replace(sizes, latch_cap_um=0.0), corner, 1.0)["node"]
     assert comparator.latch_width_um(sizes, corner, node) == pytest.approx(sizes.latch_n_w_um, abs=0.01)
+
+
+def test_extracted_wiring_enters_the_prediction(design, tmp_path):
+    out, sizes, predictions = design
+    path = tmp_path / "wired.spice"
+    path.write_text(".subckt comparator prep pren outp outn avss\n"
+                    "Cw1 prep avss 10f\nCw2 pren avss 10f\nCw3 outp avss 20f\nCw4 outn avss 20f\n.ends comparator\n")
+    wired = comparator.extracted_prediction(sizes, path, "tt", out / "tables")
+    bare = comparator.extracted_prediction(sizes, out / "netlist" / "comparator.spice", "tt", out / "tables")
+    assert bare["noise_mv"] == pytest.approx(predictions["tt"]["noise_mv"], rel=1e-9)
+    assert (wired["load_wiring_ff"], wired["node_wiring_ff"]) == pytest.approx((10.0, 20.0))
+    assert wired["load_ff"] == pytest.approx(bare["load_ff"] + 10.0, rel=1e-6)
+    assert wired["latch_node_ff"] == pytest.approx(bare["latch_node_ff"] + 20.0, rel=1e-6)
+    assert wired["preamp_noise_mv"] < bare["preamp_noise_mv"] and wired["tau_regen_ps"] > bare["tau_regen_ps"]
+
+
+def test_prediction_at_an_unknown_corner_fails(design):
+    out, sizes, _ = design
+    with pytest.raises(comparator.ComparatorError, match="no corner named hot"):
+        comparator.extracted_prediction(sizes, out / "netlist" / "comparator.spice", "hot", out / "tables")

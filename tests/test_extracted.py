@@ -57,3 +57,28 @@ echo farads = $&farads
     assert run.returncode == 0, run.stderr
     value = next(float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("farads ="))
     assert value == pytest.approx(extracted.to_ground(SMALL, "lowtop_p"), rel=1e-3)
+
+
+# wiring of a matched pair
+
+def test_pair_wiring_counts_the_bridge_twice():
+    first, second = extracted.pair_wiring(CASES / "extracted_pair.spice", "prep", "pren")
+    assert first == pytest.approx(5e-15 + 1e-15 + 2 * 2e-15)
+    assert second == pytest.approx(4e-15 + 2 * 2e-15)
+    assert extracted.pair_wiring(CASES / "extracted_pair.spice", "pren", "prep") == pytest.approx((second, first))
+
+
+def test_pair_wiring_of_a_schematic_is_zero(tmp_path):
+    path = tmp_path / "schematic.spice"
+    path.write_text(".subckt pair prep pren avss\nX0 prep pren avss avss sg13_lv_nmos w=1u l=0.13u\n.ends pair\n")
+    assert extracted.pair_wiring(path, "prep", "pren") == (0.0, 0.0)
+
+
+def test_pair_wiring_of_an_unwired_net_fails():
+    with pytest.raises(extracted.NetlistError, match="outn has no wiring"):
+        extracted.pair_wiring(CASES / "extracted_pair.spice", "prep", "outn")
+
+
+def test_pair_wiring_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(extracted.NetlistError, match="cannot be read"):
+        extracted.pair_wiring(tmp_path / "absent.spice", "prep", "pren")

@@ -37,6 +37,7 @@ def test_four_builds_at_once(tmp_path):
     assert Path("gds", "cdac.gds") in first
     assert Path("netlist", "cdac.spice") in first
     assert Path("netlist", "comparator.spice") in first
+    assert Path("gds", "comparator.gds") in first
     assert Path("tables", "ss_cold_sg13_lv_pmos.npz") in first
     for out in folders[1:]:
         other = outputs(out)

@@ -2,7 +2,7 @@ import time
 from pathlib import Path
 
 from . import comparator, files, netlist, tables
-from .layout import cdac
+from .layout import cdac, comparator as comparator_layout
 
 
 def steps(spec, out, workers=2):
@@ -13,6 +13,10 @@ def steps(spec, out, workers=2):
 
     def comparator_netlist():
         comparator.write(out)
+
+    def comparator_gds():
+        sizes, _ = comparator.read(out / "comparator" / "design.json")
+        comparator_layout.build_file(sizes, out / "gds" / "comparator.gds")
 
     def cdac_netlist():
         files.write_text(out / "netlist" / "cdac.spice", netlist.cdac(spec))
@@ -26,6 +30,7 @@ def steps(spec, out, workers=2):
         ("layout cdac", cdac_layout),
         ("gm/ID tables", gmid_tables),
         ("comparator", comparator_netlist),
+        ("layout comparator", comparator_gds),
     ]
 
 

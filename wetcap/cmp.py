@@ -13,10 +13,23 @@ WHISPER = 3e-6
 EDGE_S = 1e-9
 SLEW_S = 20e-12
 LOAD = "5f"
-SETTLED_S = 0.5e-9
+# q is read this long after the window closes, once a late decision has reached it or died away
+SETTLED_S = 1.5e-9
 ADMITTANCE_HZ = 3e9
 
+# every transient runs with the same step ceiling, so the offset found by bisection is the one the cases see
+STEP = "1p"
+MAX_STEP = "2p"
+OFFSET_RANGE = 0.03
+OFFSET_STEPS = 20
+# a mismatch sample needs the offset to 15 uV only, and a decision that far from it comes well within 2 ns
+SAMPLE_STEPS = 12
+SAMPLE_WINDOW_S = 2e-9
 NOISE_FIGURES = ("gain_lf", "onoise_total")
+# columns of every transient waveform, and the ngspice vector of each
+WAVE = (("time", "time"), ("clk", "v(clk)"), ("prep", "v(xdut.prep)"), ("pren", "v(xdut.pren)"),
+        ("outp", "v(xdut.outp)"), ("outn", "v(xdut.outn)"), ("dp", "v(xdut.dp)"), ("dn", "v(xdut.dn)"),
+        ("nb", "v(xdut.nb)"), ("pb", "v(xdut.pb)"), ("q", "v(q)"))
 LATCH_FIGURES = ("node_imag", "node_real", "balance")
 
 
@@ -85,7 +98,7 @@ def latch_deck(header, netlist, vdd):
 
 def transient_deck(header, netlist, vdd, cases):
     """One transient per case, each a differential input held through one comparison window."""
-    stop = max(window for _, _, window in cases) + EDGE_S + 2e-9
+    stop = max(window for _, _, window in cases) + EDGE_S + SETTLED_S + 0.5e-9
     lines = testbench("decisions", header, netlist, vdd, [
         f"vip vip 0 dc {comparator.INPUT_CM_V:g}",
         f"vin vin 0 dc {comparator.INPUT_CM_V:g}",
@@ -97,12 +110,61 @@ def transient_deck(header, netlist, vdd, cases):
             f"alter vip dc = {comparator.INPUT_CM_V + differential / 2:.12g}",
             f"alter vin dc = {comparator.INPUT_CM_V - differential / 2:.12g}",
             f"alter @vclk[pulse] = [ 0 {vdd:g} {EDGE_S:g} {SLEW_S:g} {SLEW_S:g} {window:g} 100n ]",
-            f"tran 1p {stop:g} 0 2p",
-            f"wrdata {name}.txt v(clk) v(xdut.prep) v(xdut.pren) v(xdut.outp) v(xdut.outn) v(xdut.dp) v(xdut.dn) v(q)",
+            f"tran {STEP} {stop:g} 0 {MAX_STEP}",
+            f"wrdata {name}.txt {' '.join(vector for _, vector in WAVE[1:])}",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def offset_deck(header, netlist, vdd, steps=OFFSET_STEPS, window=None):
+    """Bisection of the input at which q turns high, one comparison a step, inside one ngspice run.
+
+    The bounds live in the const plot, because every transient makes a plot of its own.
+    """
+    window = window or comparator.compare_time_s()
+    stop = EDGE_S + window + SETTLED_S + 4 * SLEW_S
+    read = EDGE_S + window + SETTLED_S + 2 * SLEW_S
+    cm = comparator.INPUT_CM_V
+    lines = testbench("offset", header, netlist, vdd, [
+        f"vip vip 0 dc {cm:g}",
+        f"vin vin 0 dc {cm:g}",
+        f"vclk clk 0 pulse(0 {vdd:g} {EDGE_S:g} {SLEW_S:g} {SLEW_S:g} {window:g} 100n)",
+    ])
+
+    def step(differential):
+        return [
+            f"let vp = {cm:g} + {differential} / 2",
+            f"let vn = {cm:g} - {differential} / 2",
+            "alter vip dc = $&vp",
+            "alter vin dc = $&vn",
+            f"tran {STEP} {stop:g} 0 {MAX_STEP}",
+            f"meas tran level find v(q) at={read:g}",
+        ]
+
+    lines += [".control", "set noaskquit", "set numdgt=12", f"let lo = {-OFFSET_RANGE:g}", f"let hi = {OFFSET_RANGE:g}",
+              "let high_end = 0", "let low_end = 0", "let mid = 0"]
+    for bound, name in (("hi", "high_end"), ("lo", "low_end")):
+        lines += [*step(bound), f"let const.{name} = level", "setplot const", "destroy tran1"]
+    lines += [f"repeat {steps}", "let mid = (lo + hi) / 2", *step("mid"),
+              f"if level > {vdd / 2:g}", "let const.hi = const.mid", "else", "let const.lo = const.mid", "end",
+              "setplot const", "destroy tran1", "end",
+              "print high_end low_end lo hi", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offset(header, netlist, folder, vdd, steps=OFFSET_STEPS, window=None):
+    """Input offset in volts, the differential input at which the decision turns."""
+    try:
+        found = spice.figures(spice.run(offset_deck(header, netlist, vdd, steps, window), folder, "offset"),
+                              ("high_end", "low_end", "lo", "hi"), "offset")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    if not (found["high_end"] > vdd / 2 and found["low_end"] < vdd / 2):
+        raise BenchError(f"the decision does not turn between {-OFFSET_RANGE * 1e3:g} and {OFFSET_RANGE * 1e3:g} mV "
+                         f"(q = {found['low_end']:.3g} V and {found['high_end']:.3g} V)")
+    return (found["lo"] + found["hi"]) / 2
 
 
 def read_wave(path):
@@ -110,10 +172,10 @@ def read_wave(path):
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: cannot read the waveform ({error})") from None
-    if data.ndim != 2 or data.shape[1] != 9 or len(data) < 100 or not np.isfinite(data).all():
-        raise BenchError(f"{path}: waveform has {data.shape} values, expected 9 columns of at least 100 finite rows")
-    names = ("time", "clk", "prep", "pren", "outp", "outn", "dp", "dn", "q")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    if data.ndim != 2 or data.shape[1] != len(WAVE) or len(data) < 100 or not np.isfinite(data).all():
+        raise BenchError(f"{path}: waveform has {data.shape} values, expected {len(WAVE)} columns of at least 100 "
+                         "finite rows")
+    return {name: data[:, index] for index, (name, _) in enumerate(WAVE)}
 
 
 def crossing(time, values, level, after=None):
@@ -148,6 +210,23 @@ def decision(wave, vdd):
     return value - edge, sign
 
 
+def settled(wave, vdd):
+    """Time from the rising clk edge until either input of the SR latch (nb or pb) falls through half the supply,
+    which is when the decision reaches the SR latch, and its sign."""
+    edge = crossing(wave["time"], wave["clk"], vdd / 2)
+    if edge is None:
+        raise BenchError("clk never rises")
+    falls = []
+    for name, sign in (("nb", 1), ("pb", -1)):
+        moment = crossing(wave["time"], vdd - wave[name], vdd / 2, after=edge)
+        if moment is not None and moment > edge:
+            falls.append((moment, sign))
+    if not falls:
+        return None, 0
+    moment, sign = min(falls)
+    return moment - edge, sign
+
+
 def value_at(wave, name, moment):
     return float(np.interp(moment, wave["time"], wave[name]))
 
@@ -171,16 +250,17 @@ def final_q(wave, vdd, window):
 
 
 def growth_tau(wave, low=2e-3, high=50e-3):
-    """Time constant of the exponential growth of the latch's output difference, fitted between two levels."""
+    """Time constant of the exponential growth of the latch's output difference, fitted from the last time it was
+    below low to the first time it passed high; the clock's kick can open the difference for a moment before that."""
     difference = np.abs(wave["outp"] - wave["outn"])
-    start = np.flatnonzero(difference >= low)
-    if len(start) == 0:
-        raise BenchError(f"the latch outputs never differ by {low * 1e3:g} mV")
-    first = start[0]
-    past = np.flatnonzero(difference[first:] >= high)
+    past = np.flatnonzero(difference >= high)
     if len(past) == 0:
         raise BenchError(f"the latch outputs never differ by {high * 1e3:g} mV")
-    last = first + past[0]
+    last = past[0]
+    below = np.flatnonzero(difference[:last] < low)
+    if len(below) == 0:
+        raise BenchError(f"the latch outputs never differ by less than {low * 1e3:g} mV before they part")
+    first = below[-1] + 1
     if last - first < 5:
         raise BenchError("too few points in the growth of the latch outputs to fit a time constant")
     slope, _ = np.polyfit(wave["time"][first:last + 1], np.log(difference[first:last + 1]), 1)
@@ -207,19 +287,28 @@ def simulate(header, netlist, folder, vdd, temp):
     if capacitance <= 0:
         raise BenchError(f"latch node capacitance {capacitance:g} F is not positive")
 
+    # every input is taken about the comparator's own offset
+    centre = offset(header, netlist, folder, vdd)
+
     # long window first: decision times and gain, then windows cut between the two decision times
     window = comparator.compare_time_s()
-    cases = [("strong_p", STRENGTH, window), ("strong_n", -STRENGTH, window),
-             ("whisper_p", WHISPER, window), ("whisper_n", -WHISPER, window)]
+    cases = [("strong_p", centre + STRENGTH, window), ("strong_n", centre - STRENGTH, window),
+             ("whisper_p", centre + WHISPER, window), ("whisper_n", centre - WHISPER, window)]
     waves = run_cases(header, netlist, folder, vdd, cases, "long")
-    times = {}
+    times, reached = {}, {}
     for name, differential, _ in cases:
         elapsed, sign = decision(waves[name], vdd)
-        if elapsed is None or sign != np.sign(differential):
-            raise BenchError(f"{name}: {differential * 1e6:+g} uV gave no correct decision in {window * 1e9:g} ns")
+        arrival, direction = settled(waves[name], vdd)
+        if elapsed is None or sign != np.sign(differential - centre) or direction != sign:
+            raise BenchError(f"{name}: {(differential - centre) * 1e6:+g} uV from the offset gave no correct decision "
+                             f"in {window * 1e9:g} ns")
         times[name] = elapsed
+        reached[name] = arrival
     gain = (preamp_output(waves["strong_p"], vdd) - preamp_output(waves["strong_n"], vdd)) / (2 * STRENGTH)
 
+    # the window is cut halfway between the latch's decisions at the two strengths: the whisper has not resolved by
+    # the falling edge and must end low, while the strong decision has, and may still reach q or be lost as the
+    # latch resets, but q must never be left between the rails
     strong = max(times["strong_p"], times["strong_n"])
     weak = min(times["whisper_p"], times["whisper_n"])
     if weak - strong < 30e-12:
@@ -228,8 +317,9 @@ def simulate(header, netlist, folder, vdd, temp):
     cut = (strong + weak) / 2
     short = [(f"cut_{name}", differential, cut) for name, differential, _ in cases]
     cut_waves = run_cases(header, netlist, folder, vdd, short, "cut")
-    expected = {"strong_p": 1, "strong_n": 0, "whisper_p": 0, "whisper_n": 0}
-    wrong = sum(final_q(cut_waves[f"cut_{name}"], vdd, cut) != expected[name] for name in expected)
+    ends = {name: final_q(cut_waves[f"cut_{name}"], vdd, cut) for name, _, _ in cases}
+    allowed = {"strong_p": (0, 1), "strong_n": (0,), "whisper_p": (0,), "whisper_n": (0,)}
+    wrong = sum(ends[name] not in allowed[name] for name in allowed)
     held = final_q(waves["strong_p"], vdd, window) == 1 and final_q(waves["strong_n"], vdd, window) == 0
 
     tau = growth_tau(waves["whisper_p"])
@@ -239,6 +329,7 @@ def simulate(header, netlist, folder, vdd, temp):
     vini, margin = comparator.eq15(tau, vdd)
     return {
         "noise_mv": math.hypot(preamp, latch) * 1e3,
+        "offset_mv": centre * 1e3,
         "preamp_noise_mv": preamp * 1e3,
         "latch_noise_mv": latch * 1e3,
         "gain_lf": noise["gain_lf"],
@@ -250,6 +341,8 @@ def simulate(header, netlist, folder, vdd, temp):
         "decision_ps": strong * 1e12,
         "decision_whisper_ps": weak * 1e12,
         "cut_window_ps": cut * 1e12,
+        "late_decision_kept": float(ends["strong_p"] == 1),
+        "settle_ps": max(reached.values()) * 1e12,
         "unresolved_wrong": wrong + (0 if held else 1),
     }
 
@@ -271,6 +364,14 @@ def compare(simulated, predicted):
     return figures
 
 
+def mismatch_sample(header):
+    """True when the header loads the kit's mismatch sections, which sign-off does for a Monte Carlo sample."""
+    try:
+        return "_mismatch" in Path(header).read_text()
+    except OSError as error:
+        raise BenchError(f"{header}: cannot be read ({error.strerror})") from None
+
+
 def main(environ=os.environ):
     try:
         header, netlist, folder, corner = (environ[name] for name in
@@ -284,11 +385,22 @@ def main(environ=os.environ):
         print("cmp: SIGNOFF_VDD or SIGNOFF_TEMP is not a number", file=sys.stderr)
         return 2
     design = environ.get("WETCAP_COMPARATOR", "build/comparator/design.json")
+    tables = environ.get("WETCAP_TABLES", "build/tables")
     try:
-        _, predictions = comparator.read(design)
-        if corner not in predictions:
-            raise comparator.ComparatorError(f"{design} has no prediction at corner {corner}")
-        values = compare(simulate(header, netlist, folder, vdd, temp), predictions[corner])
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise BenchError(f"{path}: no such file")
+
+        # a mismatch sample only needs the offset
+        if mismatch_sample(header):
+            found = offset(Path(header).resolve(), Path(netlist).resolve(), folder, vdd, SAMPLE_STEPS, SAMPLE_WINDOW_S)
+            values = {"offset_mv": found * 1e3}
+        else:
+            sizes, _ = comparator.read(design)
+            predicted = comparator.extracted_prediction(sizes, netlist, corner, tables)
+            values = compare(simulate(header, netlist, folder, vdd, temp), predicted)
+            values["load_wiring_ff"] = predicted["load_wiring_ff"]
+            values["node_wiring_ff"] = predicted["node_wiring_ff"]
     except (BenchError, comparator.ComparatorError) as error:
         print(f"cmp: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import files, tables
+from . import extracted, files, tables
 from .kit import KitError, mim_cap_ff, model_dir
 
 BOLTZMANN = 1.380649e-23
@@ -36,8 +36,13 @@ INPUT_FINGER_MAX_UM = 5.0
 
 # latch and logic choices, lengths at the kit's minimum
 LATCH_L_UM = 0.13
-LOGIC_N_UM = 0.5
-LOGIC_P_UM = 0.5
+# the first buffer on each latch output loads the latch, the later ones drive the wiring of the logic rows
+BUFFER_UM = (1.0, 2.0, 3.0, 4.0)
+LOGIC_N_UM = BUFFER_UM[0]
+LOGIC_P_UM = BUFFER_UM[0]
+# the SR latch must clear q early in the comparison, against the wiring of its rows
+SR_N_UM = 1.5
+SR_P_UM = 1.5
 MIM_MIN_UM = 1.14
 
 # noise band: a 1024-point record of the converter at 5 MS/s starts near 5 kHz
@@ -237,8 +242,9 @@ def mirror_gate_v(sizes, corner):
         raise ComparatorError(f"{corner.name}: no gate voltage carries the bias current") from None
 
 
-def preamp(sizes, corner):
-    """Operating point, gain, bandwidth and input-referred noise of the preamplifier at one corner."""
+def preamp(sizes, corner, wiring=0.0):
+    """Operating point, gain, bandwidth and input-referred noise of the preamplifier at one corner, with the
+    extracted wiring of each output in farads."""
     # the tail copies the bias device at the same gate voltage but at its own drain voltage, the input less one vgs
     gate = mirror_gate_v(sizes, corner)
     tail_width = MIRROR_FINGER_UM * sizes.tail_fingers
@@ -260,12 +266,14 @@ def preamp(sizes, corner):
     gds = corner.nmos.by_density("gds_gm", density, PREAMP_L_UM, vds) * gm
     gamma = corner.nmos.by_density("gamma", density, PREAMP_L_UM, vds)
     knee = corner.nmos.by_density("fknee", density, PREAMP_L_UM, vds)
-    drain = drain_f(corner.nmos, density, PREAMP_L_UM, vds, sizes.input_w_um, sizes.input_fingers)
+    # each input device is split into separate single-finger devices, each with drains of its own
+    drain = drain_f(corner.nmos, density, PREAMP_L_UM, vds, sizes.input_w_um, 1)
     output = 1 / (1 / resistance + gds)
 
     # in reset the latch input pair is cut off, its tail open and its drains pulled to avdd, so only the overlaps remain
     latch_gate = at_vgs(corner.nmos, "cgg_w", 0.0, LATCH_L_UM, tables.VDS[-2]) * sizes.latch_input_w_um
-    load = corner.mim_f(sizes.load_cap_um) + drain + latch_gate + rppd_cap_f(LOAD_W_UM, sizes.load_l_um, corner.law)
+    load = (corner.mim_f(sizes.load_cap_um) + drain + latch_gate + rppd_cap_f(LOAD_W_UM, sizes.load_l_um, corner.law)
+            + wiring)
     tau = output * load
     gain = gm * output
 
@@ -300,8 +308,9 @@ def switching_point(sizes, corner):
     return vgs, gm_n, gm_p
 
 
-def latch(sizes, corner, gain):
-    """Regeneration node capacitance, time constant and input-referred kT/C of the dynamic latch."""
+def latch(sizes, corner, gain, wiring=0.0):
+    """Regeneration node capacitance, time constant and input-referred kT/C of the dynamic latch, with the
+    extracted wiring of each output in farads."""
     vgs, gm_n, gm_p = switching_point(sizes, corner)
     vds = clamp_vds(corner.vdd / 2)
 
@@ -327,7 +336,7 @@ def latch(sizes, corner, gain):
     buffer_gain = ((column(corner.nmos, "gm", low, 1) + column(corner.pmos, "gm", high, 1))
                    / (column(corner.nmos, "gds", low, 1) + column(corner.pmos, "gds", high, 1)))
     miller = buffer_gain * (overlap(corner.nmos, low) * LOGIC_N_UM + overlap(corner.pmos, high) * LOGIC_P_UM)
-    node += bridging
+    node += bridging + wiring
 
     # the kT/C noise spreads up to the node's own bandwidth of several GHz, above the buffer's pole, so it sees the
     # node without the buffer's Miller multiplication; the slower drift away from balance sees it whole
@@ -349,9 +358,9 @@ def eq15(tau, vdd):
     return vini, math.log10(lsb) - (math.log10(vdd / 2) - compare_time_s() / tau / math.log(10))
 
 
-def predict(sizes, corner):
-    pre = preamp(sizes, corner)
-    regen = latch(sizes, corner, pre["gain"])
+def predict(sizes, corner, load_wiring=0.0, node_wiring=0.0):
+    pre = preamp(sizes, corner, load_wiring)
+    regen = latch(sizes, corner, pre["gain"], node_wiring)
     total = math.hypot(pre["noise"], regen["noise"])
     vini, margin = eq15(regen["tau"], corner.vdd)
     return {
@@ -381,8 +390,11 @@ def predict(sizes, corner):
 # sizing
 
 def input_width_um(current, corner):
+    """Width of each input device, a whole number of fingers on the grid."""
     density = corner.nmos.at("id_w", PREAMP_GM_ID, PREAMP_L_UM, tables.VDS[-1])
-    return snap(current / density)
+    width = current / density
+    count = fingers(width, INPUT_FINGER_MAX_UM)
+    return round(count * snap(width / count), 6)
 
 
 def fingers(width_um, largest):
@@ -453,81 +465,119 @@ def latch_width_um(sizes, corner, node):
         raise ComparatorError("no latch width up to 40 um meets the regeneration time") from None
 
 
-# netlist
+# devices and netlist
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nets: tuple
+    w_um: float = 0.0
+    l_um: float = 0.0
+    ng: int = 1
+
+    def line(self):
+        if self.model == "cap_cmim":
+            return f"{self.name} {' '.join(self.nets)} {self.model} w={_um(self.w_um)} l={_um(self.l_um)}"
+        if self.model == "rppd":
+            return f"{self.name} {' '.join(self.nets)} {self.model} w={_um(self.w_um)} l={_um(self.l_um)}"
+        return f"{self.name} {' '.join(self.nets)} {self.model} w={_um(self.w_um)} l={_um(self.l_um)} ng={self.ng}"
+
 
 def _um(value):
     return f"{value:g}u"
 
 
-def netlist(sizes, source="wetcap"):
+def halves(name, count):
+    """Names of the separate devices that one matched device is split into, for common-centroid placement."""
+    return [f"{name}{chr(ord('A') + index)}" for index in range(count)]
+
+
+def devices(sizes):
+    """Every device of the comparator in schematic order, with the groups that head each part of the netlist."""
     s = sizes
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
-    bias_w = MIRROR_FINGER_UM * s.bias_fingers
-    tail_w = MIRROR_FINGER_UM * s.tail_fingers
-    latch = f"l={_um(LATCH_L_UM)}"
-    logic_n, logic_p = f"w={_um(LOGIC_N_UM)} {latch}", f"w={_um(LOGIC_P_UM)} {latch}"
-    lines = [
-        f"* comparator: preamplifier, dynamic latch and SR latch, tail {s.tail_ua:g} uA from {IBIAS_UA:g} uA at ibias",
-        f"* written by {source} from the gm/ID tables",
-        f".subckt comparator {' '.join(PORTS)}",
-        "* bias and tail",
-        f"XMB ibias ibias avss avss {n} w={_um(bias_w)} l={_um(MIRROR_L_UM)} ng={s.bias_fingers}",
-        f"XMT tail ibias avss avss {n} w={_um(tail_w)} l={_um(MIRROR_L_UM)} ng={s.tail_fingers}",
-        "* preamplifier",
-        f"XM1 pren vip tail avss {n} w={_um(s.input_w_um)} l={_um(PREAMP_L_UM)} ng={s.input_fingers}",
-        f"XM2 prep vin tail avss {n} w={_um(s.input_w_um)} l={_um(PREAMP_L_UM)} ng={s.input_fingers}",
-        f"XR1 avdd pren avss rppd w={_um(LOAD_W_UM)} l={_um(s.load_l_um)}",
-        f"XR2 avdd prep avss rppd w={_um(LOAD_W_UM)} l={_um(s.load_l_um)}",
-    ]
+    input_w = snap(s.input_w_um / s.input_fingers)
+    latch_w = snap(s.latch_input_w_um / 2)
+
+    def nmos(name, nets, w, l=LATCH_L_UM, ng=1):
+        return Device(name, n, (*nets, "avss"), w, l, ng)
+
+    def pmos(name, nets, w, l=LATCH_L_UM):
+        return Device(name, p, (*nets, "avdd"), w, l)
+
+    groups = [("bias and tail", [
+        nmos("XMB", ("ibias", "ibias", "avss"), MIRROR_FINGER_UM * s.bias_fingers, MIRROR_L_UM, s.bias_fingers),
+        nmos("XMT", ("tail", "ibias", "avss"), MIRROR_FINGER_UM * s.tail_fingers, MIRROR_L_UM, s.tail_fingers),
+    ])]
+    preamp = [nmos(name, ("pren", "vip", "tail"), input_w, PREAMP_L_UM) for name in halves("XM1", s.input_fingers)]
+    preamp += [nmos(name, ("prep", "vin", "tail"), input_w, PREAMP_L_UM) for name in halves("XM2", s.input_fingers)]
+    preamp += [Device("XR1", "rppd", ("avdd", "pren", "avss"), LOAD_W_UM, s.load_l_um),
+               Device("XR2", "rppd", ("avdd", "prep", "avss"), LOAD_W_UM, s.load_l_um)]
     if s.load_cap_um > 0:
-        lines += [f"XC1 pren avss cap_cmim w={_um(s.load_cap_um)} l={_um(s.load_cap_um)}",
-                  f"XC2 prep avss cap_cmim w={_um(s.load_cap_um)} l={_um(s.load_cap_um)}"]
-    lines += [
-        "* dynamic latch, reset while clk is low",
-        f"XL0 lt clk avss avss {n} w={_um(s.latch_tail_w_um)} {latch}",
-        f"XL1 xn prep lt avss {n} w={_um(s.latch_input_w_um)} {latch}",
-        f"XL2 xp pren lt avss {n} w={_um(s.latch_input_w_um)} {latch}",
-        f"XL3 outn outp xn avss {n} w={_um(s.latch_n_w_um)} {latch}",
-        f"XL4 outp outn xp avss {n} w={_um(s.latch_n_w_um)} {latch}",
-        f"XL5 outn outp avdd avdd {p} w={_um(s.latch_p_w_um)} {latch}",
-        f"XL6 outp outn avdd avdd {p} w={_um(s.latch_p_w_um)} {latch}",
-        f"XL7 outn clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
-        f"XL8 outp clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
-        f"XL9 xn clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
-        f"XL10 xp clk avdd avdd {p} w={_um(s.latch_reset_w_um)} {latch}",
+        preamp += [Device("XC1", "cap_cmim", ("pren", "avss"), s.load_cap_um, s.load_cap_um),
+                   Device("XC2", "cap_cmim", ("prep", "avss"), s.load_cap_um, s.load_cap_um)]
+    groups.append(("preamplifier, each input device split in two for a common centroid", preamp))
+
+    latch = [nmos("XL0", ("lt", "clk", "avss"), s.latch_tail_w_um, ng=2)]
+    latch += [nmos(name, ("xn", "prep", "lt"), latch_w) for name in halves("XL1", 2)]
+    latch += [nmos(name, ("xp", "pren", "lt"), latch_w) for name in halves("XL2", 2)]
+    latch += [
+        nmos("XL3", ("outn", "outp", "xn"), s.latch_n_w_um),
+        nmos("XL4", ("outp", "outn", "xp"), s.latch_n_w_um),
+        pmos("XL5", ("outn", "outp", "avdd"), s.latch_p_w_um),
+        pmos("XL6", ("outp", "outn", "avdd"), s.latch_p_w_um),
+        pmos("XL7", ("outn", "clk", "avdd"), s.latch_reset_w_um),
+        pmos("XL8", ("outp", "clk", "avdd"), s.latch_reset_w_um),
+        pmos("XL9", ("xn", "clk", "avdd"), s.latch_reset_w_um),
+        pmos("XL10", ("xp", "clk", "avdd"), s.latch_reset_w_um),
     ]
     if s.latch_cap_um > 0:
-        lines += [f"XC3 outn avss cap_cmim w={_um(s.latch_cap_um)} l={_um(s.latch_cap_um)}",
-                  f"XC4 outp avss cap_cmim w={_um(s.latch_cap_um)} l={_um(s.latch_cap_um)}"]
-    lines += [
-        "* four equal inverters on each latch output; the SR latch holds one state while the latch decides,",
-        "* and fewer stages let its load reach back to the latch as an offset of several microvolts",
-    ]
+        latch += [Device("XC3", "cap_cmim", ("outn", "avss"), s.latch_cap_um, s.latch_cap_um),
+                  Device("XC4", "cap_cmim", ("outp", "avss"), s.latch_cap_um, s.latch_cap_um)]
+    groups.append(("dynamic latch, reset while clk is low", latch))
+
+    buffers = []
     chains = (("outn", ("dp", "nb1", "dp2", "nb")), ("outp", ("dn", "pb1", "dn2", "pb")))
     for side, (start, stages) in enumerate(chains):
         for stage, (source, drain) in enumerate(zip((start,) + stages[:-1], stages)):
             number = 2 * (4 * side + stage) + 1
-            lines += [f"XB{number} {drain} {source} avdd avdd {p} {logic_p}",
-                      f"XB{number + 1} {drain} {source} avss avss {n} {logic_n}"]
-    lines += [
-        "* SR latch; q is held low while clk is high until the latch decides, so an unresolved comparison reads 0",
-        f"XS1 x clk avdd avdd {p} {logic_p}",
-        f"XS2 x nb avdd avdd {p} {logic_p}",
-        f"XS3 x clk xs avss {n} {logic_n}",
-        f"XS4 xs nb avss avss {n} {logic_n}",
-        f"XS5 q nb avdd avdd {p} {logic_p}",
-        f"XS6 q qb avdd avdd {p} {logic_p}",
-        f"XS7 q nb qs avss {n} {logic_n}",
-        f"XS8 qs qb avss avss {n} {logic_n}",
-        f"XS9 qb pb avdd avdd {p} {logic_p}",
-        f"XS10 qb x avdd avdd {p} {logic_p}",
-        f"XS11 qb q avdd avdd {p} {logic_p}",
-        f"XS12 qb pb qs1 avss {n} {logic_n}",
-        f"XS13 qs1 x qs2 avss {n} {logic_n}",
-        f"XS14 qs2 q avss avss {n} {logic_n}",
-        ".ends comparator",
-        "",
+            buffers += [pmos(f"XB{number}", (drain, source, "avdd"), BUFFER_UM[stage]),
+                        nmos(f"XB{number + 1}", (drain, source, "avss"), BUFFER_UM[stage])]
+    groups.append(("four equal inverters on each latch output; the SR latch holds one state while the latch "
+                   "decides, and fewer stages let its load reach back to the latch as an offset of several "
+                   "microvolts", buffers))
+
+    groups.append(("SR latch; q is held low while clk is high until the latch decides, so an unresolved "
+                   "comparison reads 0", [
+        pmos("XS1", ("x", "clk", "avdd"), SR_P_UM),
+        pmos("XS2", ("x", "nb", "avdd"), SR_P_UM),
+        nmos("XS3", ("x", "clk", "xs"), SR_N_UM),
+        nmos("XS4", ("xs", "nb", "avss"), SR_N_UM),
+        pmos("XS5", ("q", "nb", "avdd"), SR_P_UM),
+        pmos("XS6", ("q", "qb", "avdd"), SR_P_UM),
+        nmos("XS7", ("q", "nb", "qs"), SR_N_UM),
+        nmos("XS8", ("qs", "qb", "avss"), SR_N_UM),
+        pmos("XS9", ("qb", "pb", "avdd"), SR_P_UM),
+        pmos("XS10", ("qb", "x", "avdd"), SR_P_UM),
+        pmos("XS11", ("qb", "q", "avdd"), SR_P_UM),
+        nmos("XS12", ("qb", "pb", "qs1"), SR_N_UM),
+        nmos("XS13", ("qs1", "x", "qs2"), SR_N_UM),
+        nmos("XS14", ("qs2", "q", "avss"), SR_N_UM),
+    ]))
+    return groups
+
+
+def netlist(sizes, source="wetcap"):
+    lines = [
+        f"* comparator: preamplifier, dynamic latch and SR latch, tail {sizes.tail_ua:g} uA from {IBIAS_UA:g} uA at ibias",
+        f"* written by {source} from the gm/ID tables",
+        f".subckt comparator {' '.join(PORTS)}",
     ]
+    for title, members in devices(sizes):
+        lines.append(f"* {title}")
+        lines += [member.line() for member in members]
+    lines += [".ends comparator", ""]
     return "\n".join(lines)
 
 
@@ -547,6 +597,23 @@ def write(out="build", folder=None, limits="signoff/sar10.limits.toml"):
     record = {"sizes": dataclasses.asdict(sizes), "prediction": predictions}
     files.write_text(out / "comparator" / "design.json", json.dumps(record, indent=1) + "\n")
     return sizes, predictions
+
+
+def extracted_prediction(sizes, netlist, corner_name, folder="build/tables", limits="signoff/sar10.limits.toml"):
+    """Prediction from the tables at one corner with the wiring of the preamplifier's and the latch's outputs taken
+    from a netlist; a schematic has none."""
+    try:
+        load = sum(extracted.pair_wiring(netlist, "prep", "pren")) / 2
+        node = sum(extracted.pair_wiring(netlist, "outp", "outn")) / 2
+    except extracted.NetlistError as error:
+        raise ComparatorError(str(error)) from None
+    corners = corner_table(limits)
+    if corner_name not in corners:
+        raise ComparatorError(f"no corner named {corner_name} in {limits}")
+    prediction = predict(sizes, Corner(corners[corner_name], folder), load, node)
+    prediction["load_wiring_ff"] = load * 1e15
+    prediction["node_wiring_ff"] = node * 1e15
+    return prediction
 
 
 def read(path="build/comparator/design.json"):

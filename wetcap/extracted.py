@@ -156,3 +156,23 @@ def to_ground(path, net, grounds=GROUNDS):
     if not any(net in (a, b) for a, b, _ in capacitors):
         raise NetlistError(f"{path}: net {net} has no wiring capacitance")
     return sum(value for a, b, value in capacitors if (a == net and b in grounds) or (b == net and a in grounds))
+
+
+def pair_wiring(path, first, second):
+    """Wiring that a differential signal on two nets sees on each, the capacitance between them counted twice.
+
+    Every other net is taken as an AC ground. A netlist without a single capacitor is a schematic, whose wiring is zero.
+    """
+    capacitors = _parse(path, with_devices=False).wiring
+    loads = []
+    for net, partner in ((first, second), (second, first)):
+        total = 0.0
+        for a, b, value in capacitors:
+            if net not in (a, b) or a == b:
+                continue
+            total += 2 * value if partner in (a, b) else value
+        loads.append(total)
+    if capacitors and not all(loads):
+        missing = [net for net, load in zip((first, second), loads) if not load]
+        raise NetlistError(f"{path}: net {', '.join(missing)} has no wiring capacitance")
+    return tuple(loads)

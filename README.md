@@ -36,7 +36,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `wetcap bridge specs/sar10.toml --write` | bridge set from at most three extractions at tt, written into the specification |
 | `wetcap carries build/extracted/cdac.spice` | DNL at every xxxxx1111 code of an extracted array, in ngspice at tt; fails past 0.5 LSB |
 | `make second-method` | the comparator's noise from .noise and from the tables against a hand calculation at tt |
-| `make rules` | the project's shield check on the split array (`rules/shield.py`) |
+| `make rules` | the project's shield check on the split array (`rules/shield.py`) and the LU.b measurement on every drawn cell (`rules/latchup.py`) |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
 
