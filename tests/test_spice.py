@@ -71,4 +71,4 @@ def test_run_reports_ngspice_errors(tmp_path):
 def test_run_returns_the_printed_value(tmp_path):
     output = spice.run(DIVIDER, tmp_path / "run", "divider")
     assert "v(a) = 6.000000e-01" in output
-    assert (tmp_path / "run" / ".spiceinit").is_file()
+    assert (tmp_path / "run" / ".spiceinit").read_text().endswith("set num_threads=1\n")

@@ -21,10 +21,11 @@ ADMITTANCE_HZ = 3e9
 STEP = "1p"
 MAX_STEP = "2p"
 OFFSET_RANGE = 0.03
-OFFSET_STEPS = 20
-# a mismatch sample needs the offset to 15 uV only, and a decision that far from it comes well within 2 ns
+OFFSET_STEPS = 18
+# the search cuts its comparisons at 2 ns, where an input a few nanovolts from the offset has long decided;
+# a mismatch sample needs the offset to 15 uV only
+OFFSET_WINDOW_S = 2e-9
 SAMPLE_STEPS = 12
-SAMPLE_WINDOW_S = 2e-9
 NOISE_FIGURES = ("gain_lf", "onoise_total")
 # columns of every transient waveform, and the ngspice vector of each
 WAVE = (("time", "time"), ("clk", "v(clk)"), ("prep", "v(xdut.prep)"), ("pren", "v(xdut.pren)"),
@@ -123,7 +124,7 @@ def offset_deck(header, netlist, vdd, steps=OFFSET_STEPS, window=None):
 
     The bounds live in the const plot, because every transient makes a plot of its own.
     """
-    window = window or comparator.compare_time_s()
+    window = window or OFFSET_WINDOW_S
     stop = EDGE_S + window + SETTLED_S + 4 * SLEW_S
     read = EDGE_S + window + SETTLED_S + 2 * SLEW_S
     cm = comparator.INPUT_CM_V
@@ -393,7 +394,7 @@ def main(environ=os.environ):
 
         # a mismatch sample only needs the offset
         if mismatch_sample(header):
-            found = offset(Path(header).resolve(), Path(netlist).resolve(), folder, vdd, SAMPLE_STEPS, SAMPLE_WINDOW_S)
+            found = offset(Path(header).resolve(), Path(netlist).resolve(), folder, vdd, SAMPLE_STEPS)
             values = {"offset_mv": found * 1e3}
         else:
             sizes, _ = comparator.read(design)

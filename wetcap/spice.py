@@ -8,6 +8,7 @@ from pathlib import Path
 from .kit import KitError, kit_root
 
 TIMEOUT = 600
+ONE_THREAD = "\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -27,6 +28,9 @@ def run(text, folder, name, kit="ihp-sg13g2", timeout=TIMEOUT):
     if not spiceinit.is_file():
         raise SpiceError(f"{spiceinit} not found (ngspice loads the PSP model through it)")
     shutil.copyfile(spiceinit, folder / ".spiceinit")
+    # ngspice runs its OSDI devices on two threads unless told otherwise, and OMP_NUM_THREADS does not reach it
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write(ONE_THREAD)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
 

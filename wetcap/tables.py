@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .files import replace
 from .kit import KitError, kit_root, model_dir
 
@@ -161,6 +162,8 @@ def run(corner, folder, root, models, spiceinit, kit):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write(spice.ONE_THREAD)
     (folder / "deck.sp").write_text(deck(corner, models))
 
     environment = {**os.environ, "PDK_ROOT": str(root.parent), "PDK": kit, "OMP_NUM_THREADS": "1"}
