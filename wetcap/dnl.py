@@ -1,13 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import nodal, paper
+from . import nodal, paper, spice
 
 SIDES = nodal.SIDES
 BRANCHES = range(nodal.BRANCH_COUNT)
@@ -83,23 +82,11 @@ def simulate(header, netlist, folder):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "dnl.sp"
-    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve()))
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                             timeout=NGSPICE_TIMEOUT, env=environment)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish within {NGSPICE_TIMEOUT} s") from None
-    (folder / "dnl.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
-    if run.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed (exit {run.returncode}): {errors[0] if errors else 'see dnl.log'}")
-    return read_weights(run.stdout)
+        output = spice.run(deck(Path(header).resolve(), Path(netlist).resolve()), folder, "dnl", timeout=NGSPICE_TIMEOUT)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return read_weights(output)
 
 
 def figures(weights, vdd):
