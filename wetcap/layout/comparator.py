@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import comparator as design, files, kit
 from . import layers as L
-from .cdac import Cmim, box, um
+from .cdac import Cmim, box, um, write
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -487,5 +487,5 @@ def build(sizes, placements=None):
 
 def build_file(sizes, path):
     layout, _ = build(sizes)
-    files.replace(path, lambda temporary: layout.write(str(temporary), db.SaveLayoutOptions()))
+    files.replace(path, lambda temporary: write(layout, temporary))
     return layout
