@@ -1,7 +1,7 @@
 Flow figures
 ============
 
-The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains the split capacitor array ``cdac`` and the schematic of the comparator (see Comparator). This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
+The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains the split capacitor array ``cdac`` and the comparator (see Comparator). This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
 
 Split array
 -----------
@@ -316,13 +316,16 @@ Faults
    * - shield_removed
      - the TopMetal2 shield left out (``tests/faults/shield_removed.patch``)
      - ``make rules``, which prints that no TopMetal2 lies on avss
+   * - noise_prediction_doubled
+     - the comparator's predicted preamplifier noise doubled (``tests/faults/noise_prediction_doubled.patch``)
+     - ``make second-method``, whose hand calculation differs from the prediction by a factor of 2.08
 
-Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault.
+Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault. All four listed faults were caught in the sign-off run of ``.ci/run`` at commit 1d04bb6 (see Run times).
 
 Run times
 ---------
 
-The times below come from ``.ci/run`` on a clean clone of commit c647881 in a folder beside the shared lock, with HOME set to a new empty folder, on a machine with 8 cores. The same run at commit 426587f, before the gm/ID tables and the comparator, took 119 s.
+The times below come from ``.ci/run`` on a clean clone of commit 1d04bb6 in a folder beside the shared lock, with HOME set to a new empty folder, restricted to two cores of the machine with ``taskset -c 0,1``. The same run at commit c647881, before the comparator's layout, took 244 s on 8 cores, and at commit 426587f 119 s.
 
 .. list-table::
    :header-rows: 1
@@ -332,17 +335,17 @@ The times below come from ``.ci/run`` on a clean clone of commit c647881 in a fo
    * - tool check
      - 0 s
    * - virtual environment and pip install
-     - 26 s
-   * - tests (``make test``, 293 tests)
-     - 30 s
+     - 22 s
+   * - tests (``make test``, 327 tests)
+     - 56 s
    * - build (``make``), with the gm/ID tables of five corners at two ngspice runs at once
      - 4 s
-   * - shield check (``make rules``)
+   * - shield check and LU.b measurement (``make rules``)
      - 4 s
    * - ``signoff run signoff/sar10.toml``
-     - 180 s
+     - 679 s
    * - whole ``.ci/run``
-     - 244 s
+     - 765 s
 
 .. list-table:: Sign-off groups in that run
    :header-rows: 1
@@ -354,20 +357,20 @@ The times below come from ``.ci/run`` on a clean clone of commit c647881 in a fo
      - pass
      - 0 s
    * - drc
-     - pass, cdac clean (the comparator has no layout yet)
+     - pass, cdac and comparator clean
      - 8 s
    * - lvs
      - pass
-     - 1 s
+     - 0 s
    * - pex
      - pass
-     - 1 s
+     - 0 s
    * - spec
-     - open, 7 of 17 items passed, among them the rows dnl, inl, dnl_corners and inl_corners, and cmp_noise and cmp_noise_pred on the comparator's schematic
-     - 22 s
+     - open, 8 of 16 items passed, among them the rows dnl, inl, dnl_corners, inl_corners, cmp_noise, cmp_noise_pred and cmp_fixed_direction on the extracted comparator, and the stretch row cmp_offset on 40 samples
+     - 524 s
    * - faults
-     - pass, 5 of 5 caught
-     - 158 s
+     - pass, 4 of 4 caught
+     - 153 s
    * - lef, rebuilt, goals
      - not applicable, nothing listed yet
      - 0 s
@@ -376,8 +379,6 @@ The verdict line was::
 
     SIGNOFF OPEN sar10 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 
-The two faults of the comparator's noise prediction rebuild the copy and rerun the cmp bench or the hand calculation, so they take most of the faults group. The time on two cores was not measured.
-
-Every other spec row is open because its bench does not exist yet. Each row stands in ``signoff/pending`` with its reason.
+Every other spec row is open because its bench does not exist yet. Each row stands in ``signoff/pending`` with its reason. The cmp bench takes most of the spec group: at each corner it bisects the offset in 20 comparisons and runs the noise, the admittance and eight transients, and each of the 40 mismatch samples bisects the offset in 14 comparisons. ngspice runs its OSDI devices on two threads unless ``set num_threads=1`` is given, which ``wetcap.spice`` and ``wetcap.tables`` now add to the copied ``.spiceinit``.
 
 Four ``wetcap build`` runs started together, each into its own folder, give four identical layouts and netlists (``tests/test_parallel_build.py``). The kit's PCell loader writes and deletes fixed file names in the shared temporary folder, so ``wetcap.kit.load_pcells`` gives it a private folder. With the loader as it was at commit 5290f6a, 15 of 60 such builds crashed over 15 runs of four.
