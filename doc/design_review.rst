@@ -16,7 +16,7 @@ A finding stays open until its covering test or run exists and passes. The
 parts built so far are the project skeleton, the paper model (``wetcap.paper``
 and its tests), the specification reader, and the split array ``cdac`` through
 DRC, LVS, extraction, its dnl bench at every corner and on 40 samples, and its
-two faults, and the gm/ID tables with the comparator's schematic and its cmp
+two faults, and the gm/ID tables with the comparator, its layout and its cmp
 bench. R8 and the surviving fault of the random draw are closed by tests
 and runs of commit 426587f, R9 and C2 by tests and runs of commit c647881. R3 has its full-scale tests but not yet the adc
 bench at ss_hot, which is part of its covering run, so it stays open. Every
