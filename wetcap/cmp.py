@@ -374,40 +374,28 @@ def mismatch_sample(header):
 
 
 def main(environ=os.environ):
-    try:
-        header, netlist, folder, corner = (environ[name] for name in
-                                           ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"))
-        vdd = float(environ["SIGNOFF_VDD"])
-        temp = float(environ["SIGNOFF_TEMP"])
-    except KeyError as error:
-        print(f"cmp: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError:
-        print("cmp: SIGNOFF_VDD or SIGNOFF_TEMP is not a number", file=sys.stderr)
-        return 2
     design = environ.get("WETCAP_COMPARATOR", "build/comparator/design.json")
     tables = environ.get("WETCAP_TABLES", "build/tables")
-    try:
+
+    def measure(found):
+        header, netlist, folder = found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"]
+        vdd = found["SIGNOFF_VDD"]
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise BenchError(f"{path}: no such file")
 
         # a mismatch sample only needs the offset
         if mismatch_sample(header):
-            found = offset(Path(header).resolve(), Path(netlist).resolve(), folder, vdd, SAMPLE_STEPS)
-            values = {"offset_mv": found * 1e3}
-        else:
-            sizes, _ = comparator.read(design)
-            predicted = comparator.extracted_prediction(sizes, netlist, corner, tables)
-            values = compare(simulate(header, netlist, folder, vdd, temp), predicted)
-            values["load_wiring_ff"] = predicted["load_wiring_ff"]
-            values["node_wiring_ff"] = predicted["node_wiring_ff"]
-    except (BenchError, comparator.ComparatorError) as error:
-        print(f"cmp: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return {"offset_mv": offset(Path(header).resolve(), Path(netlist).resolve(), folder, vdd, SAMPLE_STEPS) * 1e3}
+        sizes, _ = comparator.read(design)
+        predicted = comparator.extracted_prediction(sizes, netlist, found["SIGNOFF_CORNER"], tables)
+        values = compare(simulate(header, netlist, folder, vdd, found["SIGNOFF_TEMP"]), predicted)
+        values["load_wiring_ff"] = predicted["load_wiring_ff"]
+        values["node_wiring_ff"] = predicted["node_wiring_ff"]
+        return values
+
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    return spice.command("cmp", environ, measure, (BenchError, comparator.ComparatorError), names)
 
 
 if __name__ == "__main__":

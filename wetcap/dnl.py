@@ -132,23 +132,11 @@ def carries(netlist, folder, kit_models):
 
 
 def main(environ=os.environ):
-    try:
-        header, netlist, folder = (environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"dnl: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"dnl: SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']!r}", file=sys.stderr)
-        return 2
-    try:
-        values = figures(simulate(header, netlist, folder), vdd)
-    except (BenchError, nodal.NodalError) as error:
-        print(f"dnl: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def measure(found):
+        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"])
+        return figures(weights, found["SIGNOFF_VDD"])
+
+    return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 import re
 import shutil
 import subprocess
@@ -9,6 +10,7 @@ from .kit import KitError, kit_root
 
 TIMEOUT = 600
 ONE_THREAD = "\nset num_threads=1\n"
+NUMBERS = ("SIGNOFF_VDD", "SIGNOFF_TEMP")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -68,3 +70,30 @@ def figures(text, names, source):
     if bad:
         raise SpiceError(f"{source}: {', '.join(f'{name} = {found[name]}' for name in bad)}")
     return found
+
+
+def command(bench, environ, measure, errors, names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")):
+    """Runs a command bench: reads what sign-off hands it, measures, and prints each figure as 'name = value'.
+
+    Returns 2 when the environment lacks or garbles a value, 1 when the measurement fails, and 0 otherwise.
+    """
+    found = {}
+    for name in names:
+        if name not in environ:
+            print(f"{bench}: {name} is not set", file=sys.stderr)
+            return 2
+        found[name] = environ[name]
+        if name in NUMBERS:
+            try:
+                found[name] = float(environ[name])
+            except ValueError:
+                print(f"{bench}: {name} is not a number: {environ[name]!r}", file=sys.stderr)
+                return 2
+    try:
+        values = measure(found)
+    except errors as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -372,15 +372,15 @@ def build(sizes, placements=None):
     rows = plan(sizes)
 
     # rows end together on the right, next to the spine, so the matched devices at their right ends have short tracks
-    widths = []
+    probes = []
     for row in rows:
         scratch = db.Layout()
         scratch.dbu = 0.001
-        probe, _ = draw_row(Builder(scratch, scratch.create_cell("probe")), row, 0.0)
-        widths.append(probe[-1].right)
+        probes.append(draw_row(Builder(scratch, scratch.create_cell("probe")), row, 0.0)[0])
+    widths = [probe[-1].right for probe in probes]
     widest = max(widths)
     y = 0.0
-    segments = []      # (net, track y, x) of every connection to a Metal2 track
+    segments = []      # (net, track y, x, channel) of every connection to a Metal2 track
     rights = []
     ring_bottom = ring_top = None
     for index, row in enumerate(rows):
@@ -392,9 +392,7 @@ def build(sizes, placements=None):
             y = ring_top + RING + 0.6
 
         # the channel below, then the row, then the channel above
-        scratch = db.Layout()
-        scratch.dbu = 0.001
-        probe, _ = draw_row(Builder(scratch, scratch.create_cell("probe")), row, 0.0)
+        probe = probes[index]
         low_nets = tracks_of([t for part in probe for t in part.terminals if t.side == "low"])
         high_nets = tracks_of([t for part in probe for t in part.terminals if t.side == "high"])
         low_tracks = {net: y + CHANNEL_EDGE + (len(low_nets) - 1 - k) * TRACK_PITCH + TRACK / 2
