@@ -19,6 +19,14 @@ rules: build
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
 	$(PYTHON) rules/latchup.py build/gds/cdac.gds
 	$(PYTHON) rules/latchup.py build/gds/comparator.gds
+	$(PYTHON) rules/latchup.py build/gds/sampler.gds
+
+# the array alone, for a check that needs no switch sized from it
+array: $(VENV)/installed
+	$(PYTHON) -m wetcap.cli build $(SPEC) --only "netlist cdac,layout cdac"
+
+shield: array
+	$(PYTHON) rules/shield.py build/gds/cdac.gds
 
 carries: build
 	signoff extract signoff/sar10.toml cdac
@@ -37,4 +45,4 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: all build rules carries second-method test signoff clean
+.PHONY: all build array rules shield carries second-method test signoff clean

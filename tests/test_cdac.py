@@ -188,7 +188,8 @@ def test_failed_write_leaves_nothing(tmp_path):
 def test_build_command_prints_each_step(tmp_path, capsys):
     assert cli.main(["build", str(ROOT / "specs" / "sar10.toml"), "--out", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split()[0] for line in lines] == ["spec", "netlist", "layout", "gm/ID", "comparator", "layout", "build"]
+    assert [line.split()[0] for line in lines] == ["spec", "netlist", "layout", "gm/ID", "comparator", "layout",
+                                                   "extract", "dacsw", "sampler", "layout", "build"]
     assert all(line.rstrip().endswith(" s") for line in lines[1:])
 
 

@@ -39,6 +39,11 @@ def test_four_builds_at_once(tmp_path):
     assert Path("netlist", "comparator.spice") in first
     assert Path("gds", "comparator.gds") in first
     assert Path("tables", "ss_cold_sg13_lv_pmos.npz") in first
+    assert Path("tables", "ff_hot_sg13_lv_nmos_ron.npz") in first
+    assert Path("extracted", "cdac.spice") in first
+    assert Path("netlist", "dacsw.spice") in first
+    assert Path("netlist", "sampler.spice") in first
+    assert Path("gds", "sampler.gds") in first
     for out in folders[1:]:
         other = outputs(out)
         assert sorted(other) == sorted(first)

@@ -97,4 +97,4 @@ def ports(spec):
     count = spec.low_bits + spec.high_bits
     for side in SIDES:
         names += [f"bot_{side}{k}" for k in range(count)]
-    return names + ["avss"]
+    return names + [f"lowtop_{side}" for side in SIDES] + ["avss"]

@@ -1,8 +1,49 @@
+import shutil
+import subprocess
+import tempfile
 import time
 from pathlib import Path
 
-from . import comparator, files, netlist, tables
-from .layout import cdac, comparator as comparator_layout
+from . import comparator, dacsw, files, netlist, ron, sampler, tables
+from .layout import cdac, comparator as comparator_layout, sampler as sampler_layout
+
+
+class BuildError(Exception):
+    pass
+
+
+EXTRACT_CONFIG = """include = "signoff/sar10.limits.toml"
+
+[[cell]]
+name = "cdac"
+layout = "build/gds/cdac.gds"
+schematic = "build/netlist/cdac.spice"
+parasitics = "c"
+"""
+
+
+def extract(layout, schematic, target, limits="signoff/sar10.limits.toml"):
+    """Extracts the array with signoff in a scratch root of its own, so that builds into other folders, even
+    side by side, each extract their own layout."""
+    with tempfile.TemporaryDirectory(prefix="wetcap-extract-") as scratch:
+        root = Path(scratch)
+        for folder in ("signoff", "build/gds", "build/netlist"):
+            (root / folder).mkdir(parents=True)
+        shutil.copyfile(limits, root / "signoff" / "sar10.limits.toml")
+        (root / "signoff" / "extract.toml").write_text(EXTRACT_CONFIG)
+        shutil.copyfile(layout, root / "build" / "gds" / "cdac.gds")
+        shutil.copyfile(schematic, root / "build" / "netlist" / "cdac.spice")
+        try:
+            result = subprocess.run(["signoff", "extract", "signoff/extract.toml", "cdac"], cwd=root,
+                                    capture_output=True, text=True, timeout=600)
+        except FileNotFoundError:
+            raise BuildError("signoff is not on PATH; the switches are sized from the extracted array") from None
+        except subprocess.TimeoutExpired:
+            raise BuildError("signoff extract cdac did not finish within 600 s") from None
+        extracted = root / "build" / "extracted" / "cdac.spice"
+        if result.returncode != 0 or not extracted.is_file():
+            raise BuildError(f"signoff extract cdac failed: {(result.stdout + result.stderr).strip()[-400:]}")
+        files.replace(target, lambda temporary: shutil.copyfile(extracted, temporary))
 
 
 def steps(spec, out, workers=2):
@@ -10,6 +51,21 @@ def steps(spec, out, workers=2):
 
     def gmid_tables():
         tables.sweep(workers=workers, out=out / "tables")
+        ron.sweep(workers=workers, out=out / "tables")
+
+    # the switches are sized from the array as drawn, so its extraction comes before them
+    def cdac_extraction():
+        extract(out / "gds" / "cdac.gds", out / "netlist" / "cdac.spice", out / "extracted" / "cdac.spice")
+
+    def dacsw_netlist():
+        dacsw.write(out, array=out / "extracted" / "cdac.spice")
+
+    def sampler_netlist():
+        sampler.write(out, switches=out / "dacsw" / "design.json")
+
+    def sampler_gds():
+        sizes, _ = sampler.read(out / "sampler" / "design.json")
+        sampler_layout.build_file(sizes, out / "gds" / "sampler.gds")
 
     def comparator_netlist():
         comparator.write(out)
@@ -31,12 +87,23 @@ def steps(spec, out, workers=2):
         ("gm/ID tables", gmid_tables),
         ("comparator", comparator_netlist),
         ("layout comparator", comparator_gds),
+        ("extract cdac", cdac_extraction),
+        ("dacsw", dacsw_netlist),
+        ("sampler", sampler_netlist),
+        ("layout sampler", sampler_gds),
     ]
 
 
-def run(spec, out="build", echo=print, workers=2):
+def run(spec, out="build", echo=print, workers=2, only=None):
+    chosen = steps(spec, out, workers)
+    if only is not None:
+        names = [name for name, _ in chosen]
+        unknown = [name for name in only if name not in names]
+        if unknown:
+            raise BuildError(f"no build step {', '.join(unknown)} (steps: {', '.join(names)})")
+        chosen = [(name, step) for name, step in chosen if name in only]
     total = time.monotonic()
-    for name, step in steps(spec, out, workers):
+    for name, step in chosen:
         start = time.monotonic()
         step()
         echo(f"{name:<16} {time.monotonic() - start:6.2f} s")

@@ -3,11 +3,12 @@ import sys
 
 import numpy as np
 
-from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, spec, tables
+from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, sampler, spec, tables
 
 
 ERRORS = (spec.SpecError, kit.KitError, extracted.NetlistError, nodal.NodalError, mismatch.MismatchError,
-          bridge.BridgeError, dnl.BenchError, tables.TablesError, comparator.ComparatorError)
+          bridge.BridgeError, dnl.BenchError, tables.TablesError, comparator.ComparatorError, build.BuildError,
+          sampler.SamplerError)
 
 
 def main(argv=None):
@@ -17,6 +18,7 @@ def main(argv=None):
     make.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
     make.add_argument("--out", default="build", help="output folder (default build)")
     make.add_argument("--workers", type=int, default=2, help="ngspice runs at once for the gm/ID tables (default 2)")
+    make.add_argument("--only", help="the named steps alone, separated by commas (e.g. 'netlist cdac,layout cdac')")
     sweep = commands.add_parser("tables", help="sweep the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner")
     sweep.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
     sweep.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
@@ -39,7 +41,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     handlers = {
-        "build": lambda: _build(arguments.spec, arguments.out, arguments.workers),
+        "build": lambda: _build(arguments.spec, arguments.out, arguments.workers, arguments.only),
         "tables": lambda: _tables(arguments.out, arguments.workers),
         "comparator": lambda: _comparator(arguments.tables),
         "parasitic": lambda: _parasitic(arguments.netlist, arguments.net),
@@ -55,10 +57,10 @@ def main(argv=None):
         return 2
 
 
-def _build(path, out, workers):
+def _build(path, out, workers, only=None):
     converter = spec.load(path)
     print(f"{'spec':<16} {converter.name} from {path}")
-    build.run(converter, out, workers=workers)
+    build.run(converter, out, workers=workers, only=only.split(",") if only else None)
 
 
 def _tables(out, workers):

@@ -27,7 +27,7 @@ def ports():
     names = ["top_p", "top_n"]
     for side in SIDES:
         names += [f"bot_{side}{branch}" for branch in BRANCHES]
-    return names + ["avss"]
+    return names + [f"lowtop_{side}" for side in SIDES] + ["avss"]
 
 
 def deck(header, netlist):

@@ -176,3 +176,14 @@ def pair_wiring(path, first, second):
         missing = [net for net, load in zip((first, second), loads) if not load]
         raise NetlistError(f"{path}: net {', '.join(missing)} has no wiring capacitance")
     return tuple(loads)
+
+
+def net_wiring(path, net, apart=()):
+    """Wiring capacitance of a net to every net but those in apart, in farads; 0 for a schematic, which has none."""
+    capacitors = _parse(path, with_devices=False).wiring
+    if not capacitors:
+        return 0.0
+    if not any(net in (a, b) for a, b, _ in capacitors):
+        raise NetlistError(f"{path}: net {net} has no wiring capacitance")
+    return sum(value for a, b, value in capacitors
+               if net in (a, b) and a != b and (b if a == net else a) not in apart)

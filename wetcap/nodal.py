@@ -71,7 +71,7 @@ def _touching(capacitors, net):
 class Side:
     """One half of the split array as read from an extracted netlist."""
 
-    def __init__(self, path, side, parsed=None):
+    def __init__(self, path, side, parsed=None, one_bridge=True):
         if side not in SIDES:
             raise ValueError(f"side must be p or n, got {side!r}")
         parsed = extracted.netlist(path) if parsed is None else parsed
@@ -83,11 +83,12 @@ class Side:
         self.devices = parsed.devices
         self.capacitors = parsed.wiring + parsed.devices
 
+        # the weights need the one bridge that the layout draws; the switch banks only its capacitance
         bridges = [value for a, b, value in self.devices if {a, b} == {self.low, self.high}]
-        if len(bridges) != 1:
+        if len(bridges) != 1 and (one_bridge or not bridges):
             raise extracted.NetlistError(
                 f"{path}: {len(bridges)} {extracted.DEVICE} devices join {self.low} and {self.high}, the bridge must be exactly one")
-        self.bridge = bridges[0]
+        self.bridge = sum(bridges)
 
         for branch, bottom in enumerate(self.bottoms):
             if not _between(self.devices, bottom, self.top(branch)):
@@ -158,9 +159,9 @@ class Side:
         return plates
 
 
-def sides(path, names=SIDES, corner="typ"):
+def sides(path, names=SIDES, corner="typ", one_bridge=True):
     parsed = extracted.netlist(path, corner)
-    return [Side(path, name, parsed) for name in names]
+    return [Side(path, name, parsed, one_bridge) for name in names]
 
 
 def differential_weights(halves, bridge=None):

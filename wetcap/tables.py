@@ -199,14 +199,14 @@ def read_model(folder, model, voltages, corner_name):
     return raw
 
 
-def read_output(path, model, name, voltages, corner_name):
+def read_output(path, model, name, voltages, corner_name, quantities=RAW):
     """Columns of one wrdata file, checked for its header, its gate sweep and finite values."""
     where = f"corner {corner_name}: {path.name}"
     try:
         lines = path.read_text().splitlines()
     except OSError:
         raise TablesError(f"{where}: ngspice wrote no output") from None
-    expected = ["v-sweep"] + [vector(model, name, quantity) for quantity in RAW]
+    expected = ["v-sweep"] + [vector(model, name, quantity) for quantity in quantities]
     if not lines or lines[0].split() != expected:
         raise TablesError(f"{where}: unexpected header {lines[0][:80] if lines else '(empty file)'!r}")
 

@@ -271,7 +271,9 @@ class Half:
         stub = self.stub_x()
         plate_top = self.bottoms[low] + self.plate - self.unit.top_inset
         self.shape(L.TOPMETAL1, box(stub, plate_top - 0.5, stub + TM1_WIDTH, y + TM1_WIDTH / 2))
-        self.shape(L.TOPMETAL1, box(stub, y - TM1_WIDTH / 2, self.route_x + TM1_WIDTH, y + TM1_WIDTH / 2))
+        # lowtop_SIDE runs on to the inner edge as a port for its reset switch
+        self.shape(L.TOPMETAL1, box(stub, y - TM1_WIDTH / 2, self.width, y + TM1_WIDTH / 2))
+        self.lowtop_y = y
         self.shape(L.TOPMETAL1, box(self.route_x, self.route_bottom, self.route_x + TM1_WIDTH, y + TM1_WIDTH / 2))
 
     def buses(self):
@@ -352,6 +354,7 @@ def build(spec):
             return right - x if mirror else x
 
         label(top, layout, L.TOPMETAL1, f"top_{side}", x_of(half.width - 1.0), half.exit_y)
+        label(top, layout, L.TOPMETAL1, f"lowtop_{side}", x_of(half.width - 1.0), half.lowtop_y)
         for branch, y in {**half.low_tracks, **half.high_tracks}.items():
             label(top, layout, L.METAL3, f"bot_{side}{branch}", x_of(half.width - 0.3), y, size=0.3)
     label(top, layout, L.METAL5, "avss", half.width + CENTRE_GAP / 2, half.height - MARGIN_Y / 2)

@@ -1,0 +1,122 @@
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from wetcap import kit, ron, sampler
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build"
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+
+
+@pytest.fixture(scope="module")
+def design():
+    needed = [BUILT / "tables" / "tt_sg13_lv_nmos_ron.npz", BUILT / "extracted" / "cdac.spice",
+              BUILT / "dacsw" / "design.json"]
+    missing = [str(path) for path in needed if not path.is_file()]
+    if missing:
+        pytest.fail(f"build first (make): {', '.join(missing)}")
+    return sampler.design(BUILT / "extracted" / "cdac.spice", BUILT / "tables", ROOT / "signoff" / "sar10.limits.toml",
+                          BUILT / "dacsw" / "design.json")
+
+
+# sizing
+
+def test_settles_and_holds_at_every_corner(design):
+    sizes, _, _, prediction = design
+    assert max(corner["settle_ns"] for corner in prediction.values()) <= sampler.SETTLE_SHARE * sampler.TRACK_NS
+    assert max(corner["droop_lsb"] for corner in prediction.values()) <= sampler.DROOP_SHARE * sampler.DROOP_LSB
+
+
+def test_the_narrowest_switch_that_settles(design):
+    sizes, arrays, gains, prediction = design
+    corner_set = sampler.corners(BUILT / "tables", ROOT / "signoff" / "sar10.limits.toml")
+    vcm_tau = sampler.vcm_taus(BUILT / "dacsw" / "design.json", corner_set)
+    narrower = dataclasses.replace(sizes, switch_w_um=sampler.snap(sizes.switch_w_um - 0.005))
+    slowest = max(sampler.predict(narrower, corner, arrays[name], gains[name], vcm_tau[name])["settle_ns"]
+                  for name, corner in corner_set.items())
+    assert slowest > sampler.SETTLE_SHARE * sampler.TRACK_NS
+
+
+def test_boost_at_the_top_of_the_range(design):
+    _, _, _, prediction = design
+    corner_set = sampler.corners(BUILT / "tables", ROOT / "signoff" / "sar10.limits.toml")
+    for name, corner in prediction.items():
+        assert corner["boost_top_v"] < corner["boost_bottom_v"]
+        assert corner["boost_top_v"] >= sampler.BOOST_SHARE * corner_set[name].vdd - 1e-9
+
+
+def test_boost_by_hand():
+    # 300 fF charged to 1.2 V shares with 10 fF on g from 0 V, 5 fF on y from 1.2 V and 15 fF that follow an input
+    # of 0.5 V: (305 * 1.2 - 30 * 0.5) / 330 = 1.0636 V
+    island = sampler.Island(fixed_g=10e-15, fixed_y=5e-15, following=15e-15)
+    assert island.boost(300e-15, 1.2, 0.5) == pytest.approx(1.063636, abs=1e-6)
+    assert island.boost(300e-15, 1.2, 0.0) > island.boost(300e-15, 1.2, 0.5)
+
+
+def test_leakage_from_its_own_corner(design):
+    sizes, _, gains, prediction = design
+    corner_set = sampler.corners(BUILT / "tables", ROOT / "signoff" / "sar10.limits.toml")
+    table = ron.load("ff_hot", "sg13_lv_nmos", BUILT / "tables")
+    peak = sampler.amplitude(corner_set["ff_hot"], gains["ff_hot"])
+    expected = table.leakage_a(sizes.half_w_um, peak, sampler.SWITCH_L_UM, lift=sampler.VCM_V - peak)
+    assert prediction["ff_hot"]["leakage_na"] == pytest.approx(expected * 1e9)
+    assert prediction["ff_hot"]["leakage_na"] > 10 * prediction["tt"]["leakage_na"]
+
+
+def test_ktc_from_the_corner_capacitance(design):
+    _, arrays, _, prediction = design
+    for name in ("tt", "ss_hot"):
+        temperature = {"tt": 27.0, "ss_hot": 125.0}[name]
+        expected = math.sqrt(2 * sampler.BOLTZMANN * (temperature + 273.15) / arrays[name].track) * 1e6
+        assert prediction[name]["ktc_uv"] == pytest.approx(expected)
+    assert arrays["ss_hot"].track > arrays["ff_cold"].track
+
+
+# netlist
+
+def test_netlist_holds_kit_devices_only(design):
+    sizes = design[0]
+    text = sampler.netlist(sizes)
+    models = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            models.add(next(words[index - 1] for index, word in enumerate(words) if word.startswith("w=")))
+    assert models <= KIT_DEVICES
+    assert " m=" not in text
+    assert text.splitlines()[2] == ".subckt sampler " + " ".join(sampler.PORTS)
+
+
+def test_boost_capacitor_as_drawn(design):
+    sizes = design[0]
+    assert sampler.boost_f(sizes) == pytest.approx(kit.mim_cap_ff(sizes.boost_side_um, sizes.boost_side_um) * 1e-15)
+
+
+# inputs that must fail
+
+def test_missing_array_fails(tmp_path):
+    with pytest.raises(sampler.SamplerError):
+        sampler.Array.read(tmp_path / "cdac.spice")
+
+
+def test_array_without_a_bridge_fails(tmp_path):
+    path = tmp_path / "cdac.spice"
+    path.write_text(".subckt cdac top_p lowtop_p avss\nC1 top_p avss 10f\nC2 lowtop_p avss 10f\n.ends\n")
+    with pytest.raises(sampler.SamplerError, match="between top_p and lowtop_p"):
+        sampler.Array.read(path)
+
+
+def test_missing_switch_banks_fail(tmp_path):
+    with pytest.raises(sampler.SamplerError, match="Ru Cu"):
+        sampler.vcm_taus(tmp_path / "design.json", {"tt": None})
+
+
+def test_garbled_design_fails(tmp_path):
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps({"sizes": {"switch_w_um": 1.0}}))
+    with pytest.raises(sampler.SamplerError):
+        sampler.read(path)

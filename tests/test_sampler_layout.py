@@ -1,0 +1,76 @@
+import klayout.db as db
+import pytest
+
+from wetcap import sampler
+from wetcap.layout import rows, sampler as drawn
+
+GRID = 0.005
+SIZES = {"design": sampler.Sizes(0.375, 10.85, 3.3, 6.6), "wide": sampler.Sizes(1.235, 14.15, 5.05, 10.1)}
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
+
+
+@pytest.fixture(scope="module", params=sorted(SIZES))
+def placed(request):
+    placements = {}
+    layout, top = drawn.build(SIZES[request.param], placements)
+    return layout, top, placements, request.param
+
+
+def activ(layout, instances):
+    region = db.Region()
+    for instance in instances:
+        cell = layout.cell(instance.cell_index)
+        region += db.Region(cell.begin_shapes_rec(layout.layer(*rows.ACTIV))).transformed(instance.trans)
+    return region
+
+
+def test_every_port_is_labelled_on_metal(placed):
+    layout, top, _, _ = placed
+    found = {}
+    for number in METALS:
+        metal = db.Region(top.shapes(layout.layer(number, 0)))
+        for shape in top.shapes(layout.layer(number, 25)).each():
+            if shape.is_text() and metal.interacting(db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp)
+                                                               .enlarged(1, 1))):
+                found[shape.text.string] = METALS[number]
+    assert sorted(found) == sorted(sampler.PORTS)
+
+
+@pytest.mark.parametrize("stem", ["XMS1", "XMS2", "XCB", "XMYC", "XMRN", "XMRP"])
+def test_sides_are_mirror_images(placed, stem):
+    layout, _, placements, _ = placed
+    devices = db.Box()
+    for instances in placements.values():
+        for instance in instances:
+            devices += instance.bbox()
+    middle = devices.center().x * layout.dbu
+    (p,), (n,) = placements[f"{stem}p"], placements[f"{stem}n"]
+    p_centre, n_centre = p.bbox().center(), n.bbox().center()
+    assert abs((p_centre.x + n_centre.x) / 2 * layout.dbu - middle) <= GRID
+    assert p_centre.y == n_centre.y
+    assert p_centre.x < n_centre.x
+
+
+def test_boosted_pmos_have_wells_of_their_own(placed):
+    layout, top, placements, name = placed
+    wells = db.Region(top.begin_shapes_rec(layout.layer(*rows.NWELL))).merged()
+    pmos = [device for _, members in sampler.devices(SIZES[name]) for device in members
+            if device.model == sampler.PMOS]
+    on_avdd = activ(layout, [instance for device in pmos if device.nets[3] == "avdd"
+                             for instance in placements[device.name]])
+    for side in ("p", "n"):
+        boosted = [device for device in pmos if device.nets[3] == f"y_{side}"]
+        assert len(boosted) == 3
+        region = activ(layout, [instance for device in boosted for instance in placements[device.name]])
+        assert (region - wells).is_empty()
+        own = wells.interacting(region)
+        assert own.interacting(on_avdd).is_empty()
+        other = "n" if side == "p" else "p"
+        assert own.interacting(activ(layout, placements[f"XMYC{other}"])).is_empty()
+
+
+def test_same_gds_on_two_builds(tmp_path):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    drawn.build_file(SIZES["design"], first)
+    drawn.build_file(SIZES["design"], second)
+    assert first.read_bytes() == second.read_bytes()

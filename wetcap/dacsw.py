@@ -1,0 +1,436 @@
+import json
+import math
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import extracted, files, nodal, ron, tables
+from .comparator import Device, junction_ratio, snap
+
+NMOS, PMOS = tables.MODELS
+BRANCHES = nodal.BRANCH_COUNT
+SIDES = nodal.SIDES
+ARRAY = "build/extracted/cdac.spice"
+PORTS = ("conv", *(f"hi{k}" for k in range(BRANCHES)), *(f"lo{k}" for k in range(BRANCHES)), "vcm",
+         *(f"bot_{side}{k}" for side in SIDES for k in range(BRANCHES)), "avdd", "avss")
+
+# settling targets at the slowest corner
+RAIL_TAU_NS = 0.5
+VCM_TAU_NS = 0.5
+VCM_V = 0.6
+COMPARATOR_INPUT_FF = 20.2
+
+# equal widths in the vcm gate: the nmos is the stronger device at tt and ff_cold, the pmos at ss_cold, and equal
+# gate areas inject roughly opposite channel charge onto the bottom plate when the gate opens
+VCM_P_PER_N = 1.0
+
+# drivers and logic
+FAN_OUT = 4.0
+DRIVER_P_PER_N = 2.0
+LOGIC_N_UM = 0.3
+LOGIC_P_UM = 0.6
+
+# grid and table limits
+MIN_W_UM = 0.15
+MIN_L_UM = ron.LENGTHS_UM[0]
+MAX_L_UM = ron.LENGTHS_UM[-1]
+FINGER_MAX_UM = 2.5
+
+DESIGN_CORNER = "tt"
+PASSES = 12
+
+
+class DacswError(Exception):
+    pass
+
+
+def fingers(width_um):
+    return max(1, math.ceil(width_um / FINGER_MAX_UM - 1e-9))
+
+
+@dataclass(frozen=True)
+class Switch:
+    w_um: float
+    l_um: float = MIN_L_UM
+
+    @property
+    def fingers(self):
+        return fingers(self.w_um)
+
+    @property
+    def finger_um(self):
+        return self.w_um / self.fingers
+
+    @property
+    def lengthened(self):
+        return self.l_um > MIN_L_UM + 1e-9
+
+
+@dataclass(frozen=True)
+class Branch:
+    """Switches of one bottom plate, the same on both sides, and the nmos widths of the inverters driving them."""
+
+    rail_n: Switch
+    rail_p: Switch
+    vcm_n: Switch
+    vcm_p: Switch
+    drive_rail_n_um: float = MIN_W_UM
+    drive_rail_p_um: float = MIN_W_UM
+    drive_vcm_n_um: float = MIN_W_UM
+    drive_vcm_p_um: float = MIN_W_UM
+
+
+class Loads(NamedTuple):
+    """Capacitance in farads of each bottom plate from the array, converting and tracking."""
+
+    converting: tuple
+    tracking: tuple
+
+
+class Corner:
+    """On-resistance tables of one corner at its own supply."""
+
+    def __init__(self, corner, folder="build/tables"):
+        self.name = corner["name"]
+        self.vdd = corner["vdd"]
+        self.nmos, self.pmos = (self.table(model, folder) for model in (NMOS, PMOS))
+
+    def table(self, model, folder):
+        try:
+            return ron.load(self.name, model, folder)
+        except tables.TablesError as error:
+            raise DacswError(f"{error} (the on-resistance tables come from wetcap.ron.sweep)") from None
+
+    # quantities of a switch from the table of its finger width
+    @staticmethod
+    def ohm(table, switch, vgs, vsb):
+        return table.ohm(switch.finger_um, vgs, vsb, switch.l_um) / switch.fingers
+
+    @staticmethod
+    def gate_f(table, switch, vgs, vsb):
+        return table.gate_f(switch.finger_um, vgs, vsb, switch.l_um) * switch.fingers
+
+    @staticmethod
+    def junction_f(table, switch, vsb):
+        separate = table.junction_f(switch.finger_um, 0.0, vsb, switch.l_um) * switch.fingers
+        return separate * junction_ratio(switch.fingers)
+
+    def rail_n_ohm(self, switch):
+        return self.ohm(self.nmos, switch, self.vdd, 0.0)
+
+    def rail_p_ohm(self, switch):
+        return self.ohm(self.pmos, switch, self.vdd, 0.0)
+
+    def vcm_ohm(self, n, p):
+        low = VCM_V
+        high = self.vdd - VCM_V
+        return 1 / (1 / self.ohm(self.nmos, n, high, low) + 1 / self.ohm(self.pmos, p, low, high))
+
+    def junctions(self, branch, level):
+        """Drain junctions and gate overlaps of the four switches on a bottom plate that sits at level volts.
+
+        The overlap is taken as half the gate capacitance of the device held off; with 47 um of vcm gate on
+        branch 8 it adds about 5 % to that plate.
+        """
+        top = ron.SOURCE_BIAS[-1]
+        below_nwell = min(max(self.vdd - level, 0.0), top)
+        above_substrate = min(max(level, 0.0), top)
+        junctions = (sum(self.junction_f(self.nmos, switch, above_substrate) for switch in (branch.rail_n, branch.vcm_n))
+                     + sum(self.junction_f(self.pmos, switch, below_nwell) for switch in (branch.rail_p, branch.vcm_p)))
+        overlaps = (sum(self.gate_f(self.nmos, switch, 0.0, 0.0) for switch in (branch.rail_n, branch.vcm_n))
+                    + sum(self.gate_f(self.pmos, switch, 0.0, 0.0) for switch in (branch.rail_p, branch.vcm_p))) / 2
+        return junctions + overlaps
+
+
+def corner_table(limits="signoff/sar10.limits.toml"):
+    try:
+        return {corner["name"]: corner for corner in tables.read_corners(limits)}
+    except tables.TablesError as error:
+        raise DacswError(str(error)) from None
+
+
+def corners(folder="build/tables", limits="signoff/sar10.limits.toml"):
+    return {name: Corner(corner, folder) for name, corner in corner_table(limits).items()}
+
+
+# loads from the extracted array
+
+def driven_f(half, branch):
+    """Capacitance that one bottom plate drives with the other bottom plates at rails and both top plates floating."""
+    nets = [half.bottoms[branch], half.low, half.high]
+    matrix = np.zeros((3, 3))
+    for a, b, value in half.capacitors:
+        if a == b:
+            continue
+        for near, far in ((a, b), (b, a)):
+            if near in nets:
+                row = nets.index(near)
+                matrix[row, row] += value
+                if far in nets:
+                    matrix[row, nets.index(far)] -= value
+
+    # the comparator input hangs on the high-side top plate, the sampling switch is open
+    matrix[2, 2] += COMPARATOR_INPUT_FF * 1e-15
+    return float(matrix[0, 0] - matrix[0, 1:] @ np.linalg.solve(matrix[1:, 1:], matrix[1:, 0]))
+
+
+def array_loads(path=ARRAY):
+    """Worse side of each branch at tt."""
+    try:
+        halves = nodal.sides(path, one_bridge=False)
+    except (extracted.NetlistError, nodal.NodalError) as error:
+        raise DacswError(f"split array: {error}") from None
+    converting = tuple(max(driven_f(half, k) for half in halves) for k in range(BRANCHES))
+    tracking = tuple(max(half.bottom_plates()[k].total for half in halves) for k in range(BRANCHES))
+    return Loads(converting, tracking)
+
+
+# time constants of one branch at one corner
+
+def load_f(branch, array_f, corner, level):
+    return array_f + corner.junctions(branch, level)
+
+
+def taus(branch, array_f, corner, tracking_f=None):
+    """Step up through the pmos, step down through the nmos and return to vcm, in seconds."""
+    found = {
+        "up": corner.rail_p_ohm(branch.rail_p) * load_f(branch, array_f, corner, corner.vdd),
+        "down": corner.rail_n_ohm(branch.rail_n) * load_f(branch, array_f, corner, 0.0),
+        "vcm": corner.vcm_ohm(branch.vcm_n, branch.vcm_p) * load_f(branch, array_f, corner, VCM_V),
+    }
+    if tracking_f is not None:
+        found["track"] = corner.vcm_ohm(branch.vcm_n, branch.vcm_p) * load_f(branch, tracking_f, corner, VCM_V)
+    return found
+
+
+def slowest(branch, array_f, everywhere, event):
+    return max(taus(branch, array_f, corner)[event] for corner in everywhere.values())
+
+
+# sizing
+
+def fit(trial, tau, target):
+    """Switch of the kit's minimum length whose worst time constant is the target, or of the minimum width and a
+    longer length where the minimum width would already be faster."""
+
+    def excess_l(length):
+        return math.log(tau(trial(Switch(MIN_W_UM, length))) / target)
+
+    if excess_l(MIN_L_UM) < 0:
+        if excess_l(MAX_L_UM) < 0:
+            raise DacswError(f"a {MIN_W_UM:g} um switch is faster than {target * 1e9:g} ns even at "
+                             f"l = {MAX_L_UM:g} um, the longest in the on-resistance tables")
+        return Switch(MIN_W_UM, snap(brentq(excess_l, MIN_L_UM, MAX_L_UM, xtol=1e-5)))
+
+    def excess_w(width):
+        return math.log(tau(trial(Switch(width))) / target)
+
+    try:
+        return Switch(snap(brentq(excess_w, MIN_W_UM, 500.0, xtol=1e-5)))
+    except ValueError:
+        raise DacswError(f"no width up to 500 um gives {target * 1e9:g} ns") from None
+
+
+def size_branch(array_f, everywhere):
+    # each switch loads the others with its drain junction, so size them in turn until none moves
+    branch = Branch(Switch(MIN_W_UM), Switch(MIN_W_UM), Switch(MIN_W_UM), Switch(MIN_W_UM))
+    rail, vcm = RAIL_TAU_NS * 1e-9, VCM_TAU_NS * 1e-9
+    for _ in range(PASSES):
+        previous = branch
+        branch = replace(branch, rail_n=fit(lambda s: replace(branch, rail_n=s),
+                                            lambda b: slowest(b, array_f, everywhere, "down"), rail))
+        branch = replace(branch, rail_p=fit(lambda s: replace(branch, rail_p=s),
+                                            lambda b: slowest(b, array_f, everywhere, "up"), rail))
+
+        def paired(switch):
+            return replace(branch, vcm_n=switch, vcm_p=replace(switch, w_um=snap(VCM_P_PER_N * switch.w_um)))
+
+        vcm_n = fit(paired, lambda b: slowest(b, array_f, everywhere, "vcm"), vcm)
+        branch = paired(vcm_n)
+        if branch == previous:
+            return branch
+    raise DacswError(f"the switch sizes did not settle in {PASSES} passes")
+
+
+def driver_um(gate_f, corner):
+    """nmos width of the inverter whose input capacitance is the switch gate's divided by the fan-out."""
+    target = gate_f / FAN_OUT
+
+    def excess(width):
+        n = Switch(width)
+        p = Switch(snap(DRIVER_P_PER_N * width))
+        return corner.gate_f(corner.nmos, n, corner.vdd, 0.0) + corner.gate_f(corner.pmos, p, corner.vdd, 0.0) - target
+
+    if excess(MIN_W_UM) >= 0:
+        return MIN_W_UM
+    return snap(brentq(excess, MIN_W_UM, 500.0, xtol=1e-5))
+
+
+def with_drivers(branch, corner):
+    vdd = corner.vdd
+    gates = {
+        "rail_n": corner.gate_f(corner.nmos, branch.rail_n, vdd, 0.0),
+        "rail_p": corner.gate_f(corner.pmos, branch.rail_p, vdd, 0.0),
+        "vcm_n": corner.gate_f(corner.nmos, branch.vcm_n, vdd - VCM_V, VCM_V),
+        "vcm_p": corner.gate_f(corner.pmos, branch.vcm_p, VCM_V, vdd - VCM_V),
+    }
+    return replace(branch, **{f"drive_{name}_um": driver_um(farads, corner) for name, farads in gates.items()})
+
+
+def size(loads, everywhere, design=DESIGN_CORNER):
+    if design not in everywhere:
+        raise DacswError(f"no corner named {design}")
+    try:
+        return tuple(with_drivers(size_branch(array_f, everywhere), everywhere[design]) for array_f in loads.converting)
+    except tables.TablesError as error:
+        raise DacswError(str(error)) from None
+
+
+def predict(sizes, loads, corner):
+    """Time constants of every branch at one corner from that corner's own tables, in ns, with the loads in fF.
+
+    track is the Ru Cu term of Eq. (10), the vcm gate on a bottom plate whose top plate is held by the sampling switch.
+    """
+    found = {"vdd": corner.vdd}
+    rows = [taus(branch, array_f, corner, tracking_f)
+            for branch, array_f, tracking_f in zip(sizes, loads.converting, loads.tracking)]
+    for event in ("up", "down", "vcm", "track"):
+        found[f"tau_{event}_ns"] = [row[event] * 1e9 for row in rows]
+    for event, level in (("up", corner.vdd), ("down", 0.0), ("vcm", VCM_V)):
+        found[f"load_{event}_ff"] = [load_f(branch, array_f, corner, level) * 1e15
+                                     for branch, array_f in zip(sizes, loads.converting)]
+    found["ru_cu_ns"] = max(found["tau_track_ns"])
+    return found
+
+
+# gates and netlist
+
+def inverter(name, out, source, n_um, p_um):
+    return [Device(f"{name}P", PMOS, (out, source, "avdd", "avdd"), p_um, MIN_L_UM, fingers(p_um)),
+            Device(f"{name}N", NMOS, (out, source, "avss", "avss"), n_um, MIN_L_UM, fingers(n_um))]
+
+
+def nand(name, out, inputs):
+    members = [Device(f"{name}P{index + 1}", PMOS, (out, gate, "avdd", "avdd"), LOGIC_P_UM, MIN_L_UM)
+               for index, gate in enumerate(inputs)]
+    chain = [out] + [f"{out}_{index + 1}" for index in range(len(inputs) - 1)] + ["avss"]
+    members += [Device(f"{name}N{index + 1}", NMOS, (chain[index], gate, chain[index + 1], "avss"), LOGIC_N_UM,
+                       MIN_L_UM) for index, gate in enumerate(inputs)]
+    return members
+
+
+def nor(name, out, inputs):
+    chain = ["avdd"] + [f"{out}_{index + 1}" for index in range(len(inputs) - 1)] + [out]
+    members = [Device(f"{name}P{index + 1}", PMOS, (chain[index + 1], gate, chain[index], "avdd"), LOGIC_P_UM, MIN_L_UM)
+               for index, gate in enumerate(inputs)]
+    members += [Device(f"{name}N{index + 1}", NMOS, (out, gate, "avss", "avss"), LOGIC_N_UM, MIN_L_UM)
+                for index, gate in enumerate(inputs)]
+    return members
+
+
+def switch_device(name, model, nets, switch):
+    return Device(name, model, nets, switch.w_um, switch.l_um, switch.fingers)
+
+
+def driver(name, out, source, n_um):
+    return inverter(name, out, source, n_um, max(MIN_W_UM, snap(DRIVER_P_PER_N * n_um)))
+
+
+def decode(k):
+    """Gates shared by both sides of branch k: up drives bot_p to avdd and bot_n to avss, dn the reverse."""
+    return [
+        *inverter(f"XH{k}", f"hib{k}", f"hi{k}", LOGIC_N_UM, LOGIC_P_UM),
+        *inverter(f"XL{k}", f"lob{k}", f"lo{k}", LOGIC_N_UM, LOGIC_P_UM),
+        *nand(f"XU{k}", f"upb{k}", ("conv", f"hi{k}", f"lob{k}")),
+        *nand(f"XD{k}", f"dnb{k}", ("conv", f"lo{k}", f"hib{k}")),
+        *inverter(f"XUI{k}", f"up{k}", f"upb{k}", LOGIC_N_UM, LOGIC_P_UM),
+        *inverter(f"XDI{k}", f"dn{k}", f"dnb{k}", LOGIC_N_UM, LOGIC_P_UM),
+        *nand(f"XR{k}", f"rail{k}", (f"upb{k}", f"dnb{k}")),
+        *inverter(f"XRI{k}", f"mid{k}", f"rail{k}", LOGIC_N_UM, LOGIC_P_UM),
+    ]
+
+
+def plate(k, side, branch):
+    """Switches and drivers of one bottom plate. Each rail switch turns on only once the other rail switch's gate has
+    turned it off, so the two never conduct together."""
+    s = side.upper()
+    plate_net = f"bot_{side}{k}"
+    pull_up, pull_down = (f"upb{k}", f"dn{k}") if side == "p" else (f"dnb{k}", f"up{k}")
+    gate_p, gate_n = f"gp{side}{k}", f"gn{side}{k}"
+    return [
+        *nor(f"XPU{s}{k}", f"pu{side}{k}", (pull_up, gate_n)),
+        *driver(f"XDP{s}{k}", gate_p, f"pu{side}{k}", branch.drive_rail_p_um),
+        *nand(f"XPD{s}{k}", f"pd{side}{k}", (pull_down, gate_p)),
+        *driver(f"XDN{s}{k}", gate_n, f"pd{side}{k}", branch.drive_rail_n_um),
+        *driver(f"XDM{s}{k}", f"gm{side}{k}", f"rail{k}", branch.drive_vcm_n_um),
+        *driver(f"XDMB{s}{k}", f"gmb{side}{k}", f"mid{k}", branch.drive_vcm_p_um),
+        switch_device(f"XSP{s}{k}", PMOS, (plate_net, gate_p, "avdd", "avdd"), branch.rail_p),
+        switch_device(f"XSN{s}{k}", NMOS, (plate_net, gate_n, "avss", "avss"), branch.rail_n),
+        switch_device(f"XSMN{s}{k}", NMOS, (plate_net, f"gm{side}{k}", "vcm", "avss"), branch.vcm_n),
+        switch_device(f"XSMP{s}{k}", PMOS, (plate_net, f"gmb{side}{k}", "vcm", "avdd"), branch.vcm_p),
+    ]
+
+
+def devices(sizes):
+    groups = []
+    for k, branch in enumerate(sizes):
+        groups.append((f"branch {k} decode", decode(k)))
+        for side in SIDES:
+            groups.append((f"bot_{side}{k}", plate(k, side, branch)))
+    return groups
+
+
+def netlist(sizes, source="wetcap"):
+    lines = [
+        f"* dacsw: bottom-plate switch banks written by {source} from the on-resistance tables and the split array",
+        f"* rails {RAIL_TAU_NS:g} ns and vcm {VCM_TAU_NS:g} ns on every branch at the slowest corner",
+        f".subckt dacsw {' '.join(PORTS)}",
+    ]
+    for title, members in devices(sizes):
+        lines.append(f"* {title}")
+        lines += [member.line() for member in members]
+    lines += [".ends dacsw", ""]
+    return "\n".join(lines)
+
+
+# files
+
+def design(array=ARRAY, folder="build/tables", limits="signoff/sar10.limits.toml"):
+    everywhere = corners(folder, limits)
+    loads = array_loads(array)
+    sizes = size(loads, everywhere)
+    try:
+        predictions = {name: predict(sizes, loads, corner) for name, corner in everywhere.items()}
+    except tables.TablesError as error:
+        raise DacswError(str(error)) from None
+    return sizes, loads, predictions
+
+
+def write(out="build", array=ARRAY, folder=None, limits="signoff/sar10.limits.toml"):
+    out = Path(out)
+    sizes, loads, predictions = design(array, folder or out / "tables", limits)
+    files.write_text(out / "netlist" / "dacsw.spice", netlist(sizes))
+    record = {
+        "sizes": [asdict(branch) for branch in sizes],
+        "load": {"converting_ff": [value * 1e15 for value in loads.converting],
+                 "tracking_ff": [value * 1e15 for value in loads.tracking]},
+        "prediction": predictions,
+    }
+    files.write_text(out / "dacsw" / "design.json", json.dumps(record, indent=1) + "\n")
+    return sizes, loads, predictions
+
+
+def read(path="build/dacsw/design.json"):
+    try:
+        record = json.loads(Path(path).read_text())
+        sizes = tuple(
+            Branch(**{key: Switch(**value) if isinstance(value, dict) else value for key, value in entry.items()})
+            for entry in record["sizes"])
+        loads = Loads(tuple(value * 1e-15 for value in record["load"]["converting_ff"]),
+                      tuple(value * 1e-15 for value in record["load"]["tracking_ff"]))
+        return sizes, loads, record["prediction"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DacswError(f"{path}: cannot read the switch-bank design ({error})") from None

@@ -1,0 +1,529 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .. import kit
+from . import layers as L
+from .cdac import Cmim, box, um
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+NWELL = (31, 0)
+SUBSTRATE = (40, 0)
+
+# spacings between devices of a row and around the guard ring
+GAP = 0.6
+RING = 0.5
+RING_CLEAR = 1.0
+CONTACT_PITCH = 0.6
+
+# gate contacts above the active area
+PAD_FROM_ACTIV = 0.25
+POLY_PAD = 0.3
+CONT_SIZE = 0.16
+M1_WIDTH = 0.16
+
+# channel tracks below each row (sources and drains) and above it (gates)
+TRACK = 0.3
+TRACK_PITCH = 0.7
+# Metal3 to Metal5 pieces of at least 0.144 um2
+STACK_PAD = 0.4
+SPINE_MIN = 0.6
+CHANNEL_EDGE = 0.5
+VIA = 0.19
+VIA_PAD_LONG = 0.29
+VIA_PAD_SHORT = 0.21
+SPINE_PITCH = 0.8
+SPINE_CLEAR = 1.5
+
+# taps
+TAP = 0.8
+TAP_PSD = 0.03
+WELL_OVER_PMOS = 0.31
+PSD_OVER_PMOS_X = 0.18
+PSD_OVER_PMOS_Y = 0.30
+
+# capacitors: TopMetal1 lead from the top plate to a TopVia1 beside the plate
+TM1_LEAD = 1.64
+TV1 = 0.42
+TV1_M5 = 0.1
+TV1_TM1 = 0.42
+TV1_CLEAR = 1.0
+
+# tracks closer than this at the same height are refused
+TRACK_SPACE = 0.3
+
+
+class LayoutError(Exception):
+    pass
+
+
+def on_grid(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: float
+    y: float
+    side: str          # "low" reaches the channel below the row, "high" the one above
+    layer: str = "metal1"
+
+
+@dataclass
+class Placed:
+    name: str
+    terminals: list = field(default_factory=list)
+    left: float = 0.0
+    right: float = 0.0
+    kind: str = ""
+
+
+class Builder:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.pcells = {}
+        self.instances = {}
+
+    def shape(self, spec, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*spec)).insert(box(*(on_grid(value) for value in (x1, y1, x2, y2))))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            proxy = self.layout.create_cell(name, "SG13_dev", params)
+            if proxy is None:
+                raise kit.KitError(f"the SG13_dev {name} PCell could not be placed")
+            static = self.layout.cell(self.layout.convert_cell_to_static(proxy.cell_index()))
+            static.name = f"{name}_{len(self.pcells)}"
+            self.layout.delete_cell(proxy.cell_index())
+            self.pcells[key] = static
+        return self.pcells[key]
+
+    def boxes(self, cell, spec):
+        found = []
+        iterator = cell.begin_shapes_rec(self.layout.layer(*spec))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_box() or shape.is_polygon():
+                found.append(shape.bbox().transformed(iterator.trans()))
+            iterator.next()
+        return sorted({(b.left, b.bottom, b.right, b.top) for b in found})
+
+    def insert(self, cell, x, y, name=None):
+        instance = self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+        if name is not None:
+            self.instances.setdefault(name, []).append(instance)
+        return instance
+
+
+def mos(builder, device, x, y, flipped=False):
+    """One kit transistor with its activ's lower left corner at (x, y), with a contact on every gate; a flipped one
+    has its drain on the left, the mirror image of an unflipped one."""
+    kind = "nmos" if device.model.endswith("nmos") else "pmos"
+    cell = builder.pcell(kind, {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u", "ng": str(device.ng)})
+    activ = builder.boxes(cell, ACTIV)
+    outline = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    height = (outline[3] - outline[1]) / 1000
+    stripes = sorted({b[0] for b in builder.boxes(cell, METAL1) if b[3] - b[1] == outline[3] - outline[1]})
+    gates = sorted({(b[0], b[2]) for b in builder.boxes(cell, GATPOLY)})
+    if len(stripes) != device.ng + 1 or len(gates) != device.ng:
+        raise LayoutError(f"{device.name}: the {kind} PCell drew {len(stripes)} contact stripes and {len(gates)} gates "
+                          f"for {device.ng} fingers")
+    origin_x, origin_y = x - outline[0] / 1000, y - outline[1] / 1000
+    builder.insert(cell, origin_x, origin_y, device.name)
+
+    drain, gate, source, _ = device.nets
+    placed = Placed(device.name, kind=kind, left=x, right=x + (outline[2] - outline[0]) / 1000)
+    for index, left in enumerate(stripes):
+        centre = origin_x + left / 1000 + M1_WIDTH / 2
+        placed.terminals.append(Terminal(source if (index % 2 == 0) != flipped else drain, centre, y, "low"))
+
+    top = y + height
+    for first, last in gates:
+        x1, x2 = origin_x + first / 1000, origin_x + last / 1000
+        centre = (x1 + x2) / 2
+        pad = top + PAD_FROM_ACTIV
+        builder.shape(GATPOLY, x1, top, x2, pad)
+        builder.shape(GATPOLY, centre - POLY_PAD / 2, pad, centre + POLY_PAD / 2, pad + POLY_PAD)
+        middle = pad + POLY_PAD / 2
+        builder.shape(CONT, centre - CONT_SIZE / 2, middle - CONT_SIZE / 2, centre + CONT_SIZE / 2, middle + CONT_SIZE / 2)
+        builder.shape(METAL1, centre - M1_WIDTH / 2, middle - CONT_SIZE / 2 - 0.05, centre + M1_WIDTH / 2,
+                      middle + CONT_SIZE / 2 + 0.05)
+        placed.terminals.append(Terminal(gate, centre, middle + CONT_SIZE / 2 + 0.05, "high"))
+    return placed, height
+
+
+def tap(builder, net, x, y, well):
+    """A substrate tie (p+ in the substrate) or a well tie (n+ in the NWell) of four contacts."""
+    builder.shape(ACTIV, x, y, x + TAP, y + TAP)
+    builder.shape(METAL1, x, y, x + TAP, y + TAP)
+    for column in (0.14, 0.5):
+        for row in (0.14, 0.5):
+            builder.shape(CONT, x + column, y + row, x + column + CONT_SIZE, y + row + CONT_SIZE)
+    if not well:
+        builder.shape(PSD, x - TAP_PSD, y - TAP_PSD, x + TAP + TAP_PSD, y + TAP + TAP_PSD)
+        builder.shape(SUBSTRATE, x, y, x + TAP, y + TAP)
+    placed = Placed(f"tap {net}", kind="tap", left=x, right=x + TAP)
+    placed.terminals.append(Terminal(net, x + TAP / 2, y, "low"))
+    return placed, TAP
+
+
+def resistor(builder, device, x, y):
+    """An rppd standing upright, its avdd end at the top."""
+    cell = builder.pcell("rppd", {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u"})
+    pins = builder.boxes(cell, METAL1)
+    if len(pins) != 2:
+        raise LayoutError(f"{device.name}: the rppd PCell drew {len(pins)} Metal1 pins")
+    low, high = pins
+    outline = cell.bbox()
+    origin_x, origin_y = x - outline.left / 1000, y - outline.bottom / 1000
+    builder.insert(cell, origin_x, origin_y)
+    top, bottom, _ = device.nets
+    placed = Placed(device.name, kind="rppd", left=x, right=x + outline.width() / 1000)
+    placed.terminals.append(Terminal(bottom, origin_x + (low[0] + low[2]) / 2000, origin_y + low[1] / 1000, "low"))
+    placed.terminals.append(Terminal(top, origin_x + (high[0] + high[2]) / 2000, origin_y + high[3] / 1000, "high"))
+    return placed, outline.height() / 1000
+
+
+def capacitor(builder, device, x, y):
+    """A cap_cmim with its bottom plate led down on Metal5 and its top plate up through TopMetal1 and a TopVia1."""
+    mim = Cmim(builder.layout, device.w_um, device.l_um, f"cmim_{device.name}")
+    bottom_edge = y + 1.0
+    instance = builder.cell.insert(db.CellInstArray(mim.cell.cell_index(),
+                                                    db.Trans(um(x) - mim.origin.x, um(bottom_edge) - mim.origin.y)))
+    builder.instances.setdefault(device.name, []).append(instance)
+    top, bottom = device.nets
+    centre = on_grid(x + mim.width / 2)
+    plate_top = bottom_edge + mim.height
+
+    # top plate: TopMetal1 lead to a TopVia1 and Metal5 landing clear of the bottom plate
+    via_y = on_grid(plate_top + TV1_CLEAR + TV1 / 2)
+    builder.shape(L.TOPMETAL1, centre - TM1_LEAD / 2, plate_top - mim.border - 0.5, centre + TM1_LEAD / 2,
+                  via_y + TV1 / 2 + TV1_TM1)
+    builder.shape(L.TOPVIA1, centre - TV1 / 2, via_y - TV1 / 2, centre + TV1 / 2, via_y + TV1 / 2)
+    half = TV1 / 2 + TV1_M5
+    builder.shape(L.METAL5, centre - half, via_y - half, centre + half, via_y + half)
+
+    placed = Placed(device.name, kind="cmim", left=x, right=x + mim.width)
+    placed.terminals.append(Terminal(bottom, centre, bottom_edge, "low", layer="metal5"))
+    placed.terminals.append(Terminal(top, centre, via_y + half, "high", layer="metal5"))
+    return placed, via_y + half - y
+
+
+@dataclass
+class Row:
+    """Parts from the left: ("tap", net), ("device", Device), ("flipped", Device), ("dummy", Device), or
+    ("spine", None), which leaves room for a spine drawn in the middle of the cell."""
+    parts: list
+    well: bool = False
+    ring: bool = False
+
+
+def stack(builder, x, y):
+    """Via4, Via3 and Via2 from Metal5 down to a Metal2 track at (x, y)."""
+    pad = STACK_PAD / 2
+    for spec in (L.VIA4, L.VIA3, VIA2):
+        builder.shape(spec, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    for spec in (L.METAL4, L.METAL3):
+        builder.shape(spec, x - pad, y - pad, x + pad, y + pad)
+    builder.shape(L.METAL5, x - pad, y - pad, x + pad, y + pad)
+
+
+def draw_row(builder, row, y, x=0.0, spine=0.0):
+    """Places one row from x with its devices' lower edges at y; returns the placed parts and the row height."""
+    placed, heights = [], []
+    step = 0.0
+    for kind, item in row.parts:
+        # the room for the spine has the same space on both sides, so a mirrored row stays mirrored
+        if kind == "spine":
+            part = Placed("spine", kind="spine", left=x, right=x + spine)
+            placed.append(part)
+            x = part.right + step
+            continue
+        if kind == "tap":
+            part, height = tap(builder, item, x, y, well=row.well)
+        elif item.model == "rppd":
+            part, height = resistor(builder, item, x, y)
+        elif item.model == "cap_cmim":
+            part, height = capacitor(builder, item, x, y)
+        else:
+            part, height = mos(builder, item, x, y, flipped=kind == "flipped")
+        placed.append(part)
+        heights.append(height)
+        step = GAP if kind == "tap" or item.model.startswith("sg13") else 2.0
+        x = part.right + step
+    return placed, max(heights)
+
+
+def draw_well(builder, row, placed, y, height):
+    """NWell over each part of the row between spine gaps, and pSD over each run of pmos between well ties."""
+    wells = [[]]
+    for part in placed:
+        if part.kind == "spine":
+            wells.append([])
+        else:
+            wells[-1].append(part)
+    for well in wells:
+        if well:
+            builder.shape(NWELL, well[0].left - WELL_OVER_PMOS, y - WELL_OVER_PMOS - 0.2,
+                          well[-1].right + WELL_OVER_PMOS, y + height + WELL_OVER_PMOS)
+    run = []
+    for part in placed + [None]:
+        if part is not None and part.kind == "pmos":
+            run.append(part)
+            continue
+        if run:
+            builder.shape(PSD, run[0].left - PSD_OVER_PMOS_X, y - PSD_OVER_PMOS_Y, run[-1].right + PSD_OVER_PMOS_X,
+                          y + height + PSD_OVER_PMOS_Y)
+            run = []
+
+
+def draw_ring(builder, left, bottom, right, top):
+    """A closed p+ substrate ring in the substrate, with contacts all round and Metal1 over it."""
+    sides = [(left, bottom, right, bottom + RING), (left, top - RING, right, top),
+             (left, bottom, left + RING, top), (right - RING, bottom, right, top)]
+    for x1, y1, x2, y2 in sides:
+        builder.shape(ACTIV, x1, y1, x2, y2)
+        builder.shape(METAL1, x1, y1, x2, y2)
+        builder.shape(PSD, x1 - TAP_PSD, y1 - TAP_PSD, x2 + TAP_PSD, y2 + TAP_PSD)
+        builder.shape(SUBSTRATE, x1, y1, x2, y2)
+        # the vertical sides leave the corners to the horizontal ones, so no two contacts meet there
+        horizontal = x2 - x1 > y2 - y1
+        start = 0.2 if horizontal else RING + 0.3
+        length = (x2 - x1) if horizontal else (y2 - y1)
+        count = int((length - 2 * start) // CONTACT_PITCH) + 1
+        for index in range(count):
+            along = start + index * CONTACT_PITCH
+            if horizontal:
+                cx, cy = x1 + along, (y1 + y2) / 2
+            else:
+                cx, cy = (x1 + x2) / 2, y1 + along
+            builder.shape(CONT, cx - CONT_SIZE / 2, cy - CONT_SIZE / 2, cx + CONT_SIZE / 2, cy + CONT_SIZE / 2)
+
+
+def via1(builder, x, y):
+    builder.shape(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    builder.shape(METAL1, x - VIA_PAD_SHORT / 2, y - VIA_PAD_LONG / 2, x + VIA_PAD_SHORT / 2, y + VIA_PAD_LONG / 2)
+
+
+def unique(nets):
+    order = []
+    for net in nets:
+        if net not in order:
+            order.append(net)
+    return order
+
+
+def nested(terminals, matched):
+    """Tracks of a channel for a spine on the right, each a tuple of nets or None for an empty one. The nets of
+    matched pairs are nested about the middle of the channel, the first of each pair above it and the partners
+    mirrored below, with an empty track on each side of every matched net, so that the two nets of a pair have
+    mirrored neighbours."""
+    order = unique(terminal.net for terminal in terminals)
+    partner = {a: b for pair in matched for a, b in (pair, pair[::-1])}
+    upper = [first for first, _ in matched if first in order and partner[first] in order]
+    lower = [partner[net] for net in reversed(upper)]
+    middle = [net for net in order if net not in upper + lower]
+    slots = []
+    for net in upper:
+        slots += [(net,), None]
+    slots += [(net,) for net in middle]
+    for net in lower:
+        slots += [None, (net,)]
+    return slots
+
+
+def shared(terminals, matched):
+    """Tracks of a channel for a spine in the middle: the two nets of a matched pair share one, left and right of
+    the spine, and every other net has its own."""
+    order = unique(terminal.net for terminal in terminals)
+    partner = {a: b for pair in matched for a, b in (pair, pair[::-1])}
+    slots, taken = [], set()
+    for net in order:
+        if net in taken:
+            continue
+        slot = (net, partner[net]) if partner.get(net) in order else (net,)
+        slots.append(slot)
+        taken.update(slot)
+    return slots
+
+
+def spine_order(nets, matched, middle, flank=()):
+    """Lines of the spine from the left, None for an empty one. On the right of the cell the matched pairs come
+    first, nested with empty lines between them; in the middle the first nets of the pairs are on the left, their
+    partners mirrored on the right and the other nets between them, with the two flank nets at the ends."""
+    partner = {a: b for pair in matched for a, b in (pair, pair[::-1])}
+    left = [first for first, _ in matched if first in nets and partner[first] in nets]
+    right = [partner[net] for net in reversed(left)]
+    others = [net for net in nets if net not in left + right]
+    if middle:
+        ends = [net for net in flank if net in others]
+        others = [net for net in others if net not in ends]
+        if len(ends) == 2:
+            others = [ends[0], *others, ends[1]]
+        return left + others + right
+    return [slot for net in left + right for slot in (net, None)] + others
+
+
+def probe(row):
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    return draw_row(Builder(scratch, scratch.create_cell("probe")), row, 0.0)[0]
+
+
+def assemble(name, rows, ports, matched=(), placements=None, spine="right", flank=()):
+    """A cell of rows from the bottom up, each with a channel of Metal2 tracks below it for sources and drains and
+    one above it for gates, and a Metal3 spine with one line a net, on the right of the rows or in their middle.
+    The first nets of the matched pairs are one side of the cell, their partners the other. A spine in the middle
+    puts the two flank nets next to the innermost pair, so its two lines have alike neighbours. placements, a
+    dict, receives the kit-cell instances of every device by name."""
+    if spine not in ("right", "middle"):
+        raise LayoutError(f"no spine can be drawn on the {spine}")
+    middle = spine == "middle"
+    kit.load_pcells()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    builder = Builder(layout, top)
+    channel_slots = shared if middle else nested
+
+    # on the right the rows end together next to the spine, so the matched devices at their right ends have
+    # short tracks; in the middle the rows are centred on it
+    probes = [probe(row) for row in rows]
+    lines, gap = [], 0.0
+    if middle:
+        lines = spine_order(unique(t.net for parts in probes for part in parts for t in part.terminals), matched, True,
+                            flank)
+        gap = (len(lines) - 1) * SPINE_PITCH + 2 * SPINE_CLEAR
+    widths = [parts[-1].right + gap * sum(kind == "spine" for kind, _ in row.parts) for parts, row in zip(probes, rows)]
+    widest = max(widths)
+    centre = on_grid(widest / 2)
+    y = 0.0
+    segments = []      # (net, track y, x, channel) of every connection to a Metal2 track
+    rights = []
+    ring_bottom = ring_top = None
+    for index, row in enumerate(rows):
+        if row.ring and ring_bottom is None:
+            ring_bottom = y
+            y += RING + RING_CLEAR
+        if not row.ring and ring_bottom is not None and ring_top is None:
+            ring_top = y + RING_CLEAR
+            y = ring_top + RING + 0.6
+
+        # the channel below, then the row, then the channel above
+        terminals = [t for part in probes[index] for t in part.terminals]
+        low_slots = channel_slots([t for t in terminals if t.side == "low"], matched)
+        high_slots = channel_slots([t for t in terminals if t.side == "high"], matched)
+        low_tracks = {net: y + CHANNEL_EDGE + (len(low_slots) - 1 - k) * TRACK_PITCH + TRACK / 2
+                      for k, slot in enumerate(low_slots) if slot is not None for net in slot}
+        row_y = y + CHANNEL_EDGE * 2 + len(low_slots) * TRACK_PITCH
+        start = on_grid(centre - widths[index] / 2) if middle else on_grid(widest - widths[index])
+        placed, height = draw_row(builder, row, row_y, start, gap)
+        rights += [part.right for part in placed if part.kind != "spine"]
+        if row.well:
+            draw_well(builder, row, placed, row_y, height)
+        terminals = [t for part in placed for t in part.terminals]
+        reach = max((t.y for t in terminals if t.side == "high"), default=row_y + height)
+        high_base = max(reach, row_y + height) + CHANNEL_EDGE
+        high_tracks = {net: high_base + k * TRACK_PITCH + TRACK / 2
+                       for k, slot in enumerate(high_slots) if slot is not None for net in slot}
+
+        for terminal in terminals:
+            track_y = (low_tracks if terminal.side == "low" else high_tracks)[terminal.net]
+            if terminal.layer == "metal5":
+                pad = STACK_PAD / 2
+                builder.shape(L.METAL5, terminal.x - pad, min(terminal.y, track_y) - pad, terminal.x + pad,
+                              max(terminal.y, track_y) + pad)
+                stack(builder, terminal.x, track_y)
+            else:
+                builder.shape(METAL1, terminal.x - M1_WIDTH / 2, min(terminal.y, track_y), terminal.x + M1_WIDTH / 2,
+                              max(terminal.y, track_y))
+                via1(builder, terminal.x, track_y)
+            segments.append((terminal.net, track_y, terminal.x, (index, terminal.side)))
+        y = high_base + len(high_slots) * TRACK_PITCH + CHANNEL_EDGE
+    if ring_top is None and ring_bottom is not None:
+        ring_top = y + RING_CLEAR
+
+    right = max(rights + [x for _, _, x, _ in segments]) + 1.0
+    ring_right = right + RING_CLEAR
+    if ring_bottom is not None:
+        draw_ring(builder, -RING_CLEAR - RING, ring_bottom, ring_right + RING, ring_top + RING)
+        # the ring's avss connection: a Via1 on its left side into a track of its own
+        segments.append(("avss", ring_bottom + RING / 2, -RING_CLEAR - RING / 2, "ring"))
+
+    # spine: one Metal3 line a net, and each net's tracks run to it on Metal2
+    if middle:
+        missing = [net for net, _, _, _ in segments if net not in lines]
+        if missing:
+            raise LayoutError(f"no spine line for {missing[0]}")
+        spine_x = {net: on_grid(centre + (k - (len(lines) - 1) / 2) * SPINE_PITCH) for k, net in enumerate(lines)}
+    else:
+        nets = spine_order(unique(net for net, _, _, _ in segments), matched, False)
+        spine_left = ring_right + RING + SPINE_CLEAR
+        spine_x = {net: spine_left + k * SPINE_PITCH for k, net in enumerate(nets) if net is not None}
+    by_track, channel_of = {}, {}
+    for net, track_y, x, channel in segments:
+        by_track.setdefault((net, round(track_y, 4)), []).append(x)
+        channel_of[(net, round(track_y, 4))] = channel
+
+    # on the right, tracks of matched nets in one channel start together, so both run the same length to the spine
+    if not middle:
+        for first, second in matched:
+            for key, xs in list(by_track.items()):
+                partners = [other for other in by_track if other[0] == second and channel_of[other] == channel_of[key]]
+                if key[0] != first:
+                    continue
+                for other in partners:
+                    start = min(min(xs), min(by_track[other]))
+                    xs.append(start)
+                    by_track[other].append(start)
+    # matched nets run their spine lines equally far, and on the right their tracks past the farther of the two lines
+    partner = {a: b for pair in matched for a, b in (pair, pair[::-1]) if a in spine_x and b in spine_x}
+    extents = {}
+    for (net, track_y), xs in by_track.items():
+        line = spine_x[net]
+        if middle:
+            low = min(min(xs) - VIA_PAD_LONG / 2, line - TRACK / 2 - 0.05)
+            high = max(max(xs) + VIA_PAD_LONG / 2, line + TRACK / 2 + 0.05)
+        else:
+            end = max(line, spine_x[partner[net]]) if net in partner else line
+            low, high = min(xs) - VIA_PAD_LONG / 2, end + TRACK / 2 + 0.05
+        extents[(net, track_y)] = (low, high)
+    for (net, track_y), (low, high) in extents.items():
+        for (other, other_y), (other_low, other_high) in extents.items():
+            if net < other and track_y == other_y and low < other_high + TRACK_SPACE and other_low < high + TRACK_SPACE:
+                raise LayoutError(f"the tracks of {net} and {other} meet at y = {track_y:.3f} um")
+    for (net, track_y), (low, high) in extents.items():
+        line = spine_x[net]
+        builder.shape(METAL2, low, track_y - TRACK / 2, high, track_y + TRACK / 2)
+        builder.shape(VIA2, line - VIA / 2, track_y - VIA / 2, line + VIA / 2, track_y + VIA / 2)
+    ring_via = [(net, ty, x) for net, ty, x, channel in segments if channel == "ring"]
+    for _, track_y, x in ring_via:
+        builder.shape(VIA1, x - VIA / 2, track_y - VIA / 2, x + VIA / 2, track_y + VIA / 2)
+    # the flank nets of a middle spine also run equally far, beside the innermost pair
+    spans = dict(partner)
+    if middle and len(flank) == 2 and all(net in spine_x for net in flank):
+        spans.update({flank[0]: flank[1], flank[1]: flank[0]})
+    for net, line in spine_x.items():
+        ys = [track_y for (other, track_y) in by_track if other in (net, spans.get(net))]
+        low, high = min(ys) - TRACK / 2 - 0.05, max(max(ys) + TRACK / 2 + 0.05, min(ys) - TRACK / 2 - 0.05 + SPINE_MIN)
+        builder.shape(L.METAL3, line - TRACK / 2, low, line + TRACK / 2, high)
+        if net in ports:
+            centre_y = (min(ys) + max(ys)) / 2
+            builder.shape(L.pin(L.METAL3), line - TRACK / 2, low, line + TRACK / 2, high)
+            top.shapes(layout.layer(*L.text(L.METAL3))).insert(db.Text(net, db.Trans(um(line), um(centre_y))))
+    if placements is not None:
+        placements.update(builder.instances)
+    missing = [port for port in ports if port not in spine_x]
+    if missing:
+        raise LayoutError(f"ports without a connection: {', '.join(missing)}")
+    return layout, top

@@ -1,0 +1,204 @@
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, sampler, voltages
+
+# the part of a settling tail that is fitted, as fractions of the step still to go
+SAMPLE_FIT = (1e-2, 1e-4)
+BRANCH_FIT = (0.3, 1e-2)
+SAMPLE_STEP_NS = 60.0
+HOLD_NS = 260.0
+BRANCH_STEP_NS = 270.0
+END_NS = 330.0
+TRACK_NS = 50.0
+CODES = 1024
+
+
+class PostError(Exception):
+    pass
+
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise PostError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise PostError(f"{path}: no waveform")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise PostError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise PostError(f"{path}: rows do not match the {len(names)} columns of its header")
+    if not np.isfinite(data).all():
+        raise PostError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def tail_tau(time, value, start, end, fit):
+    """Time constant of the settling of value between start and end, fitted over the part of the tail whose
+    distance from the final value lies between the two fractions of the step in fit."""
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 10:
+        raise PostError(f"fewer than 10 points between {start * 1e9:g} and {end * 1e9:g} ns")
+    t, v = time[inside], value[inside]
+    initial = np.interp(start, time, value)
+    final = v[-1]
+    step = final - initial
+    if abs(step) < 1e-6:
+        raise PostError(f"no step between {start * 1e9:g} and {end * 1e9:g} ns")
+    remaining = (final - v) / step
+    upper, lower = fit
+    chosen = (remaining <= upper) & (remaining >= lower)
+    first = np.argmax(remaining <= upper)
+    chosen[:first] = False
+    if chosen.sum() < 5:
+        raise PostError(f"fewer than 5 points of the tail between {upper:g} and {lower:g} of the step")
+    slope, _ = np.polyfit(t[chosen], np.log(remaining[chosen]), 1)
+    if not slope < 0:
+        raise PostError(f"the tail between {start * 1e9:g} and {end * 1e9:g} ns does not decay")
+    return -1 / slope, step
+
+
+def error_pct(simulated, predicted):
+    return abs(simulated - predicted) / predicted * 100
+
+
+def design(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise PostError(f"{path}: cannot read ({error})") from None
+
+
+def subcircuit(text, name):
+    """The lines of one .subckt of a netlist, from its .subckt line to its .ends."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(lines) + "\n"
+    raise PostError(f"no .subckt {name} in the cells of the run")
+
+
+def settle(folder, corner, root="."):
+    folder = Path(folder)
+    waves = read_columns(folder / "settle.txt")
+    time = waves["time"]
+    figures = {}
+    cells = (folder / "cells.spice").read_text()
+
+    # predictions of this corner, the sampler's with its own wiring
+    drawn, array = folder / "sampler_cell.spice", folder / "cdac_cell.spice"
+    drawn.write_text(subcircuit(cells, "sampler"))
+    array.write_text(subcircuit(cells, "cdac"))
+    try:
+        sampled = sampler.extracted_prediction(drawn, array, corner, SAMPLE_FIT, root)
+    except sampler.SamplerError as error:
+        raise PostError(str(error)) from None
+    switches = design(Path(root) / "build" / "dacsw" / "design.json")
+    try:
+        banks = switches["prediction"][corner]
+        rise_pred, fall_pred = banks["tau_up_ns"][8] * 1e-9, banks["tau_down_ns"][8] * 1e-9
+    except (KeyError, IndexError, TypeError) as error:
+        raise PostError(f"no prediction of the switch banks at {corner}: {error!r}") from None
+
+    # sampling step, each side on its own: top_p rises to the top of the input range and top_n falls
+    start, end = SAMPLE_STEP_NS * 1e-9, HOLD_NS * 1e-9 - 0.1e-9
+    rise, _ = tail_tau(time, waves["v(top_p)"], start, end, SAMPLE_FIT)
+    fall, _ = tail_tau(time, waves["v(top_n)"], start, end, SAMPLE_FIT)
+    figures["tau_sample_rise_ns"] = rise * 1e9
+    figures["tau_sample_fall_ns"] = fall * 1e9
+    figures["tau_sample_eq10_rise_ns"] = sampled["tau_rise_ns"]
+    figures["tau_sample_pred_rise_ns"] = sampled["net_rise_ns"]
+    figures["tau_sample_pred_fall_ns"] = sampled["net_fall_ns"]
+    figures["tau_sample_err_pct"] = max(error_pct(rise, sampled["net_rise_ns"] * 1e-9),
+                                        error_pct(fall, sampled["net_fall_ns"] * 1e-9))
+
+    # what is left of the differential step after the tracking time, in LSB of this step's full scale
+    track = waves["v(top_p)"] - waves["v(top_n)"]
+    final = np.interp(end, time, track)
+    step = final - np.interp(start, time, track)
+    left = final - np.interp((SAMPLE_STEP_NS + TRACK_NS) * 1e-9, time, track)
+    full_scale = abs(step) * 10 ** (0.5 / 20)
+    figures["sample_error_lsb"] = abs(left) / (full_scale / CODES)
+
+    # branch 8 step towards vcm: top_p falls with the rail nmos and top_n rises with the rail pmos
+    start, end = BRANCH_STEP_NS * 1e-9, END_NS * 1e-9 - 0.1e-9
+    down, _ = tail_tau(time, waves["v(top_p)"], start, end, BRANCH_FIT)
+    up, _ = tail_tau(time, waves["v(top_n)"], start, end, BRANCH_FIT)
+    figures["tau_conv_down_ns"] = down * 1e9
+    figures["tau_conv_up_ns"] = up * 1e9
+    figures["tau_conv_pred_down_ns"] = fall_pred * 1e9
+    figures["tau_conv_pred_up_ns"] = rise_pred * 1e9
+    figures["tau_conv_err_pct"] = max(error_pct(down, fall_pred), error_pct(up, rise_pred))
+
+    # the low-side plates started 0.3 V apart and must leave the track equal
+    at = HOLD_NS * 1e-9 - 0.1e-9
+    figures["lowtop_offset_mv"] = abs(np.interp(at, time, waves["v(lowtop_p)"])
+                                      - np.interp(at, time, waves["v(lowtop_n)"])) * 1e3
+
+    # voltage across the sampler's devices over the whole cycle
+    try:
+        report = voltages.check(cells + "\n" + (folder / "run.sp").read_text(), folder / "settle.raw", top="xsampler")
+    except voltages.VoltageError as error:
+        raise PostError(str(error)) from None
+    figures["stress_ratio"] = report.worst.ratio
+    return figures
+
+
+def ktc(folder, corner, root="."):
+    try:
+        log = (Path(folder) / "run.log").read_text()
+    except OSError as error:
+        raise PostError(f"{folder}/run.log: {error.strerror}") from None
+    printed = decks.printed(log)
+    if "noise_uv" not in printed:
+        raise PostError(f"{folder}/run.log: no noise_uv")
+    sampler_design = design(Path(root) / "build" / "sampler" / "design.json")
+    try:
+        predicted = sampler_design["prediction"][corner]["ktc_uv"]
+    except KeyError as error:
+        raise PostError(f"no kT/C prediction at {corner}: {error!r}") from None
+    return {"noise_pred_uv": predicted, "noise_pred_err_pct": error_pct(printed["noise_uv"], predicted)}
+
+
+BENCHES = {"settle": settle, "ktc": ktc}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wetcap.post", description="Figures of a switch bench from its run folder.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    folder, corner = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER")
+    if not folder or not corner:
+        print(f"{arguments.bench}: SIGNOFF_DIR and SIGNOFF_CORNER must be set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments.bench](folder, corner)
+    except (PostError, OSError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{arguments.bench}: {name} = {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
