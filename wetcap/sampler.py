@@ -34,9 +34,9 @@ DELAY_L_UM = 1.0
 # z is held at y only while the switch is off; a weak device, because it fights the pull-down of z for a moment
 # as the switch turns on and drains the boost capacitor through it
 ZP_L_UM = 0.5
-# wiring on g and y to fixed nodes, read off the extraction of the sampler at the sizes of 2d9c0a0, until the
-# sizing takes the extraction back
-ISLAND_WIRING_F = (13.4e-15, 7.7e-15)
+# wiring of g and y to nodes outside them, as extracted from the layout of 0797239 (12.5 fF and 7.7 fF), taken into
+# the sizing ahead of the layout; the bench's prediction reads the extraction that it runs on
+ISLAND_WIRING_F = (12.5e-15, 7.7e-15)
 RESET_CONSTANTS = 10
 
 
