@@ -568,17 +568,20 @@ def devices(sizes):
     return groups
 
 
-def netlist(sizes, source="wetcap"):
-    lines = [
-        f"* comparator: preamplifier, dynamic latch and SR latch, tail {sizes.tail_ua:g} uA from {IBIAS_UA:g} uA at ibias",
-        f"* written by {source} from the gm/ID tables",
-        f".subckt comparator {' '.join(PORTS)}",
-    ]
-    for title, members in devices(sizes):
+def subcircuit(name, ports, comments, groups):
+    """A .subckt of kit devices under comment lines, each group of devices under its title."""
+    lines = [f"* {comment}" for comment in comments] + [f".subckt {name} {' '.join(ports)}"]
+    for title, members in groups:
         lines.append(f"* {title}")
         lines += [member.line() for member in members]
-    lines += [".ends comparator", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + [f".ends {name}", ""])
+
+
+def netlist(sizes, source="wetcap"):
+    return subcircuit("comparator", PORTS, [
+        f"comparator: preamplifier, dynamic latch and SR latch, tail {sizes.tail_ua:g} uA from {IBIAS_UA:g} uA at ibias",
+        f"written by {source} from the gm/ID tables",
+    ], devices(sizes))
 
 
 # files

@@ -7,8 +7,8 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import brentq
 
-from . import extracted, files, nodal, ron, tables
-from .comparator import Device, junction_ratio, snap
+from . import extracted, files, network, nodal, ron, tables
+from .comparator import Device, junction_ratio, snap, subcircuit
 
 NMOS, PMOS = tables.MODELS
 BRANCHES = nodal.BRANCH_COUNT
@@ -160,17 +160,7 @@ def corners(folder="build/tables", limits="signoff/sar10.limits.toml"):
 
 def driven_f(half, branch):
     """Capacitance that one bottom plate drives with the other bottom plates at rails and both top plates floating."""
-    nets = [half.bottoms[branch], half.low, half.high]
-    matrix = np.zeros((3, 3))
-    for a, b, value in half.capacitors:
-        if a == b:
-            continue
-        for near, far in ((a, b), (b, a)):
-            if near in nets:
-                row = nets.index(near)
-                matrix[row, row] += value
-                if far in nets:
-                    matrix[row, nets.index(far)] -= value
+    matrix = network.nodal_matrix(half.capacitors, [half.bottoms[branch], half.low, half.high])
 
     # the comparator input hangs on the high-side top plate, the sampling switch is open
     matrix[2, 2] += COMPARATOR_INPUT_FF * 1e-15
@@ -335,8 +325,28 @@ def switch_device(name, model, nets, switch):
     return Device(name, model, nets, switch.w_um, switch.l_um, switch.fingers)
 
 
+def stages(n_um):
+    """nmos widths of a tapered chain from a logic gate to a driver of n_um, an odd count so that the chain inverts
+    as one inverter does, each stage at most FAN_OUT times the one before."""
+    ratio = n_um / LOGIC_N_UM
+    count = max(1, math.ceil(math.log(ratio) / math.log(FAN_OUT) - 1e-9)) if ratio > 1 else 1
+    if count % 2 == 0:
+        count += 1
+    step = ratio ** (1 / count)
+    return [max(MIN_W_UM, snap(LOGIC_N_UM * step ** (index + 1))) for index in range(count - 1)] + [n_um]
+
+
 def driver(name, out, source, n_um):
-    return inverter(name, out, source, n_um, max(MIN_W_UM, snap(DRIVER_P_PER_N * n_um)))
+    """The switch gate's driver behind its taper; a single inverter of 14 um behind a 0.3 um gate took 5 ns at
+    ss_hot."""
+    widths = stages(n_um)
+    nets = [source] + [f"{out}_t{index + 1}" for index in range(len(widths) - 1)] + [out]
+    members = []
+    for index, width in enumerate(widths):
+        suffix = "" if index == len(widths) - 1 else f"T{index + 1}"
+        members += inverter(f"{name}{suffix}", nets[index + 1], nets[index], width,
+                            max(MIN_W_UM, snap(DRIVER_P_PER_N * width)))
+    return members
 
 
 def decode(k):
@@ -384,16 +394,10 @@ def devices(sizes):
 
 
 def netlist(sizes, source="wetcap"):
-    lines = [
-        f"* dacsw: bottom-plate switch banks written by {source} from the on-resistance tables and the split array",
-        f"* rails {RAIL_TAU_NS:g} ns and vcm {VCM_TAU_NS:g} ns on every branch at the slowest corner",
-        f".subckt dacsw {' '.join(PORTS)}",
-    ]
-    for title, members in devices(sizes):
-        lines.append(f"* {title}")
-        lines += [member.line() for member in members]
-    lines += [".ends dacsw", ""]
-    return "\n".join(lines)
+    return subcircuit("dacsw", PORTS, [
+        f"dacsw: bottom-plate switch banks written by {source} from the on-resistance tables and the split array",
+        f"rails {RAIL_TAU_NS:g} ns and vcm {VCM_TAU_NS:g} ns on every branch at the slowest corner",
+    ], devices(sizes))
 
 
 # files

@@ -67,16 +67,18 @@ def _device(words, where, corner):
     return nets[0], nets[1], int(multiplier) * _device_farads(width, length, corner)
 
 
-def _statements(lines, path):
-    # a "+" line continues the statement above it, comments in between
+def statements(lines, path, split=str.split, error=None):
+    """(line number, words, text) of every SPICE statement; a "+" line continues the statement above it, comments
+    in between."""
+    error = error or NetlistError
     statements = []
     for number, line in enumerate(lines, 1):
-        words = line.split()
+        words = split(line)
         if not words or words[0].startswith("*"):
             continue
         if words[0].startswith("+"):
             if not statements:
-                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
+                raise error(f"{path}:{number}: continuation line with nothing to continue")
             rest = [words[0][1:]] if len(words[0]) > 1 else []
             statements[-1][1].extend(rest + words[1:])
             continue
@@ -93,7 +95,7 @@ def _parse(path, with_devices, corner="typ"):
 
     wiring, devices = [], []
     inside = False
-    for number, words, line in _statements(lines, path):
+    for number, words, line in statements(lines, path):
         where = f"{path}:{number}"
         head = words[0].lower()
         if head == ".subckt":

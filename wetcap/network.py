@@ -13,16 +13,10 @@ def side_nets(side):
     return [f"bot_{side}{branch}" for branch in range(BRANCHES)] + [f"lowtop_{side}", f"top_{side}"]
 
 
-def capacitance(path, side="p", cap="typ"):
-    """Capacitance matrix of one side's bottom plates and top plates from an extracted array, the MIM at a
-    capacitance corner; every other net is an AC ground."""
-    try:
-        parsed = extracted.netlist(path, cap)
-    except extracted.NetlistError as error:
-        raise NetworkError(str(error)) from None
-    nets = side_nets(side)
+def nodal_matrix(capacitors, nets):
+    """Capacitance matrix of the nets, every other net an AC ground."""
     matrix = np.zeros((len(nets), len(nets)))
-    for a, b, value in parsed.wiring + parsed.devices:
+    for a, b, value in capacitors:
         if a == b:
             continue
         for near, far in ((a, b), (b, a)):
@@ -31,6 +25,18 @@ def capacitance(path, side="p", cap="typ"):
                 matrix[row, row] += value
                 if far in nets:
                     matrix[row, nets.index(far)] -= value
+    return matrix
+
+
+def capacitance(path, side="p", cap="typ"):
+    """Capacitance matrix of one side's bottom plates and top plates from an extracted array, the MIM at a
+    capacitance corner; every other net is an AC ground."""
+    try:
+        parsed = extracted.netlist(path, cap)
+    except extracted.NetlistError as error:
+        raise NetworkError(str(error)) from None
+    nets = side_nets(side)
+    matrix = nodal_matrix(parsed.wiring + parsed.devices, nets)
     missing = [net for net, value in zip(nets, np.diag(matrix)) if not value > 0]
     if missing:
         raise NetworkError(f"{path}: no capacitance on {', '.join(missing)}")

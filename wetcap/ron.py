@@ -1,6 +1,5 @@
 import json
 import math
-import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -72,30 +71,26 @@ def deck(corner, models):
     for lift_index, lift in enumerate(LEAK_LIFT):
         lines += [f"vln{lift_index} ln{lift_index} 0 dc {lift:g}", f"vlp{lift_index} sup lp{lift_index} dc {lift:g}"]
 
-    saves, writes = [], []
-    for model, index, length, width, bias, vds, _ in devices():
-        name = instance(model, *index)
+    def device(model, name, gate, source, width, length, vds):
         drain = f"d{name[1:]}"
-        bias_index = index[2]
         if model.endswith("nmos"):
-            lines += [f"{name} {drain} gn{bias_index} sn{bias_index} 0 {model} w={width:g}u l={length:g}u ng=1",
-                      f"v{drain} {drain} sn{bias_index} dc {vds:g}"]
-        else:
-            lines += [f"{name} {drain} gp{bias_index} sp{bias_index} sup {model} w={width:g}u l={length:g}u ng=1",
-                      f"v{drain} sp{bias_index} {drain} dc {vds:g}"]
+            return [f"{name} {drain} {gate} {source} 0 {model} w={width:g}u l={length:g}u ng=1",
+                    f"v{drain} {drain} {source} dc {vds:g}"]
+        return [f"{name} {drain} {gate} {source} sup {model} w={width:g}u l={length:g}u ng=1",
+                f"v{drain} {source} {drain} dc {vds:g}"]
+
+    saves, writes = [], []
+    for model, index, length, width, _, vds, _ in devices():
+        name = instance(model, *index)
+        kind = "n" if model.endswith("nmos") else "p"
+        lines += device(model, name, f"g{kind}{index[2]}", f"s{kind}{index[2]}", width, length, vds)
         vectors = " ".join(tables.vector(model, name, quantity) for quantity in RAW)
         saves.append(f"save {vectors}")
         writes.append(f"wrdata {name}.txt {vectors}")
-    for model, index, length, width, lift, vds in leak_devices():
+    for model, index, length, width, _, vds in leak_devices():
         name = leak_instance(model, *index)
-        drain = f"d{name[1:]}"
-        lift_index = index[2]
-        if model.endswith("nmos"):
-            lines += [f"{name} {drain} 0 ln{lift_index} 0 {model} w={width:g}u l={length:g}u ng=1",
-                      f"v{drain} {drain} ln{lift_index} dc {vds:g}"]
-        else:
-            lines += [f"{name} {drain} sup lp{lift_index} sup {model} w={width:g}u l={length:g}u ng=1",
-                      f"v{drain} lp{lift_index} {drain} dc {vds:g}"]
+        nmos = model.endswith("nmos")
+        lines += device(model, name, "0" if nmos else "sup", f"l{'n' if nmos else 'p'}{index[2]}", width, length, vds)
         vector = tables.vector(model, name, "ids")
         saves.append(f"save {vector}")
         writes.append(f"wrdata {name}.txt {vector}")
@@ -170,24 +165,10 @@ def sweep(workers=2, out="build/tables", kit="ihp-sg13g2", limits="signoff/sar10
     return list(written)
 
 
-class Ron:
-    def __init__(self, arrays, path=None):
-        self.path = path
-        try:
-            self.meta = json.loads(str(arrays["meta"]))
-            self.vgs_axis = np.asarray(arrays["vgs_axis"], float)
-            self.lengths = np.asarray(arrays["lengths"], float)
-            self.widths = np.asarray(arrays["widths"], float)
-            self.bias = np.asarray(arrays["source_bias"], float)
-            self.leak_vds = np.asarray(arrays["leak_vds"], float)
-            self.leak_lift = np.asarray(arrays["leak_lift"], float)
-            self.raw = {quantity: np.asarray(arrays[f"raw_{quantity}"], float) for quantity in (*RAW, "leak")}
-        except (KeyError, ValueError) as error:
-            raise tables.TablesError(f"on-resistance table {path} lacks or garbles {error}") from None
-
-    @property
-    def name(self):
-        return f"{self.meta['corner']} {self.meta['model']}"
+class Ron(tables.Saved):
+    what = "on-resistance table"
+    axes = (("widths", "widths"), ("bias", "source_bias"), ("leak_vds", "leak_vds"), ("leak_lift", "leak_lift"))
+    quantities = (*RAW, "leak")
 
     def _widths(self, width_um):
         """Neighbouring swept widths, interpolated in log width; the narrow-width effect makes a 0.5 um device
@@ -249,11 +230,4 @@ class Ron:
 
 def load(corner, model, folder="build/tables"):
     path = Path(folder) / f"{corner}_{model}_ron.npz"
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            arrays = {key: data[key] for key in data.files}
-    except OSError as error:
-        raise tables.TablesError(f"cannot read on-resistance table {path}: {error}") from None
-    except (ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise tables.TablesError(f"on-resistance table {path} is damaged: {error}") from None
-    return Ron(arrays, path)
+    return Ron(tables.arrays_in(path, "on-resistance table"), path)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import dacsw, extracted, files, fullscale, kit, network, nodal, ron, tables
-from .comparator import Device, snap
+from .comparator import Device, snap, subcircuit
 
 BOLTZMANN = 1.380649e-23
 PORTS = ("vip", "vin", "top_p", "top_n", "lowtop_p", "lowtop_n", "vcm", "trk", "avdd", "avss")
@@ -308,16 +308,10 @@ def devices(sizes):
 
 
 def netlist(sizes, source="wetcap"):
-    lines = [
-        f"* sampler: bootstrapped T switches, {sizes.half_w_um:g} um halves, low-side top plate reset to vcm",
-        f"* written by {source} from the on-resistance and gm/ID tables and the extracted array",
-        f".subckt sampler {' '.join(PORTS)}",
-    ]
-    for title, members in devices(sizes):
-        lines.append(f"* {title}")
-        lines += [member.line() for member in members]
-    lines += [".ends sampler", ""]
-    return "\n".join(lines)
+    return subcircuit("sampler", PORTS, [
+        f"sampler: bootstrapped T switches, {sizes.half_w_um:g} um halves, low-side top plate reset to vcm",
+        f"written by {source} from the on-resistance tables and the extracted array",
+    ], devices(sizes))
 
 
 # files

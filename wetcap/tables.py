@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -330,16 +331,20 @@ def sweep(corners=None, workers=2, out="build/tables", kit="ihp-sg13g2", limits=
     return list(written)
 
 
-def load(corner, model, folder="build/tables"):
-    path = Path(folder) / f"{corner}_{model}.npz"
+def arrays_in(path, what="table"):
+    """Every array of a saved table, or TablesError naming the file."""
     try:
         with np.load(path, allow_pickle=False) as data:
-            arrays = {key: data[key] for key in data.files}
+            return {key: data[key] for key in data.files}
     except OSError as error:
-        raise TablesError(f"cannot read table {path}: {error}") from None
-    except ValueError as error:
-        raise TablesError(f"table {path} is damaged: {error}") from None
-    return Table(arrays, path)
+        raise TablesError(f"cannot read {what} {path}: {error}") from None
+    except (ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise TablesError(f"{what} {path} is damaged: {error}") from None
+
+
+def load(corner, model, folder="build/tables"):
+    path = Path(folder) / f"{corner}_{model}.npz"
+    return Table(arrays_in(path), path)
 
 
 def usable_gm_id(gm_id):
@@ -361,23 +366,41 @@ def usable_density(id_w):
     return slice(start, len(id_w))
 
 
-class Table:
+class Saved:
+    """A saved sweep: its metadata and the arrays that a subclass names, each as floats."""
+
+    what = "table"
+    axes = ()
+    quantities = ()
+
     def __init__(self, arrays, path=None):
         self.path = path
         try:
             self.meta = json.loads(str(arrays["meta"]))
-            self.lengths = np.asarray(arrays["lengths"], float)
-            self.vds = np.asarray(arrays["vds"], float)
             self.vgs_axis = np.asarray(arrays["vgs_axis"], float)
-            self.columns = {key: np.asarray(arrays[key], float) for key in COLUMNS}
-            self.raw = {quantity: np.asarray(arrays[f"raw_{quantity}"], float) for quantity in RAW}
+            self.lengths = np.asarray(arrays["lengths"], float)
+            for attribute, key in self.axes:
+                setattr(self, attribute, np.asarray(arrays[key], float))
+            self.raw = {quantity: np.asarray(arrays[f"raw_{quantity}"], float) for quantity in self.quantities}
+            self.read(arrays)
         except (KeyError, ValueError) as error:
-            raise TablesError(f"table {path} lacks or garbles {error}") from None
-        self.columns.update(self.raw)
+            raise TablesError(f"{self.what} {path} lacks or garbles {error}") from None
+
+    def read(self, arrays):
+        pass
 
     @property
     def name(self):
         return f"{self.meta['corner']} {self.meta['model']}"
+
+
+class Table(Saved):
+    axes = (("vds", "vds"),)
+    quantities = RAW
+
+    def read(self, arrays):
+        self.columns = {key: np.asarray(arrays[key], float) for key in COLUMNS}
+        self.columns.update(self.raw)
 
     def column(self, name):
         if name not in self.columns:

@@ -39,23 +39,28 @@ def deck(step_ps=None, vdiff=VDIFF_V, lowtop=(0.6, 0.6)):
         "* branches 8 to 0; q high (top_p above top_n) takes the p side of the branch to avss",
         "aq [q] [qd] sense",
     ]
+    # the branch is enabled by a second strobe after the flip-flop has taken q, so no branch moves the wrong
+    # way while the flip-flop still shows its previous state
     for k in range(DECISIONS):
         at = SAMPLE_NS + 2 + PHASE_NS * k + PHASE_NS / 2 - 0.5
         lines.append(f"vs{k} s{k} 0 pwl(0 0 {at:g}n 0 {at + 0.1:g}n 1.2)")
-    lines.append(f"as [{' '.join(f's{k}' for k in range(DECISIONS))}] [{' '.join(f'sd{k}' for k in range(DECISIONS))}] sense")
+        lines.append(f"ve{k} e{k} 0 pwl(0 0 {at + 0.2:g}n 0 {at + 0.3:g}n 1.2)")
+    strobes = [f"s{k}" for k in range(DECISIONS)] + [f"e{k}" for k in range(DECISIONS)]
+    digital = [f"sd{k}" for k in range(DECISIONS)] + [f"ed{k}" for k in range(DECISIONS)]
+    lines.append(f"as [{' '.join(strobes)}] [{' '.join(digital)}] sense")
     for k in range(DECISIONS):
         lines.append(f"ad{k} qd sd{k} null null d{k} db{k} flop")
     for k in range(DECISIONS - 1):
         branch = 8 - k
-        lines += [f"alo{branch} [d{k} sd{k}] lod{branch} both", f"ahi{branch} [db{k} sd{k}] hid{branch} both"]
+        lines += [f"alo{branch} [d{k} ed{k}] lod{branch} both", f"ahi{branch} [db{k} ed{k}] hid{branch} both"]
     drives = " ".join(f"hid{b}" for b in range(9)) + " " + " ".join(f"lod{b}" for b in range(9))
     pins = " ".join(f"hi{b}" for b in range(9)) + " " + " ".join(f"lo{b}" for b in range(9))
     lines += [
         f"adrive [{drives}] [{pins}] drive",
         f"aread [{' '.join(f'd{k}' for k in range(DECISIONS))}] [{' '.join(f'bit{k}' for k in range(DECISIONS))}] drive",
         ".model sense adc_bridge(in_low=0.5 in_high=0.7)",
-        ".model flop d_dff(ic=0)",
-        ".model both d_and",
+        ".model flop d_dff(ic=0 clk_delay=20p set_delay=20p reset_delay=20p)",
+        ".model both d_and(rise_delay=20p fall_delay=20p)",
         ".model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         f".ic v(top_p)=0.6 v(top_n)=0.6 v(lowtop_p)={lowtop[0]:g} v(lowtop_n)={lowtop[1]:g}",
         ".control",

@@ -8,6 +8,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from . import extracted
+
 GROUNDS = ("0", "gnd")
 
 # highest voltage between any two terminals of a device, in volts
@@ -103,20 +105,8 @@ class Report(NamedTuple):
 # netlist
 
 def _statements(text, source):
-    statements = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = re.sub(r"\s*=\s*", "=", _INLINE.sub("", line))
-        words = _WORD.findall(line)
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+"):
-            if not statements:
-                raise VoltageError(f"{source}:{number}: continuation line with nothing to continue")
-            rest = [words[0][1:]] if len(words[0]) > 1 else []
-            statements[-1][1].extend(rest + words[1:])
-            continue
-        statements.append((number, words))
-    return statements
+    lines = [re.sub(r"\s*=\s*", "=", _INLINE.sub("", line)) for line in text.splitlines()]
+    return [(number, words) for number, words, _ in extracted.statements(lines, source, _WORD.findall, VoltageError)]
 
 
 def _names(words):
