@@ -31,7 +31,15 @@ def test_low_side_plates_start_where_asked():
 
 
 def test_missing_decision_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing.spice, "run", lambda *arguments, **keywords: "decision0 = 1.2\n")
+    monkeypatch.setattr(timing.spice, "run", lambda *arguments, **keywords: "decision0 = 1.2\nresidue0 = 0.1\n")
     monkeypatch.setattr(timing.decks, "assemble", lambda *arguments, **keywords: ("deck", "cells"))
     with pytest.raises(spice.SpiceError, match="no decision 1"):
+        timing.convert("tt", tmp_path)
+
+
+def test_missing_residue_fails(tmp_path, monkeypatch):
+    decisions = "".join(f"decision{k} = 0\n" for k in range(timing.DECISIONS))
+    monkeypatch.setattr(timing.spice, "run", lambda *arguments, **keywords: decisions)
+    monkeypatch.setattr(timing.decks, "assemble", lambda *arguments, **keywords: ("deck", "cells"))
+    with pytest.raises(spice.SpiceError, match="no residue 0"):
         timing.convert("tt", tmp_path)

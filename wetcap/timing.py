@@ -68,8 +68,10 @@ def deck(step_ps=None, vdiff=VDIFF_V, lowtop=(0.6, 0.6)):
     ]
     end = SAMPLE_NS + 2 + PHASE_NS * DECISIONS
     lines.append(f"tran 1n {end:g}n" if step_ps is None else f"tran 0.01n {end:g}n 0 {step_ps:g}p")
+    lines.append("let diff = v(top_p) - v(top_n)")
     for k in range(DECISIONS):
         lines.append(f"meas tran decision{k} find v(bit{k}) at={end - 1:g}n")
+        lines.append(f"meas tran residue{k} find diff at={SAMPLE_NS + 2 + PHASE_NS * k - 0.05:g}n")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -89,8 +91,11 @@ def convert(corner, folder, step_ps=None, vdiff=VDIFF_V, lowtop=(0.6, 0.6), root
     missing = [k for k in range(DECISIONS) if f"decision{k}" not in found]
     if missing:
         raise spice.SpiceError(f"{folder}: no decision {missing[0]} in the output")
+    missing = [k for k in range(DECISIONS) if f"residue{k}" not in found]
+    if missing:
+        raise spice.SpiceError(f"{folder}: no residue {missing[0]} in the output")
     bits = [1 if found[f"decision{k}"] > 0.6 else 0 for k in range(DECISIONS)]
-    return bits, seconds
+    return bits, [found[f"residue{k}"] for k in range(DECISIONS)], seconds
 
 
 def main(argv=None):
@@ -107,15 +112,17 @@ def main(argv=None):
         step = None if text == "auto" else float(text)
         folder = Path(arguments.out) / f"{arguments.corner}_{text}_{arguments.lowtop.replace(',', '_')}"
         try:
-            bits, seconds = convert(arguments.corner, folder, step, lowtop=lowtop)
+            bits, residues, seconds = convert(arguments.corner, folder, step, lowtop=lowtop)
         except spice.SpiceError as error:
             print(f"timing: {error}", file=sys.stderr)
             return 1
-        reference = reference or bits
+        reference = reference or (bits, residues)
         code = int("".join(map(str, bits)), 2)
-        same = "same" if bits == reference else "differs"
+        same = "same" if bits == reference[0] else "differs"
+        # the residue at each comparison against the first run, in mV
+        moved = max(abs(a - b) for a, b in zip(residues, reference[1])) * 1e3
         print(f"{arguments.corner} step {text:>4} ps  {seconds:7.1f} s  code {code:4d}  "
-              f"{''.join(map(str, bits))}  {same}", flush=True)
+              f"{''.join(map(str, bits))}  {same}  residues within {moved:.3f} mV", flush=True)
     return 0
 
 
