@@ -16,9 +16,12 @@ A finding stays open until its covering test or run exists and passes. The
 parts built so far are the project skeleton, the paper model (``wetcap.paper``
 and its tests), the specification reader, and the split array ``cdac`` through
 DRC, LVS, extraction, its dnl bench at every corner and on 40 samples, and its
-two faults, and the gm/ID tables with the comparator, its layout and its cmp
-bench. R8 and the surviving fault of the random draw are closed by tests
-and runs of commit 426587f, R9 and C2 by tests and runs of commit c647881. R3 has its full-scale tests but not yet the adc
+two faults, the gm/ID tables with the comparator, its layout and its cmp
+bench, and the sampler (laid out) and the switch banks (schematic) with the
+settle, ktc and hold benches and one timed conversion. R8 and the surviving
+fault of the random draw are closed by tests and runs of commit 426587f, R9
+and C2 by tests and runs of commit c647881, R2, R7 and A1 by the runs of
+commits c7b7e67 and b8efd62. R3 has its full-scale tests but not yet the adc
 bench at ss_hot, which is part of its covering run, so it stays open. Every
 other finding has no covering test or run yet. Each row names the row of the
 sign-off pending list that keeps it open. The open findings of the first table
@@ -67,8 +70,12 @@ The severities are those given by the review.
      - The recorded time of one transistor-level conversion, and the CI
        time of a clean clone in each closing note
      - Step 6, the SAR register, router and top cell
-     - open, no test or run yet
-     - ``wetcap:study:design_review``
+     - closed. One conversion of the sampler, array, switch banks and
+       comparator is timed in Flow figures, section One conversion at
+       transistor level (32.7 s at tt with a 200 ps step, commit b8efd62),
+       which also gives the CI budget for two cores. The CI time of a clean
+       clone is recorded in every closing note.
+     - none
    * - R3
      - high
      - With a DAC gain g of about 0.975 the actual full scale is below
@@ -135,8 +142,12 @@ The severities are those given by the review.
        against 0.25 LSB.
      - hold bench at ff_hot in sign-off
      - Step 4, the sampling switches and switch banks
-     - open, no test or run yet
-     - ``wetcap:study:design_review``
+     - closed by the hold bench and the row droop, held at every corner on
+       extracted netlists: 0.039 LSB at ff_hot, the largest of the five
+       (sign-off run of commit c7b7e67), and ``tests/test_hold.py``, which
+       holds the bench to a hand calculation from the leakage currents at
+       ff_hot
+     - none
    * - R8
      - medium
      - The MIM capacitance moves by about 10 % at the capacitance corners
@@ -187,7 +198,10 @@ The severities are those given by the review.
      - The timed conversion of the switches step, and the spread at the
        short record length printed by sndrmc
      - Step 4 for the timed conversion, step 7 for the sndrmc spread
-     - open, no test or run yet
+     - open. The timed conversion exists (Flow figures, section One
+       conversion at transistor level: 158.9 s at 10 ps and 32.7 s at
+       200 ps at tt, commit b8efd62), and every step up to 1 ns gives the
+       same ten decisions. The sndrmc spread does not exist yet.
      - ``wetcap:study:design_review``
 
 Cases from a second reading and from the array
@@ -281,8 +295,15 @@ switch.
      - The settle or dnl bench started from unequal charge on the two
        low-side top plates giving the same codes as one started from zero
      - Step 4, the sampling switches and switch banks
-     - open, no test or run yet
-     - ``wetcap:case:lowtop_reset``
+     - closed. The sampler resets each low-side top plate with a
+       transmission gate that opens with trk. The row lowtop_reset holds
+       the two plates, started 0.3 V apart, within 0.1 mV of each other
+       after 50 ns of tracking at every corner in sign-off (0.0094 mV at
+       ss_cold, commit c7b7e67), and the settle and hold benches start from
+       unequal plates. A transistor-level conversion started from 0.45 V
+       and 0.75 V gave the same codes as one started from vcm at tt and
+       ss_hot (Flow figures, commit b8efd62).
+     - none
 
 Random draw of faults
 ---------------------

@@ -1,7 +1,7 @@
 Flow figures
 ============
 
-The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains the split capacitor array ``cdac`` and the comparator (see Comparator). This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
+The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains the split capacitor array ``cdac``, the comparator (see Comparator), and the sampler and the switch banks (see Switches). This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
 
 Split array
 -----------
@@ -32,10 +32,10 @@ The Metal3 buses run above the array (low branches) and below it (high branches)
      - high-side top plates (comparator and sampling switch), TopMetal1 at the inner edge
    * - bot_p0 to bot_p8, bot_n0 to bot_n8
      - bottom plates of the nine branches of each side, 1 to 256 LSB in order (0 to 3 low side, 4 to 8 high side), Metal3
+   * - lowtop_p, lowtop_n
+     - low-side top plates, for their reset switches in the sampler, TopMetal1 at the inner edge where the lowtop route ends
    * - avss
      - dummies, ground strips, bus screens and shield, Metal5
-
-The low-side top plates (lowtop_p, lowtop_n) are internal nets.
 
 Figures
 -------
@@ -315,12 +315,139 @@ Faults
      - spec dnl (1 LSB on all 40 samples), and ``make carries``, which prints abs(DNL) past 0.5 LSB at every one of the 62 xxxxx1111 codes
    * - shield_removed
      - the TopMetal2 shield left out (``tests/faults/shield_removed.patch``)
-     - ``make rules``, which prints that no TopMetal2 lies on avss
+     - ``make shield`` after ``make array``, which prints that no TopMetal2 lies on avss. Without the shield the dummy top plates float and the array fails LVS, so the switches cannot be sized from its extraction and the fault builds the array alone
    * - noise_prediction_doubled
      - the comparator's predicted preamplifier noise doubled (``tests/faults/noise_prediction_doubled.patch``)
      - ``make second-method``, whose hand calculation differs from the prediction by a factor of 2.08
 
 Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault. All four listed faults were caught in the sign-off run of ``.ci/run`` at commit 1d04bb6 (see Run times).
+
+One conversion at transistor level
+----------------------------------
+
+``python -m wetcap.timing CORNER`` runs one ten-decision conversion of the
+sampler, the array, the switch banks and the comparator, with the SAR sequence
+played by XSPICE flip-flops and gates in the bench: 60 ns of tracking, then ten
+phases of 12 ns, each decision taken by the bench's register in the middle of
+its phase, and the branch that it moves enabled 0.2 ns later, after the
+flip-flop has taken q. The input is 0.3137 V differential. The sampler,
+array and comparator are the extracted netlists and the switch banks the
+schematic (682 transistors), 780 transistors, 338 cap_cmim and 487 wiring
+capacitors in all. Each run is one ngspice process with one thread, two of them at a
+time on an 8-core machine, at commit b8efd62. The wall time is that of the ngspice run alone.
+
+.. list-table:: One conversion, 182 ns of simulated time
+   :header-rows: 1
+
+   * - maximum step
+     - tt wall time
+     - tt residues against 10 ps
+     - ss_hot wall time
+     - ss_hot residues against 10 ps
+   * - 10 ps
+     - 158.9 s
+     - reference, code 658
+     - 159.1 s
+     - reference, code 664
+   * - 100 ps
+     - 44.1 s
+     - within 0.031 mV
+     - 41.5 s
+     - within 0.023 mV
+   * - 200 ps
+     - 32.7 s
+     - within 0.013 mV
+     - 31.6 s
+     - within 0.068 mV
+   * - 500 ps
+     - 28.9 s
+     - within 0.024 mV
+     - 26.7 s
+     - within 0.147 mV
+   * - ngspice's own (1 ns, from the print step)
+     - 32.9 s
+     - within 0.025 mV
+     - 32.5 s
+     - within 0.127 mV
+
+Every maximum step, up to the 1 ns that ngspice takes by itself, gives the same
+ten decisions as the 10 ps run at both corners, so 1 ns is the largest step
+that keeps them. The residue, the differential top plate 50 ps before each
+comparison, moves by up to 0.15 mV (0.07 LSB) from 500 ps on. The transistor-
+level benches fix the maximum step at 200 ps, which keeps every residue within
+0.07 mV (0.03 LSB) of the 10 ps run and costs no more than ngspice's own step.
+The expected codes from the gain of the array are 659.3 at tt and 666.2 at
+ss_hot. The comparator's offset of about +2 mV, one LSB, and the charge
+injected at sampling account for the difference.
+
+The same conversion started from low-side top plates at 0.45 V and 0.75 V
+gives the same codes (658 and 664) at a 200 ps step, with every residue within
+0.018 mV of the run started from vcm.
+
+The first runs of this bench, at commit c7b7e67, decided code 768 at ss_hot.
+The bench's register enabled the branch with the strobe itself, and the
+flip-flop's 1 ns default delay left the previous state on its outputs, so
+branch 8 first moved the wrong way for about 2 ns. Behind it, the switch banks'
+vcm gates, 56 um on branch 8, were driven by one inverter sized for them behind
+a 0.3 um logic gate. Both were mended before the runs of the table: the bench
+enables the branch 0.2 ns after the strobe, and the switch banks drive each
+switch through a chain tapered by 4.
+
+CI budget
+---------
+
+The real converter adds the SAR register (about 20 flip-flops and 30 gates)
+and the oscillator to the 780 transistors above, so an extracted conversion is
+taken at 1.5 times the 200 ps figure, 50 s of one core. The rows other than
+the transistor-level benches are estimates from the runs of this page and of
+the two-core run below; the transistor-level rows follow from the 50 s. The CI budget on two
+cores is 120 core-minutes within the 60 minutes.
+
+.. list-table:: CI time budget for two cores
+   :header-rows: 1
+
+   * - part
+     - work
+     - core-minutes
+   * - install, build, tests, rules
+     - measured at commit 1d04bb6 plus this change's tests and builds
+     - 8
+   * - drc, lvs, pex
+     - cdac, comparator, sampler
+     - 1
+   * - dnl, cmp
+     - five corners and 40 samples each
+     - 15
+   * - settle, ktc, hold
+     - five corners each
+     - 10
+   * - faults
+     - four listed
+     - 5
+   * - conv
+     - two codes at five corners, each stopped at eoc, 10 conversions
+     - 9
+   * - timing_cap_tripled fault
+     - one conversion window of 600 ns, about four conversions
+     - 4
+   * - carry
+     - four major-carry codes at three corners, 12 conversions
+     - 10
+   * - adc
+     - 8 points at three corners, 24 conversions, run side by side
+     - 20
+   * - margin
+     -
+     - 38
+   * - whole
+     -
+     - 120
+
+The conv short form is therefore two codes a corner, stopped at eoc, and the
+adc short form 8 points a corner at tt, ss_hot and ff_cold. Sixteen points a
+corner would cost 40 core-minutes and still fit, at the expense of most of the
+margin, and is the step to take once the register and the oscillator have been
+timed with the cells drawn.
 
 Run times
 ---------

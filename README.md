@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests.
+`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, so the build runs `signoff extract` on it. `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests.
 
 The machine must provide ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -27,7 +27,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | result |
 |---|---|
-| `wetcap build specs/sar10.toml` | gm/ID tables, every netlist and layout, one line a step with its time |
+| `wetcap build specs/sar10.toml` | gm/ID and on-resistance tables, the array's extraction, every netlist and layout, one line a step with its time |
 | `wetcap tables --workers 2` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the five corners, in `build/tables/` |
 | `wetcap comparator` | comparator sizes from the tables and their predicted figures at every corner |
 | `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
@@ -36,6 +36,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `wetcap bridge specs/sar10.toml --write` | bridge set from at most three extractions at tt, written into the specification |
 | `wetcap carries build/extracted/cdac.spice` | DNL at every xxxxx1111 code of an extracted array, in ngspice at tt; fails past 0.5 LSB |
 | `make second-method` | the comparator's noise from .noise and from the tables against a hand calculation at tt |
+| `make array`, `make shield` | the split array alone, and the shield check on it |
+| `python -m wetcap.timing tt` | one conversion at transistor level with the SAR sequence from the bench, at several maximum steps, timed |
+| `python -m wetcap.voltages NETLIST RAWFILE --top xsampler` | largest voltage across every device of an instance against the kit's maximum |
 | `make rules` | the project's shield check on the split array (`rules/shield.py`) and the LU.b measurement on every drawn cell (`rules/latchup.py`) |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
@@ -48,3 +51,4 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `doc/design_review.rst` | findings of the plan's design review and the tests or runs that show them |
 | `doc/unit_capacitor.rst` | the unit capacitor from the kit's mismatch |
 | `doc/comparator.rst` | the comparator, its sizes from the gm/ID tables, and its predicted and simulated figures |
+| `doc/switches.rst` | the sampler and the switch banks, their sizes, and the settle, ktc and hold figures at each corner |
