@@ -387,11 +387,12 @@ gives the same codes (658 and 664) at a 200 ps step, with every residue within
 The first runs of this bench, at commit c7b7e67, decided code 768 at ss_hot.
 The bench's register enabled the branch with the strobe itself, and the
 flip-flop's 1 ns default delay left the previous state on its outputs, so
-branch 8 first moved the wrong way for about 2 ns. Behind it, the switch banks'
-vcm gates, 56 um on branch 8, were driven by one inverter sized for them behind
-a 0.3 um logic gate. Both were mended before the runs of the table: the bench
-enables the branch 0.2 ns after the strobe, and the switch banks drive each
-switch through a chain tapered by 4.
+branch 8 first moved the wrong way for about 2 ns and the second comparison
+saw a plate still moving. The bench now enables the branch 0.2 ns after the
+strobe. At the same time the switch banks' drivers became chains tapered by
+4, in place of one inverter sized for each switch gate behind a 0.3 um logic
+gate (56 um of vcm gate on branch 8). The delay of the single inverters was
+not measured on its own.
 
 CI budget
 ---------

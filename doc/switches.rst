@@ -14,7 +14,7 @@ their sizes and predictions in ``build/sampler/design.json`` and
 their rows on the schematic.
 
 Every figure on this page comes from the build and the sign-off run of commit
-c7b7e67 (``make build``, then ``signoff run signoff/sar10.toml`` on 8 cores,
+a6b1bcd (``make build``, then ``signoff run signoff/sar10.toml`` on 8 cores,
 verdict SIGNOFF OPEN), unless a paragraph names another run.
 
 On-resistance tables
@@ -226,7 +226,10 @@ device of the gate has only 0.54 V to 0.6 V of drive. With the vcm gates at
 ss_cold in a linear model of the array, because the branches that do not move
 are held by their vcm gates while the top plate moves.
 
-The netlist holds 594 transistors.
+Each switch gate is driven through a chain of inverters tapered by 4 from the
+0.3 um logic, an odd number of stages so that the chain inverts, rather than
+by one inverter sized for the gate behind a 0.3 um logic gate as first drawn.
+The netlist holds 682 transistors.
 
 Benches
 -------
@@ -265,7 +268,7 @@ switch, the vcm gates of every branch and the reset gate, fitted over the same
 part of the tail as the bench. The branch prediction is Eq. (11) for branch 8,
 Ron from the tables at the corner times the load of the sizing table.
 
-.. list-table:: settle, ktc and hold at each corner (run of c7b7e67)
+.. list-table:: settle, ktc and hold at each corner (run of a6b1bcd)
    :header-rows: 1
 
    * - Figure
@@ -299,23 +302,23 @@ Ron from the tables at the corner times the load of the sizing table.
      - 11.05
      - 7.22
    * - branch 8 down, simulated / predicted ns
-     - 0.364 / 0.356
+     - 0.365 / 0.356
      - 0.537 / 0.498
      - 0.288 / 0.294
-     - 0.362 / 0.386
+     - 0.359 / 0.386
      - 0.422 / 0.448
    * - branch 8 up, simulated / predicted ns
-     - 0.359 / 0.368
-     - 0.519 / 0.500
+     - 0.360 / 0.368
+     - 0.518 / 0.500
      - 0.236 / 0.257
-     - 0.405 / 0.422
+     - 0.402 / 0.422
      - 0.307 / 0.336
    * - tau_conv_err_pct (limit 15)
-     - 2.41
-     - 7.77
-     - 8.19
-     - 6.09
-     - 8.68
+     - 2.64
+     - 7.68
+     - 8.17
+     - 6.93
+     - 8.63
    * - kT/C noise, simulated / kT/Ctotal uV
      - 93.58 / 92.87
      - 103.12 / 102.55
@@ -349,7 +352,7 @@ step left after the 50 ns tracking time is under 0.0011 LSB at every corner.
 
 The droop at ff_hot is 0.039 LSB. Leakage of the inner half alone predicts
 0.027 LSB. A run of the hold bench at ff_hot without the comparator, at the
-switch sizes before 0797239, read 0.021 LSB against 0.035 LSB with it, so the
+switch sizes before commit 0797239, read 0.021 LSB against 0.035 LSB with it, so the
 comparator's input leaks about a third of the total. ``tests/test_hold.py``
 holds the bench to a hand calculation at ff_hot: the currents into the two
 plates from one operating point of the sampler and the comparator, with the

@@ -85,7 +85,7 @@ def case(tmp_path_factory):
 def test_load_by_hand(tmp_path):
     array = write_array(tmp_path / "cdac.spice", wiring=False)
     half = nodal.sides(array)[0]
-    comparator = dacsw.COMPARATOR_INPUT_FF * 1e-15
+    comparator = dacsw.INPUT_F
 
     def series(first, second):
         return first * second / (first + second)

@@ -2,6 +2,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
+from wetcap import build
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILDS = 4
 
@@ -49,3 +53,12 @@ def test_four_builds_at_once(tmp_path):
         assert sorted(other) == sorted(first)
         for name in first:
             assert other[name] == first[name], f"{out.name}/{name} differs from {folders[0].name}/{name}"
+
+
+def test_extraction_of_a_broken_array_fails(tmp_path):
+    broken = tmp_path / "cdac.gds"
+    broken.write_bytes(b"not a layout")
+    with pytest.raises(build.BuildError, match="signoff extract cdac failed"):
+        build.extract(broken, ROOT / "build" / "netlist" / "cdac.spice", tmp_path / "extracted.spice",
+                      ROOT / "signoff" / "sar10.limits.toml")
+    assert not (tmp_path / "extracted.spice").exists()

@@ -25,6 +25,9 @@ COMPARE_SHARE = 0.3
 
 # preamplifier choices
 INPUT_CM_V = 0.6
+# input capacitance a side, read off the extraction at c647881, for the array's top plates until the top cell
+# joins the two
+INPUT_F = 20.2e-15
 IBIAS_UA = 5.0
 PREAMP_GM_ID = 18.0
 PREAMP_L_UM = 0.36

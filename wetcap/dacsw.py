@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import extracted, files, network, nodal, ron, tables
-from .comparator import Device, junction_ratio, snap, subcircuit
+from .comparator import INPUT_F, Device, junction_ratio, snap, subcircuit
 
 NMOS, PMOS = tables.MODELS
 BRANCHES = nodal.BRANCH_COUNT
@@ -21,7 +21,6 @@ PORTS = ("conv", *(f"hi{k}" for k in range(BRANCHES)), *(f"lo{k}" for k in range
 RAIL_TAU_NS = 0.5
 VCM_TAU_NS = 0.5
 VCM_V = 0.6
-COMPARATOR_INPUT_FF = 20.2
 
 # equal widths in the vcm gate: the nmos is the stronger device at tt and ff_cold, the pmos at ss_cold, and equal
 # gate areas inject roughly opposite channel charge onto the bottom plate when the gate opens
@@ -163,7 +162,7 @@ def driven_f(half, branch):
     matrix = network.nodal_matrix(half.capacitors, [half.bottoms[branch], half.low, half.high])
 
     # the comparator input hangs on the high-side top plate, the sampling switch is open
-    matrix[2, 2] += COMPARATOR_INPUT_FF * 1e-15
+    matrix[2, 2] += INPUT_F
     return float(matrix[0, 0] - matrix[0, 1:] @ np.linalg.solve(matrix[1:, 1:], matrix[1:, 0]))
 
 
@@ -337,8 +336,7 @@ def stages(n_um):
 
 
 def driver(name, out, source, n_um):
-    """The switch gate's driver behind its taper; a single inverter of 14 um behind a 0.3 um gate took 5 ns at
-    ss_hot."""
+    """The switch gate's driver behind its taper from the logic."""
     widths = stages(n_um)
     nets = [source] + [f"{out}_t{index + 1}" for index in range(len(widths) - 1)] + [out]
     members = []

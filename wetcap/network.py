@@ -46,7 +46,10 @@ def capacitance(path, side="p", cap="typ"):
 def step_response(matrix, conductance, drive, probe, times):
     """Response of node probe to a unit step of the source behind node drive in the RC network
     C dv/dt + G v = g e_drive u(t); floating nodes keep their charge."""
-    lower = np.linalg.cholesky(matrix)
+    try:
+        lower = np.linalg.cholesky(matrix)
+    except np.linalg.LinAlgError:
+        raise NetworkError("the capacitance matrix is singular: a node has no capacitance to ground") from None
     inverse = np.linalg.inv(lower)
     symmetric = inverse @ conductance @ inverse.T
     rates, vectors = np.linalg.eigh((symmetric + symmetric.T) / 2)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dacsw, extracted, files, fullscale, kit, network, nodal, ron, tables
+from . import comparator, dacsw, extracted, files, fullscale, kit, network, nodal, ron, tables
 from .comparator import Device, snap, subcircuit
 
 BOLTZMANN = 1.380649e-23
@@ -27,8 +27,6 @@ BACKOFF_DB = 0.5
 SWITCH_L_UM = 0.13
 MIN_W_UM = 0.15
 
-# the comparator's input, read off its extraction at c647881, until the top cell joins the two
-COMPARATOR_INPUT_F = 20.2e-15
 BOOST_SHARE = 0.85
 DELAY_L_UM = 1.0
 # z is held at y only while the switch is off; a weak device, because it fights the pull-down of z for a moment
@@ -38,6 +36,11 @@ ZP_L_UM = 0.5
 # the sizing ahead of the layout; the bench's prediction reads the extraction that it runs on
 ISLAND_WIRING_F = (12.5e-15, 7.7e-15)
 RESET_CONSTANTS = 10
+
+# fixed widths of the bootstrap network, in um
+BOOT_W = {"xi": 1.0, "x0": 0.5, "yc": 0.5, "gy": 1.0, "zp": 0.3, "zn": 0.6, "zg": 0.3,
+          "g1": 1.0, "g0": 1.0, "np": 0.3, "mid": 0.3}
+INVERTER_W = {"n": 0.5, "p": 1.0}
 
 
 class SamplerError(Exception):
@@ -81,7 +84,7 @@ class Array:
         bridge = sum(value for a, b, value in capacitors if {a, b} == {top, low})
         if not bridge:
             raise SamplerError(f"{path}: no capacitance between {top} and {low}")
-        track = touching(top) + COMPARATOR_INPUT_F
+        track = touching(top) + comparator.INPUT_F
         lowtop = touching(low)
         hold = track - bridge + bridge * (lowtop - bridge) / lowtop
         return cls(track, hold, lowtop, bridge)
@@ -190,14 +193,8 @@ def predict(sizes, corner, array, gain, vcm_tau, wiring=ISLAND_WIRING_F, top_wir
     }
 
 
-# fixed widths of the bootstrap network, in um
-BOOT_W = {"xi": 1.0, "x0": 0.5, "yc": 0.5, "gy": 1.0, "zp": 0.3, "zn": 0.6, "zg": 0.3,
-          "g1": 1.0, "g0": 1.0, "np": 0.3, "mid": 0.3}
-INVERTER_W = {"n": 0.5, "p": 1.0}
-
-
 def size(corner_set, arrays, gains, vcm_tau):
-    """Switch width inside the window that settling and droop leave, boost capacitor and reset switch."""
+    """The narrowest switch that settles in a share of the tracking time, its boost capacitor and the reset gate."""
     reset = reset_widths(corner_set, arrays)
 
     @functools.lru_cache(maxsize=None)
@@ -389,7 +386,7 @@ def extracted_prediction(netlist, array_netlist, corner_name, fit, root="."):
         ohms = [held.vcm_ohm(branch.vcm_n, branch.vcm_p) for branch in banks]
         loads = [held.junctions(branch, VCM_V) for branch in banks]
         _, matrix = network.capacitance(array_netlist, "p", entry["cap"])
-        top_load = COMPARATOR_INPUT_F + top
+        top_load = comparator.INPUT_F + top
         for side in ("rise", "fall"):
             found[f"net_{side}_ns"] = network.sampling_tau(matrix, found[f"{side}_ohm"], ohms, loads,
                                                            reset_ohm(sizes, corner), top_load, fit) * 1e9
