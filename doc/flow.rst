@@ -320,7 +320,7 @@ Faults
      - the comparator's predicted preamplifier noise doubled (``tests/faults/noise_prediction_doubled.patch``)
      - ``make second-method``, whose hand calculation differs from the prediction by a factor of 2.08
 
-Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault. All four listed faults were caught in the sign-off run of ``.ci/run`` at commit 1d04bb6 (see Run times).
+Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault. All four listed faults were caught in the sign-off run of ``.ci/run`` at commit d88a5fb (see Run times).
 
 One conversion at transistor level
 ----------------------------------
@@ -399,61 +399,55 @@ CI budget
 
 The real converter adds the SAR register (about 20 flip-flops and 30 gates)
 and the oscillator to the 780 transistors above, so an extracted conversion is
-taken at 1.5 times the 200 ps figure, 50 s of one core. The rows other than
-the transistor-level benches are estimates from the runs of this page and of
-the two-core run below; the transistor-level rows follow from the 50 s. The CI budget on two
-cores is 120 core-minutes within the 60 minutes.
+taken at 1.5 times the 200 ps figure, 50 s of one core. The budget is 60
+minutes of wall time on two cores. The first rows are measured, in the
+two-core run of commit d88a5fb below; the rows of the benches that do not
+exist yet follow from the 50 s, with two conversions running at once.
 
-.. list-table:: CI time budget for two cores
+.. list-table:: CI time budget on two cores
    :header-rows: 1
 
    * - part
      - work
-     - core-minutes
+     - minutes
    * - install, build, tests, rules
-     - measured at commit 1d04bb6 plus this change's tests and builds
-     - 8
-   * - drc, lvs, pex
-     - cdac, comparator, sampler
-     - 1
-   * - dnl, cmp
-     - five corners and 40 samples each
-     - 15
-   * - settle, ktc, hold
-     - five corners each
-     - 10
-   * - faults
-     - four listed
-     - 5
+     - measured
+     - 5.8
+   * - drc, lvs, pex, and the spec rows of dnl, cmp, settle, ktc and hold
+     - measured
+     - 12.5
+   * - the four listed faults
+     - measured
+     - 4.7
    * - conv
      - two codes at five corners, each stopped at eoc, 10 conversions
-     - 9
+     - 4.2
    * - timing_cap_tripled fault
      - one conversion window of 600 ns, about four conversions
-     - 4
+     - 1.7
    * - carry
      - four major-carry codes at three corners, 12 conversions
-     - 10
+     - 5.0
    * - adc
      - 8 points at three corners, 24 conversions, run side by side
-     - 20
-   * - margin
-     -
-     - 38
+     - 10.0
+   * - osc and the rest of the oscillator's benches
+     - estimated at the cost of settle
+     - 3.0
    * - whole
      -
-     - 120
+     - 46.9
 
 The conv short form is therefore two codes a corner, stopped at eoc, and the
-adc short form 8 points a corner at tt, ss_hot and ff_cold. Sixteen points a
-corner would cost 40 core-minutes and still fit, at the expense of most of the
-margin, and is the step to take once the register and the oscillator have been
-timed with the cells drawn.
+adc short form 8 points a corner at tt, ss_hot and ff_cold. That leaves about
+13 minutes. Sixteen points a corner would take another 10 minutes and still
+fit, with 3 minutes to spare, and is the step to take once the register and
+the oscillator have been timed with the cells drawn.
 
 Run times
 ---------
 
-The times below come from ``.ci/run`` on a clean clone of commit 1d04bb6 in a folder beside the shared lock, with HOME set to a new empty folder, restricted to two cores of the machine with ``taskset -c 0,1``. The same run at commit c647881, before the comparator's layout, took 244 s on 8 cores, and at commit 426587f 119 s.
+The times below come from ``.ci/run`` on a clean clone of commit d88a5fb in a folder beside the shared lock, with HOME set to a new empty folder, restricted to two cores of the machine with ``taskset -c 0,1``. Single-thread ngspice runs of the oscillator's design were going on other cores of the machine at the same time. The same run at commit 1d04bb6, before the switches, took 765 s.
 
 .. list-table::
    :header-rows: 1
@@ -464,16 +458,16 @@ The times below come from ``.ci/run`` on a clean clone of commit 1d04bb6 in a fo
      - 0 s
    * - virtual environment and pip install
      - 22 s
-   * - tests (``make test``, 327 tests)
-     - 56 s
-   * - build (``make``), with the gm/ID tables of five corners at two ngspice runs at once
-     - 4 s
-   * - shield check and LU.b measurement (``make rules``)
-     - 4 s
+   * - build (``make``), with the gm/ID and on-resistance tables of five corners at two ngspice runs at once, the array's extraction and the switches
+     - 30 s
+   * - tests (``make test``, 446 tests)
+     - 264 s
+   * - shield check and LU.b measurement (``make rules``, which builds again)
+     - 30 s
    * - ``signoff run signoff/sar10.toml``
-     - 679 s
+     - 1017 s
    * - whole ``.ci/run``
-     - 765 s
+     - 1363 s
 
 .. list-table:: Sign-off groups in that run
    :header-rows: 1
@@ -485,20 +479,20 @@ The times below come from ``.ci/run`` on a clean clone of commit 1d04bb6 in a fo
      - pass
      - 0 s
    * - drc
-     - pass, cdac and comparator clean
-     - 8 s
+     - pass, cdac, comparator and sampler clean; dacsw has no layout yet
+     - 7 s
    * - lvs
      - pass
-     - 0 s
+     - 3 s
    * - pex
      - pass
-     - 0 s
+     - 3 s
    * - spec
-     - open, 8 of 16 items passed, among them the rows dnl, inl, dnl_corners, inl_corners, cmp_noise, cmp_noise_pred and cmp_fixed_direction on the extracted comparator, and the stretch row cmp_offset on 40 samples
-     - 524 s
+     - open, 13 of 20 items passed, among them the rows of the array and the comparator, ktc_pred, droop and lowtop_reset on extracted netlists, and tau_sample_pred and tau_conv_pred on the schematic of the switch banks
+     - 735 s
    * - faults
      - pass, 4 of 4 caught
-     - 153 s
+     - 281 s
    * - lef, rebuilt, goals
      - not applicable, nothing listed yet
      - 0 s
@@ -507,6 +501,6 @@ The verdict line was::
 
     SIGNOFF OPEN sar10 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 
-Every other spec row is open because its bench does not exist yet. Each row stands in ``signoff/pending`` with its reason. The cmp bench takes most of the spec group: at each corner it bisects the offset in 20 comparisons and runs the noise, the admittance and eight transients, and each of the 40 mismatch samples bisects the offset in 14 comparisons. ngspice runs its OSDI devices on two threads unless ``set num_threads=1`` is given, which ``wetcap.spice`` and ``wetcap.tables`` now add to the copied ``.spiceinit``.
+Every other spec row is open because its bench or its layout does not exist yet. Each row stands in ``signoff/pending`` with its reason. The tests now take 264 s on two cores, most of it in the four builds at once of ``tests/test_parallel_build.py``, the build of ``tests/test_cdac.py`` and the hold bench of ``tests/test_hold.py``. ngspice runs its OSDI devices on two threads unless ``set num_threads=1`` is given, which ``wetcap.spice`` and ``wetcap.tables`` add to the copied ``.spiceinit``.
 
 Four ``wetcap build`` runs started together, each into its own folder, give four identical layouts and netlists (``tests/test_parallel_build.py``). The kit's PCell loader writes and deletes fixed file names in the shared temporary folder, so ``wetcap.kit.load_pcells`` gives it a private folder. With the loader as it was at commit 5290f6a, 15 of 60 such builds crashed over 15 runs of four.
