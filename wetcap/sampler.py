@@ -39,7 +39,7 @@ RESET_CONSTANTS = 10
 
 # fixed widths of the bootstrap network, in um
 BOOT_W = {"xi": 1.0, "x0": 0.5, "yc": 0.5, "gy": 1.0, "zp": 0.3, "zn": 0.6, "zg": 0.3,
-          "g1": 1.0, "g0": 1.0, "np": 0.3, "mid": 0.3}
+          "g1": 1.0, "g0": 1.0, "np": 0.3, "mid": 1.0}
 INVERTER_W = {"n": 0.5, "p": 1.0}
 
 
@@ -268,6 +268,8 @@ def devices(sizes):
         return Device(name, PMOS, (*nets, bulk), w, l)
 
     w = BOOT_W
+    # the middle node is held by a transmission gate: an nmos alone, with 0.54 V of drive at ss_cold, left it
+    # settling for 40 ns after the opening and coupled 0.02 LSB into the held plate
     groups = [("track and hold drive; the middle nodes are held at vcm only once the gates have fallen", [
         pmos("XI1", ("trkb", "trk", "avdd"), INVERTER_W["p"]),
         nmos("XI2", ("trkb", "trk", "avss"), INVERTER_W["n"]),
@@ -275,6 +277,8 @@ def devices(sizes):
         nmos("XI4", ("hd1", "trkb", "avss"), INVERTER_W["n"], DELAY_L_UM),
         pmos("XI5", ("hd", "hd1", "avdd"), INVERTER_W["p"], DELAY_L_UM),
         nmos("XI6", ("hd", "hd1", "avss"), INVERTER_W["n"], DELAY_L_UM),
+        pmos("XI7", ("hdb", "hd", "avdd"), INVERTER_W["p"]),
+        nmos("XI8", ("hdb", "hd", "avss"), INVERTER_W["n"]),
     ])]
     for side, source in SIDES:
         def net(name):
@@ -285,6 +289,7 @@ def devices(sizes):
             nmos(f"XMS1{side}", (mid, g, source), sizes.half_w_um),
             nmos(f"XMS2{side}", (f"top_{side}", g, mid), sizes.half_w_um),
             nmos(f"XMM{side}", (mid, "hd", "vcm"), w["mid"]),
+            pmos(f"XMMP{side}", (mid, "hdb", "vcm"), w["mid"]),
             Device(f"XCB{side}", "cap_cmim", (y, x), sizes.boost_side_um, sizes.boost_side_um),
             nmos(f"XMXI{side}", (x, g, source), w["xi"]),
             nmos(f"XMX0{side}", (x, "trkb", "avss"), w["x0"]),

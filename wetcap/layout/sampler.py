@@ -36,9 +36,9 @@ def plan(sizes):
         Row(mirrored("y", "XMYC", "XMGY", "XMZP"), well=True),
         Row(mirrored("avss", "XMS1", "XMS2", "XMM", "XMXI")),
         Row(mirrored("avss", "XMRN", "XMX0", "XMZN", "XMZG", "XMG1", "XMG0")),
-        Row(mirrored("avdd", "XMRP", "XMNP"), well=True),
-        Row(middle("avss", "XI2", "XI4", "XI6", "avss")),
-        Row(middle("avdd", "XI1", "XI3", "XI5", "avdd"), well=True),
+        Row(mirrored("avdd", "XMRP", "XMNP", "XMMP"), well=True),
+        Row(middle("avss", "XI2", "XI4", "XI6", "XI8", "avss")),
+        Row(middle("avdd", "XI1", "XI3", "XI5", "XI7", "avdd"), well=True),
     ]
 
 
