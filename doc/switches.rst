@@ -14,7 +14,7 @@ their sizes and predictions in ``build/sampler/design.json`` and
 their rows on the schematic.
 
 Every figure on this page comes from the build and the sign-off run of commit
-a6b1bcd (``make build``, then ``signoff run signoff/sar10.toml`` on 8 cores,
+0ecc8e9 (``make build``, then ``signoff run signoff/sar10.toml`` on 8 cores,
 verdict SIGNOFF OPEN), unless a paragraph names another run.
 
 On-resistance tables
@@ -68,8 +68,9 @@ off, and on the rising edge of trk puts it between the input and the gate, so
 the gate drive stays near the supply over the input range. The discharge path
 of the gate has its source node pulled to avdd while the switch is on, so no
 drain-source voltage in it exceeds the supply. The middle node is released
-when trk rises and held again by a delayed copy of the inverted trk once the
-gate has fallen, so the top plate is never joined to vcm. A transmission gate on
+when trk rises and held again through a transmission gate, driven by a delayed
+copy of the inverted trk, once the gate has fallen, so the top plate is never
+joined to vcm. A transmission gate on
 each low-side top plate resets it to vcm while trk is high and opens with trk,
 before the sampling switch.
 
@@ -96,6 +97,8 @@ plate:
 The boost prediction counts the gates that are on, the overlaps and junctions
 that reach outside the boosted nodes, and their wiring, 12.5 fF on the gate and
 7.7 fF on the capacitor's top plate, as extracted from the layout of 0797239.
+The layout of 0ecc8e9 has 13.5 fF and 7.6 fF, and the bench's prediction reads
+the extraction that it runs on.
 At the first sizes (a 10.75 um boost capacitor), the prediction without the
 wiring was 1.14 V against 1.00 V simulated at tt at the bottom of the input
 range.
@@ -116,8 +119,10 @@ moment at turn-on and drains the boost capacitor through it.
      - 3.55 um nmos and 7.1 um pmos, 0.13 um
    * - bootstrap network
      - 0.3 to 1 um, 0.13 um (one pmos at 0.5 um)
+   * - middle-node gate
+     - 1 um nmos and 1 um pmos, 0.13 um
 
-The layout is 4623 um2 (sign-off's figure). The two sides mirror each other
+The layout is 4932 um2 (sign-off's figure). The two sides mirror each other
 about a Metal3 spine in the middle, the three pmos whose bulk is the boosted
 node sit in an NWell of their own on each side, and the extracted wiring is
 2.0 fF on each top plate.
@@ -268,7 +273,7 @@ switch, the vcm gates of every branch and the reset gate, fitted over the same
 part of the tail as the bench. The branch prediction is Eq. (11) for branch 8,
 Ron from the tables at the corner times the load of the sizing table.
 
-.. list-table:: settle, ktc and hold at each corner (run of a6b1bcd)
+.. list-table:: settle, ktc and hold at each corner (run of 0ecc8e9)
    :header-rows: 1
 
    * - Figure
@@ -278,70 +283,70 @@ Ron from the tables at the corner times the load of the sizing table.
      - ss_cold
      - ff_hot
    * - rising sampling tail, simulated ns
-     - 2.564
-     - 3.951
-     - 1.787
-     - 4.054
-     - 2.732
+     - 2.617
+     - 4.029
+     - 1.824
+     - 4.143
+     - 2.781
    * - predicted ns (Eq. (10) sum)
-     - 2.683 (2.721)
-     - 4.209 (4.270)
-     - 1.869 (1.890)
-     - 4.558 (4.821)
-     - 2.631 (2.655)
+     - 2.730 (2.768)
+     - 4.289 (4.350)
+     - 1.897 (1.917)
+     - 4.662 (4.928)
+     - 2.666 (2.690)
    * - falling sampling tail, simulated / predicted ns
-     - 1.706 / 1.611
-     - 2.619 / 2.512
-     - 1.264 / 1.171
-     - 2.584 / 2.570
-     - 1.920 / 1.791
+     - 1.733 / 1.620
+     - 2.661 / 2.528
+     - 1.284 / 1.177
+     - 2.627 / 2.586
+     - 1.950 / 1.799
    * - tau_sample_err_pct (limit 15)
-     - 5.86
-     - 6.14
-     - 7.94
-     - 11.05
-     - 7.22
+     - 6.97
+     - 6.08
+     - 9.09
+     - 11.13
+     - 8.38
    * - branch 8 down, simulated / predicted ns
      - 0.365 / 0.356
      - 0.537 / 0.498
      - 0.288 / 0.294
-     - 0.359 / 0.386
+     - 0.357 / 0.386
      - 0.422 / 0.448
    * - branch 8 up, simulated / predicted ns
      - 0.360 / 0.368
-     - 0.518 / 0.500
+     - 0.519 / 0.500
      - 0.236 / 0.257
-     - 0.402 / 0.422
+     - 0.403 / 0.422
      - 0.307 / 0.336
    * - tau_conv_err_pct (limit 15)
-     - 2.64
-     - 7.68
+     - 2.65
+     - 7.70
      - 8.17
-     - 6.93
-     - 8.63
+     - 7.33
+     - 8.64
    * - kT/C noise, simulated / kT/Ctotal uV
      - 93.58 / 92.87
      - 103.12 / 102.55
      - 86.19 / 85.70
-     - 76.01 / 78.47
+     - 76.06 / 78.47
      - 113.83 / 111.99
    * - ktc noise_pred_err_pct (limit 15)
      - 0.77
      - 0.56
      - 0.58
-     - 3.14
+     - 3.07
      - 1.65
    * - droop_lsb (limit 0.25)
-     - 0.0028
-     - 0.0025
+     - 0.0023
+     - 0.0013
      - 0.0045
-     - 0.0280
-     - 0.0388
+     - 0.0027
+     - 0.0391
    * - lowtop_offset_mv (limit 0.1)
      - 0.0000
      - 0.0000
-     - 0.0001
-     - 0.0094
+     - 0.0000
+     - 0.0103
      - 0.0000
 
 The settle rows run on the schematic of ``dacsw`` and the extracted sampler,
@@ -357,8 +362,13 @@ comparator's input leaks about a third of the total. ``tests/test_hold.py``
 holds the bench to a hand calculation at ff_hot: the currents into the two
 plates from one operating point of the sampler and the comparator, with the
 plates held at the bench's voltages, times 150 ns over the plate's capacitance.
-At ss_cold, where nothing leaks, the bench reads 0.028 LSB. Its source was not
-isolated.
+At ss_cold, where nothing leaks, the bench read 0.028 LSB while the middle
+node was held by an nmos alone (run of a6b1bcd). A rerun of the hold bench at
+ss_cold on the same netlists, writing its waveform, showed
+the middle node settling to vcm for 40 ns after the opening, from 29 mV above
+it, through the nmos with 0.54 V of gate drive, and the held plate following
+it by 46 uV through the inner half's off capacitance. With the transmission
+gate the figure is 0.0027 LSB.
 
 Voltages across the devices
 ---------------------------
@@ -373,8 +383,8 @@ for the thick-oxide devices (sections 2.4 and 2.5) and 15 V for cap_cmim
 (section 2.12). The settle post prints the worst ratio as stress_ratio, which no
 row judges.
 
-Five nmos a side fail it at every corner, by 1.36 to 1.48 (2.16 V at tt and
-2.22 V at ff_cold): the two halves of the T switch, the device that joins the
+Five nmos a side fail it at every corner, by ratios of 1.36 to 1.47 (2.15 V at
+tt and 2.21 V at ff_cold): the two halves of the T switch, the device that joins the
 input to the bottom of the boost capacitor and the one that joins the pmos
 gate to it, each between gate and bulk, and the upper device of the gate's
 discharge path between drain and bulk. Each has the boosted gate, about vdd
