@@ -50,16 +50,7 @@ def leak_devices():
 def deck(corner, models):
     """Deck of one corner: every device near vds = 0 with its source lifted off its bulk, and the off
     devices at a few drain voltages, all on one gate sweep."""
-    vdd = corner["vdd"]
-    lines = [
-        f"* on-resistance sweep of {' and '.join(tables.MODELS)} at corner {corner['name']}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-        f".temp {corner['temp']:g}",
-        "vg gn 0 dc 0",
-        f"vsup sup 0 dc {vdd:g}",
-    ]
+    lines = tables.sweep_header("on-resistance sweep", corner, models)
     for bias_index, bias in enumerate(SOURCE_BIAS):
         lines += [
             f"vsn{bias_index} sn{bias_index} 0 dc {bias:g}",

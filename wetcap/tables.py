@@ -91,18 +91,25 @@ def devices():
                 yield model, length_index, vds_index, length, vds
 
 
-def deck(corner, models):
-    """ngspice deck of one corner: every length and drain voltage of both models on one gate sweep."""
-    vdd = corner["vdd"]
-    top = gate_voltages(vdd)[-1]
-    lines = [
-        f"* gm/id sweep of {' and '.join(MODELS)} at corner {corner['name']}",
+def sweep_header(what, corner, models):
+    """Title, models of the corner, temperature, the gate sweep source and the supply of a sweep deck."""
+    return [
+        f"* {what} of {' and '.join(MODELS)} at corner {corner['name']}",
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
         f".lib {models}/cornerRES.lib res_{corner['res']}",
         f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
         f".temp {corner['temp']:g}",
         "vg gn 0 dc 0",
-        f"vsup sup 0 dc {vdd:g}",
+        f"vsup sup 0 dc {corner['vdd']:g}",
+    ]
+
+
+def deck(corner, models):
+    """ngspice deck of one corner: every length and drain voltage of both models on one gate sweep."""
+    vdd = corner["vdd"]
+    top = gate_voltages(vdd)[-1]
+    lines = [
+        *sweep_header("gm/id sweep", corner, models),
         "* the pmos gate sits vg below the supply, so one sweep sets vsg = vgs",
         "egp sup gp gn 0 1",
     ]
