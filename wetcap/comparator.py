@@ -99,10 +99,7 @@ def snap(um, grid=0.005):
 
 
 def corner_table(limits="signoff/sar10.limits.toml"):
-    try:
-        return {corner["name"]: corner for corner in tables.read_corners(limits)}
-    except tables.TablesError as error:
-        raise ComparatorError(str(error)) from None
+    return tables.corner_table(limits, ComparatorError)
 
 
 # rppd from the kit's model: sheet and temperature terms of the body, contact terms at each end

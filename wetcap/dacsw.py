@@ -145,10 +145,7 @@ class Corner:
 
 
 def corner_table(limits="signoff/sar10.limits.toml"):
-    try:
-        return {corner["name"]: corner for corner in tables.read_corners(limits)}
-    except tables.TablesError as error:
-        raise DacswError(str(error)) from None
+    return tables.corner_table(limits, DacswError)
 
 
 def corners(folder="build/tables", limits="signoff/sar10.limits.toml"):

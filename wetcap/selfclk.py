@@ -351,10 +351,7 @@ class Corner:
 
 
 def corner_table(limits="signoff/sar10.limits.toml"):
-    try:
-        return {entry["name"]: entry for entry in tables.read_corners(limits)}
-    except tables.TablesError as error:
-        raise SelfclkError(str(error)) from None
+    return tables.corner_table(limits, SelfclkError)
 
 
 def corners(folder="build/tables", limits="signoff/sar10.limits.toml"):

@@ -67,6 +67,14 @@ def read_corners(limits="signoff/sar10.limits.toml"):
     return found
 
 
+def corner_table(limits="signoff/sar10.limits.toml", error=TablesError):
+    """Corners of the limits file by name; a module passes its own error class to be raised when they cannot be read."""
+    try:
+        return {corner["name"]: corner for corner in read_corners(limits)}
+    except TablesError as problem:
+        raise error(str(problem)) from None
+
+
 def gate_voltages(vdd):
     count = math.floor(vdd / VGS_STEP + 1e-6)
     return np.arange(count + 1) * VGS_STEP
