@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, sampler, voltages
+from . import decks, network, sampler, voltages
 
 # the part of a settling tail that is fitted, as fractions of the step still to go
 SAMPLE_FIT = (1e-2, 1e-4)
@@ -46,27 +46,18 @@ def read_columns(path):
 
 def tail_tau(time, value, start, end, fit):
     """Time constant of the settling of value between start and end, fitted over the part of the tail whose
-    distance from the final value lies between the two fractions of the step in fit."""
+    distance from the final value lies between the two fractions of the step in fit, and the step."""
     inside = (time >= start) & (time <= end)
     if inside.sum() < 10:
         raise PostError(f"fewer than 10 points between {start * 1e9:g} and {end * 1e9:g} ns")
     t, v = time[inside], value[inside]
-    initial = np.interp(start, time, value)
-    final = v[-1]
-    step = final - initial
+    step = v[-1] - np.interp(start, time, value)
     if abs(step) < 1e-6:
         raise PostError(f"no step between {start * 1e9:g} and {end * 1e9:g} ns")
-    remaining = (final - v) / step
-    upper, lower = fit
-    chosen = (remaining <= upper) & (remaining >= lower)
-    first = np.argmax(remaining <= upper)
-    chosen[:first] = False
-    if chosen.sum() < 5:
-        raise PostError(f"fewer than 5 points of the tail between {upper:g} and {lower:g} of the step")
-    slope, _ = np.polyfit(t[chosen], np.log(remaining[chosen]), 1)
-    if not slope < 0:
-        raise PostError(f"the tail between {start * 1e9:g} and {end * 1e9:g} ns does not decay")
-    return -1 / slope, step
+    try:
+        return network.tail_tau(t, v, fit), step
+    except network.NetworkError as error:
+        raise PostError(f"between {start * 1e9:g} and {end * 1e9:g} ns: {error}") from None
 
 
 def error_pct(simulated, predicted):
