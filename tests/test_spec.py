@@ -26,6 +26,21 @@ def test_product_spec_loads():
     assert array.bridge_ff(converter) == pytest.approx(converter.unit_cap_ff + converter.bridge_parasitic_ff / 15)
 
 
+def test_row_follows_from_the_split(tmp_path):
+    path = tmp_path / "sar10.toml"
+    path.write_text(SPEC.read_text().replace("row_units = 33\n", ""))
+    converter = spec.load(path)
+    assert converter.row_units == 33 == spec.load(SPEC).row_units
+    assert converter.cell == "cdac"
+
+
+@pytest.mark.parametrize("name", ["cdac_100ff", "cdac_12um", "cdac_3p6"])
+def test_array_specs_load(name):
+    converter = spec.load(ROOT / "specs" / f"{name}.toml")
+    assert converter.cell == name
+    assert converter.row_units == 2**converter.high_bits + 1
+
+
 def test_bridge_takes_parasitic_over_fifteen(tmp_path):
     path = tmp_path / "sar10.toml"
     path.write_text(SPEC.read_text())
@@ -60,7 +75,7 @@ def test_kit_not_installed(tmp_path, monkeypatch):
         spec.load(SPEC)
 
 
-@pytest.mark.parametrize("name", ["nokit", "unit_above"])
+@pytest.mark.parametrize("name", ["nokit", "unit_above", "row_two_longer"])
 def test_build_stops_before_writing(tmp_path, capsys, name):
     path = edited(tmp_path, EDITS[name])
     out = tmp_path / "build"

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,6 +23,7 @@ SCHEMA = {
         "vcm_v": (float, 0.2, 1.0),
     },
     "array": {
+        "cell": (str, None, None),
         "unit_cap_ff": (float, 10.0, 500.0),
         "low_bits": (int, 2, 6),
         "high_bits": (int, 2, 8),
@@ -33,12 +35,20 @@ SCHEMA = {
     },
 }
 
+# keys that may be left out, with the value taken then; the row follows from the bit split
+OPTIONAL = {
+    ("array", "cell"): lambda values: "cdac",
+    ("array", "row_units"): lambda values: 2**values["high_bits"] + 1,
+}
+CELL_NAME = re.compile(r"cdac[a-z0-9_]*")
+
 
 @dataclass(frozen=True)
 class Spec:
     path: str
     name: str
     kit: str
+    cell: str
     resolution_bits: int
     sample_rate_msps: float
     supply_v: float
@@ -107,17 +117,23 @@ def load(path):
             if key not in rules:
                 raise SpecError(f"{path}: {section}.{key}: unknown key")
         for key, rule in rules.items():
-            if key not in table:
+            if key in table:
+                values[key] = _check(path, section, key, table[key], rule)
+            elif (section, key) not in OPTIONAL:
                 raise SpecError(f"{path}: {section}.{key}: missing key")
-            values[key] = _check(path, section, key, table[key], rule)
+    for (section, key), default in OPTIONAL.items():
+        values.setdefault(key, default(values))
 
     # the DAC resolves all bits but the first, which is taken with no step
     if values["low_bits"] + values["high_bits"] != values["resolution_bits"] - 1:
         raise SpecError(f"{path}: array.high_bits: low_bits + high_bits must be resolution_bits - 1")
-    if values["row_units"] < 2**values["high_bits"] + 1:
-        raise SpecError(f"{path}: array.row_units: {values['row_units']} leaves no room for the flank and the bridge at the ends of the high row")
-    if values["row_units"] % 2 == 0:
-        raise SpecError(f"{path}: array.row_units: must be odd, so that every row has a centre unit")
+    row = 2**values["high_bits"] + 1
+    if values["row_units"] != row:
+        raise SpecError(f"{path}: array.row_units: {values['row_units']} columns, but {values['high_bits']} high bits "
+                        f"give a row of {row} ({row - 2} high units and two flanks); give {row} or leave the key out")
+    if not CELL_NAME.fullmatch(values["cell"]):
+        raise SpecError(f"{path}: array.cell: {values['cell']!r} is not a cell name of cdac followed by lower-case "
+                        f"letters, digits or underscores")
     if not 0 < values["vcm_v"] < values["supply_v"]:
         raise SpecError(f"{path}: converter.vcm_v: must lie between 0 and supply_v")
 

@@ -59,3 +59,13 @@ error = "converter.vcm_v"
 replace = "resolution_bits = 10"
 with = "resolution_bits = 12"
 error = "converter.resolution_bits"
+
+[row_two_longer]
+replace = "row_units = 33"
+with = "row_units = 35"
+error = "array.row_units"
+
+[cell_name]
+replace = "[array]"
+with = "[array]\ncell = \"Cdac-1\""
+error = "array.cell"
