@@ -4,12 +4,7 @@ from pathlib import Path
 from . import spice, tables
 from .kit import KitError, model_dir
 
-CELLS = {
-    "sampler": ("build/extracted/sampler.spice", "build/netlist/sampler.spice"),
-    "cdac": ("build/extracted/cdac.spice", "build/netlist/cdac.spice"),
-    "comparator": ("build/extracted/comparator.spice", "build/netlist/comparator.spice"),
-    "dacsw": ("build/extracted/dacsw.spice", "build/netlist/dacsw.spice"),
-}
+CELLS = ("sampler", "cdac", "comparator", "dacsw")
 
 
 class DeckError(Exception):
@@ -40,32 +35,64 @@ def header(entry, kit="ihp-sg13g2"):
     ])
 
 
+def sources(name, root="."):
+    """Extracted netlist, schematic and layout of a cell as the build and sign-off write them."""
+    if name not in CELLS:
+        raise DeckError(f"no cell named {name!r} (cells: {', '.join(CELLS)})")
+    root = Path(root) / "build"
+    return root / "extracted" / f"{name}.spice", root / "netlist" / f"{name}.spice", root / "gds" / f"{name}.gds"
+
+
+def chosen(name, root=".", schematic=False):
+    """The netlist that a bench takes for a cell, with the reason.
+
+    An extraction is taken only when it is newer than both the schematic and the layout, so a cell redrawn or
+    resized since its last extraction is simulated as its schematic and not as the cell it was.
+    """
+    extracted, drawn, layout = sources(name, root)
+    if not drawn.is_file():
+        raise DeckError(f"no netlist of {name}: {drawn} is missing")
+    if schematic:
+        return drawn, "schematic, as the bench asks"
+    if not extracted.is_file():
+        return drawn, "schematic, no extraction"
+    if not layout.is_file():
+        return drawn, f"schematic, {extracted} has no layout beside it"
+    stamp = extracted.stat().st_mtime_ns
+    if stamp <= drawn.stat().st_mtime_ns or stamp <= layout.stat().st_mtime_ns:
+        return drawn, f"schematic, {extracted} is older than its schematic or layout"
+    return extracted, "extraction"
+
+
 def cell_path(name, root=".", schematic=False):
-    """The extracted netlist of a cell where there is one, else its schematic."""
-    extracted, drawn = (Path(root) / path for path in CELLS[name])
-    if not schematic and extracted.is_file():
-        return extracted
-    if drawn.is_file():
-        return drawn
-    raise DeckError(f"no netlist of {name}: neither {extracted} nor {drawn}")
+    return chosen(name, root, schematic)[0]
 
 
 def assemble(bench, entry, cells, root=".", schematic=()):
     """A bench deck with its title first and the corner's header below it, and the cells' netlists joined into one
-    text, as sign-off lays out a run folder (run.sp and cells.spice)."""
+    text that names the netlist of each cell, as sign-off lays out a run folder (run.sp and cells.spice)."""
     text = Path(bench).read_text()
     title, _, body = text.partition("\n")
-    netlists = "\n".join(cell_path(name, root, name in schematic).read_text() for name in cells)
-    return "\n".join([title, header(entry), ".include cells.spice", body]), netlists
+    parts = []
+    for name in cells:
+        path, reason = chosen(name, root, name in schematic)
+        parts += [f"* {name}: {path} ({reason})", path.read_text()]
+    return "\n".join([title, header(entry), ".include cells.spice", body]), "\n".join(parts)
+
+
+def used(netlists):
+    """The cells' netlist lines of an assembled text, as the bench reports them."""
+    return [line[2:] for line in netlists.splitlines() if re.match(r"^\* \w+: \S+ \(", line)]
 
 
 def run(bench, corner_name, cells, folder, root=".", schematic=(), timeout=spice.TIMEOUT):
-    """Runs a bench at one corner outside sign-off in a folder laid out as sign-off's, and returns its output."""
+    """Runs a bench at one corner outside sign-off in a folder laid out as sign-off's, and returns its output
+    below a line for each cell's netlist."""
     deck, netlists = assemble(bench, corner(corner_name, Path(root) / "signoff" / "sar10.limits.toml"), cells, root,
                               schematic)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "cells.spice").write_text(netlists)
-    output = spice.run(deck, folder, "run", timeout=timeout)
+    output = "\n".join([f"netlist {line}" for line in used(netlists)] + [spice.run(deck, folder, "run", timeout=timeout)])
     (Path(folder) / "run.log").write_text(output)
     return output
 

@@ -107,6 +107,13 @@ def main(argv=None):
     parser.add_argument("--lowtop", default="0.6,0.6", help="starting voltages of the low-side top plates")
     arguments = parser.parse_args(argv)
     lowtop = tuple(float(value) for value in arguments.lowtop.split(","))
+    try:
+        for name in CELLS:
+            path, reason = decks.chosen(name, schematic=name == "dacsw")
+            print(f"netlist {name}: {path} ({reason})")
+    except decks.DeckError as error:
+        print(f"timing: {error}", file=sys.stderr)
+        return 1
     reference = None
     for text in arguments.steps.split(","):
         step = None if text == "auto" else float(text)
