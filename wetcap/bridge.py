@@ -58,7 +58,7 @@ def extract_exact(spec, out="build", config=CONFIG):
     run = subprocess.run(["signoff", "extract", config, "cdac"], capture_output=True, text=True)
     if run.returncode != 0:
         raise BridgeError(f"signoff extract failed: {(run.stdout + run.stderr).strip().splitlines()[-1:]}")
-    return nodal.exact_bridge(nodal.sides(Path(out) / "extracted" / "cdac.spice")) * 1e15
+    return nodal.exact_bridge(nodal.sides(Path(out) / "extracted" / "cdac.spice", split=paper.Split.of(spec))) * 1e15
 
 
 def write(path, parasitic_ff):

@@ -30,6 +30,7 @@ def main(argv=None):
     weights = commands.add_parser("weights", help="branch weights, bridge and DNL of the split array in an extracted netlist")
     weights.add_argument("netlist", help="extracted netlist, e.g. build/extracted/cdac.spice")
     weights.add_argument("--side", choices=nodal.SIDES, help="print the tables of one side only (default both)")
+    weights.add_argument("--spec", help="specification whose bit split the netlist must have (default: the split read from the netlist)")
     unit = commands.add_parser("unit", help="unit capacitor from a Monte Carlo of the kit's cap_cmim mismatch")
     unit.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
     correction = commands.add_parser("bridge", help="set the bridge from at most three extractions at tt")
@@ -45,7 +46,7 @@ def main(argv=None):
         "tables": lambda: _tables(arguments.out, arguments.workers),
         "comparator": lambda: _comparator(arguments.tables),
         "parasitic": lambda: _parasitic(arguments.netlist, arguments.net),
-        "weights": lambda: _weights(arguments.netlist, arguments.side),
+        "weights": lambda: _weights(arguments.netlist, arguments.side, arguments.spec),
         "unit": lambda: _unit(spec.load(arguments.spec)),
         "bridge": lambda: _bridge(arguments.spec, arguments.write),
         "carries": lambda: _carries(arguments.netlist, arguments.out),
@@ -108,23 +109,30 @@ def _bridge(path, write):
 
 
 def _carries(path, out):
-    found = dnl.carries(path, out, kit.model_dir())
+    split = dnl.netlist_split(path)
+    pattern = dnl.carry_pattern(split)
+    found = dnl.carries(path, out, kit.model_dir(), split)
     past = {code: value for code, value in found.items() if abs(value) > dnl.CARRY_LIMIT_LSB}
     code, value = max(found.items(), key=lambda item: abs(item[1]))
-    print(f"largest |DNL| at an xxxxx1111 code: {value:+.4f} LSB at code {code}")
+    print(f"largest |DNL| at an {pattern} code: {value:+.4f} LSB at code {code}")
     if not past:
-        print(f"no xxxxx1111 code past {dnl.CARRY_LIMIT_LSB} LSB")
+        print(f"no {pattern} code past {dnl.CARRY_LIMIT_LSB} LSB")
         return 0
     if len(past) == len(found):
-        print(f"|DNL| past {dnl.CARRY_LIMIT_LSB} LSB at every one of the {len(found)} xxxxx1111 codes")
+        print(f"|DNL| past {dnl.CARRY_LIMIT_LSB} LSB at every one of the {len(found)} {pattern} codes")
     else:
-        print(f"|DNL| past {dnl.CARRY_LIMIT_LSB} LSB at {len(past)} of the {len(found)} xxxxx1111 codes: "
+        print(f"|DNL| past {dnl.CARRY_LIMIT_LSB} LSB at {len(past)} of the {len(found)} {pattern} codes: "
               + ", ".join(str(code) for code in sorted(past)))
     return 1
 
 
-def _weights(path, only):
-    halves = nodal.sides(path)
+def _weights(path, only, spec_path=None):
+    given = None if spec_path is None else paper.Split.of(spec.load(spec_path))
+    halves = nodal.sides(path, split=given)
+    split = nodal.split_of(halves)
+    source = "the netlist" if given is None else f"the netlist and {spec_path}"
+    print(f"split {split} (low + high bits), read from {source}")
+    print()
     for half in halves:
         if only and half.side != only:
             continue
@@ -146,8 +154,8 @@ def _weights(path, only):
         print()
 
     exact = nodal.exact_bridge(halves)
-    drawn = nodal.linearity(nodal.differential_weights(halves))
-    binary = nodal.linearity(nodal.differential_weights(halves, exact))
+    drawn = nodal.linearity(nodal.differential_weights(halves), split.branches)
+    binary = nodal.linearity(nodal.differential_weights(halves, exact), split.branches)
     print("differential")
     print("bridge drawn " + ", ".join(f"{half.bridge * 1e15:.4f} fF on {half.side}" for half in halves))
     print(f"bridge exact {exact * 1e15:.4f} fF on both")
@@ -157,6 +165,9 @@ def _weights(path, only):
 
 
 def _unit(converter):
+    if paper.Split.of(converter) != mismatch.SPLIT:
+        raise mismatch.MismatchError(f"{converter.path}: the unit study is drawn for the {mismatch.SPLIT} split, "
+                                     f"the specification is {paper.Split.of(converter)}")
     runs = {}
 
     def run(unit_ff):

@@ -169,6 +169,8 @@ def array_loads(path=ARRAY):
         halves = nodal.sides(path, one_bridge=False)
     except (extracted.NetlistError, nodal.NodalError) as error:
         raise DacswError(f"split array: {error}") from None
+    if halves[0].split.branches != BRANCHES:
+        raise DacswError(f"split array: {halves[0].split.branches} branches a side, the switch banks drive {BRANCHES}")
     converting = tuple(max(driven_f(half, k) for half in halves) for k in range(BRANCHES))
     tracking = tuple(max(half.bottom_plates()[k].total for half in halves) for k in range(BRANCHES))
     return Loads(converting, tracking)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import nodal, paper, spice
+from . import extracted, nodal, paper, spice
 
 SIDES = nodal.SIDES
 BRANCHES = range(nodal.BRANCH_COUNT)
@@ -16,33 +16,34 @@ RSHUNT = "1e15"
 NGSPICE_TIMEOUT = 300
 CARRY_LIMIT_LSB = 0.5
 
-_WEIGHT = re.compile(r"^weight_(bot_[pn][0-9])_(top_[pn]) = (\S+)$")
+_WEIGHT = re.compile(r"^weight_(bot_[pn][0-9]+)_(top_[pn]) = (\S+)$")
 
 
 class BenchError(Exception):
     pass
 
 
-def ports():
+def ports(split=nodal.PRODUCT):
     names = ["top_p", "top_n"]
     for side in SIDES:
-        names += [f"bot_{side}{branch}" for branch in BRANCHES]
+        names += [f"bot_{side}{branch}" for branch in range(split.branches)]
     return names + [f"lowtop_{side}" for side in SIDES] + ["avss"]
 
 
-def deck(header, netlist):
+def deck(header, netlist, split=nodal.PRODUCT):
     """ngspice deck that steps each bottom plate alone and reads both high-side top plates."""
+    branches = range(split.branches)
     lines = [
         "* dnl bench: branch weights of the extracted split array",
         f".include {header}",
         f".include {netlist}",
-        f"xdut {' '.join(ports())} cdac",
+        f"xdut {' '.join(ports(split))} cdac",
         "vavss avss 0 dc 0",
     ]
-    lines += [f"v{side}{branch} bot_{side}{branch} 0 dc 0 ac 0" for side in SIDES for branch in BRANCHES]
+    lines += [f"v{side}{branch} bot_{side}{branch} 0 dc 0 ac 0" for side in SIDES for branch in branches]
     lines += [f".option rshunt={RSHUNT}", ".control", "set noaskquit", "set numdgt=12"]
     for side in SIDES:
-        for branch in BRANCHES:
+        for branch in branches:
             source = f"v{side}{branch}"
             lines += [
                 f"alter @{source}[acmag] = 1",
@@ -57,8 +58,9 @@ def deck(header, netlist):
     return "\n".join(lines)
 
 
-def read_weights(text):
-    """Weights of each side, branch 8 first, from the bench's ngspice output."""
+def read_weights(text, split=nodal.PRODUCT):
+    """Weights of each side, the top branch first, from the bench's ngspice output."""
+    branches = range(split.branches)
     found = {}
     for line in text.splitlines():
         match = _WEIGHT.match(line.strip())
@@ -71,35 +73,47 @@ def read_weights(text):
 
     weights = {}
     for side in SIDES:
-        missing = [f"bot_{side}{branch}" for branch in BRANCHES if (f"bot_{side}{branch}", f"top_{side}") not in found]
+        missing = [f"bot_{side}{branch}" for branch in branches if (f"bot_{side}{branch}", f"top_{side}") not in found]
         if missing:
             raise BenchError(f"no weight of {', '.join(missing)} at top_{side}")
-        weights[side] = np.array([found[(f"bot_{side}{branch}", f"top_{side}")] for branch in reversed(BRANCHES)])
+        weights[side] = np.array([found[(f"bot_{side}{branch}", f"top_{side}")] for branch in reversed(branches)])
     return weights
 
 
-def simulate(header, netlist, folder):
+def netlist_split(netlist):
+    """Split of the array in the netlist under test."""
+    if not Path(netlist).is_file():
+        raise BenchError(f"{netlist}: no such file")
+    try:
+        return nodal.read_split(extracted.netlist(netlist), netlist)
+    except extracted.NetlistError as error:
+        raise BenchError(str(error)) from None
+
+
+def simulate(header, netlist, folder, split=None):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
+    split = netlist_split(netlist) if split is None else split
     try:
-        output = spice.run(deck(Path(header).resolve(), Path(netlist).resolve()), folder, "dnl", timeout=NGSPICE_TIMEOUT)
+        text = deck(Path(header).resolve(), Path(netlist).resolve(), split)
+        output = spice.run(text, folder, "dnl", timeout=NGSPICE_TIMEOUT)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
-    return read_weights(output)
+    return read_weights(output, split)
 
 
-def figures(weights, vdd):
+def figures(weights, vdd, split=nodal.PRODUCT):
     """Figures of the bench from the weights of both sides."""
     differential = np.mean([weights[side] for side in SIDES], axis=0)
-    result = nodal.linearity(differential)
+    result = nodal.linearity(differential, split.branches)
     gain = float(differential.sum())
     return {
         "dnl_max_lsb": abs(result.worst_dnl[1]),
         "dnl_worst_code": result.worst_dnl[0],
         "inl_max_lsb": abs(result.worst_inl[1]),
         "inl_worst_code": result.worst_inl[0],
-        "carry_dnl_lsb": float(paper.carry_dnl(differential)),
+        "carry_dnl_lsb": float(paper.carry_dnl(differential, split)),
         "gain": gain,
         "full_scale_v": paper.full_scale_pp(vdd, 0.0, gain),
     }
@@ -111,9 +125,13 @@ def compared_branch(code):
     return (even & -even).bit_length() - 2
 
 
-def carry_codes(low_branches=nodal.LOW_BRANCHES):
-    """Codes where the low array rolls over into the high array, the xxxxx1111 codes of Eq. (8)."""
-    return [code for code in range(1, nodal.CODES - 1) if compared_branch(code) >= low_branches]
+def carry_codes(split=nodal.PRODUCT):
+    """Codes where the low array rolls over into the high array, the xxxxx1111 codes of Eq. (8) at 4 + 5."""
+    return [code for code in range(1, split.codes - 1) if compared_branch(code) >= split.low_bits]
+
+
+def carry_pattern(split=nodal.PRODUCT):
+    return "x" * split.high_bits + "1" * split.low_bits
 
 
 def typical_header(folder, kit_models):
@@ -123,18 +141,20 @@ def typical_header(folder, kit_models):
     return path
 
 
-def carries(netlist, folder, kit_models):
+def carries(netlist, folder, kit_models, split=None):
     """DNL at every carry code of the array in an extracted netlist, from the bench's own deck at tt."""
-    weights = simulate(typical_header(folder, kit_models), netlist, folder)
+    split = netlist_split(netlist) if split is None else split
+    weights = simulate(typical_header(folder, kit_models), netlist, folder, split)
     differential = np.mean([weights[side] for side in SIDES], axis=0)
-    result = nodal.linearity(differential)
-    return {code: float(result.dnl[code - 1]) for code in carry_codes()}
+    result = nodal.linearity(differential, split.branches)
+    return {code: float(result.dnl[code - 1]) for code in carry_codes(split)}
 
 
 def main(environ=os.environ):
     def measure(found):
-        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"])
-        return figures(weights, found["SIGNOFF_VDD"])
+        split = netlist_split(found["SIGNOFF_NETLIST"])
+        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], split)
+        return figures(weights, found["SIGNOFF_VDD"], split)
 
     return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError))
 

@@ -20,6 +20,7 @@ class NetlistError(Exception):
 class Netlist(NamedTuple):
     wiring: list
     devices: list
+    ports: tuple = ()
 
 
 def _farads(text, where):
@@ -93,13 +94,17 @@ def _parse(path, with_devices, corner="typ"):
     except OSError as error:
         raise NetlistError(f"{path}: cannot be read ({error.strerror})") from None
 
-    wiring, devices = [], []
+    wiring, devices, ports = [], [], []
     inside = False
     for number, words, line in statements(lines, path):
         where = f"{path}:{number}"
         head = words[0].lower()
         if head == ".subckt":
             inside = True
+            for port in words[2:]:
+                if "=" in port or port.lower() == "params:":
+                    break
+                ports.append(port)
         elif head == ".ends":
             inside = False
         elif head.startswith("."):
@@ -123,7 +128,7 @@ def _parse(path, with_devices, corner="typ"):
             raise NetlistError(f"{where}: device not understood in a capacitor network: {line}")
         else:
             raise NetlistError(f"{where}: line not understood: {line}")
-    return Netlist(wiring, devices)
+    return Netlist(wiring, devices, tuple(ports))
 
 
 def wiring(path):

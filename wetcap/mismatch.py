@@ -16,8 +16,11 @@ LOW_PARASITIC_FF = 39.9
 HIGH_PARASITIC_FF = 79.8
 BOLTZMANN = 1.380649e-23
 
+# the study is drawn for the product's split with the wiring of its extraction
+SPLIT = paper.SPLIT
+
 # units of each side, branch 0 first, then the bridge as the last draw
-UNIT_BRANCH = np.repeat(np.arange(nodal.BRANCH_COUNT), [nodal.units(branch) for branch in range(nodal.BRANCH_COUNT)])
+UNIT_BRANCH = np.repeat(np.arange(SPLIT.branches), [SPLIT.units(branch) for branch in range(SPLIT.branches)])
 DRAWS = len(UNIT_BRANCH) + 1
 
 NUMBER = r"([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
@@ -123,7 +126,7 @@ def relative_sigma(width_um, length_um, kit="ihp-sg13g2"):
 def drawn(target_ff, grid_um, low_parasitic_ff=LOW_PARASITIC_FF, kit="ihp-sg13g2"):
     side = mim_side_um(target_ff, grid_um, kit)
     unit = mim_cap_ff(side, side, kit)
-    bridge = paper.binary_bridge(unit, low_parasitic_ff)
+    bridge = paper.binary_bridge(unit, low_parasitic_ff, SPLIT)
 
     # the bridge keeps the unit's length and is as wide as the grid allows
     width = mim_width_um(bridge, side, grid_um, kit)
@@ -143,9 +146,10 @@ def sample_linearity(unit_ff, bridge_ff, errors, low_parasitic_ff, high_parasiti
 
     weights = []
     for side in errors:
-        branches = np.bincount(UNIT_BRANCH, weights=unit_ff * (1 + side[:-1]), minlength=nodal.BRANCH_COUNT)
-        weights.append(paper.network_weights(branches[::-1], bridge_ff * (1 + side[-1]), low_parasitic_ff, high_parasitic_ff))
-    return nodal.linearity(np.mean(weights, axis=0))
+        branches = np.bincount(UNIT_BRANCH, weights=unit_ff * (1 + side[:-1]), minlength=SPLIT.branches)
+        weights.append(paper.network_weights(branches[::-1], bridge_ff * (1 + side[-1]), low_parasitic_ff, high_parasitic_ff,
+                                             SPLIT))
+    return nodal.linearity(np.mean(weights, axis=0), SPLIT.branches)
 
 
 def monte_carlo(target_ff, grid_um, seeds=SEEDS, low_parasitic_ff=LOW_PARASITIC_FF, high_parasitic_ff=HIGH_PARASITIC_FF,

@@ -1,9 +1,57 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 import sympy as sp
 
+
+class Split(NamedTuple):
+    """Bits of the low and the high array of a split array; branch k counts from the least significant."""
+
+    low_bits: int
+    high_bits: int
+
+    @classmethod
+    def of(cls, spec):
+        return cls(spec.low_bits, spec.high_bits)
+
+    @property
+    def branches(self):
+        return self.low_bits + self.high_bits
+
+    @property
+    def low_units(self):
+        return 2**self.low_bits - 1
+
+    @property
+    def high_units(self):
+        return 2**self.high_bits - 1
+
+    @property
+    def steps(self):
+        return 2**self.branches - 1
+
+    @property
+    def codes(self):
+        return 2 ** (self.branches + 1)
+
+    def is_low(self, branch):
+        return branch < self.low_bits
+
+    def units(self, branch):
+        if not 0 <= branch < self.branches:
+            raise ValueError(f"branch {branch} is not one of the {self.branches} branches of {self}")
+        return 2 ** (branch if self.is_low(branch) else branch - self.low_bits)
+
+    def units_msb_first(self):
+        return tuple(self.units(branch) for branch in reversed(range(self.branches)))
+
+    def __str__(self):
+        return f"{self.low_bits} + {self.high_bits}"
+
+
 # split-capacitor 65 nm paper, Fig. 4: nine DAC branches in the order the SAR steps them
+SPLIT = Split(4, 5)
 BRANCHES = ("C16H", "C8H", "C4H", "C2H", "C1H", "C8L", "C4L", "C2L", "C1L")
 UNITS = (16, 8, 4, 2, 1, 8, 4, 2, 1)
 LOW_UNITS = 15
@@ -24,10 +72,10 @@ def _non_negative(**values):
             raise ValueError(f"{name} must not be negative, got {value!r}")
 
 
-def _nine_weights(weights_msb_first):
+def _branch_weights(weights_msb_first, count=len(BRANCHES)):
     weights = np.asarray(weights_msb_first, dtype=float)
-    if weights.shape != (len(BRANCHES),):
-        raise ValueError(f"expected {len(BRANCHES)} branch weights, got shape {weights.shape}")
+    if weights.shape != (count,):
+        raise ValueError(f"expected {count} branch weights, got shape {weights.shape}")
     if not np.all(np.isfinite(weights)):
         raise ValueError("branch weights must be finite")
     return weights
@@ -39,7 +87,7 @@ def sar_decisions(vin, vref_span, weights_msb_first=None):
     _positive(vref_span=vref_span)
     if not math.isfinite(vin):
         raise ValueError(f"vin must be finite, got {vin!r}")
-    weights = IDEAL_WEIGHTS if weights_msb_first is None else _nine_weights(weights_msb_first)
+    weights = IDEAL_WEIGHTS if weights_msb_first is None else _branch_weights(weights_msb_first)
 
     vpn = float(vin)
     decisions = [1 if vpn > 0 else -1]
@@ -109,21 +157,21 @@ def branch_weights(cu, cparasitic=0.0, cbridge=None, chigh=0.0):
     return network_weights([units * cu for units in UNITS], cbridge, cparasitic, chigh)
 
 
-def network_weights(capacitances_msb_first, cbridge, cparasitic=0.0, chigh=0.0):
-    """Weights of the network with each branch's own capacitance to its top plate, branch 8 first."""
-    capacitances = _nine_weights(capacitances_msb_first)
+def network_weights(capacitances_msb_first, cbridge, cparasitic=0.0, chigh=0.0, split=SPLIT):
+    """Weights of the network with each branch's own capacitance to its top plate, the top branch first."""
+    capacitances = _branch_weights(capacitances_msb_first, split.branches)
     if not np.all(capacitances > 0):
         raise ValueError(f"branch capacitances must be positive, got {capacitances!r}")
     _positive(cbridge=cbridge)
     _non_negative(cparasitic=cparasitic, chigh=chigh)
-    low = np.array([name.endswith("L") for name in BRANCHES])
+    low = np.array([split.is_low(branch) for branch in reversed(range(split.branches))])
 
     # nodal matrix of top plates L and H, one right-hand column per branch step
     nodal = np.array([
         [capacitances[low].sum() + cparasitic + cbridge, -cbridge],
         [-cbridge, capacitances[~low].sum() + chigh + cbridge],
     ])
-    drive = np.zeros((2, len(BRANCHES)))
+    drive = np.zeros((2, split.branches))
     drive[0, low] = capacitances[low]
     drive[1, ~low] = capacitances[~low]
     return np.linalg.solve(nodal, drive)[1]
@@ -138,10 +186,10 @@ def subarray_gain_ratio(cu, cparasitic, cbridge=None):
     return 16 * cbridge / (LOW_UNITS * cu + cparasitic + cbridge)
 
 
-def binary_bridge(cu, cparasitic):
+def binary_bridge(cu, cparasitic, split=SPLIT):
     _positive(cu=cu)
     _non_negative(cparasitic=cparasitic)
-    return cu + cparasitic / LOW_UNITS
+    return cu + cparasitic / split.low_units
 
 
 # eqs. (7), (8), DNL at the xxxxx1111 codes in LSB
@@ -152,10 +200,12 @@ def split_dnl(cu, cparasitic):
     return 480 * cparasitic / (511 * cu + 31 * cparasitic)
 
 
-def carry_dnl(weights_msb_first):
-    weights = _nine_weights(weights_msb_first)
-    lsb = weights.sum() / DAC_STEPS
-    carry_step = weights[4] - weights[5:].sum()
+def carry_dnl(weights_msb_first, split=SPLIT):
+    """DNL of the codes where the low array rolls over into the high array's lowest branch."""
+    weights = _branch_weights(weights_msb_first, split.branches)
+    lsb = weights.sum() / split.steps
+    lowest_high = split.high_bits - 1
+    carry_step = weights[lowest_high] - weights[lowest_high + 1:].sum()
     return (carry_step - lsb) / lsb
 
 
