@@ -374,23 +374,59 @@ Voltages across the devices
 ---------------------------
 
 ``wetcap.voltages`` reads the settle bench's waveform (a sample, a hold and a
-branch step) and reports, for every device of the sampler, the largest voltage
-between any two of its terminals against the kit's stated maximum for its
-type: 1.5 V for sg13_lv_nmos and sg13_lv_pmos (the maximum drain-source
-voltage of the kit's model library for the low-voltage MOS, below the
-SG13G2 Process Specification's VGS of 1.65 V in sections 2.1 and 2.2), 3.3 V
-for the thick-oxide devices (sections 2.4 and 2.5) and 15 V for cap_cmim
-(section 2.12). The settle post prints the worst ratio as stress_ratio, which no
-row judges.
+branch step) and judges every kit device of the bench's four cells (sampler,
+array, switch banks and comparator) against the kit's stated maxima. The
+settle post prints the largest ratio of voltage to limit as
+``device_voltage``, which the row ``device_voltage`` holds to 1 at every
+corner, with the device, pair, voltage and time of the worst.
 
-Five nmos a side fail it at every corner, by ratios of 1.36 to 1.47 (2.15 V at
-tt and 2.21 V at ff_cold): the two halves of the T switch, the device that joins the
-input to the bottom of the boost capacitor and the one that joins the pmos
-gate to it, each between gate and bulk, and the upper device of the gate's
-discharge path between drain and bulk. Each has the boosted gate, about vdd
-above the input, on one terminal and the grounded substrate on its bulk. Their
-gate-source, gate-drain and drain-source voltages stay within 1.47 V. With the
-channel formed, the oxide of the switch sees the gate-to-channel voltage, not
-the gate-to-bulk one, but the check compares every pair as written and this is
-left as a miss. The kit's ngspice models have no isolated nmos, so the bulk of
-these devices cannot follow the input.
+- VGS, VGD and VDS of sg13_lv_nmos and sg13_lv_pmos are held to 1.5 V at
+  every node and time: the maximum drain-source voltage that the SG13G2_dev
+  Spice model library states under Low Voltage (lv) MOS Transistors, below the
+  VGS of up to 1.65 V at 125 C of the SG13G2 Process Specification, sections
+  2.1 and 2.2.
+- Gate to bulk is accepted at any moment where VGS and VGD both stay within
+  1.5 V and the gate is on the side of the bulk where the channel inverts
+  (above it for an nmos, below it for a pmos), because VGS and VGD then bound
+  the oxide voltage in inversion and in depletion (design review, P3). At
+  every other moment a gate-to-bulk voltage past 1.5 V fails. The accepted
+  ones are printed with their largest value.
+- Drain and source to bulk are held to the junction breakdown of the SG13G2
+  Process Specification, BVNPW 12 V (section 2.1, NMOS) and BVPNW -12 V
+  (section 2.2, PMOS), measured as in section 4, A.f3 (1 mA/cm2 through the
+  source or drain to body diode surrounded by STI). Sections 2.1 and 2.2 are
+  the thin-oxide devices of the lv models (their test devices are 0.13 um
+  long); the thick-oxide ones have BVNPWhv and BVPNWhv of the same 12 V in
+  sections 2.4 and 2.5. The figure stands in the target column with no
+  minimum, and the check holds a forward bias to the same magnitude.
+- The thick-oxide devices take the same structure with 3.3 V (sections 2.4
+  and 2.5 and the model library's High Voltage (hv) MOS Transistors), and
+  cap_cmim 15 V (BVMIM, section 2.12).
+- The poly resistors (rsil, rppd, rhigh; sections 2.7 to 2.9) have no stated
+  voltage maximum. Their largest voltage between two terminals is printed as
+  not judged and counted in ``device_voltage_unjudged``, and the pending list
+  keeps them as ``wetcap:rule:device_voltage``. The largest junction voltage
+  is printed as ``device_junction_v``.
+
+The row fails at every corner, with ratios of 1.36 (ff_hot) to 1.46
+(ff_cold), each time gate to bulk of the upper half of the T switch on the
+positive side (2.03 to 2.19 V) at a moment where its VGD is past 1.5 V. When
+the bench steps the input by the full scale during the track, the boosted gate
+rises with the input in under half a nanosecond while the top plate follows it
+with the sampling time constant, so VGD reaches 1.70 V (ss_cold) to 1.90 V
+(ff_cold) for about a nanosecond. At ff_cold the negative side's upper half
+also sees 1.51 V gate to source when tracking starts with its top plate at vcm
+and the input near the top of its range, as a track after a conversion that
+leaves the top plate near vcm would with an input near full scale. The upper device of the gate's discharge path sees 1.53 to 1.60 V
+drain to source at the opening at tt, ss_hot, ff_cold and ss_cold. Apart from
+these, the sampler's boosted gates stand 2.04 to 2.21 V above the grounded
+bulk with VGS and VGD within 1.5 V, which the rule accepts, and the largest
+junction voltage is that of the discharge device's drain, 2.04 to 2.21 V
+against 12 V. The switch banks reach 1.33 V drain to source at tt and the
+comparator 1.20 V; its two rppd are not judged.
+
+The kit's model cards also carry a safe-operating-area check (SWSOA, off by
+default) with VGS, VGD, VGB, VDS, VDB and VSB maxima of 1.6 V for the lv MOS,
+and VDB and VSB maxima of 1.6 V for the hv MOS. Switched on, it flags the
+accepted 2.2 V gate-to-bulk voltage of a boosted switch. The project's rule
+does not follow these figures.

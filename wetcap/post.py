@@ -142,12 +142,28 @@ def settle(folder, corner, root="."):
     figures["lowtop_offset_mv"] = abs(np.interp(at, time, waves["v(lowtop_p)"])
                                       - np.interp(at, time, waves["v(lowtop_n)"])) * 1e3
 
-    # voltage across the sampler's devices over the whole cycle
+    figures.update(device_voltage(folder, cells))
+    return figures
+
+
+def device_voltage(folder, cells):
+    """Voltages across every kit device of the run's cells over the whole cycle, against the kit's stated maxima:
+    the largest ratio, the largest junction voltage and the count of pairs not judged, with the worst, every failure,
+    every accepted gate-to-bulk voltage and every pair not judged printed."""
+    folder = Path(folder)
     try:
-        report = voltages.check(cells + "\n" + (folder / "run.sp").read_text(), folder / "settle.raw", top="xsampler")
-    except voltages.VoltageError as error:
+        report = voltages.check(cells + "\n" + (folder / "run.sp").read_text(), folder / "settle.raw",
+                                source="cells.spice and run.sp")
+    except (voltages.VoltageError, OSError) as error:
         raise PostError(str(error)) from None
-    figures["stress_ratio"] = report.worst.ratio
+    for item in report.judged:
+        if not item.passed:
+            print(f"failed: {voltages.line(item)}")
+    for text in voltages.summary(report):
+        print(text)
+    figures = {"device_voltage": report.worst.ratio, "device_voltage_unjudged": len(report.unjudged)}
+    if report.junction is not None:
+        figures["device_junction_v"] = report.junction.volts
     return figures
 
 

@@ -38,7 +38,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make second-method` | the comparator's noise from .noise and from the tables against a hand calculation at tt |
 | `make array`, `make shield` | the split array alone, and the shield check on it |
 | `python -m wetcap.timing tt` | one conversion at transistor level with the SAR sequence from the bench, at several maximum steps, timed |
-| `python -m wetcap.voltages NETLIST RAWFILE --top xsampler` | largest voltage across every device of an instance against the kit's maximum |
+| `python -m wetcap.voltages NETLIST RAWFILE [--top xsampler]` | VGS, VGD, VDS, gate to bulk and junctions of every kit device (or of one instance) against the kit's stated maxima |
 | `make rules` | the project's shield check on the split array (`rules/shield.py`) and the LU.b measurement on every drawn cell (`rules/latchup.py`) |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
