@@ -15,10 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = spec.load(ROOT / "specs" / "sar10.toml")
 
 
+ARRAY_STEPS = ["netlist cdac", "layout cdac"]
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    build.run(SPEC, out, echo=lambda line: None)
+    build.run(SPEC, out, echo=lambda line: None, only=ARRAY_STEPS)
     return out
 
 
@@ -133,7 +136,8 @@ def test_every_high_unit_sees_the_same_top_plate_metal(built):
 
 def test_builds_repeat(built, tmp_path):
     # a second build in a fresh interpreter, so the PCell library is loaded anew
-    subprocess.run([sys.executable, "-m", "wetcap.cli", "build", str(ROOT / "specs" / "sar10.toml"), "--out", str(tmp_path)], check=True, capture_output=True)
+    subprocess.run([sys.executable, "-m", "wetcap.cli", "build", str(ROOT / "specs" / "sar10.toml"), "--only",
+                    ",".join(ARRAY_STEPS), "--out", str(tmp_path)], check=True, capture_output=True)
     for name in ("gds/cdac.gds", "netlist/cdac.spice"):
         assert (tmp_path / name).read_bytes() == (built / name).read_bytes()
 
@@ -185,11 +189,20 @@ def test_failed_write_leaves_nothing(tmp_path):
     assert list(target.parent.iterdir()) == []
 
 
-def test_build_command_prints_each_step(tmp_path, capsys):
+def test_build_command_prints_each_step(tmp_path, capsys, monkeypatch):
+    # every step of the build, each replaced by a step that only records its name, so the printing is tested without
+    # the sweeps and the sizing
+    names = [name for name, _ in build.steps(SPEC, tmp_path)]
+    assert names == ["netlist cdac", "layout cdac", "gm/ID tables", "comparator", "layout comparator", "extract cdac",
+                     "dacsw", "sampler", "layout sampler"]
+    ran = []
+    monkeypatch.setattr(build, "steps", lambda spec, out, workers: [(name, lambda name=name: ran.append(name))
+                                                                    for name in names])
     assert cli.main(["build", str(ROOT / "specs" / "sar10.toml"), "--out", str(tmp_path)]) == 0
+    assert ran == names
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split()[0] for line in lines] == ["spec", "netlist", "layout", "gm/ID", "comparator", "layout",
-                                                   "extract", "dacsw", "sampler", "layout", "build"]
+    assert lines[0].split()[0] == "spec"
+    assert [line.rsplit(None, 2)[0] for line in lines[1:]] == names + ["build"]
     assert all(line.rstrip().endswith(" s") for line in lines[1:])
 
 

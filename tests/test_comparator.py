@@ -1,11 +1,14 @@
 import dataclasses
 import math
 import re
+import shutil
+from pathlib import Path
 
 import pytest
 
 from wetcap import cmp, comparator, kit, spice, tables
 
+ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 
 # textbook channel noise factor of a long device in saturation
@@ -18,7 +21,12 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 @pytest.fixture(scope="module")
 def design(tmp_path_factory):
     out = tmp_path_factory.mktemp("comparator")
-    tables.sweep(workers=2, out=out / "tables")
+    built = sorted((ROOT / "build" / "tables").glob("*.npz"))
+    if not built:
+        pytest.fail("build the tables first (make)")
+    (out / "tables").mkdir()
+    for path in built:
+        shutil.copyfile(path, out / "tables" / path.name)
     sizes, predictions = comparator.write(out)
     return out, sizes, predictions
 

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,17 +11,27 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILDS = 4
 
 
+# the layouts alone, since the parallel runs guard the kit's PCell loader; the sizing steps read tables and run ngspice
+LAYOUTS = ("netlist cdac", "layout cdac", "layout comparator", "layout sampler")
+DESIGNS = ("comparator", "sampler")
+
+
 def outputs(out):
-    """Every built file but the ngspice run folders of the tables, whose logs carry run times."""
-    runs = out / "tables" / "run"
-    return {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*"))
-            if path.is_file() and runs not in path.parents}
+    return {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*")) if path.is_file()}
 
 
 def test_four_builds_at_once(tmp_path):
+    missing = [name for name in DESIGNS if not (ROOT / "build" / name / "design.json").is_file()]
+    if missing:
+        pytest.fail(f"build first (make): no design of {', '.join(missing)}")
     folders = [tmp_path / f"build{index}" for index in range(BUILDS)]
     logs = [tmp_path / f"build{index}.log" for index in range(BUILDS)]
-    command = [sys.executable, "-m", "wetcap.cli", "build", str(ROOT / "specs" / "sar10.toml"), "--out"]
+    for out in folders:
+        for name in DESIGNS:
+            (out / name).mkdir(parents=True)
+            shutil.copyfile(ROOT / "build" / name / "design.json", out / name / "design.json")
+    command = [sys.executable, "-m", "wetcap.cli", "build", str(ROOT / "specs" / "sar10.toml"), "--only",
+               ",".join(LAYOUTS), "--out"]
 
     runs = []
     try:
@@ -38,16 +49,8 @@ def test_four_builds_at_once(tmp_path):
     assert not failures, "\n".join(failures)
 
     first = outputs(folders[0])
-    assert Path("gds", "cdac.gds") in first
-    assert Path("netlist", "cdac.spice") in first
-    assert Path("netlist", "comparator.spice") in first
-    assert Path("gds", "comparator.gds") in first
-    assert Path("tables", "ss_cold_sg13_lv_pmos.npz") in first
-    assert Path("tables", "ff_hot_sg13_lv_nmos_ron.npz") in first
-    assert Path("extracted", "cdac.spice") in first
-    assert Path("netlist", "dacsw.spice") in first
-    assert Path("netlist", "sampler.spice") in first
-    assert Path("gds", "sampler.gds") in first
+    for name in ("gds/cdac.gds", "netlist/cdac.spice", "gds/comparator.gds", "gds/sampler.gds"):
+        assert Path(name) in first
     for out in folders[1:]:
         other = outputs(out)
         assert sorted(other) == sorted(first)

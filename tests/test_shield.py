@@ -61,7 +61,7 @@ def area(layer, x1, y1, x2, y2):
 @pytest.fixture(scope="module")
 def cdac(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    build.run(spec.load(ROOT / "specs" / "sar10.toml"), out, echo=lambda line: None)
+    build.run(spec.load(ROOT / "specs" / "sar10.toml"), out, echo=lambda line: None, only=["netlist cdac", "layout cdac"])
     return out / "gds" / "cdac.gds"
 
 
