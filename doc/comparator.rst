@@ -467,11 +467,116 @@ the drains of the outer halves (xn) beside the shared sources (lt) and those of
 the inner halves (xp) beside each other. No run isolated the share of each difference, and a
 layout mirrored about a spine in its middle has not been tried.
 
+Input capacitance
+-----------------
+
+The comparator's inputs are the array's high-side top plates, so its input
+capacitance enters the gain g and the full scale, and loads the switch banks
+and the sampler. The build takes it from the comparator as sized and drawn:
+after the layout, step ``extract comparator`` runs ``signoff extract`` on the
+comparator in a scratch folder, as for the array, and writes
+``build/comparator/extracted.spice`` beside the record, where no bench takes it
+in place of the schematic. Step ``comparator input`` then writes the figures of
+every corner under ``input`` in ``build/comparator/design.json``. It refuses an
+extraction whose input devices do not have the gate width of the sizes, and the
+sizing step writes the record afresh without them, so every user fails until the
+comparator has been extracted again.
+
+Each figure is a side's capacitance for a differential input, the tail an AC
+ground. The gate part is the tables' cgg with both overlaps at the current
+density, length and drain voltage of the noise prediction, times the width.
+The preamplifier is never reset (clk resets only the latch), so it amplifies
+while the top plates track and while each decision is made:
+
+- ``input_ff``, near a decision: the drain of each input device swings the
+  preamplifier's gain A times the input the other way, so the gate-drain
+  overlap is taken A times more (``miller_ff``), and the extracted wiring of
+  vip and vin counts the capacitance to the opposing output 1 + A times, to the
+  other output 1 - A times and between the inputs twice. The switch banks'
+  loads (at tt), the sampler's settling, its kT/C and its droop take this one.
+- ``full_scale_ff``, at the full-scale input: the charge that the comparator
+  holds when the switches open sets the input at which the codes end, and there
+  the preamplifier has steered its whole tail current to one side, so each drain
+  moves by the tail current times the load (0.26 to 0.33 V) while the gate moves
+  by up to half the supply. The overlap and the wiring to the outputs take that
+  ratio (0.41 to 0.57) in place of A. g and the full scale (``wetcap.fullscale``,
+  the sampler's record and the dnl bench) take this one.
+
+.. list-table:: Input capacitance a side, fF (build of this page's change)
+   :header-rows: 1
+
+   * - Corner
+     - gate
+     - A
+     - input_ff
+     - .ac, schematic / extracted
+     - full_scale_ff
+     - charge at full scale, extracted
+   * - tt
+     - 22.6
+     - 4.29
+     - 51.1
+     - 44.5 / 42.5
+     - 29.5
+     - 25.0
+   * - ss_hot
+     - 22.3
+     - 3.62
+     - 46.6
+     - 40.2 / 38.9
+     - 29.6
+     - 29.9
+   * - ff_cold
+     - 23.8
+     - 4.82
+     - 55.7
+     - 48.9 / 46.3
+     - 30.4
+     - 21.8
+   * - ss_cold
+     - 22.8
+     - 5.21
+     - 56.3
+     - 49.6 / 47.1
+     - 29.8
+     - 24.2
+   * - ff_hot
+     - 23.7
+     - 3.27
+     - 46.7
+     - 40.2 / 38.8
+     - 30.9
+     - 30.9
+
+The .ac column is the current that a 1 MHz differential input draws from vip;
+the gate and Miller parts agree with the schematic's to 2 to 3 %. The extracted
+netlist draws 15 to 20 % less than the figure with its wiring, because its
+devices carry the kit's post-layout overlaps (pre_layout=0, lov 20.4 nm against
+29.4 nm in the tables' devices), which the tables cannot see. The charge column
+is the charge taken by vip of the extracted comparator as the inputs move
+slowly from balance to the full scale that the settle bench measures, over the
+input's swing. The intrinsic charge of a pair driven that far off balance is
+not in the tables, so full_scale_ff lies 0 to 40 % above it. The settle bench's
+own measured gain with the comparator (a full-scale step of every branch) is
+0.9115, 0.9172, 0.9039, 0.9194 and 0.9003 at tt, ss_hot, ff_cold, ss_cold and
+ff_hot on the extracted comparator; g from full_scale_ff is 0.9072, 0.9145,
+0.8975, 0.9144 and 0.8970, 0.3 to 0.7 % below, where 20.2 fF left out of g gave
+0.9357 to 0.9410, 2.4 to 3.2 % above. ``tests/test_comparator_input.py`` holds
+both figures against a hand calculation from the tables, the gate and Miller
+parts against the schematic's .ac and its charge at full scale.
+
+Because the capacitance falls from about 45 fF near balance to 22 to 31 fF at
+full scale, the charge sampled on the top plates is not linear in the input.
+From the charge of the extracted comparator over the input range and the
+array's capacitance of the sampler's record, the transfer bends by -1.0 to
+-1.5 LSB and +0.4 to +1.1 LSB of endpoint INL at the five corners. No bench
+measures it yet: the dnl bench reads the array alone, whose weights the
+comparator scales without changing their ratios.
+
 Not covered yet
 ---------------
 
 The bias current comes from an ideal source in the bench until the bias block
-exists. The input capacitance of the comparator, 20.2 fF on each top plate at
-tt (cgg, cgsol and cgdol of the input devices at their operating point with clk
-low, commit c647881), is not yet in the attenuation g and the full scale of the
-split array. The trrandom sources of the transient benches do not exist yet.
+exists. The INL that the comparator's input capacitance adds (see Input
+capacitance) is estimated and not measured. The trrandom sources of the
+transient benches do not exist yet.

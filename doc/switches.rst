@@ -80,8 +80,10 @@ vcm, only the inner half leaks, and only while its plate sits below vcm, where
 the plate is its source and its gate drive is minus the plate voltage.
 
 Sizing runs over the five corners with the array's capacitance at each
-corner's MIM corner and the comparator's input (20.2 fF a side) on the top
-plate:
+corner's MIM corner and the comparator's input near a decision (``input_ff`` of
+the comparator's record, 46.6 to 56.3 fF a side) on the top plate, and with g
+from the comparator's input at full scale (``full_scale_ff``, 29.5 to 30.9 fF),
+both at the corner (see Comparator):
 
 - the boost capacitor is the smallest that leaves a gate drive of 0.85 vdd at
   the top of the input range, where the boost is lowest because the charge
@@ -167,8 +169,9 @@ Every branch is sized for the same time constant at its slowest corner, 0.5 ns
 for the rail switches (ss_hot is slowest) and 0.5 ns for the vcm gates (ss_cold,
 where both devices of a gate at mid-supply are near threshold). The load is
 the capacitance that the bottom plate drives with the other plates at AC ground
-and both top plates floating, from the extracted array, plus the junctions and
-gate overlaps of its four switches. A rail nmos that would be narrower than
+and both top plates floating, from the extracted array with the comparator's
+input near a decision at tt (51.1 fF) on the high-side top plate, plus the
+junctions and gate overlaps of its four switches. A rail nmos that would be narrower than
 0.15 um is lengthened instead (branches 0, 1 and 4).
 
 .. list-table:: Sizes of ``dacsw``, the same on both sides (W / L in um)

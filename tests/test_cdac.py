@@ -189,7 +189,8 @@ def test_build_command_prints_each_step(tmp_path, capsys):
     assert cli.main(["build", str(ROOT / "specs" / "sar10.toml"), "--out", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ["spec", "netlist", "layout", "gm/ID", "comparator", "layout",
-                                                   "extract", "dacsw", "sampler", "layout", "build"]
+                                                   "extract", "comparator", "extract", "dacsw", "sampler", "layout",
+                                                   "build"]
     assert all(line.rstrip().endswith(" s") for line in lines[1:])
 
 

@@ -15,6 +15,9 @@ UNIT = f"cap_cmim l={SIDE_UM}u w={SIDE_UM}u"
 CU = kit.mim_cap_ff(SIDE_UM, SIDE_UM) * 1e-15
 GRID = 0.005
 
+# the comparator's input on each high-side top plate, written into a record of its own at every corner
+COMPARATOR_F = 40e-15
+
 # made-up device strengths, so that each corner's table is known exactly
 STRENGTH = {"tt": 1.0, "ss_hot": 0.7, "ff_cold": 1.35, "ss_cold": 0.45, "ff_hot": 0.9}
 NMOS_A_PER_V2 = 2.5e-4
@@ -52,6 +55,14 @@ def write_tables(folder):
     return folder
 
 
+def write_comparator(path, farads=COMPARATOR_F):
+    """A comparator record holding only its input capacitance, the same at every corner."""
+    entry = {"gate_ff": farads * 1e15, "miller_ff": 0.0, "wiring_ff": 0.0, "input_ff": farads * 1e15,
+             "full_scale_miller_ff": 0.0, "full_scale_wiring_ff": 0.0, "full_scale_ff": farads * 1e15}
+    path.write_text(json.dumps({"input": {corner["name"]: entry for corner in tables.read_corners(LIMITS)}}))
+    return path
+
+
 def write_array(path, wiring=True):
     """Split array in the form of the Magic extraction, with 10 fF per unit of each bottom plate to avss."""
     bottoms = " ".join(f"bot_{side}{k}" for side in "pn" for k in range(9))
@@ -75,8 +86,9 @@ def case(tmp_path_factory):
     folder = tmp_path_factory.mktemp("dacsw")
     table_folder = write_tables(folder / "tables")
     array = write_array(folder / "cdac.spice")
+    record = write_comparator(folder / "comparator.json")
     everywhere = dacsw.corners(table_folder, LIMITS)
-    sizes, loads, predictions = dacsw.design(array, table_folder, LIMITS)
+    sizes, loads, predictions = dacsw.design(array, table_folder, LIMITS, record)
     return folder, everywhere, sizes, loads, predictions
 
 
@@ -85,18 +97,40 @@ def case(tmp_path_factory):
 def test_load_by_hand(tmp_path):
     array = write_array(tmp_path / "cdac.spice", wiring=False)
     half = nodal.sides(array)[0]
-    comparator = dacsw.INPUT_F
+    comparator = COMPARATOR_F
 
     def series(first, second):
         return first * second / (first + second)
 
     # branch 8: 16 units against 15 high units, the comparator, and the bridge in series with the 15 low units
     rest = 15 * CU + comparator + series(CU, 15 * CU)
-    assert dacsw.driven_f(half, 8) == pytest.approx(series(16 * CU, rest), rel=1e-9)
+    assert dacsw.driven_f(half, 8, comparator) == pytest.approx(series(16 * CU, rest), rel=1e-9)
 
     # branch 0: one unit against 14 low units and the bridge in series with the high side
     rest = 14 * CU + series(CU, 31 * CU + comparator)
-    assert dacsw.driven_f(half, 0) == pytest.approx(series(CU, rest), rel=1e-9)
+    assert dacsw.driven_f(half, 0, comparator) == pytest.approx(series(CU, rest), rel=1e-9)
+
+
+def test_loads_take_the_comparator_from_its_record(case):
+    folder, _, _, loads, _ = case
+    assert loads.comparator == pytest.approx(COMPARATOR_F, rel=1e-12)
+    doubled = dacsw.array_loads(folder / "cdac.spice", 2 * COMPARATOR_F)
+    assert all(more > less for more, less in zip(doubled.converting, loads.converting))
+    assert doubled.tracking == loads.tracking
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the comparator design"),
+    ('{"sizes": {}}', "no input capacitance of the comparator"),
+    ('{"input": {"tt": {"input_ff": "twenty"}}}', "garbled"),
+])
+def test_missing_or_garbled_comparator_record_fails(case, tmp_path, text, message):
+    folder = case[0]
+    record = tmp_path / "comparator.json"
+    if text is not None:
+        record.write_text(text)
+    with pytest.raises(dacsw.DacswError, match=message):
+        dacsw.design(folder / "cdac.spice", folder / "tables", LIMITS, record)
 
 
 # sizes
@@ -270,12 +304,13 @@ def test_tracking_term_is_the_vcm_gate_on_the_whole_plate(case):
 def test_write_repeats_the_design_and_reads_back(case, tmp_path):
     folder, _, sizes, loads, predictions = case
     out = tmp_path / "build"
-    dacsw.write(out, folder / "cdac.spice", folder / "tables", LIMITS)
+    dacsw.write(out, folder / "cdac.spice", folder / "tables", LIMITS, folder / "comparator.json")
     assert (out / "netlist" / "dacsw.spice").read_text() == dacsw.netlist(sizes)
     read_sizes, read_loads, read_predictions = dacsw.read(out / "dacsw" / "design.json")
     assert read_sizes == sizes and read_predictions == json.loads(json.dumps(predictions))
     assert read_loads.converting == pytest.approx(loads.converting, rel=1e-12)
     assert read_loads.tracking == pytest.approx(loads.tracking, rel=1e-12)
+    assert read_loads.comparator == pytest.approx(COMPARATOR_F, rel=1e-12)
 
 
 def test_damaged_design_fails(tmp_path):
@@ -312,7 +347,7 @@ def test_table_without_currents_fails(tmp_path):
 
 def test_missing_array_fails(tmp_path):
     with pytest.raises(dacsw.DacswError, match="split array: .*absent.spice: cannot be read"):
-        dacsw.array_loads(tmp_path / "absent.spice")
+        dacsw.array_loads(tmp_path / "absent.spice", COMPARATOR_F)
 
 
 def test_unknown_design_corner_fails(case):

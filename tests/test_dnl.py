@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,7 @@ from wetcap import cli, dnl, nodal, paper
 
 CU = 27e-15
 CPARASITIC = 6e-15
+COMPARATOR_F = 51e-15
 BINARY = np.array([2.0**k for k in range(8, -1, -1)])
 
 
@@ -21,6 +24,14 @@ def plain_array(path, cu=CU, cparasitic=CPARASITIC, cbridge=None, drop=None):
         lines += [f"c{side}bridge top_{side} lowtop_{side} {cbridge!r}", f"c{side}parasitic lowtop_{side} avss {cparasitic!r}"]
     lines += [".ends cdac", ""]
     path.write_text("\n".join(lines))
+    return path
+
+
+def comparator_record(path, farads=COMPARATOR_F, corner="tt"):
+    """A comparator record holding only its input capacitance at one corner."""
+    entry = {"gate_ff": farads * 1e15, "miller_ff": 0.0, "wiring_ff": 0.0, "input_ff": farads * 1e15,
+             "full_scale_miller_ff": 0.0, "full_scale_wiring_ff": 0.0, "full_scale_ff": farads * 1e15}
+    path.write_text(json.dumps({"input": {corner: entry}}))
     return path
 
 
@@ -105,6 +116,20 @@ def test_gain_and_full_scale(tmp_path, header):
     assert values["full_scale_v"] == pytest.approx(2 * 1.14 * values["gain"])
 
 
+def test_comparator_input_lowers_the_gain_and_leaves_the_dnl(tmp_path, header):
+    # charge of every bottom plate reaching the high top plate, over the capacitance there with the comparator on it
+    array = plain_array(tmp_path / "array.spice")
+    low = 15 * CU + CPARASITIC + CU
+    hand = (31 * CU + 15 * CU * CU / low) / (31 * CU + COMPARATOR_F + CU * (15 * CU + CPARASITIC) / low)
+    alone = dnl.figures(dnl.simulate(header, array, tmp_path / "alone"), 1.2)
+    loaded = dnl.figures(dnl.simulate(header, array, tmp_path / "loaded", COMPARATOR_F), 1.2)
+    assert loaded["gain"] == pytest.approx(hand, rel=1e-6)
+    assert loaded["gain"] < alone["gain"]
+    assert loaded["full_scale_v"] == pytest.approx(2 * 1.2 * hand, rel=1e-6)
+    assert loaded["dnl_max_lsb"] == pytest.approx(alone["dnl_max_lsb"], abs=1e-6)
+    assert loaded["inl_max_lsb"] == pytest.approx(alone["inl_max_lsb"], abs=1e-6)
+
+
 # failing runs
 
 def test_missing_netlist_fails(tmp_path, header):
@@ -138,19 +163,39 @@ def test_missing_or_broken_weight_fails(text, message):
 
 def test_bench_exits_non_zero(tmp_path, header, capsys):
     environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2"}
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+                   "WETCAP_COMPARATOR": str(comparator_record(tmp_path / "comparator.json"))}
     assert dnl.main(environment) == 1
     assert "no such file" in capsys.readouterr().err
     del environment["SIGNOFF_VDD"]
     assert dnl.main(environment) == 2
 
 
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the comparator design"),
+    ('{"sizes": {}}', "no input capacitance of the comparator"),
+    ('{"input": {"tt": {"gate_ff": 1, "full_scale_miller_ff": 0, "full_scale_wiring_ff": 0, "full_scale_ff": "x"}}}',
+     "garbled"),
+])
+def test_bench_fails_without_the_comparator_record(tmp_path, header, capsys, text, message):
+    record = tmp_path / "comparator.json"
+    if text is not None:
+        record.write_text(text)
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(plain_array(tmp_path / "array.spice")),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+                   "WETCAP_COMPARATOR": str(record)}
+    assert dnl.main(environment) == 1
+    assert message in capsys.readouterr().err
+
+
 def test_bench_prints_its_figures(tmp_path, header, capsys):
     environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(plain_array(tmp_path / "array.spice")),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2"}
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+                   "WETCAP_COMPARATOR": str(comparator_record(tmp_path / "comparator.json"))}
     assert dnl.main(environment) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dnl_max_lsb"]) == pytest.approx(paper.split_dnl(CU, CPARASITIC), rel=0.01)
+    assert float(printed["comparator_ff"]) == pytest.approx(COMPARATOR_F * 1e15, rel=1e-5)
 
 
 # carry codes and the own test of the bridge fault

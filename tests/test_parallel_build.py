@@ -42,6 +42,7 @@ def test_four_builds_at_once(tmp_path):
     assert Path("netlist", "cdac.spice") in first
     assert Path("netlist", "comparator.spice") in first
     assert Path("gds", "comparator.gds") in first
+    assert Path("comparator", "extracted.spice") in first
     assert Path("tables", "ss_cold_sg13_lv_pmos.npz") in first
     assert Path("tables", "ff_hot_sg13_lv_nmos_ron.npz") in first
     assert Path("extracted", "cdac.spice") in first

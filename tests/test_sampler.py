@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wetcap import kit, ron, sampler
+from wetcap import comparator, kit, nodal, ron, sampler
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build"
@@ -15,12 +15,12 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
 @pytest.fixture(scope="module")
 def design():
     needed = [BUILT / "tables" / "tt_sg13_lv_nmos_ron.npz", BUILT / "extracted" / "cdac.spice",
-              BUILT / "dacsw" / "design.json"]
+              BUILT / "dacsw" / "design.json", BUILT / "comparator" / "design.json"]
     missing = [str(path) for path in needed if not path.is_file()]
     if missing:
         pytest.fail(f"build first (make): {', '.join(missing)}")
     return sampler.design(BUILT / "extracted" / "cdac.spice", BUILT / "tables", ROOT / "signoff" / "sar10.limits.toml",
-                          BUILT / "dacsw" / "design.json")
+                          BUILT / "dacsw" / "design.json", BUILT / "comparator" / "design.json")
 
 
 # sizing
@@ -76,6 +76,27 @@ def test_ktc_from_the_corner_capacitance(design):
     assert arrays["ss_hot"].track > arrays["ff_cold"].track
 
 
+def test_top_plates_carry_the_comparator_from_its_record(design):
+    # the plates settle and hold against the comparator near a decision, and g takes it at the full-scale input
+    _, arrays, gains, _ = design
+    record = BUILT / "comparator" / "design.json"
+    for name in ("tt", "ss_cold"):
+        cap = {"tt": "typ", "ss_cold": "wcs"}[name]
+        bare = sampler.Array.read(BUILT / "extracted" / "cdac.spice", 0.0, cap=cap)
+        assert arrays[name].track - bare.track == pytest.approx(comparator.input_f(record, name), rel=1e-9)
+        alone = nodal.differential_weights(nodal.sides(BUILT / "extracted" / "cdac.spice", corner=cap, one_bridge=False)).sum()
+        assert gains[name] < alone
+        # the comparator adds to the capacitance that the sampled charge shares, so g falls in that proportion
+        full_scale = comparator.full_scale_f(record, name)
+        assert gains[name] == pytest.approx(alone * bare.track / (bare.track + full_scale), rel=2e-3)
+
+
+def test_missing_comparator_record_fails(tmp_path):
+    with pytest.raises(sampler.SamplerError, match="cannot read the comparator design"):
+        sampler.design(BUILT / "extracted" / "cdac.spice", BUILT / "tables", ROOT / "signoff" / "sar10.limits.toml",
+                       BUILT / "dacsw" / "design.json", tmp_path / "absent.json")
+
+
 # netlist
 
 def test_netlist_holds_kit_devices_only(design):
@@ -100,14 +121,14 @@ def test_boost_capacitor_as_drawn(design):
 
 def test_missing_array_fails(tmp_path):
     with pytest.raises(sampler.SamplerError):
-        sampler.Array.read(tmp_path / "cdac.spice")
+        sampler.Array.read(tmp_path / "cdac.spice", 50e-15)
 
 
 def test_array_without_a_bridge_fails(tmp_path):
     path = tmp_path / "cdac.spice"
     path.write_text(".subckt cdac top_p lowtop_p avss\nC1 top_p avss 10f\nC2 lowtop_p avss 10f\n.ends\n")
     with pytest.raises(sampler.SamplerError, match="between top_p and lowtop_p"):
-        sampler.Array.read(path)
+        sampler.Array.read(path, 50e-15)
 
 
 def test_missing_switch_banks_fail(tmp_path):

@@ -15,34 +15,34 @@ class BuildError(Exception):
 EXTRACT_CONFIG = """include = "signoff/sar10.limits.toml"
 
 [[cell]]
-name = "cdac"
-layout = "build/gds/cdac.gds"
-schematic = "build/netlist/cdac.spice"
+name = "{cell}"
+layout = "build/gds/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
 parasitics = "c"
 """
 
 
-def extract(layout, schematic, target, limits="signoff/sar10.limits.toml"):
-    """Extracts the array with signoff in a scratch root of its own, so that builds into other folders, even
+def extract(layout, schematic, target, limits="signoff/sar10.limits.toml", cell="cdac"):
+    """Extracts a cell with signoff in a scratch root of its own, so that builds into other folders, even
     side by side, each extract their own layout."""
     with tempfile.TemporaryDirectory(prefix="wetcap-extract-") as scratch:
         root = Path(scratch)
         for folder in ("signoff", "build/gds", "build/netlist"):
             (root / folder).mkdir(parents=True)
         shutil.copyfile(limits, root / "signoff" / "sar10.limits.toml")
-        (root / "signoff" / "extract.toml").write_text(EXTRACT_CONFIG)
-        shutil.copyfile(layout, root / "build" / "gds" / "cdac.gds")
-        shutil.copyfile(schematic, root / "build" / "netlist" / "cdac.spice")
+        (root / "signoff" / "extract.toml").write_text(EXTRACT_CONFIG.format(cell=cell))
+        shutil.copyfile(layout, root / "build" / "gds" / f"{cell}.gds")
+        shutil.copyfile(schematic, root / "build" / "netlist" / f"{cell}.spice")
         try:
-            result = subprocess.run(["signoff", "extract", "signoff/extract.toml", "cdac"], cwd=root,
+            result = subprocess.run(["signoff", "extract", "signoff/extract.toml", cell], cwd=root,
                                     capture_output=True, text=True, timeout=600)
         except FileNotFoundError:
-            raise BuildError("signoff is not on PATH; the switches are sized from the extracted array") from None
+            raise BuildError(f"signoff is not on PATH; the switches are sized from the extracted {cell}") from None
         except subprocess.TimeoutExpired:
-            raise BuildError("signoff extract cdac did not finish within 600 s") from None
-        extracted = root / "build" / "extracted" / "cdac.spice"
+            raise BuildError(f"signoff extract {cell} did not finish within 600 s") from None
+        extracted = root / "build" / "extracted" / f"{cell}.spice"
         if result.returncode != 0 or not extracted.is_file():
-            raise BuildError(f"signoff extract cdac failed: {(result.stdout + result.stderr).strip()[-400:]}")
+            raise BuildError(f"signoff extract {cell} failed: {(result.stdout + result.stderr).strip()[-400:]}")
         files.replace(target, lambda temporary: shutil.copyfile(extracted, temporary))
 
 
@@ -74,6 +74,15 @@ def steps(spec, out, workers=2):
         sizes, _ = comparator.read(out / "comparator" / "design.json")
         comparator_layout.build_file(sizes, out / "gds" / "comparator.gds")
 
+    # the comparator's input loads the array's top plates, so its wiring is extracted as drawn; the extraction stays
+    # beside the comparator's record, where no bench takes it in place of the schematic
+    def comparator_extraction():
+        extract(out / "gds" / "comparator.gds", out / "netlist" / "comparator.spice",
+                out / "comparator" / "extracted.spice", cell="comparator")
+
+    def comparator_input():
+        comparator.write_input(out)
+
     def cdac_netlist():
         files.write_text(out / "netlist" / "cdac.spice", netlist.cdac(spec))
 
@@ -87,6 +96,8 @@ def steps(spec, out, workers=2):
         ("gm/ID tables", gmid_tables),
         ("comparator", comparator_netlist),
         ("layout comparator", comparator_gds),
+        ("extract comparator", comparator_extraction),
+        ("comparator input", comparator_input),
         ("extract cdac", cdac_extraction),
         ("dacsw", dacsw_netlist),
         ("sampler", sampler_netlist),

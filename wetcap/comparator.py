@@ -25,9 +25,6 @@ COMPARE_SHARE = 0.3
 
 # preamplifier choices
 INPUT_CM_V = 0.6
-# input capacitance a side, read off the extraction at c647881, for the array's top plates until the top cell
-# joins the two
-INPUT_F = 20.2e-15
 IBIAS_UA = 5.0
 PREAMP_GM_ID = 18.0
 PREAMP_L_UM = 0.36
@@ -617,6 +614,149 @@ def extracted_prediction(sizes, netlist, corner_name, folder="build/tables", lim
     prediction["load_wiring_ff"] = load * 1e15
     prediction["node_wiring_ff"] = node * 1e15
     return prediction
+
+
+# the comparator's load on each top plate of the array, taken from the comparator as sized and as drawn
+
+# each input's own preamplifier output swings against it, the other side's output with it
+OUTPUTS = {"vip": ("pren", "prep"), "vin": ("prep", "pren")}
+INPUT_PARTS = {"input_ff": ("gate_ff", "miller_ff", "wiring_ff"),
+               "full_scale_ff": ("gate_ff", "full_scale_miller_ff", "full_scale_wiring_ff")}
+
+
+def input_pair(sizes, corner):
+    """Gate capacitance of one input device at the preamplifier's bias, its gate-drain overlap, the preamplifier's
+    gain, and how far each output moves once the whole tail current is steered to one side, from the tables of one
+    corner.
+
+    The gate capacitance is the tables' cgg with both overlaps, at the current density, length and drain voltage of
+    the noise and gain prediction; the tail is an AC ground for a differential input.
+    """
+    pre = preamp(sizes, corner)
+    density = pre["current"] / sizes.input_w_um
+    gate = corner.nmos.by_density("cgg_w", density, PREAMP_L_UM, pre["vds"]) * sizes.input_w_um
+    overlap = corner.nmos.by_density("cgdol", density, PREAMP_L_UM, pre["vds"]) / tables.WIDTH_UM * sizes.input_w_um
+    return {"gate": gate, "overlap": overlap, "gain": pre["gain"], "swing": pre["current"] * pre["resistance"]}
+
+
+def input_wiring(path, gain):
+    """Extracted wiring of an input for a differential signal, the mean of vip and vin, with the preamplifier's
+    outputs moving gain times the input.
+
+    The capacitance between the inputs counts twice, that to the preamplifier output that swings against the input
+    1 + gain times, that to the other output 1 - gain times, and every other net is an AC ground.
+    """
+    try:
+        capacitors = extracted.wiring(path)
+    except extracted.NetlistError as error:
+        raise ComparatorError(str(error)) from None
+    loads = []
+    for net, partner in (("vip", "vin"), ("vin", "vip")):
+        against, along = OUTPUTS[net]
+        factor = {partner: 2.0, against: 1 + gain, along: 1 - gain}
+        touching = [(b if a == net else a, value) for a, b, value in capacitors if net in (a, b) and a != b]
+        if not touching:
+            raise ComparatorError(f"{path}: input {net} has no wiring capacitance")
+        loads.append(sum(value * factor.get(far, 1.0) for far, value in touching))
+    return sum(loads) / 2
+
+
+def drawn_input_um(path, net):
+    """Gate width of the nmos on one input net of an extracted comparator, in um."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ComparatorError(f"{path}: cannot read the extracted comparator ({error.strerror})") from None
+    width = 0.0
+    for _, words, _ in extracted.statements(lines, path, error=ComparatorError):
+        if not words[0].lower().startswith("x") or len(words) < 6 or words[5] != NMOS or words[2] != net:
+            continue
+        given = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        found = re.fullmatch(rf"{NUMBER}u", given.get("w", ""))
+        if not found or not given.get("m", "1").isdigit():
+            raise ComparatorError(f"{path}: device {words[0]} on {net} has no width in um")
+        width += float(found.group(1)) * int(given.get("m", "1"))
+    return width
+
+
+def input_capacitance(sizes, corner, netlist):
+    """Capacitance that the comparator puts on each top plate of the array at one corner, in fF, with its parts.
+
+    The preamplifier is never reset (clk only resets the latch), so it amplifies while the top plates track and
+    while each decision is made. Near a decision the differential input is within its linear range and the drain of
+    each input device swings gain times the input the other way, so the gate-drain overlap is taken 1 + gain times:
+    once inside cgg and gain times more as the Miller part (input_ff). The switch banks and the sampler settle, and
+    the top plates hold and sample their noise, against this capacitance.
+
+    The full scale is set by the charge that the comparator takes at the full-scale input, where the preamplifier
+    has steered its whole tail current to one side: each drain then moves by the tail current times the load, not
+    gain times the input, so the overlap is multiplied by that swing over the input's half of the supply
+    (full_scale_ff). g and the full scale take this one. The intrinsic gate-drain capacitance of a device in
+    saturation is left out of both.
+    """
+    pair = input_pair(sizes, corner)
+    limited = min(pair["gain"], pair["swing"] / (corner.vdd / 2))
+    record = {"gate_ff": pair["gate"] * 1e15,
+              "miller_ff": pair["gain"] * pair["overlap"] * 1e15,
+              "wiring_ff": input_wiring(netlist, pair["gain"]) * 1e15,
+              "full_scale_miller_ff": limited * pair["overlap"] * 1e15,
+              "full_scale_wiring_ff": input_wiring(netlist, limited) * 1e15}
+    for total, parts in INPUT_PARTS.items():
+        record[total] = sum(record[part] for part in parts)
+    return {**record, "preamp_gain": pair["gain"], "full_scale_gain": limited}
+
+
+def write_input(out="build", netlist=None, folder=None, limits="signoff/sar10.limits.toml"):
+    """Adds the input capacitance at every corner to the comparator's record, from its sizes, the tables and the
+    extraction of its layout."""
+    out = Path(out)
+    path = out / "comparator" / "design.json"
+    netlist = Path(netlist) if netlist else out / "comparator" / "extracted.spice"
+    try:
+        record = json.loads(path.read_text())
+        sizes = Sizes(**record["sizes"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ComparatorError(f"{path}: cannot read the comparator design ({error})") from None
+    for net in OUTPUTS:
+        drawn = drawn_input_um(netlist, net)
+        if abs(drawn - sizes.input_w_um) > 1e-6:
+            raise ComparatorError(f"{netlist}: {drawn:g} um of gate on {net}, where the comparator is sized with "
+                                  f"{sizes.input_w_um:g} um; extract the comparator of this build")
+    law = rppd_law()
+    corners = {name: Corner(corner, folder or out / "tables", law) for name, corner in corner_table(limits).items()}
+    record["input"] = {name: input_capacitance(sizes, corner, netlist) for name, corner in corners.items()}
+    files.write_text(path, json.dumps(record, indent=1) + "\n")
+    return record["input"]
+
+
+def input_f(path, corner, total="input_ff"):
+    """The comparator's input capacitance on each top plate at one corner, in farads, from its record: input_ff
+    near a decision, full_scale_ff at the full-scale input."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ComparatorError(f"{path}: cannot read the comparator design ({error})") from None
+    found = record.get("input") if isinstance(record, dict) else None
+    if not isinstance(found, dict):
+        raise ComparatorError(f"{path}: no input capacitance of the comparator; the build writes it once the "
+                              "comparator is extracted")
+    if corner not in found:
+        raise ComparatorError(f"{path}: no input capacitance of the comparator at {corner}")
+    try:
+        entry = found[corner]
+        value = float(entry[total])
+        parts = sum(float(entry[part]) for part in INPUT_PARTS[total])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ComparatorError(f"{path}: input capacitance at {corner} garbled ({error!r})") from None
+    if not (math.isfinite(value) and value > 0 and math.isclose(value, parts, rel_tol=1e-9)):
+        raise ComparatorError(f"{path}: input capacitance at {corner} garbled ({total} = {value!r} fF against parts "
+                              f"summing to {parts!r} fF)")
+    return value * 1e-15
+
+
+def full_scale_f(path, corner):
+    """The comparator's input capacitance at the full-scale input, which g and the full scale take, in farads."""
+    return input_f(path, corner, "full_scale_ff")
 
 
 def read(path="build/comparator/design.json"):

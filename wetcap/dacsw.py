@@ -7,13 +7,14 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import brentq
 
-from . import extracted, files, network, nodal, ron, tables
-from .comparator import INPUT_F, Device, junction_ratio, snap, subcircuit
+from . import comparator, extracted, files, network, nodal, ron, tables
+from .comparator import Device, junction_ratio, snap, subcircuit
 
 NMOS, PMOS = tables.MODELS
 BRANCHES = nodal.BRANCH_COUNT
 SIDES = nodal.SIDES
 ARRAY = "build/extracted/cdac.spice"
+COMPARATOR = "build/comparator/design.json"
 PORTS = ("conv", *(f"hi{k}" for k in range(BRANCHES)), *(f"lo{k}" for k in range(BRANCHES)), "vcm",
          *(f"bot_{side}{k}" for side in SIDES for k in range(BRANCHES)), "avdd", "avss")
 
@@ -83,10 +84,12 @@ class Branch:
 
 
 class Loads(NamedTuple):
-    """Capacitance in farads of each bottom plate from the array, converting and tracking."""
+    """Capacitance in farads of each bottom plate from the array, converting and tracking, and the comparator's input
+    capacitance on the high-side top plate that the converting loads include."""
 
     converting: tuple
     tracking: tuple
+    comparator: float
 
 
 class Corner:
@@ -154,24 +157,33 @@ def corners(folder="build/tables", limits="signoff/sar10.limits.toml"):
 
 # loads from the extracted array
 
-def driven_f(half, branch):
-    """Capacitance that one bottom plate drives with the other bottom plates at rails and both top plates floating."""
+def driven_f(half, branch, comparator_f):
+    """Capacitance that one bottom plate drives with the other bottom plates at rails and both top plates floating,
+    the comparator's input capacitance on the high-side top plate."""
     matrix = network.nodal_matrix(half.capacitors, [half.bottoms[branch], half.low, half.high])
 
     # the comparator input hangs on the high-side top plate, the sampling switch is open
-    matrix[2, 2] += INPUT_F
+    matrix[2, 2] += comparator_f
     return float(matrix[0, 0] - matrix[0, 1:] @ np.linalg.solve(matrix[1:, 1:], matrix[1:, 0]))
 
 
-def array_loads(path=ARRAY):
-    """Worse side of each branch at tt."""
+def comparator_load(path=COMPARATOR, corner=DESIGN_CORNER):
+    """The comparator's input capacitance from its record, at the corner of the array's loads."""
+    try:
+        return comparator.input_f(path, corner)
+    except comparator.ComparatorError as error:
+        raise DacswError(str(error)) from None
+
+
+def array_loads(path, comparator_f):
+    """Worse side of each branch at tt, with the comparator's input capacitance at tt on the high-side top plate."""
     try:
         halves = nodal.sides(path, one_bridge=False)
     except (extracted.NetlistError, nodal.NodalError) as error:
         raise DacswError(f"split array: {error}") from None
-    converting = tuple(max(driven_f(half, k) for half in halves) for k in range(BRANCHES))
+    converting = tuple(max(driven_f(half, k, comparator_f) for half in halves) for k in range(BRANCHES))
     tracking = tuple(max(half.bottom_plates()[k].total for half in halves) for k in range(BRANCHES))
-    return Loads(converting, tracking)
+    return Loads(converting, tracking, comparator_f)
 
 
 # time constants of one branch at one corner
@@ -397,9 +409,9 @@ def netlist(sizes, source="wetcap"):
 
 # files
 
-def design(array=ARRAY, folder="build/tables", limits="signoff/sar10.limits.toml"):
+def design(array=ARRAY, folder="build/tables", limits="signoff/sar10.limits.toml", comparator_path=COMPARATOR):
     everywhere = corners(folder, limits)
-    loads = array_loads(array)
+    loads = array_loads(array, comparator_load(comparator_path))
     sizes = size(loads, everywhere)
     try:
         predictions = {name: predict(sizes, loads, corner) for name, corner in everywhere.items()}
@@ -408,14 +420,16 @@ def design(array=ARRAY, folder="build/tables", limits="signoff/sar10.limits.toml
     return sizes, loads, predictions
 
 
-def write(out="build", array=ARRAY, folder=None, limits="signoff/sar10.limits.toml"):
+def write(out="build", array=ARRAY, folder=None, limits="signoff/sar10.limits.toml", comparator_path=None):
     out = Path(out)
-    sizes, loads, predictions = design(array, folder or out / "tables", limits)
+    sizes, loads, predictions = design(array, folder or out / "tables", limits,
+                                       comparator_path or out / "comparator" / "design.json")
     files.write_text(out / "netlist" / "dacsw.spice", netlist(sizes))
     record = {
         "sizes": [asdict(branch) for branch in sizes],
         "load": {"converting_ff": [value * 1e15 for value in loads.converting],
-                 "tracking_ff": [value * 1e15 for value in loads.tracking]},
+                 "tracking_ff": [value * 1e15 for value in loads.tracking],
+                 "comparator_ff": loads.comparator * 1e15},
         "prediction": predictions,
     }
     files.write_text(out / "dacsw" / "design.json", json.dumps(record, indent=1) + "\n")
@@ -429,7 +443,8 @@ def read(path="build/dacsw/design.json"):
             Branch(**{key: Switch(**value) if isinstance(value, dict) else value for key, value in entry.items()})
             for entry in record["sizes"])
         loads = Loads(tuple(value * 1e-15 for value in record["load"]["converting_ff"]),
-                      tuple(value * 1e-15 for value in record["load"]["tracking_ff"]))
+                      tuple(value * 1e-15 for value in record["load"]["tracking_ff"]),
+                      float(record["load"]["comparator_ff"]) * 1e-15)
         return sizes, loads, record["prediction"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise DacswError(f"{path}: cannot read the switch-bank design ({error})") from None

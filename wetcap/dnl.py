@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import nodal, paper, spice
+from . import comparator, nodal, paper, spice
 
 SIDES = nodal.SIDES
 BRANCHES = range(nodal.BRANCH_COUNT)
@@ -30,8 +30,9 @@ def ports():
     return names + [f"lowtop_{side}" for side in SIDES] + ["avss"]
 
 
-def deck(header, netlist):
-    """ngspice deck that steps each bottom plate alone and reads both high-side top plates."""
+def deck(header, netlist, load=0.0):
+    """ngspice deck that steps each bottom plate alone and reads both high-side top plates, each loaded by the
+    comparator's input capacitance."""
     lines = [
         "* dnl bench: branch weights of the extracted split array",
         f".include {header}",
@@ -39,6 +40,8 @@ def deck(header, netlist):
         f"xdut {' '.join(ports())} cdac",
         "vavss avss 0 dc 0",
     ]
+    if load:
+        lines += [f"ccomparator_{side} top_{side} avss {load!r}" for side in SIDES]
     lines += [f"v{side}{branch} bot_{side}{branch} 0 dc 0 ac 0" for side in SIDES for branch in BRANCHES]
     lines += [f".option rshunt={RSHUNT}", ".control", "set noaskquit", "set numdgt=12"]
     for side in SIDES:
@@ -78,12 +81,13 @@ def read_weights(text):
     return weights
 
 
-def simulate(header, netlist, folder):
+def simulate(header, netlist, folder, load=0.0):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
     try:
-        output = spice.run(deck(Path(header).resolve(), Path(netlist).resolve()), folder, "dnl", timeout=NGSPICE_TIMEOUT)
+        output = spice.run(deck(Path(header).resolve(), Path(netlist).resolve(), load), folder, "dnl",
+                           timeout=NGSPICE_TIMEOUT)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     return read_weights(output)
@@ -132,11 +136,17 @@ def carries(netlist, folder, kit_models):
 
 
 def main(environ=os.environ):
-    def measure(found):
-        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"])
-        return figures(weights, found["SIGNOFF_VDD"])
+    design = environ.get("WETCAP_COMPARATOR", "build/comparator/design.json")
 
-    return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError))
+    # the gain and the full scale take the comparator's input at the full-scale input on the top plates; the weights'
+    # ratios, and so the DNL and INL, do not move
+    def measure(found):
+        load = comparator.full_scale_f(design, found["SIGNOFF_CORNER"])
+        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], load)
+        return {**figures(weights, found["SIGNOFF_VDD"]), "comparator_ff": load * 1e15}
+
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError, comparator.ComparatorError), names)
 
 
 if __name__ == "__main__":

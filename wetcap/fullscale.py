@@ -4,9 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import nodal, paper
+from . import comparator, nodal, paper
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "sar10.limits.toml"
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "sar10.limits.toml"
+COMPARATOR = ROOT / "build" / "comparator" / "design.json"
 
 
 def corner(name, limits=LIMITS):
@@ -21,19 +23,25 @@ def corner(name, limits=LIMITS):
     raise ValueError(f"{limits}: no corner named {name!r}")
 
 
-def gain(path, cap="typ"):
-    """g of the extracted array at a capacitance corner, the sum of its differential weights.
+def gain(path, cap="typ", *, load):
+    """g of the extracted array at a capacitance corner with load farads on each high-side top plate (the
+    comparator's input), the sum of its differential weights.
 
-    This is Ctotal / (Ctotal + Cparasitic,top) with the charge of the low-side wiring left out
+    This is Ctotal / (Ctotal + Cparasitic,top + Cin) with the charge of the low-side wiring left out
     of Ctotal, because no bottom plate drives it.
     """
-    return float(nodal.differential_weights(nodal.sides(path, corner=cap)).sum())
+    return float(nodal.differential_weights(nodal.sides(path, corner=cap), load=load).sum())
 
 
-def full_scale_pp(path, name, limits=LIMITS):
-    """Differential full scale 2 g (avdd - avss) at a corner, with avss at 0 V."""
+def full_scale_pp(path, name, limits=LIMITS, design=COMPARATOR):
+    """Differential full scale 2 g (avdd - avss) at a corner, with avss at 0 V and the comparator's input
+    capacitance at the full-scale input at that corner from its record."""
     conditions = corner(name, limits)
-    return paper.full_scale_pp(conditions["vdd"], 0.0, gain(path, conditions["cap"]))
+    try:
+        load = comparator.full_scale_f(design, name)
+    except comparator.ComparatorError as error:
+        raise ValueError(str(error)) from None
+    return paper.full_scale_pp(conditions["vdd"], 0.0, gain(path, conditions["cap"], load=load))
 
 
 def peak(full_scale, backoff_db):

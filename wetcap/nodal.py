@@ -108,18 +108,21 @@ class Side:
             for branch, bottom in enumerate(self.bottoms)
         ]
 
-    def weights(self, bridge=None):
-        """Step of the high top plate for a unit step of each bottom plate, branch 8 first."""
+    def weights(self, bridge=None, load=0.0):
+        """Step of the high top plate for a unit step of each bottom plate, branch 8 first, with load farads to
+        ground on the high top plate besides the array (the comparator's input)."""
         joined = _between(self.capacitors, self.low, self.high)
         if bridge is not None:
             if not bridge > 0:
                 raise NodalError(f"bridge must be positive, got {bridge!r}")
             joined += bridge - self.bridge
+        if not (np.isfinite(load) and load >= 0):
+            raise NodalError(f"load on the high top plate must be a finite capacitance, got {load!r}")
 
         # both top plates float, every other net is an AC ground
         matrix = np.array([
             [_touching(self.capacitors, self.low) - _between(self.capacitors, self.low, self.high) + joined, -joined],
-            [-joined, _touching(self.capacitors, self.high) - _between(self.capacitors, self.low, self.high) + joined],
+            [-joined, _touching(self.capacitors, self.high) - _between(self.capacitors, self.low, self.high) + joined + load],
         ])
         drive = np.array([
             [_between(self.capacitors, bottom, top) for bottom in reversed(self.bottoms)]
@@ -164,8 +167,8 @@ def sides(path, names=SIDES, corner="typ", one_bridge=True):
     return [Side(path, name, parsed, one_bridge) for name in names]
 
 
-def differential_weights(halves, bridge=None):
-    return np.mean([half.weights(bridge) for half in halves], axis=0)
+def differential_weights(halves, bridge=None, load=0.0):
+    return np.mean([half.weights(bridge, load) for half in halves], axis=0)
 
 
 def exact_bridge(halves):

@@ -62,15 +62,16 @@ class Sizes:
 
 @dataclass(frozen=True)
 class Array:
-    """Capacitance of one side's top plates, from the extracted array."""
+    """Capacitance of one side's top plates, from the extracted array and the comparator's input."""
     track: float
     hold: float
     lowtop: float
     bridge: float
 
     @classmethod
-    def read(cls, path, side="p", cap="typ"):
-        """The top plates of one side with the MIM at a capacitance corner; the wiring has none."""
+    def read(cls, path, comparator_f, side="p", cap="typ"):
+        """The top plates of one side with the MIM at a capacitance corner, the wiring having none, and the
+        comparator's input capacitance on the high-side top plate."""
         try:
             parsed = extracted.netlist(path, cap)
         except extracted.NetlistError as error:
@@ -84,7 +85,7 @@ class Array:
         bridge = sum(value for a, b, value in capacitors if {a, b} == {top, low})
         if not bridge:
             raise SamplerError(f"{path}: no capacitance between {top} and {low}")
-        track = touching(top) + comparator.INPUT_F
+        track = touching(top) + comparator_f
         lowtop = touching(low)
         hold = track - bridge + bridge * (lowtop - bridge) / lowtop
         return cls(track, hold, lowtop, bridge)
@@ -327,13 +328,27 @@ def vcm_taus(path, corner_set):
         raise SamplerError(f"{path}: no Ru Cu of the switch banks ({error})") from None
 
 
+def comparator_loads(path, names, total="input_ff"):
+    """The comparator's input capacitance at each corner from its record, near a decision (input_ff) or at the
+    full-scale input (full_scale_ff)."""
+    try:
+        return {name: comparator.input_f(path, name, total) for name in names}
+    except comparator.ComparatorError as error:
+        raise SamplerError(str(error)) from None
+
+
 def design(array_path="build/extracted/cdac.spice", folder="build/tables", limits="signoff/sar10.limits.toml",
-           switches="build/dacsw/design.json"):
+           switches="build/dacsw/design.json", comparator_path="build/comparator/design.json"):
     corner_set = corners(folder, limits)
     vcm_tau = vcm_taus(switches, corner_set)
-    arrays = {name: Array.read(array_path, cap=corner.cap) for name, corner in corner_set.items()}
+    # the plates settle and hold against the comparator as it is near a decision, and the full scale is set by the
+    # charge that it takes at the full-scale input
+    loads = comparator_loads(comparator_path, corner_set)
+    full_scale = comparator_loads(comparator_path, corner_set, "full_scale_ff")
+    arrays = {name: Array.read(array_path, loads[name], cap=corner.cap) for name, corner in corner_set.items()}
     try:
-        gains = {name: float(nodal.differential_weights(nodal.sides(array_path, corner=corner.cap, one_bridge=False)).sum())
+        gains = {name: float(nodal.differential_weights(nodal.sides(array_path, corner=corner.cap, one_bridge=False),
+                                                        load=full_scale[name]).sum())
                  for name, corner in corner_set.items()}
     except (extracted.NetlistError, ValueError) as error:
         raise SamplerError(f"{array_path}: {error}") from None
@@ -343,10 +358,12 @@ def design(array_path="build/extracted/cdac.spice", folder="build/tables", limit
     return sizes, arrays, gains, prediction
 
 
-def write(out="build", array_path=None, folder=None, limits="signoff/sar10.limits.toml", switches=None):
+def write(out="build", array_path=None, folder=None, limits="signoff/sar10.limits.toml", switches=None,
+          comparator_path=None):
     out = Path(out)
     sizes, arrays, gains, prediction = design(array_path or out / "extracted" / "cdac.spice", folder or out / "tables",
-                                              limits, switches or out / "dacsw" / "design.json")
+                                              limits, switches or out / "dacsw" / "design.json",
+                                              comparator_path or out / "comparator" / "design.json")
     files.write_text(out / "netlist" / "sampler.spice", netlist(sizes))
     record = {"sizes": dataclasses.asdict(sizes), "array": {name: dataclasses.asdict(array) for name, array in arrays.items()},
               "gain": gains, "prediction": prediction}
@@ -391,7 +408,7 @@ def extracted_prediction(netlist, array_netlist, corner_name, fit, root="."):
         ohms = [held.vcm_ohm(branch.vcm_n, branch.vcm_p) for branch in banks]
         loads = [held.junctions(branch, VCM_V) for branch in banks]
         _, matrix = network.capacitance(array_netlist, "p", entry["cap"])
-        top_load = comparator.INPUT_F + top
+        top_load = comparator_loads(root / "build" / "comparator" / "design.json", [corner_name])[corner_name] + top
         for side in ("rise", "fall"):
             found[f"net_{side}_ns"] = network.sampling_tau(matrix, found[f"{side}_ohm"], ohms, loads,
                                                            reset_ohm(sizes, corner), top_load, fit) * 1e9

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, so the build runs `signoff extract` on it. `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests.
+`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record). `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests.
 
 The machine must provide ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -27,7 +27,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | result |
 |---|---|
-| `wetcap build specs/sar10.toml` | gm/ID and on-resistance tables, the array's extraction, every netlist and layout, one line a step with its time |
+| `wetcap build specs/sar10.toml` | gm/ID and on-resistance tables, the extractions of the comparator and the array, every netlist and layout, one line a step with its time |
 | `wetcap tables --workers 2` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the five corners, in `build/tables/` |
 | `wetcap comparator` | comparator sizes from the tables and their predicted figures at every corner |
 | `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
