@@ -193,8 +193,8 @@ def test_build_command_prints_each_step(tmp_path, capsys, monkeypatch):
     # every step of the build, each replaced by a step that only records its name, so the printing is tested without
     # the sweeps and the sizing
     names = [name for name, _ in build.steps(SPEC, tmp_path)]
-    assert names == ["netlist cdac", "layout cdac", "gm/ID tables", "comparator", "layout comparator", "extract cdac",
-                     "dacsw", "sampler", "layout sampler"]
+    assert names == ["netlist cdac", "layout cdac", "gm/ID tables", "comparator", "layout comparator",
+                     "extract comparator", "comparator input", "extract cdac", "dacsw", "sampler", "layout sampler"]
     ran = []
     monkeypatch.setattr(build, "steps", lambda spec, out, workers: [(name, lambda name=name: ran.append(name))
                                                                     for name in names])

@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILDS = 4
 
 
-# the layouts alone, since the parallel runs guard the kit's PCell loader; the sizing steps read tables and run ngspice
-LAYOUTS = ("netlist cdac", "layout cdac", "layout comparator", "layout sampler")
-DESIGNS = ("comparator", "sampler")
+# the layouts and their extractions, which guard the kit's PCell loader and the scratch roots of signoff extract; the
+# sizing steps read tables and run ngspice, so their records are copied from the project's build
+LAYOUTS = ("netlist cdac", "layout cdac", "layout comparator", "layout sampler", "extract comparator", "extract cdac")
+DESIGNS = ("comparator/design.json", "sampler/design.json", "netlist/comparator.spice")
 
 
 def outputs(out):
@@ -21,15 +22,15 @@ def outputs(out):
 
 
 def test_four_builds_at_once(tmp_path):
-    missing = [name for name in DESIGNS if not (ROOT / "build" / name / "design.json").is_file()]
+    missing = [name for name in DESIGNS if not (ROOT / "build" / name).is_file()]
     if missing:
-        pytest.fail(f"build first (make): no design of {', '.join(missing)}")
+        pytest.fail(f"build first (make): no {', '.join(missing)}")
     folders = [tmp_path / f"build{index}" for index in range(BUILDS)]
     logs = [tmp_path / f"build{index}.log" for index in range(BUILDS)]
     for out in folders:
         for name in DESIGNS:
-            (out / name).mkdir(parents=True)
-            shutil.copyfile(ROOT / "build" / name / "design.json", out / name / "design.json")
+            (out / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(ROOT / "build" / name, out / name)
     command = [sys.executable, "-m", "wetcap.cli", "build", str(ROOT / "specs" / "sar10.toml"), "--only",
                ",".join(LAYOUTS), "--out"]
 
@@ -49,7 +50,8 @@ def test_four_builds_at_once(tmp_path):
     assert not failures, "\n".join(failures)
 
     first = outputs(folders[0])
-    for name in ("gds/cdac.gds", "netlist/cdac.spice", "gds/comparator.gds", "gds/sampler.gds"):
+    for name in ("gds/cdac.gds", "netlist/cdac.spice", "gds/comparator.gds", "gds/sampler.gds",
+                 "comparator/extracted.spice", "extracted/cdac.spice"):
         assert Path(name) in first
     for out in folders[1:]:
         other = outputs(out)

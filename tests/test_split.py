@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -180,8 +181,13 @@ def test_bench_reads_the_split_of_its_netlist(tmp_path, capsys):
     assert values["carry_dnl_lsb"] == pytest.approx(paper.carry_dnl(weights["p"], split), rel=1e-9)
     assert values["carry_dnl_lsb"] < -0.5
 
+    # the comparator's load scales every weight alike, so the carry DNL stays as without it
+    record = tmp_path / "comparator.json"
+    load = {"gate_ff": 30.0, "miller_ff": 0.0, "wiring_ff": 0.0, "input_ff": 30.0, "full_scale_miller_ff": 0.0,
+            "full_scale_wiring_ff": 0.0, "full_scale_ff": 30.0}
+    record.write_text(json.dumps({"input": {"tt": load}}))
     environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(path), "SIGNOFF_DIR": str(tmp_path / "bench"),
-                   "SIGNOFF_VDD": "1.2"}
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "WETCAP_COMPARATOR": str(record)}
     assert dnl.main(environment) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["carry_dnl_lsb"]) == pytest.approx(values["carry_dnl_lsb"], rel=1e-5)

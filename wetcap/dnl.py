@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extracted, nodal, paper, spice
+from . import comparator, extracted, nodal, paper, spice
 
 SIDES = nodal.SIDES
 BRANCHES = range(nodal.BRANCH_COUNT)
@@ -30,8 +30,9 @@ def ports(split=nodal.PRODUCT):
     return names + [f"lowtop_{side}" for side in SIDES] + ["avss"]
 
 
-def deck(header, netlist, split=nodal.PRODUCT):
-    """ngspice deck that steps each bottom plate alone and reads both high-side top plates."""
+def deck(header, netlist, split=nodal.PRODUCT, load=0.0):
+    """ngspice deck that steps each bottom plate alone and reads both high-side top plates, each loaded by the
+    comparator's input capacitance."""
     branches = range(split.branches)
     lines = [
         "* dnl bench: branch weights of the extracted split array",
@@ -40,6 +41,8 @@ def deck(header, netlist, split=nodal.PRODUCT):
         f"xdut {' '.join(ports(split))} cdac",
         "vavss avss 0 dc 0",
     ]
+    if load:
+        lines += [f"ccomparator_{side} top_{side} avss {load!r}" for side in SIDES]
     lines += [f"v{side}{branch} bot_{side}{branch} 0 dc 0 ac 0" for side in SIDES for branch in branches]
     lines += [f".option rshunt={RSHUNT}", ".control", "set noaskquit", "set numdgt=12"]
     for side in SIDES:
@@ -90,13 +93,13 @@ def netlist_split(netlist):
         raise BenchError(str(error)) from None
 
 
-def simulate(header, netlist, folder, split=None):
+def simulate(header, netlist, folder, split=None, load=0.0):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
     split = netlist_split(netlist) if split is None else split
     try:
-        text = deck(Path(header).resolve(), Path(netlist).resolve(), split)
+        text = deck(Path(header).resolve(), Path(netlist).resolve(), split, load)
         output = spice.run(text, folder, "dnl", timeout=NGSPICE_TIMEOUT)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
@@ -151,12 +154,18 @@ def carries(netlist, folder, kit_models, split=None):
 
 
 def main(environ=os.environ):
+    design = environ.get("WETCAP_COMPARATOR", "build/comparator/design.json")
+
+    # the gain and the full scale take the comparator's input at the full-scale input on the top plates; the weights'
+    # ratios, and so the DNL and INL, do not move
     def measure(found):
         split = netlist_split(found["SIGNOFF_NETLIST"])
-        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], split)
-        return figures(weights, found["SIGNOFF_VDD"], split)
+        load = comparator.full_scale_f(design, found["SIGNOFF_CORNER"])
+        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], split, load)
+        return {**figures(weights, found["SIGNOFF_VDD"], split), "comparator_ff": load * 1e15}
 
-    return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError))
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError, comparator.ComparatorError), names)
 
 
 if __name__ == "__main__":
