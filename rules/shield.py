@@ -21,6 +21,9 @@ SHIELDED = (METAL3, VIA3, METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1)
 LABEL_DATATYPE = 25
 GROUND = "avss"
 
+# Slt.c of the kit's layout rules: no metal wider than this without a slit
+SLIT_FREE_WIDTH = 30.0
+
 
 class ShieldError(Exception):
     pass
@@ -78,6 +81,19 @@ def uncovered(layout):
     return sorted(net.expanded_name() for net in plates), areas
 
 
+def unslit(layout):
+    """Return every area of TopMetal2 wider than Slt.c allows, in um, found as the kit's deck finds it: what is
+    left after shrinking by half the width, grown back."""
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(TOPMETAL2[1], 0)))
+    if metal.is_empty():
+        raise ShieldError("no TopMetal2 to measure for slits")
+    half = int(round(SLIT_FREE_WIDTH / 2 / layout.dbu))
+    wide = metal.sized(-half).sized(half)
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in wide.each_merged()),
+                  key=lambda area: (area.left, area.bottom))
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: shield.py GDS")
@@ -95,16 +111,23 @@ def main(argv):
 
     try:
         plates, areas = uncovered(layout)
+        wide = unslit(layout)
     except ShieldError as error:
         print(f"shield: {error}")
         return 1
 
     for net, layer, area in areas:
         print(f"shield: {layer} of {net} outside the grounded shield at ({area.left:.3f}, {area.bottom:.3f}; {area.right:.3f}, {area.top:.3f}) um")
+    for area in wide:
+        print(f"shield: TopMetal2 wider than {SLIT_FREE_WIDTH:g} um without a slit at ({area.left:.3f}, {area.bottom:.3f}; {area.right:.3f}, {area.top:.3f}) um")
     if areas:
         print(f"shield: {len(areas)} uncovered area{'' if len(areas) == 1 else 's'}")
+    if wide:
+        print(f"shield: {len(wide)} TopMetal2 area{'' if len(wide) == 1 else 's'} without a slit")
+    if areas or wide:
         return 1
     print(f"shield: {len(plates)} top-plate nets, all shapes under the grounded shield")
+    print(f"shield: no TopMetal2 wider than {SLIT_FREE_WIDTH:g} um without a slit")
     return 0
 
 

@@ -61,14 +61,15 @@ def area(layer, x1, y1, x2, y2):
 @pytest.fixture(scope="module")
 def cdac(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    build.run(spec.load(ROOT / "specs" / "sar10.toml"), out, echo=lambda line: None)
+    build.run(spec.load(ROOT / "specs" / "sar10.toml"), out, echo=lambda line: None, only=["layout cdac"])
     return out / "gds" / "cdac.gds"
 
 
 def test_shipped_array_passes(cdac):
     result = run(cdac)
     assert result.returncode == 0, result.stdout
-    assert result.stdout == "shield: 4 top-plate nets, all shapes under the grounded shield\n"
+    assert result.stdout == ("shield: 4 top-plate nets, all shapes under the grounded shield\n"
+                             "shield: no TopMetal2 wider than 30 um without a slit\n")
 
 
 def test_shipped_array_without_shield_ties_fails(cdac):
@@ -138,3 +139,53 @@ def test_two_top_cells_fail(tmp_path):
     layout.write(str(path))
     result = run(path)
     assert (result.returncode, result.stdout) == (2, f"shield: {path} has 2 top cells, expected one\n")
+
+
+def strip_sample(widths):
+    """Strips of TopMetal2, 50 um long and the given widths, 10 um apart."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cdac")
+    x = 0.0
+    for width in widths:
+        cell.shapes(layout.layer(*TOPMETAL2)).insert(box(x, 0, x + width, 50))
+        x += width + 10
+    return layout
+
+
+@pytest.mark.parametrize("width, found", [(30.0, 0), (30.0 + GRID, 1)])
+def test_unslit_width_at_limit(width, found):
+    areas = shield.unslit(strip_sample([width]))
+    assert len(areas) == found
+    if found:
+        assert areas[0] == box(0, 0, width, 50)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_unslit_areas(order):
+    widths = [31.0, 30.0, 45.0][::order]
+    areas = shield.unslit(strip_sample(widths))
+    starts = [0.0, widths[0] + 10, widths[0] + widths[1] + 20]
+    expected = [box(start, 0, start + width, 50) for start, width in zip(starts, widths) if width > 30.0]
+    assert areas == expected
+
+
+def test_unslit_without_topmetal2_fails():
+    layout = sample()
+    layout.clear_layer(layout.layer(*TOPMETAL2))
+    with pytest.raises(shield.ShieldError, match="no TopMetal2 to measure"):
+        shield.unslit(layout)
+
+
+def test_report_of_unslit_area(tmp_path):
+    # a shield tied and covering its plate, but 32 um wide in both directions
+    layout = sample()
+    layout.top_cell().shapes(layout.layer(*TOPMETAL2)).insert(box(-5, -5, 27, 27))
+    path = tmp_path / "cdac.gds"
+    layout.write(str(path))
+    result = run(path)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [
+        "shield: TopMetal2 wider than 30 um without a slit at (-5.000, -5.000; 27.000, 27.000) um",
+        "shield: 1 TopMetal2 area without a slit",
+    ]
