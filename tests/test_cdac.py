@@ -94,12 +94,8 @@ def extracted_nets(layout, top, conductors):
     return connectivity, regions
 
 
-def test_every_high_unit_sees_the_same_top_plate_metal(built):
-    # Magic couples a plate only to what lies in front of one of its edges, out to 8 um; every high
-    # unit must find the same top_p metal there, on TopMetal1 and MIM
-    layout = db.Layout()
-    layout.read(str(built / "gds" / "cdac.gds"))
-    top = layout.top_cell()
+def unequal_high_units(converter, layout, top):
+    """Columns of the high units whose view of the top_p metal differs from the first one's."""
     top.flatten(True)
     stack = [L.METAL5, L.TOPVIA1, L.TOPMETAL1]
     connectivity, regions = extracted_nets(layout, top, stack)
@@ -112,11 +108,11 @@ def test_every_high_unit_sees_the_same_top_plate_metal(built):
 
     plates = db.Region(top.begin_shapes_rec(layout.layer(*L.METAL5)))
     high = array.ROWS.index("high")
-    units = [slot for slot in array.slots(SPEC) if slot.row == high and slot.role == "unit"]
+    units = [slot for slot in array.slots(converter) if slot.row == high and slot.role == "unit"]
     boxes = [polygon.bbox() for polygon in mim.each()]
     bottoms = sorted({b.bottom for b in boxes}, reverse=True)
     assert len(bottoms) == len(array.ROWS)
-    row = sorted((b for b in boxes if b.bottom == bottoms[high]), key=lambda b: b.left)[:SPEC.row_units]
+    row = sorted((b for b in boxes if b.bottom == bottoms[high]), key=lambda b: b.left)[:converter.row_units]
     halo = cdac.um(cdac.HALO)
     views = []
     for slot in units:
@@ -126,9 +122,31 @@ def test_every_high_unit_sees_the_same_top_plate_metal(built):
         view = [((region & cross) - db.Region(plate)).moved(-plate.left, -plate.bottom) for region in (high_plate, high_mim)]
         views.append((slot.column, view))
     first = views[0][1]
-    for column, view in views:
-        for a, b in zip(first, view):
-            assert (a ^ b).is_empty(), column
+    return [column for column, view in views if any(not (a ^ b).is_empty() for a, b in zip(first, view))]
+
+
+def test_every_high_unit_sees_the_same_top_plate_metal(built):
+    # Magic couples a plate only to what lies in front of one of its edges, out to 8 um; every high
+    # unit must find the same top_p metal there, on TopMetal1 and MIM
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "cdac.gds"))
+    assert unequal_high_units(SPEC, layout, layout.top_cell()) == []
+
+
+# the smallest units, whose second neighbour would fall inside the halo, the largest, and the array sizes
+@pytest.mark.parametrize("name, changes", [
+    ("sar10", {"unit_cap_ff": 10.0}),
+    ("sar10", {"unit_cap_ff": 22.0}),
+    ("sar10", {"unit_cap_ff": 500.0}),
+    ("sar10", {"unit_cap_ff": 10.0, "low_bits": 2, "high_bits": 7, "row_units": 129}),
+    ("cdac_100ff", {}),
+    ("cdac_12um", {}),
+    ("cdac_3p6", {}),
+])
+def test_every_high_unit_sees_the_same_top_plate_metal_at_every_size(name, changes):
+    converter = spec.Spec(**{**spec.load(ROOT / "specs" / f"{name}.toml").__dict__, **changes})
+    layout, top = cdac.build(converter)
+    assert unequal_high_units(converter, layout, top) == []
 
 
 def test_builds_repeat(built, tmp_path):

@@ -15,39 +15,40 @@ class BuildError(Exception):
 EXTRACT_CONFIG = """include = "signoff/sar10.limits.toml"
 
 [[cell]]
-name = "cdac"
-layout = "build/gds/cdac.gds"
-schematic = "build/netlist/cdac.spice"
+name = "{cell}"
+layout = "build/gds/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
 parasitics = "c"
 """
 
 
-def extract(layout, schematic, target, limits="signoff/sar10.limits.toml"):
-    """Extracts the array with signoff in a scratch root of its own, so that builds into other folders, even
+def extract(layout, schematic, target, limits="signoff/sar10.limits.toml", cell="cdac"):
+    """Extracts an array with signoff in a scratch root of its own, so that builds into other folders, even
     side by side, each extract their own layout."""
     with tempfile.TemporaryDirectory(prefix="wetcap-extract-") as scratch:
         root = Path(scratch)
         for folder in ("signoff", "build/gds", "build/netlist"):
             (root / folder).mkdir(parents=True)
         shutil.copyfile(limits, root / "signoff" / "sar10.limits.toml")
-        (root / "signoff" / "extract.toml").write_text(EXTRACT_CONFIG)
-        shutil.copyfile(layout, root / "build" / "gds" / "cdac.gds")
-        shutil.copyfile(schematic, root / "build" / "netlist" / "cdac.spice")
+        (root / "signoff" / "extract.toml").write_text(EXTRACT_CONFIG.format(cell=cell))
+        shutil.copyfile(layout, root / "build" / "gds" / f"{cell}.gds")
+        shutil.copyfile(schematic, root / "build" / "netlist" / f"{cell}.spice")
         try:
-            result = subprocess.run(["signoff", "extract", "signoff/extract.toml", "cdac"], cwd=root,
+            result = subprocess.run(["signoff", "extract", "signoff/extract.toml", cell], cwd=root,
                                     capture_output=True, text=True, timeout=600)
         except FileNotFoundError:
             raise BuildError("signoff is not on PATH; the switches are sized from the extracted array") from None
         except subprocess.TimeoutExpired:
-            raise BuildError("signoff extract cdac did not finish within 600 s") from None
-        extracted = root / "build" / "extracted" / "cdac.spice"
+            raise BuildError(f"signoff extract {cell} did not finish within 600 s") from None
+        extracted = root / "build" / "extracted" / f"{cell}.spice"
         if result.returncode != 0 or not extracted.is_file():
-            raise BuildError(f"signoff extract cdac failed: {(result.stdout + result.stderr).strip()[-400:]}")
+            raise BuildError(f"signoff extract {cell} failed: {(result.stdout + result.stderr).strip()[-400:]}")
         files.replace(target, lambda temporary: shutil.copyfile(extracted, temporary))
 
 
 def steps(spec, out, workers=2):
     out = Path(out)
+    cell = spec.cell
 
     def gmid_tables():
         tables.sweep(workers=workers, out=out / "tables")
@@ -55,10 +56,11 @@ def steps(spec, out, workers=2):
 
     # the switches are sized from the array as drawn, so its extraction comes before them
     def cdac_extraction():
-        extract(out / "gds" / "cdac.gds", out / "netlist" / "cdac.spice", out / "extracted" / "cdac.spice")
+        extract(out / "gds" / f"{cell}.gds", out / "netlist" / f"{cell}.spice", out / "extracted" / f"{cell}.spice",
+                cell=cell)
 
     def dacsw_netlist():
-        dacsw.write(out, array=out / "extracted" / "cdac.spice")
+        dacsw.write(out, array=out / "extracted" / f"{cell}.spice")
 
     def sampler_netlist():
         sampler.write(out, switches=out / "dacsw" / "design.json")
@@ -75,23 +77,29 @@ def steps(spec, out, workers=2):
         comparator_layout.build_file(sizes, out / "gds" / "comparator.gds")
 
     def cdac_netlist():
-        files.write_text(out / "netlist" / "cdac.spice", netlist.cdac(spec))
+        files.write_text(out / "netlist" / f"{cell}.spice", netlist.cdac(spec))
 
     def cdac_layout():
         layout, _ = cdac.build(spec)
-        files.replace(out / "gds" / "cdac.gds", lambda path: cdac.write(layout, path))
+        files.replace(out / "gds" / f"{cell}.gds", lambda path: cdac.write(layout, path))
 
+    # the array's steps are named by its cell, so that `wetcap array` runs them alone for any array specification
     return [
-        ("netlist cdac", cdac_netlist),
-        ("layout cdac", cdac_layout),
+        (f"netlist {cell}", cdac_netlist),
+        (f"layout {cell}", cdac_layout),
         ("gm/ID tables", gmid_tables),
         ("comparator", comparator_netlist),
         ("layout comparator", comparator_gds),
-        ("extract cdac", cdac_extraction),
+        (f"extract {cell}", cdac_extraction),
         ("dacsw", dacsw_netlist),
         ("sampler", sampler_netlist),
         ("layout sampler", sampler_gds),
     ]
+
+
+def array_steps(spec):
+    """Names of the steps that draw, netlist and extract the array alone, leaving every other output untouched."""
+    return [f"netlist {spec.cell}", f"layout {spec.cell}", f"extract {spec.cell}"]
 
 
 def run(spec, out="build", echo=print, workers=2, only=None):

@@ -19,6 +19,11 @@ def main(argv=None):
     make.add_argument("--out", default="build", help="output folder (default build)")
     make.add_argument("--workers", type=int, default=2, help="ngspice runs at once for the gm/ID tables (default 2)")
     make.add_argument("--only", help="the named steps alone, separated by commas (e.g. 'netlist cdac,layout cdac')")
+    drawn = commands.add_parser("array", help="netlist, layout and extraction of one array specification alone, into "
+                                              "OUT/netlist/CELL.spice, OUT/gds/CELL.gds and OUT/extracted/CELL.spice")
+    drawn.add_argument("spec", help="array specification, e.g. specs/cdac_100ff.toml")
+    drawn.add_argument("--out", default="build", help="output folder (default build)")
+    drawn.add_argument("--no-extract", action="store_true", help="netlist and layout only")
     sweep = commands.add_parser("tables", help="sweep the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner")
     sweep.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
     sweep.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
@@ -42,6 +47,7 @@ def main(argv=None):
 
     handlers = {
         "build": lambda: _build(arguments.spec, arguments.out, arguments.workers, arguments.only),
+        "array": lambda: _array(arguments.spec, arguments.out, not arguments.no_extract),
         "tables": lambda: _tables(arguments.out, arguments.workers),
         "comparator": lambda: _comparator(arguments.tables),
         "parasitic": lambda: _parasitic(arguments.netlist, arguments.net),
@@ -61,6 +67,13 @@ def _build(path, out, workers, only=None):
     converter = spec.load(path)
     print(f"{'spec':<16} {converter.name} from {path}")
     build.run(converter, out, workers=workers, only=only.split(",") if only else None)
+
+
+def _array(path, out, extract=True):
+    converter = spec.load(path)
+    print(f"{'spec':<16} {converter.cell} from {path}")
+    chosen = build.array_steps(converter)
+    build.run(converter, out, only=chosen if extract else chosen[:2])
 
 
 def _tables(out, workers):

@@ -9,9 +9,9 @@ def cdac(spec):
     sizes = array.sizes(spec)
     unit = _value(sizes["unit_um"])
     lines = [
-        f"* cdac: split capacitor array, Cu {sizes['unit_ff']:.2f} fF, Cbridge {sizes['bridge_ff']:.2f} fF",
+        f"* {spec.cell}: split capacitor array, Cu {sizes['unit_ff']:.2f} fF, Cbridge {sizes['bridge_ff']:.2f} fF",
         f"* written by wetcap from {spec.path}",
-        f".subckt cdac {' '.join(array.ports(spec))}",
+        f".subckt {spec.cell} {' '.join(array.ports(spec))}",
     ]
     for side in array.SIDES:
         count = {}
@@ -29,5 +29,5 @@ def cdac(spec):
                 lines.append(f"C{side}flank_{place} top_{side} top_{side} cap_cmim w={unit} l={unit}")
             else:
                 lines.append(f"C{side}dummy_{place} avss avss cap_cmim w={unit} l={unit}")
-    lines += [".ends cdac", ""]
+    lines += [f".ends {spec.cell}", ""]
     return "\n".join(lines)
