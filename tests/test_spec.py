@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from wetcap import array, bridge, cli, spec
+from wetcap import array, bridge, cli, kit, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "sar10.toml"
@@ -39,6 +39,19 @@ def test_array_specs_load(name):
     converter = spec.load(ROOT / "specs" / f"{name}.toml")
     assert converter.cell == name
     assert converter.row_units == 2**converter.high_bits + 1
+
+
+@pytest.mark.parametrize("case", [
+    {"replace": "unit_cap_ff = 27.0", "with": "unit_cap_ff = 500.0"},
+    {"replace": "unit_cap_ff = 27.0", "with": "unit_cap_ff = 10.0"},
+    {"replace": "low_bits = 4\nhigh_bits = 5\n# 31 high units between a flank and the bridge\nrow_units = 33",
+     "with": "low_bits = 2\nhigh_bits = 7"},
+    {"replace": "unit_cap_ff = 27.0\nlow_bits = 4\nhigh_bits = 5\n# 31 high units between a flank and the bridge\nrow_units = 33",
+     "with": "unit_cap_ff = 204.83\nlow_bits = 2\nhigh_bits = 7"},
+])
+def test_ends_that_draw_load(tmp_path, case):
+    converter = spec.load(edited(tmp_path, case))
+    assert array.mim_area_um2(converter) <= kit.MIM_AREA_PER_CHIP_UM2
 
 
 def test_bridge_takes_parasitic_over_fifteen(tmp_path):

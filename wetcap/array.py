@@ -92,6 +92,13 @@ def sizes(spec):
     }
 
 
+def mim_area_um2(spec):
+    """MIM area of both halves, every site of the rows and the two bridges."""
+    drawn = sizes(spec)
+    sites = len(SIDES) * len(ROWS) * spec.row_units
+    return sites * drawn["unit_um"] ** 2 + len(SIDES) * drawn["bridge_w_um"] * drawn["bridge_l_um"]
+
+
 def ports(spec):
     names = ["top_p", "top_n"]
     count = spec.low_bits + spec.high_bits

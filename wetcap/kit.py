@@ -7,6 +7,10 @@ import tempfile
 from pathlib import Path
 
 
+# MIM.gR of the kit's layout rules, section 6.11
+MIM_AREA_PER_CHIP_UM2 = 174800.0
+
+
 class KitError(Exception):
     pass
 

@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import array, kit
+
 KITS = ("ihp-sg13g2",)
 
 
@@ -25,7 +27,8 @@ SCHEMA = {
     "array": {
         "cell": (str, None, None),
         "unit_cap_ff": (float, 10.0, 500.0),
-        "low_bits": (int, 2, 6),
+        # the low units share the row that the high bits set, so at 10 bits the low side stops at 4 bits
+        "low_bits": (int, 2, 4),
         "high_bits": (int, 2, 8),
         "row_units": (int, 8, 200),
         "bridge_parasitic_ff": (float, 0.0, 100.0),
@@ -140,4 +143,8 @@ def load(path):
     spec = Spec(path=path, **values)
     if not spec.kit_root.is_dir():
         raise SpecError(f"{path}: converter.kit: {spec.kit} is not installed under {spec.kit_root.parent}")
+    area = array.mim_area_um2(spec)
+    if area > kit.MIM_AREA_PER_CHIP_UM2:
+        raise SpecError(f"{path}: array.unit_cap_ff: the array holds {area:.0f} um2 of MIM, more than the kit's "
+                        f"{kit.MIM_AREA_PER_CHIP_UM2:.0f} um2 a chip (MIM.gR)")
     return spec

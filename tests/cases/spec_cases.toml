@@ -69,3 +69,13 @@ error = "array.row_units"
 replace = "[array]"
 with = "[array]\ncell = \"Cdac-1\""
 error = "array.cell"
+
+[low_bits_above]
+replace = "low_bits = 4\nhigh_bits = 5"
+with = "low_bits = 5\nhigh_bits = 4"
+error = "array.low_bits"
+
+[mim_area_above]
+replace = "unit_cap_ff = 27.0\nlow_bits = 4\nhigh_bits = 5\n# 31 high units between a flank and the bridge\nrow_units = 33"
+with = "unit_cap_ff = 204.84\nlow_bits = 2\nhigh_bits = 7"
+error = "array.unit_cap_ff"
