@@ -1,4 +1,6 @@
 SPEC := specs/sar10.toml
+# array sizes signed off as cells of their own beside the product
+ARRAYS := specs/cdac_100ff.toml specs/cdac_12um.toml specs/cdac_3p6.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 WORKERS ?= 2
@@ -13,10 +15,13 @@ $(VENV)/installed: pyproject.toml
 # run as a module from the project's root, so that a copy of the project builds from its own sources
 build: $(VENV)/installed
 	$(PYTHON) -m wetcap.cli build $(SPEC) --workers $(WORKERS)
+	for spec in $(ARRAYS); do $(PYTHON) -m wetcap.cli array $$spec || exit 1; done
 
 # every drawn cell gets the latch-up measurement
 rules: build
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
+	for spec in $(ARRAYS); do $(PYTHON) rules/shield.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
+	for spec in $(ARRAYS); do $(PYTHON) rules/latchup.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
 	$(PYTHON) rules/latchup.py build/gds/cdac.gds
 	$(PYTHON) rules/latchup.py build/gds/comparator.gds
 	$(PYTHON) rules/latchup.py build/gds/sampler.gds
