@@ -54,6 +54,12 @@ def test_ends_that_draw_load(tmp_path, case):
     assert array.mim_area_um2(converter) <= kit.MIM_AREA_PER_CHIP_UM2
 
 
+@pytest.mark.parametrize("name", ["cdac_units", "cdac_half2", "cdac_bridges"])
+def test_cell_names_near_a_sub_cell_load(tmp_path, name):
+    path = edited(tmp_path, {"replace": "[array]", "with": f"[array]\ncell = \"{name}\""})
+    assert spec.load(path).cell == name
+
+
 def test_bridge_takes_parasitic_over_fifteen(tmp_path):
     path = tmp_path / "sar10.toml"
     path.write_text(SPEC.read_text())

@@ -44,6 +44,8 @@ OPTIONAL = {
     ("array", "row_units"): lambda values: 2**values["high_bits"] + 1,
 }
 CELL_NAME = re.compile(r"cdac[a-z0-9_]*")
+# the array draws its sub-cells as CELL_half, CELL_unit and CELL_bridge
+SUB_CELLS = ("_half", "_unit", "_bridge")
 
 
 @dataclass(frozen=True)
@@ -137,6 +139,9 @@ def load(path):
     if not CELL_NAME.fullmatch(values["cell"]):
         raise SpecError(f"{path}: array.cell: {values['cell']!r} is not a cell name of cdac followed by lower-case "
                         f"letters, digits or underscores")
+    if values["cell"].endswith(SUB_CELLS):
+        raise SpecError(f"{path}: array.cell: {values['cell']!r} could clash with a sub-cell of another array, "
+                        f"whose names end in {', '.join(SUB_CELLS)}")
     if not 0 < values["vcm_v"] < values["supply_v"]:
         raise SpecError(f"{path}: converter.vcm_v: must lie between 0 and supply_v")
 

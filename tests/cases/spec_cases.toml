@@ -79,3 +79,8 @@ error = "array.low_bits"
 replace = "unit_cap_ff = 27.0\nlow_bits = 4\nhigh_bits = 5\n# 31 high units between a flank and the bridge\nrow_units = 33"
 with = "unit_cap_ff = 204.84\nlow_bits = 2\nhigh_bits = 7"
 error = "array.unit_cap_ff"
+
+[cell_name_of_a_sub_cell]
+replace = "[array]"
+with = "[array]\ncell = \"cdac_unit\""
+error = "array.cell"
