@@ -37,7 +37,7 @@ def extract(layout, schematic, target, limits="signoff/sar10.limits.toml", cell=
             result = subprocess.run(["signoff", "extract", "signoff/extract.toml", cell], cwd=root,
                                     capture_output=True, text=True, timeout=600)
         except FileNotFoundError:
-            raise BuildError(f"signoff is not on PATH; the switches are sized from the extracted {cell}") from None
+            raise BuildError(f"signoff is not on PATH, and the build extracts {cell} with it") from None
         except subprocess.TimeoutExpired:
             raise BuildError(f"signoff extract {cell} did not finish within 600 s") from None
         extracted = root / "build" / "extracted" / f"{cell}.spice"
@@ -48,6 +48,7 @@ def extract(layout, schematic, target, limits="signoff/sar10.limits.toml", cell=
 
 def steps(spec, out, workers=2):
     out = Path(out)
+    cell = spec.cell
 
     def gmid_tables():
         tables.sweep(workers=workers, out=out / "tables")
@@ -55,10 +56,11 @@ def steps(spec, out, workers=2):
 
     # the switches are sized from the array as drawn, so its extraction comes before them
     def cdac_extraction():
-        extract(out / "gds" / "cdac.gds", out / "netlist" / "cdac.spice", out / "extracted" / "cdac.spice")
+        extract(out / "gds" / f"{cell}.gds", out / "netlist" / f"{cell}.spice", out / "extracted" / f"{cell}.spice",
+                cell=cell)
 
     def dacsw_netlist():
-        dacsw.write(out, array=out / "extracted" / "cdac.spice")
+        dacsw.write(out, array=out / "extracted" / f"{cell}.spice")
 
     def sampler_netlist():
         sampler.write(out, switches=out / "dacsw" / "design.json")
@@ -84,25 +86,31 @@ def steps(spec, out, workers=2):
         comparator.write_input(out)
 
     def cdac_netlist():
-        files.write_text(out / "netlist" / "cdac.spice", netlist.cdac(spec))
+        files.write_text(out / "netlist" / f"{cell}.spice", netlist.cdac(spec))
 
     def cdac_layout():
         layout, _ = cdac.build(spec)
-        files.replace(out / "gds" / "cdac.gds", lambda path: cdac.write(layout, path))
+        files.replace(out / "gds" / f"{cell}.gds", lambda path: cdac.write(layout, path))
 
+    # the array's steps are named by its cell, so that `wetcap array` runs them alone for any array specification
     return [
-        ("netlist cdac", cdac_netlist),
-        ("layout cdac", cdac_layout),
+        (f"netlist {cell}", cdac_netlist),
+        (f"layout {cell}", cdac_layout),
         ("gm/ID tables", gmid_tables),
         ("comparator", comparator_netlist),
         ("layout comparator", comparator_gds),
         ("extract comparator", comparator_extraction),
         ("comparator input", comparator_input),
-        ("extract cdac", cdac_extraction),
+        (f"extract {cell}", cdac_extraction),
         ("dacsw", dacsw_netlist),
         ("sampler", sampler_netlist),
         ("layout sampler", sampler_gds),
     ]
+
+
+def array_steps(spec):
+    """Names of the steps that draw, netlist and extract the array alone, leaving every other output untouched."""
+    return [f"netlist {spec.cell}", f"layout {spec.cell}", f"extract {spec.cell}"]
 
 
 def run(spec, out="build", echo=print, workers=2, only=None):
