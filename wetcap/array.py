@@ -73,7 +73,7 @@ def array_row(kind):
 
 
 def bridge_ff(spec):
-    return paper.binary_bridge(spec.unit_cap_ff, spec.bridge_parasitic_ff)
+    return paper.binary_bridge(spec.unit_cap_ff, spec.bridge_parasitic_ff, paper.Split.of(spec))
 
 
 def sizes(spec):

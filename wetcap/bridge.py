@@ -35,9 +35,9 @@ def correct(spec, extract, extractions=EXTRACTIONS):
     """Low-side parasitic for Eq. (9), from at most `extractions` extractions at tt.
 
     Each extraction gives the exact bridge of the drawn array, and the parasitic is taken in the
-    sense of Eq. (9), 15 (Cbridge - Cu). The loop stops once the drawn bridge moves by less than
-    one grid step, and never looks at the residual gain error of the other corners, which the
-    wiring leaves whatever the bridge. Without that, the value after the last extraction is
+    sense of Eq. (9), (2^low_bits - 1) (Cbridge - Cu), which is 15 (Cbridge - Cu) at 4 + 5. The loop
+    stops once the drawn bridge moves by less than one grid step, and never looks at the residual
+    gain error of the other corners, which the wiring leaves whatever the bridge. Without that, the value after the last extraction is
     returned, unextracted, with settled False.
     """
     steps = []
@@ -45,7 +45,7 @@ def correct(spec, extract, extractions=EXTRACTIONS):
     for _ in range(extractions):
         exact_ff = extract(current)
         steps.append(Step(current.bridge_parasitic_ff, array.sizes(current)["bridge_ff"], exact_ff))
-        following = with_parasitic(spec, paper.LOW_UNITS * (exact_ff - spec.unit_cap_ff))
+        following = with_parasitic(spec, spec.low_units * (exact_ff - spec.unit_cap_ff))
         if abs(array.sizes(following)["bridge_ff"] - array.sizes(current)["bridge_ff"]) < grid_step_ff(current):
             return current, steps, True
         current = following
