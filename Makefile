@@ -41,8 +41,19 @@ carries: build
 second-method: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests/test_comparator.py -k hand_calculation
 
+# the files whose benches run longest go to two more pytest runs beside the main one; their output follows its own
+PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
+TESTS_1 := tests/test_comparator.py tests/test_hold.py
+TESTS_2 := tests/test_selfclk.py tests/test_dacsw.py
+
 test: $(VENV)/installed
-	$(PYTHON) -m pytest -q
+	@mkdir -p build
+	@$(PYTEST) $(TESTS_1) > build/test-1.txt 2>&1 & first=$$!; \
+	$(PYTEST) $(TESTS_2) > build/test-2.txt 2>&1 & second=$$!; \
+	$(PYTEST) $(addprefix --ignore=,$(TESTS_1) $(TESTS_2)); rest=$$?; \
+	wait $$first; first=$$?; wait $$second; second=$$?; \
+	cat build/test-1.txt build/test-2.txt; \
+	[ $$rest -eq 0 ] && [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
 signoff: build
 	signoff run signoff/sar10.toml

@@ -29,8 +29,10 @@ def corner(name, folder=BUILT):
 
 @pytest.fixture(scope="module")
 def design():
-    tables_present(BUILT, selfclk.corner_table(LIMITS))
-    return selfclk.design(BUILT, LIMITS)
+    record = ROOT / "build" / "selfclk" / "design.json"
+    if not record.is_file():
+        pytest.fail(f"build first (make): no {record}")
+    return selfclk.read(record)
 
 
 # finding R1, each crossing from its own tables

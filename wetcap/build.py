@@ -4,7 +4,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import comparator, dacsw, files, netlist, ron, sampler, tables
+from . import comparator, dacsw, files, netlist, ron, sampler, selfclk, tables
 from .layout import cdac, comparator as comparator_layout, sampler as sampler_layout
 
 
@@ -85,6 +85,9 @@ def steps(spec, out, workers=2):
     def comparator_input():
         comparator.write_input(out)
 
+    def selfclk_netlist():
+        selfclk.write(out)
+
     def cdac_netlist():
         files.write_text(out / "netlist" / f"{cell}.spice", netlist.cdac(spec))
 
@@ -105,6 +108,7 @@ def steps(spec, out, workers=2):
         ("dacsw", dacsw_netlist),
         ("sampler", sampler_netlist),
         ("layout sampler", sampler_gds),
+        ("selfclk", selfclk_netlist),
     ]
 
 
