@@ -18,7 +18,7 @@ build: $(VENV)/installed
 	for spec in $(ARRAYS); do $(PYTHON) -m wetcap.cli array $$spec || exit 1; done
 
 # every drawn cell gets the latch-up measurement
-rules: build
+rules: $(VENV)/installed
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
 	for spec in $(ARRAYS); do $(PYTHON) rules/shield.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
 	for spec in $(ARRAYS); do $(PYTHON) rules/latchup.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
@@ -33,7 +33,7 @@ array: $(VENV)/installed
 shield: array
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
 
-carries: build
+carries: $(VENV)/installed
 	signoff extract signoff/sar10.toml cdac
 	$(PYTHON) -m wetcap.cli carries build/extracted/cdac.spice
 

@@ -305,6 +305,72 @@ switch.
        ss_hot (Flow figures, commit b8efd62).
      - none
 
+Third reading, after the switches
+---------------------------------
+
+Building and reading what had landed at commit 6093a17, as a new user would, found the cases below. H2 comes with P5 and H4 with P3 of the review of the changed plan. The severities are those of the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 22 20 14 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - State
+     - Pending row
+   * - H1
+     - high
+     - A specification whose ``row_units`` is larger than 2^high_bits + 1 (rows of 35, 37 and 67 at 4 + 5) built a ``cdac`` that failed DRC (MIM.e, TM1.b and M5.b at both row ends) and LVS (five top plates a side on avss). The reader accepted the value and the generator drew it wrong.
+     - The row follows from the split. A specification gives exactly 2^high_bits + 1 or leaves the key out, and any other value is refused with a one-line error, exit 2 and nothing written.
+     - ``test_row_follows_from_the_split``, the case ``row_two_longer`` in ``test_bad_spec_names_file_and_key`` and ``test_build_stops_before_writing`` (``tests/test_spec.py``), and the array cells of other sizes in sign-off
+     - closed by those tests and by cdac, cdac_100ff, cdac_12um and cdac_3p6 clean in drc, lvs and pex (Flow figures, section Array sizes, commit eff36e7)
+     - none
+   * - H2
+     - high (with P5)
+     - With the derived row a 100 fF unit failed Slt.c.TM2 (TopMetal2 wider than 30 um without a slit) twice, because the shield had slits only in the gap of the low row. A slit is wider than the gap between neighbouring top plates, so one over a unit uncovers its top plate (P5).
+     - The generator widens row gaps into slit lanes clear of every top-plate shape, one gap at a time until no band of shield is taller than 30 um, and stops a lane short of any top-plate wiring that crosses it. ``rules/shield.py`` also measures the widest unslit TopMetal2.
+     - ``test_unslit_width_at_limit`` and ``test_two_unslit_areas`` (``tests/test_shield.py``), ``test_shield_slit_at_large_units``, ``test_lanes_keep_the_shield_within_the_slit_rule`` and ``test_shield_check_passes`` (``tests/test_arrays.py``), and cdac_100ff and cdac_12um in sign-off on every landing
+     - closed by those tests, the two cells clean in sign-off and the ends of the unit range (10 and 500 fF) clean in a scratch run (Flow figures, section Array sizes)
+     - none
+   * - H3
+     - medium
+     - ``wetcap weights`` on a 3 + 6 array stopped with "branch 3 has no cap_cmim between bot_p3 and lowtop_p", because the nodal solve took the split of the 10-bit product. The 12-bit variant would fail the same way.
+     - The split is read from the netlist (the bottom-plate ports and which of them reach lowtop_p) and checked against the specification where one is given. A netlist that fits no split fails with a one-line error.
+     - ``tests/test_split.py``, with the exact-bridge DNL of the built 3 + 6 cell below 0.01 LSB
+     - closed. The exact-bridge DNL of cdac_3p6 is +0.001 LSB, as at 4 + 5 (``wetcap weights``, commit a442ce6).
+     - none
+   * - H4
+     - medium (with P3)
+     - The voltage check held every pair of terminals to 1.5 V and failed five nmos a side of the bootstrapped sampler, gate to bulk or drain to bulk, at every corner. No row judged it.
+     - VGS, VGD and VDS of every lv MOS at most 1.5 V. A gate-to-bulk voltage above 1.5 V is accepted at a moment where VGS and VGD both hold and the gate is on the inverting side of the bulk. Drain and source to bulk are held to the 12 V junction breakdown of the SG13G2 Process Specification, sections 2.1 and 2.2. The row device_voltage judges the settle bench's cells at every corner.
+     - ``tests/test_voltages.py`` (a case just past 1.5 V in each pair, gate to bulk at 2.2 V with VGS and VGD within and with VGD just past, the junction, unequal pairs in both orders), and the row device_voltage at every corner
+     - open. The row is judged at every corner and fails with ratios of 1.36 to 1.46 (commit bb1f10a), because the sampler's VGD reaches 1.70 to 1.90 V while its top plate follows a full-scale input step. The check found what the old one hid behind gate to bulk.
+     - ``sar10:spec:device_voltage``
+   * - H5
+     - medium
+     - ``decks.cell_path`` took an extracted netlist whenever one existed, even one older than the schematic, so a test or a timed conversion outside sign-off could simulate a cell that no longer exists.
+     - The extraction is taken only when it is newer than both the schematic and the layout, and every bench run outside sign-off names the netlist of each cell with the reason.
+     - ``tests/test_decks.py``, with extractions older than either source in both orders, one of the same age, and one without a layout
+     - closed by those tests (commit bf39fd3)
+     - none
+   * - H6a
+     - medium
+     - The comparator's input pair drawn without its guard ring, the ring then enclosing only the latch rows, passed DRC, LVS, extraction and every test.
+     - The layout tests take the p+ tap ring from the drawn layers and require one closed ring whose hole holds every device of both matched pairs.
+     - ``test_matched_pairs_lie_inside_one_closed_ring`` and its edge cases (``tests/test_comparator_layout.py``), the patch ``tests/faults/comparator_ring_dropped.patch`` applied to a copy by ``test_planted_fault_fails_its_layout_test``, and the fault comparator_ring_dropped
+     - closed. The patched copy fails the ring test and no other (commit 91d181d), and the fault is caught in sign-off.
+     - none
+   * - H6b
+     - medium
+     - The right halves of the input pair drawn unflipped, so that the two sides no longer mirror each other in orientation, passed every check, because the centroid test checked positions only.
+     - Each finger of a matched pair, mirrored about the pair's axis with its contact nets reversed, must find a partner within one grid step, with the nets traced from the drawn shapes.
+     - ``test_matched_pairs_are_mirror_images`` and its limit cases (``tests/test_comparator_layout.py``), the patch ``tests/faults/comparator_pair_unflipped.patch`` and the fault comparator_pair_unflipped
+     - closed. The patched copy fails the mirror test and no other (commit 91d181d), and the fault is caught in sign-off.
+     - none
+
 Random draw of faults
 ---------------------
 

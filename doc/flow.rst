@@ -1,7 +1,7 @@
 Flow figures
 ============
 
-The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains the split capacitor array ``cdac``, the comparator (see Comparator), and the sampler and the switch banks (see Switches). This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
+The converter is built from ``specs/sar10.toml`` by ``wetcap build`` and judged by ``signoff run signoff/sar10.toml``. So far the build contains the split capacitor array ``cdac`` with three arrays of other sizes, the comparator (see Comparator), the sampler and the switch banks (see Switches), and the schematic of the self-clock (see Self-clock). This page records its floor plan, the figures of its extraction and sign-off, and the run times. Each figure names the command and the commit that produced it.
 
 Split array
 -----------
@@ -36,6 +36,53 @@ The Metal3 buses run above the array (low branches) and below it (high branches)
      - low-side top plates, for their reset switches in the sampler, TopMetal1 at the inner edge where the lowtop route ends
    * - avss
      - dummies, ground strips, bus screens and shield, Metal5
+
+Array sizes
+-----------
+
+The row of an array follows from its split. It holds 2^high_bits - 1 high units and two flanks, so a specification gives exactly that ``row_units`` or leaves the key out, and ``wetcap.spec`` refuses any other value with a one-line error (a row of 35 at 4 + 5 once drew a cdac that failed MIM.e, TM1.b, M5.b and LVS). ``low_bits`` is 2 to 4, because a low row of 31 or 63 units does not fit the row of a 5- or 4-bit high side, and an array whose MIM area exceeds the kit's 174,800 um2 a chip (MIM.gR) is refused. The array cell takes the name in ``array.cell``, ``cdac`` by default, with its sub-cells named after it.
+
+Above about 85 fF one slit lane in the gap below the low row no longer keeps the TopMetal2 shield within the 30 um of Slt.c.TM2. The generator then widens further row gaps into slit lanes, one gap at a time, until no band of shield is taller than 30 um. A lane between a row and a dummy row sits in a gap of 3.8 um and one below the bottom row in a gap of 7.2 um. Each lane stops 2 um short of any top-plate shape that crosses it and 1 um short of any TopVia2, so every top-plate shape stays under the shield. ``rules/shield.py`` measures the widest unslit TopMetal2 as the kit's deck does (shrunk by 15 um and grown back) besides the cover of every top-plate shape. Below about 22.4 fF the column gaps widen (1.85 um at 10 fF) so that the second neighbour of a high unit stays outside the 8 um halo, and at plates of 10 um or more every gap and margin is at least 1.7 um (M5.f).
+
+Three array specifications besides the product are built by ``make`` (``wetcap array SPEC``) and signed off as cells of their own in ``signoff/sar10.toml``, so that DRC, LVS and extraction of the generator's range run on every landing.
+
+.. list-table:: Array cells in sign-off (``signoff run signoff/sar10.toml --only drc,lvs,pex`` at commit eff36e7, all clean)
+   :header-rows: 1
+
+   * - cell
+     - specification
+     - split and unit
+     - size
+     - area
+     - slit lanes
+   * - cdac
+     - ``specs/sar10.toml``
+     - 4 + 5, 27 fF
+     - 470.80 um x 49.75 um
+     - 23,422 um2
+     - 1
+   * - cdac_100ff
+     - ``specs/cdac_100ff.toml``
+     - 4 + 5, 99.96 fF
+     - 736.37 um x 71.95 um
+     - 52,982 um2
+     - 2
+   * - cdac_12um
+     - ``specs/cdac_12um.toml``
+     - 4 + 5, 217.92 fF (12 um square)
+     - 1033.53 um x 98.20 um
+     - 101,493 um2
+     - 4
+   * - cdac_3p6
+     - ``specs/cdac_3p6.toml``
+     - 3 + 6, 27 fF
+     - 894.96 um x 49.75 um
+     - 44,524 um2
+     - 1
+
+The ends of the reader's ranges were each built once in a scratch configuration of its own (MIM.gR counts every cell of a run together) and taken through ``signoff run --only drc,lvs,pex`` and the shield check at commit eff36e7. Every end that the reader accepts passed: 10 fF and 500 fF at 4 + 5, 10 fF and 27 fF at 2 + 7, and the largest units that fit MIM.gR, 204.83 fF at 2 + 7 and 404.70 fF at 3 + 6. A further 37 sizes, from 10 to 500 fF at 4 + 5 with the bridge parasitic at 0 and at 100 fF and some points at 3 + 6 and 2 + 7, passed the same. The splits 5 + 4 and 6 + 3 and the units past MIM.gR are refused, with cases just past each end in ``tests/cases/spec_cases.toml``.
+
+The three array specifications keep the product's ``bridge_parasitic_ff`` of 18.64 fF, so their bridges are not corrected for their own wiring, and no DNL run was made of them. ``wetcap weights build/extracted/cdac_3p6.spice`` reads the split from the netlist and gives the 3 + 6 array an exact-bridge DNL of +0.001 LSB (commit a442ce6), and ``tests/test_split.py`` holds it below 0.01 LSB.
 
 Figures
 -------

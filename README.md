@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record). `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests.
+`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record). `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests, with the four files whose benches take longest in two pytest runs beside the main one.
 
 The machine must provide ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -27,7 +27,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | result |
 |---|---|
-| `wetcap build specs/sar10.toml` | gm/ID and on-resistance tables, the extractions of the comparator and the array, every netlist and layout, one line a step with its time |
+| `wetcap build specs/sar10.toml` | gm/ID and on-resistance tables, the extractions of the comparator and the array, every netlist and layout, the self-clock's sizes and netlist, one line a step with its time |
+| `wetcap array specs/cdac_100ff.toml` | the netlist, layout and extraction of an array specification alone, under its cell name (`make` builds the three in `specs/`) |
 | `wetcap tables --workers 2` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the five corners, in `build/tables/` |
 | `wetcap comparator` | comparator sizes from the tables and their predicted figures at every corner |
 | `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
@@ -39,7 +40,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make array`, `make shield` | the split array alone, and the shield check on it |
 | `python -m wetcap.timing tt` | one conversion at transistor level with the SAR sequence from the bench, at several maximum steps, timed |
 | `python -m wetcap.voltages NETLIST RAWFILE [--top xsampler]` | VGS, VGD, VDS, gate to bulk and junctions of every kit device (or of one instance) against the kit's stated maxima |
-| `make rules` | the project's shield check on the split array (`rules/shield.py`) and the LU.b measurement on every drawn cell (`rules/latchup.py`) |
+| `make rules` | the project's shield check on every array (`rules/shield.py`) and the LU.b measurement on every drawn cell (`rules/latchup.py`), on the build as it is |
+| `python -m wetcap.crossings` | the osc bench at the crossings of the self-clock's transistors and passives, outside CI |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
 
