@@ -4,7 +4,7 @@ from pathlib import Path
 from . import spice, tables
 from .kit import KitError, model_dir
 
-CELLS = ("sampler", "cdac", "comparator", "dacsw")
+CELLS = ("sampler", "cdac", "comparator", "dacsw", "selfclk")
 
 
 class DeckError(Exception):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, network, sampler, voltages
+from . import comparator, decks, network, sampler, selfclk, voltages
+from .kit import KitError
 
 # the part of a settling tail that is fitted, as fractions of the step still to go
 SAMPLE_FIT = (1e-2, 1e-4)
@@ -183,7 +184,75 @@ def ktc(folder, corner, root="."):
     return {"noise_pred_uv": predicted, "noise_pred_err_pct": error_pct(printed["noise_uv"], predicted)}
 
 
-BENCHES = {"settle": settle, "ktc": ktc}
+OSC_PRINTED = ("f_corner_mhz", "f_ripple_mhz", "f_1v14_mhz", "f_1v20_mhz", "f_1v26_mhz", "drop_steady",
+               "drop_ramp_1us", "drop_ramp_1ms", "ramp_middle_1us", "ramp_middle_1ms", "supply_corner")
+
+
+def osc_printed(folder):
+    """The osc deck's printout in a run folder."""
+    try:
+        log = (Path(folder) / "run.log").read_text()
+    except OSError as error:
+        raise PostError(f"{folder}/run.log: {error.strerror}") from None
+    printed = decks.printed(log)
+    missing = [name for name in OSC_PRINTED if name not in printed]
+    if missing:
+        raise PostError(f"{folder}/run.log: no {', '.join(missing)}")
+    return printed
+
+
+def osc_figures(printed, predicted_mhz, resistor_ohm):
+    """Supply change, prediction error, ripple change, bias current and start-up of the self-clock."""
+    frequencies = [printed[name] for name in ("f_1v14_mhz", "f_1v20_mhz", "f_1v26_mhz")]
+    if min(frequencies + [printed["f_corner_mhz"], printed["f_ripple_mhz"]]) <= 0:
+        raise PostError("a frequency of the osc bench is not positive")
+    steady = printed["drop_steady"]
+    if steady <= 0:
+        raise PostError(f"no drop across the bias resistor in the first run ({steady:g} V)")
+
+    # a ramp that did not take place would show the start-up of a step twice
+    for name in ("ramp_middle_1us", "ramp_middle_1ms"):
+        if abs(printed[name] / printed["supply_corner"] - 0.5) > 0.05:
+            raise PostError(f"dvdd was {printed[name]:g} V halfway up the ramp of {name[12:]}, not half the supply")
+    return {
+        "f_pred_mhz": predicted_mhz,
+        "fchange_pct": (max(frequencies) - min(frequencies)) / printed["f_1v20_mhz"] * 100,
+        "fpred_err_pct": error_pct(printed["f_corner_mhz"], predicted_mhz),
+        "fchange_ripple_pct": abs(printed["f_ripple_mhz"] - printed["f_corner_mhz"]) / printed["f_corner_mhz"] * 100,
+        "bias_ua": steady / resistor_ohm * 1e6,
+        "startup_err_pct": max(abs(printed[name] - steady) / steady * 100 for name in ("drop_ramp_1us", "drop_ramp_1ms")),
+    }
+
+
+def bias_resistor_ohm(sizes, entry):
+    try:
+        return selfclk.BIAS_RES_UNITS * comparator.rppd_ohm(selfclk.RES_W_UM, sizes.resistor_um, entry["res"],
+                                                            entry["temp"], comparator.rppd_law())
+    except (comparator.ComparatorError, KitError) as error:
+        raise PostError(str(error)) from None
+
+
+def osc(folder, corner, root="."):
+    """Figures of the osc deck against the prediction at the corner's own supply."""
+    printed = osc_printed(folder)
+    try:
+        sizes, prediction = selfclk.read(Path(root) / "build" / "selfclk" / "design.json")
+        entry = selfclk.corner_table(Path(root) / "signoff" / "sar10.limits.toml")[corner]
+    except selfclk.SelfclkError as error:
+        raise PostError(str(error)) from None
+    except KeyError:
+        raise PostError(f"no corner named {corner}") from None
+    if corner not in prediction:
+        raise PostError(f"no prediction of the self-clock at {corner}")
+    supply = printed["supply_corner"]
+    key = f"{supply:g}"
+    if key not in prediction[corner]:
+        raise PostError(f"no prediction of the self-clock at {corner} and {supply:g} V")
+    figures = osc_figures(printed, prediction[corner][key]["frequency_mhz"], bias_resistor_ohm(sizes, entry))
+    return {**figures, "bias_pred_ua": prediction[corner][key]["bias_ua"]}
+
+
+BENCHES = {"settle": settle, "ktc": ktc, "osc": osc}
 
 
 def main(argv=None):
