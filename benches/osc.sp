@@ -1,12 +1,13 @@
 osc bench: free-running self-clock at the corner's supply, with ripple on dvdd, at 1.14, 1.2 and 1.26 V, and after slow supply ramps
 * en rises 400 ns after dvdd has reached its level, and each frequency is taken over ten periods from the
 * fifth rising edge of clk, where clk crosses half of dvdd. The bias takes up to 200 ns (ss_hot) to start
-* after a supply step and its decoupling longer to settle. A clock enabled 20 ns after the step ran up to
-* 20 % fast at first, so en waits until the bias has settled, as it has in operation. The ripple run adds
-* a 100 mV peak-to-peak square wave at 50 MHz to the corner's supply, standing for the logic that switches
-* beside the oscillator. Its period is 1 s in the other runs, so that its edges set no breakpoints. The
-* last three runs keep en low and read the drop across the bias resistor 1 us after dvdd has come up from
-* 0 V in 1 ns, 1 us and 1 ms, which shows that the bias starts at a slow ramp as well as at a step.
+* after a supply step and its decoupling longer to settle. A clock enabled 20 ns after the step ran fast at
+* first (9.1 ns against 11.6 ns at ss_cold), so en waits until the bias has settled, as it has in
+* operation. The ripple run adds a 100 mV peak-to-peak square wave at 50 MHz to the corner's supply,
+* standing for the logic that switches beside the oscillator. Its period is 1 s in the other runs, so that
+* its edges set no breakpoints. The last three runs keep en low and read the drop across the bias resistor
+* 1 us after dvdd has come up from 0 V in 1 ns, 1 us and 1 ms, which shows that the bias starts at a slow
+* ramp as well as at a step.
 .param supply={vdd} ripple=0 ramp=1n period=1 enable=1
 
 vramp dvdd ripple pwl(0 0 {ramp} {supply})

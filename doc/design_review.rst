@@ -17,8 +17,9 @@ parts built so far are the project skeleton, the paper model (``wetcap.paper``
 and its tests), the specification reader, and the split array ``cdac`` through
 DRC, LVS, extraction, its dnl bench at every corner and on 40 samples, and its
 two faults, the gm/ID tables with the comparator, its layout and its cmp
-bench, and the sampler (laid out) and the switch banks (schematic) with the
-settle, ktc and hold benches and one timed conversion. R8 and the surviving
+bench, the sampler (laid out) and the switch banks (schematic) with the
+settle, ktc and hold benches and one timed conversion, three arrays of other
+sizes, and the self-clock (schematic) with its osc bench. R8 and the surviving
 fault of the random draw are closed by tests and runs of commit 426587f, R9
 and C2 by tests and runs of commit c647881, R2, R7 and A1 by the runs of
 commits c7b7e67 and b8efd62. R3 has its full-scale tests but not yet the adc
@@ -56,7 +57,12 @@ The severities are those given by the review.
      - osc and conv benches at all five corners, and a test that the
        ss_cold and ff_hot predictions come from those corners' tables
      - Step 5, the oscillator and its bias (conv bench in step 6)
-     - open, no test or run yet
+     - open. The osc bench runs at all five corners on the schematic,
+       with fpred_err_pct at most 2.97 % (Self-clock, commit ce7cb96), and
+       ``test_each_corner_is_predicted_from_its_own_tables`` in
+       ``tests/test_selfclk.py`` shows that the ss_cold and ff_hot
+       predictions come from those corners' tables. The conv bench does not
+       exist yet.
      - ``wetcap:study:design_review``
    * - R2
      - high

@@ -1,0 +1,162 @@
+Self-clock
+==========
+
+The self-clock ``selfclk`` times the ten decisions of a conversion. It follows Fig. 11 of the split-capacitor 65 nm paper: a supply-independent bias feeds mirrored charge and discharge currents into a timing capacitor, and a comparator with hysteresis turns the capacitor voltage into the clock. It runs from the logic supply dvdd, which the register switches beside it, so its frequency must hold while that supply moves. ``wetcap build`` sizes it from the gm/ID and on-resistance tables and writes ``build/netlist/selfclk.spice`` and its record ``build/selfclk/design.json``. It has no layout yet, so the osc bench holds its rows on the schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - en
+     - in
+     - high runs the clock, low holds the timing capacitor at the hold level and clk low
+   * - clk
+     - out
+     - the clock, whose rising edge strobes the comparator
+   * - dvdd, dvss
+     - supply
+     - logic supply, 1.2 V
+
+Circuit
+-------
+
+The bias is a pmos beta multiplier. Four pmos units in a well of their own run with two rppd units of 0.5 um by 21.14 um in their sources, against one diode-connected unit, and an nmos mirror closes the loop. Its current follows 1 / (mu Cox (W/L) R^2), which rises when hot on this kit. The start-up is a stack of four long pmos that pulls the nmos gate up until a small copy of the bias current turns it off. Both bias gates carry 10 um cap_cmim decoupling.
+
+The two thresholds hang from a resistor string fed by the bias, below a replica of the comparator's input device. Both thresholds therefore follow dvdd as the comparator's input does, and the hysteresis (the drop across four rppd units) follows the bias current and not the supply. Two pmos units charge and two nmos units discharge the 9.54 um cap_cmim timing capacitor (138 fF at typical). Each current is steered by a switch between the capacitor and a dump diode, so that its mirror never switches off. The comparator is a pmos pair in a well tied to its tail, whose second stage copies the mirror diode against a current source, so that it turns where the pair balances at any supply. Two NOR gates steer the currents and select the threshold, and two inverters buffer clk. While en is low the capacitor is held at the hold tap of the string, so the first edge after en rises comes at a known delay.
+
+Sizing and prediction
+---------------------
+
+The resistor unit is set for 5 uA at tt and 1.2 V. The timing capacitor is set at ss_cold and 1.14 V, where the beta multiplier carries least, for a period of 11.4 ns, which puts ten phases in 114 ns against the 150 ns of tconv. The model predicts the period as the two ramps (C dV / I each, with the currents and thresholds from the tables at each corner's own temperature and supply) plus the delay of the comparator and the gates at each turn. It is never scaled from tt (finding R1): ``tests/test_selfclk.py`` weakens the pmos tables of ss_cold and ff_hot alone and shows that the prediction there moves and that of tt does not. A hand calculation of the period at tt from an operating point (the thresholds and the mirror currents) agrees with the model within 10 % in the same file. The sizing requires the period at ff_hot to stay above 5 ns, so that half a phase covers a comparison and the other half the capture, the driver and the settling of a branch.
+
+.. list-table:: Sizes (``wetcap build``, commit ce7cb96)
+   :header-rows: 1
+
+   * - part
+     - size
+   * - bias resistor
+     - 2 rppd units of 0.5 um by 21.14 um
+   * - timing capacitor
+     - cap_cmim 9.54 um square, 138 fF at typical
+   * - bias and mirror units
+     - pmos 5 um by 1 um, nmos 2 um by 1 um
+   * - beta ratio
+     - 4
+   * - threshold string
+     - rppd units of the bias resistor's size, 4 for the margin, 4 for the hysteresis and 1 for the hold tap
+   * - comparator pair
+     - pmos 2 um by 0.13 um
+   * - logic
+     - minimum length, 0.3 um to 2 um wide
+
+Figures
+-------
+
+The osc bench (``benches/osc.sp`` with ``python -m wetcap.post osc``) runs the clock at the corner's supply, with a 100 mV square wave at 50 MHz added to dvdd, and at 1.14, 1.2 and 1.26 V. It enables the clock 400 ns after a supply step, because the bias needs up to 200 ns to start after a step (ss_hot) and a clock enabled 20 ns after the step ran fast for its first hundred nanoseconds (periods from 9.1 ns up to the 11.6 ns of the settled bias at ss_cold). In operation the bias runs continuously and only the clock is stopped between conversions. The bench then brings dvdd up in 1 ns, 1 us and 1 ms with en low and reads the drop across the bias resistor 1 us after each ramp.
+
+.. list-table:: Frequency in MHz, predicted and simulated (``signoff sim signoff/sar10.toml osc --corner NAME --schematic`` at commit ce7cb96)
+   :header-rows: 1
+
+   * - corner
+     - 1.14 V predicted
+     - 1.14 V simulated
+     - 1.2 V predicted
+     - 1.2 V simulated
+     - 1.26 V predicted
+     - 1.26 V simulated
+   * - tt
+     - 113.50
+     - 110.90
+     - 114.21
+     - 111.10
+     - 114.56
+     - 111.73
+   * - ss_hot
+     - 107.14
+     - 105.26
+     - 104.85
+     - 102.97
+     - 102.62
+     - 101.22
+   * - ff_cold
+     - 129.70
+     - 125.93
+     - 130.56
+     - 127.39
+     - 131.37
+     - 127.46
+   * - ss_cold
+     - 87.71
+     - 86.23
+     - 88.48
+     - 85.53
+     - 89.37
+     - 86.58
+   * - ff_hot
+     - 151.66
+     - 150.38
+     - 148.74
+     - 147.82
+     - 148.18
+     - 145.38
+
+.. list-table:: Rows and figures at each corner (same runs)
+   :header-rows: 1
+
+   * - corner
+     - fchange_pct (max 10)
+     - fpred_err_pct (max 10)
+     - fchange_ripple_pct (max 10)
+     - bias current, simulated and predicted
+     - startup_err_pct
+   * - tt
+     - 0.74
+     - 2.72
+     - 0.30
+     - 5.02 uA, 5.00 uA
+     - 0
+   * - ss_hot
+     - 3.92
+     - 1.75
+     - 1.40
+     - 5.38 uA, 5.39 uA
+     - 0
+   * - ff_cold
+     - 1.20
+     - 2.97
+     - 0.27
+     - 5.06 uA, 5.03 uA
+     - 0
+   * - ss_cold
+     - 1.22
+     - 1.69
+     - 0.39
+     - 3.26 uA, 3.25 uA
+     - 0
+   * - ff_hot
+     - 3.38
+     - 0.85
+     - 0.38
+     - 7.39 uA, 7.38 uA
+     - 0
+
+The simulated bias current is the drop across the bias resistor divided by the resistance of the kit's rppd law at the corner. fpred_err_pct compares the frequency at the corner's own supply. The period at ss_cold and 1.14 V is 11.60 ns, so ten phases take 116 ns. The shortest period of the table is 6.65 ns at ff_hot and 1.14 V. The model predicts every corner within 3 %, and a little fast at each.
+
+The drop across the bias resistor 1 us after a ramp of 1 us and of 1 ms equals the drop after a step to the printed digits at every corner (startup_err_pct 0). The bench checks that dvdd was at half the supply halfway up each ramp, so a ramp that did not take place fails the run. The start-up is printed and not a row: a row held on a schematic needs a key in the pending list, and the locked list has none for it. It becomes a row with the cell's layout.
+
+The predicted supply current of the clock, including its bias, is 72.5 uA at tt and 1.2 V and 107 uA at ff_hot.
+
+Crossings
+---------
+
+The crossings of the transistors and the passives are recorded in Crossing runs.
+
+Not done yet
+------------
+
+The self-clock has no layout. The rows fchange, fpred and fchange_ripple are held on the schematic and stand in the pending list with wetcap:cell:selfclk. The first edge after en (3.0 ns at ff_hot to 4.6 ns at ss_cold, predicted) is not yet measured by a bench. The conv bench will show it in a conversion.

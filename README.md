@@ -54,3 +54,5 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `doc/unit_capacitor.rst` | the unit capacitor from the kit's mismatch |
 | `doc/comparator.rst` | the comparator, its sizes from the gm/ID tables, and its predicted and simulated figures |
 | `doc/switches.rst` | the sampler and the switch banks, their sizes, and the settle, ktc and hold figures at each corner |
+| `doc/selfclk.rst` | the self-clock, its sizes, and its predicted and simulated frequency, bias current and ripple figure at each corner |
+| `doc/crossings.rst` | runs with the transistors and the passives at opposite extremes, outside CI |
