@@ -494,7 +494,7 @@ the oscillator have been timed with the cells drawn.
 Run times
 ---------
 
-The times below come from ``.ci/run`` on a clean clone of commit d88a5fb in a folder beside the shared lock, with HOME set to a new empty folder, restricted to two cores of the machine with ``taskset -c 0,1``. Single-thread ngspice runs of the oscillator's design were going on other cores of the machine at the same time. The same run at commit 1d04bb6, before the switches, took 765 s.
+The times below come from ``.ci/run`` on a clean clone of commit ce7cb96 in a folder beside the shared lock, with HOME set to a new empty folder, on the 8 cores of the machine while six single-thread ngspice runs of other work went on beside it. The two-core run of commit d88a5fb took 1363 s, with 264 s of tests.
 
 .. list-table::
    :header-rows: 1
@@ -504,17 +504,19 @@ The times below come from ``.ci/run`` on a clean clone of commit d88a5fb in a fo
    * - tool check
      - 0 s
    * - virtual environment and pip install
-     - 22 s
-   * - build (``make``), with the gm/ID and on-resistance tables of five corners at two ngspice runs at once, the array's extraction and the switches
-     - 30 s
-   * - tests (``make test``, 446 tests)
-     - 264 s
-   * - shield check and LU.b measurement (``make rules``, which builds again)
-     - 30 s
+     - 28 s
+   * - build (``make``): the gm/ID and on-resistance tables of five corners at two ngspice runs at once, the extractions of the comparator and the array, the switches, the self-clock's sizing (about 37 s) and the three arrays of other sizes
+     - 89 s
+   * - tests (``make test``, 670 tests in three pytest runs side by side)
+     - 69 s
+   * - shield check and LU.b measurement (``make rules``, on the build as it is)
+     - 2 s
    * - ``signoff run signoff/sar10.toml``
-     - 1017 s
+     - 767 s
    * - whole ``.ci/run``
-     - 1363 s
+     - 955 s
+
+``make test`` took 47 s on the 8 cores at commit 190f5f0, and 75 s restricted to two cores with ``taskset -c 0,1`` in the clone of commit ce7cb96, with the same work going on beside both. Before, it took 237 s on 8 cores, most of it four parallel builds that each swept the tables and extracted the array, and builds in the fixtures of the array and shield tests. Those tests now build only the layouts that they check, the comparator's and the self-clock's tests read the built tables and records, and the four files whose benches take longest (``test_comparator.py``, ``test_hold.py``, ``test_selfclk.py`` and ``test_dacsw.py``) run in two more pytest runs beside the rest.
 
 .. list-table:: Sign-off groups in that run
    :header-rows: 1
@@ -526,8 +528,8 @@ The times below come from ``.ci/run`` on a clean clone of commit d88a5fb in a fo
      - pass
      - 0 s
    * - drc
-     - pass, cdac, comparator and sampler clean; dacsw has no layout yet
-     - 7 s
+     - pass, cdac, cdac_100ff, cdac_12um, cdac_3p6, comparator and sampler clean; dacsw and selfclk have no layout yet
+     - 18 s
    * - lvs
      - pass
      - 3 s
@@ -535,11 +537,11 @@ The times below come from ``.ci/run`` on a clean clone of commit d88a5fb in a fo
      - pass
      - 3 s
    * - spec
-     - open, 13 of 20 items passed, among them the rows of the array and the comparator, ktc_pred, droop and lowtop_reset on extracted netlists, and tau_sample_pred and tau_conv_pred on the schematic of the switch banks
-     - 735 s
+     - open, 16 of 26 items passed; the rows of the self-clock, the tau rows and device_voltage are held on schematics, and device_voltage misses there at every corner
+     - 518 s
    * - faults
-     - pass, 4 of 4 caught
-     - 281 s
+     - pass, 6 of 6 caught
+     - 248 s
    * - lef, rebuilt, goals
      - not applicable, nothing listed yet
      - 0 s
@@ -548,6 +550,6 @@ The verdict line was::
 
     SIGNOFF OPEN sar10 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 
-Every other spec row is open because its bench or its layout does not exist yet. Each row stands in ``signoff/pending`` with its reason. The tests now take 264 s on two cores, most of it in the four builds at once of ``tests/test_parallel_build.py``, the build of ``tests/test_cdac.py`` and the hold bench of ``tests/test_hold.py``. ngspice runs its OSDI devices on two threads unless ``set num_threads=1`` is given, which ``wetcap.spice`` and ``wetcap.tables`` add to the copied ``.spiceinit``.
+Every row that is not met stands in ``signoff/pending`` with its reason. ngspice runs its OSDI devices on two threads unless ``set num_threads=1`` is given, which ``wetcap.spice`` and ``wetcap.tables`` add to the copied ``.spiceinit``.
 
-Four ``wetcap build`` runs started together, each into its own folder, give four identical layouts and netlists (``tests/test_parallel_build.py``). The kit's PCell loader writes and deletes fixed file names in the shared temporary folder, so ``wetcap.kit.load_pcells`` gives it a private folder. With the loader as it was at commit 5290f6a, 15 of 60 such builds crashed over 15 runs of four.
+Four builds of the layouts and their extractions started together, each into its own folder, give four identical layouts, netlists and extractions (``tests/test_parallel_build.py``). The sizing steps are left out of that test because they sweep tables and run ngspice, and a copy of their records stands in for them. The kit's PCell loader writes and deletes fixed file names in the shared temporary folder, so ``wetcap.kit.load_pcells`` gives it a private folder. With the loader as it was at commit 5290f6a, 15 of 60 such builds crashed over 15 runs of four.
