@@ -4,7 +4,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import comparator, dacsw, files, netlist, ron, sampler, selfclk, tables
+from . import comparator, dacsw, files, netlist, ron, sampler, sarlogic, selfclk, tables
 from .layout import cdac, comparator as comparator_layout, sampler as sampler_layout
 
 
@@ -88,6 +88,10 @@ def steps(spec, out, workers=2):
     def selfclk_netlist():
         selfclk.write(out)
 
+    # the register's drivers are sized on the gates that the switch banks, the sampler and the oscillator hang on them
+    def sarlogic_netlist():
+        sarlogic.write(out)
+
     def cdac_netlist():
         files.write_text(out / "netlist" / f"{cell}.spice", netlist.cdac(spec))
 
@@ -109,6 +113,7 @@ def steps(spec, out, workers=2):
         ("sampler", sampler_netlist),
         ("layout sampler", sampler_gds),
         ("selfclk", selfclk_netlist),
+        ("sarlogic", sarlogic_netlist),
     ]
 
 

@@ -3,12 +3,12 @@ import sys
 
 import numpy as np
 
-from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, sampler, spec, tables
+from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, sampler, sarlogic, spec, tables
 
 
 ERRORS = (spec.SpecError, kit.KitError, extracted.NetlistError, nodal.NodalError, mismatch.MismatchError,
           bridge.BridgeError, dnl.BenchError, tables.TablesError, comparator.ComparatorError, build.BuildError,
-          sampler.SamplerError)
+          sampler.SamplerError, sarlogic.SarlogicError)
 
 
 def main(argv=None):
