@@ -329,25 +329,42 @@ def read_verilog(path):
     return members
 
 
-def read_spice(path):
-    """Instances of the register's subcircuit, each with its nets in the kit's pin order."""
+def read_spice(path, order=None):
+    """Instances of the register's subcircuit in a SPICE netlist, each pin named from the kit's pin order and the
+    supplies left out."""
+    order = order or spice_pins()
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise SarlogicError(f"{path}: cannot be read ({error.strerror})") from None
-    members, inside = [], False
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    members, ports = [], None
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and words[1] == NAME:
-            inside = True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            members.append((words[0], words[-1], tuple(words[1:-1])))
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == NAME:
+            ports = tuple(words[2:])
+            if set(ports) != set(PORTS + SUPPLIES) or len(ports) != len(PORTS + SUPPLIES):
+                raise SarlogicError(f"{path}: ports {' '.join(ports)} are not those of {NAME}")
+        elif words[0].lower().startswith(".ends"):
+            if ports is not None:
+                break
+        elif ports is not None:
+            name, nets, cell = words[0], words[1:-1], words[-1]
+            pins = order.get(cell)
+            if pins is None or len(pins) != len(nets):
+                raise SarlogicError(f"{path}: {name} is no instance of a kit cell ('{line.strip()[:60]}')")
+            supplies = {"VDD": "dvdd", "VSS": "dvss"}
+            wrong = [pin for pin, net in zip(pins, nets) if pin in supplies and net != supplies[pin]]
+            if wrong:
+                raise SarlogicError(f"{path}: {name} has {', '.join(wrong)} off the supplies")
+            members.append(Instance(name, cell, tuple((pin, net) for pin, net in zip(pins, nets)
+                                                      if pin not in supplies)))
+    if ports is None:
+        raise SarlogicError(f"{path}: no subcircuit {NAME}")
     if not members:
-        raise SarlogicError(f"{path}: no instances in subcircuit {NAME}")
+        raise SarlogicError(f"{path}: subcircuit {NAME} has no instances")
     return members
 
 
