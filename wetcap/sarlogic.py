@@ -319,14 +319,15 @@ def read_verilog(path):
         statement = " ".join(statement.split())
         if not statement or re.match(r"(input|output|wire)\b", statement):
             continue
-        found = re.fullmatch(r"(\w+) (\w+) \((.*)\)", statement)
-        pins = found and re.findall(r"\.(\w+)\s*\(\s*(\w*)\s*\)", found.group(3))
-        if not found or not pins or len(pins) != found.group(3).count("."):
+        found = re.fullmatch(r"(\w+) (\w+) ?\((.*)\)", statement)
+        pin = r" ?\. ?(\w+) ?\( ?(\w+) ?\) ?"
+        if not found or not re.fullmatch(rf"{pin}(,{pin})*", found.group(3)):
             raise SarlogicError(f"{path}: cannot read '{statement[:60]}'")
-        members.append(Instance(found.group(2), found.group(1), tuple(pins)))
+        pins = tuple(re.findall(pin, found.group(3)))
+        members.append(Instance(found.group(2), found.group(1), pins))
     if not members:
         raise SarlogicError(f"{path}: module {NAME} has no instances")
-    return members
+    return unique(members, path)
 
 
 def read_spice(path, order=None):
@@ -365,6 +366,14 @@ def read_spice(path, order=None):
         raise SarlogicError(f"{path}: no subcircuit {NAME}")
     if not members:
         raise SarlogicError(f"{path}: subcircuit {NAME} has no instances")
+    return unique(members, path)
+
+
+def unique(members, path):
+    names = [member.name for member in members]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise SarlogicError(f"{path}: {', '.join(doubled)} named twice")
     return members
 
 

@@ -23,22 +23,26 @@ CLEAR_NS = 0.1
 DECIDE_NS = 2.0
 SETTLE_NS = PERIOD_NS / 4
 
-# sample at 5 MHz, each conversion in a period of its own
+# sample at 5 MHz, each conversion in a period of its own. Early edges come at a share of the latency of a plain
+# conversion of the same code and just before its end, which puts them in either clk phase of this register.
 SAMPLE_NS = 200.0
 DUTIES = (0.2, 0.8)
-EARLY_NS = 70.0
+EARLY_SHARE = 0.55
 LATE_MARGIN_NS = 3.0
+EARLY_GAP_NS = 5.0
 EARLY_WIDTH_NS = 5.0
 LATENCY_TOLERANCE_NS = 0.05
 
-# complementary codes, so that every bit is decided both ways
-CODES = (693, 330)
+# each start state converts a code of its own and then its complement, so that the walk passes every code and
+# every bit is decided both ways; the step is odd, so the codes repeat only every 1024 states
+FIRST_CODE = 693
+CODE_STEP = 613
 
 MAX_CONTROL = 16
 TIMEOUT_S = 300
 STATEFUL = re.compile(r"sg13g2_(s?df|dl|lgcp|slgcp|sighold)")
-FIGURES = ("states_walked", "load_errors", "startup_late", "startup_hang", "startup_wrong_code", "startup_ns",
-           "d_hold_changes", "duty_code_differences", "early_edges_taken", "tracking_errors")
+FIGURES = ("states_walked", "load_errors", "early_missed", "startup_late", "startup_hang", "startup_wrong_code",
+           "startup_ns", "d_hold_changes", "duty_code_differences", "early_edges_taken", "tracking_errors")
 
 
 class WalkError(Exception):
@@ -212,33 +216,51 @@ module walk_bench;
     end
   endtask
 
-  integer first, last, index;
-  integer late = 0, hang = 0, wrong = 0, duty = 0, early_taken = 0;
-  realtime slowest = 0.0, started, reference, late_edge;
-  reg finished_first, finished_second;
-  reg [9:0] code_first, code_second;
-  realtime latency_first, latency_second;
+  integer start, stop, index;
+  reg [9:0] first, second;
+  integer late = 0, hang = 0, wrong = 0, duty = 0, early_taken = 0, early_missed = 0;
+  realtime slowest = 0.0, started, reference, early_at;
+  reg finished_first, finished_plain;
+  reg [9:0] code_first, code_plain;
 
-  function taken(input done, input [9:0] got, input [9:0] wanted, input real took, input real expected);
-    taken = !done || got !== wanted || (expected > 0.0 && (took - expected > {LATENCY_TOLERANCE_NS}
-                                                           || expected - took > {LATENCY_TOLERANCE_NS}));
+  // an early edge is taken when the conversion it falls into ends otherwise than the plain one
+  function taken(input done, input [9:0] got, input real took);
+    if (finished_plain)
+      taken = !done || got !== code_plain || took - reference > {LATENCY_TOLERANCE_NS}
+              || reference - took > {LATENCY_TOLERANCE_NS};
+    else
+      taken = !done || got !== second;
   endfunction
 
+  task early(input real share, input real margin);
+    begin
+      early_at = share * reference - margin;
+      if (early_at < {DUTIES[0] * SAMPLE_NS + EARLY_GAP_NS}) early_at = {DUTIES[0] * SAMPLE_NS + EARLY_GAP_NS};
+      if (early_at < reference) begin
+        convert(second, {DUTIES[0] * SAMPLE_NS}, early_at);
+        if (taken(finished, value, latency)) early_taken = early_taken + 1;
+      end
+      else early_missed = early_missed + 1;
+    end
+  endtask
+
   initial begin
-    if (!$value$plusargs("first=%d", first) || !$value$plusargs("last=%d", last)) begin
+    if (!$value$plusargs("first=%d", start) || !$value$plusargs("last=%d", stop)) begin
       $display("walk error no range");
       $finish;
     end
-    for (index = first; index < last; index = index + 1) begin
+    for (index = start; index < stop; index = index + 1) begin
       armed = 1'b0;
       disable oscillator;
       holding = 1'b0;
       converting = 1'b0;
       sample = 1'b0;
-      target = {CODES[0]};
       #1;
       control = index % (1 << CONTROL);
       code_ones = index >> CONTROL;
+      first = ({FIRST_CODE} + {CODE_STEP} * index) % 1024;
+      second = ~first;
+      target = first;
       load;
       edges = 0;
       started = $realtime;
@@ -250,28 +272,24 @@ module walk_bench;
       end
       else if (ready_at - started > slowest) slowest = ready_at - started;
 
-      convert({CODES[0]}, {DUTIES[0] * SAMPLE_NS}, 0.0);
+      convert(first, {DUTIES[0] * SAMPLE_NS}, 0.0);
       finished_first = finished;
       code_first = value;
-      latency_first = latency;
-      if (!finished || value !== {CODES[0]}) wrong = wrong + 1;
-      convert({CODES[0]}, {DUTIES[1] * SAMPLE_NS}, 0.0);
-      finished_second = finished;
-      code_second = value;
-      latency_second = latency;
-      if (!finished_first || !finished_second || code_first !== code_second) duty = duty + 1;
+      if (!finished || value !== first) wrong = wrong + 1;
+      convert(first, {DUTIES[1] * SAMPLE_NS}, 0.0);
+      if (!finished_first || !finished || code_first !== value) duty = duty + 1;
 
-      reference = finished_first ? latency_first : finished_second ? latency_second : -1.0;
-      convert({CODES[1]}, {DUTIES[0] * SAMPLE_NS}, {EARLY_NS});
-      if (taken(finished, value, {CODES[1]}, latency, reference)) early_taken = early_taken + 1;
-      late_edge = (reference > 0.0 ? reference : {nominal}) - {LATE_MARGIN_NS};
-      if (late_edge < {DUTIES[0] * SAMPLE_NS + EARLY_WIDTH_NS}) late_edge = {DUTIES[0] * SAMPLE_NS + EARLY_WIDTH_NS};
-      convert({CODES[1]}, {DUTIES[0] * SAMPLE_NS}, late_edge);
-      if (taken(finished, value, {CODES[1]}, latency, reference)) early_taken = early_taken + 1;
+      convert(second, {DUTIES[0] * SAMPLE_NS}, 0.0);
+      finished_plain = finished;
+      code_plain = value;
+      reference = finished ? latency : {nominal};
+      early({EARLY_SHARE}, 0.0);
+      early(1.0, {LATE_MARGIN_NS});
       holding = 1'b0;
     end
-    $display("walk states_walked %0d", last - first);
+    $display("walk states_walked %0d", stop - start);
     $display("walk load_errors %0d", load_errors);
+    $display("walk early_missed %0d", early_missed);
     $display("walk startup_late %0d", late);
     $display("walk startup_hang %0d", hang);
     $display("walk startup_wrong_code %0d", wrong);
@@ -280,7 +298,7 @@ module walk_bench;
     $display("walk duty_code_differences %0d", duty);
     $display("walk early_edges_taken %0d", early_taken);
     $display("walk tracking_errors %0d", tracking_errors);
-    $display("walk done %0d %0d", first, last);
+    $display("walk done %0d %0d", start, stop);
     $finish;
   end
 endmodule
@@ -350,6 +368,9 @@ def parse(output, first, last):
     if found["load_errors"]:
         raise WalkError(f"{found['load_errors']:g} flip-flop states could not be set in the walk of states {first} "
                         f"to {last}")
+    if found["early_missed"]:
+        raise WalkError(f"{found['early_missed']:g} early edges found no room between the end of the sample pulse and "
+                        f"eoc in the walk of states {first} to {last}")
     return found
 
 
@@ -408,7 +429,7 @@ def main(argv=None, environ=os.environ):
     parser.add_argument("--netlist", help="the register as structural Verilog (.v) or as SPICE of the kit's cells "
                                           f"(default $SIGNOFF_NETLIST, else {NETLIST})")
     parser.add_argument("--jobs", type=int, choices=(1, 2),
-                        help="simulations at once (default 2, and 1 under signoff, which runs the corners side by side)")
+                        help="simulations at once (default 2, or 1 under signoff, which runs the corners side by side)")
     arguments = parser.parse_args(argv)
     netlist = arguments.netlist or environ.get("SIGNOFF_NETLIST") or NETLIST
     jobs = arguments.jobs or (1 if "SIGNOFF_DIR" in environ else 2)
