@@ -43,7 +43,7 @@ second-method: $(VENV)/installed
 
 # the files whose benches run longest go to two more pytest runs beside the main one; their output follows its own
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
-TESTS_1 := tests/test_comparator.py tests/test_hold.py tests/test_walk.py
+TESTS_1 := tests/test_comparator.py tests/test_hold.py
 TESTS_2 := tests/test_selfclk.py tests/test_dacsw.py
 
 test: $(VENV)/installed
