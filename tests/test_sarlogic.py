@@ -174,7 +174,7 @@ def test_design_record_takes_the_switch_bank_gates():
     record = json.loads(built("sarlogic/design.json").read_text())
     found = sarlogic.gate_loads(built("netlist/dacsw.spice"), ("hi0", "conv"), switch_tables())
 
-    # each hi and lo drives one inverter and one NAND input of 0.3 um and 0.6 um; conv drives two NANDs a branch
+    # hi and lo each drive an inverter and a NAND input of 0.3 um and 0.6 um, and conv two NAND inputs a branch
     assert record["outside_ff"]["hi0"] == pytest.approx(found["hi0"] * 1e15)
     assert found["conv"] == pytest.approx(9 * found["hi0"], rel=1e-6)
 

@@ -101,8 +101,8 @@ def test_spice_netlist_walks_as_the_verilog(product):
         (member.name, member.cell, frozenset(member.pins)) for member in walk.register(NETLIST)}
 
 
-# a small register: the sample edge sets start, which runs clk through a chain of wait flip-flops and is cleared by
-# the last one; eoc follows start, and the code stays at zero
+# a small register, whose sample edge sets start, which runs clk through a chain of wait flip-flops until the last
+# one clears it. eoc follows start, and the code stays at zero.
 
 WAITS = 6
 MINI_CONTROL = 1 + WAITS
@@ -139,6 +139,18 @@ def test_small_register_counts_only_its_wrong_codes(tmp_path):
     for name in ("startup_late", "startup_hang", "d_hold_changes", "duty_code_differences", "early_edges_taken",
                  "tracking_errors"):
         assert found[name] == 0, name
+
+
+def test_start_is_late_just_past_the_window(tmp_path, monkeypatch):
+    # the slowest start of the small register runs its whole chain, eoc at the sixth rising clk edge
+    slowest = walk.FIRST_EDGE_NS + (WAITS - 1) * walk.PERIOD_NS
+    for window, late in ((slowest + 0.05, False), (slowest - 0.05, True)):
+        monkeypatch.setattr(walk, "WINDOW_PERIODS", window / walk.PERIOD_NS)
+        found = walk_mini(tmp_path, "window", mini())
+        assert (found["startup_late"] > 0) == late
+        assert found["startup_hang"] == 0
+        if not late:
+            assert found["startup_ns"] == pytest.approx(slowest)
 
 
 def test_state_with_the_clock_stopped_and_no_eoc_hangs(tmp_path):

@@ -12,13 +12,14 @@ from . import kit, sarlogic
 
 NETLIST = "build/netlist/sarlogic.v"
 
-# self-clock at ss_cold, the slowest corner, stopped low while en is low as selfclk's output gate holds it
+# self-clock at ss_cold, the slowest corner, with its first edge as selfclk predicts it there. It stops low as soon
+# as en falls, as selfclk's output gate holds it.
 PERIOD_NS = 11.6
 FIRST_EDGE_NS = 4.6
 WINDOW_PERIODS = 12
 
-# comparator: q falls just after the strobe and takes the decision later in the phase; a strobe that comes sooner
-# than a quarter period after the switch banks' drive moved reads an unsettled residue and decides x
+# the comparator pulls q low just after the strobe and gives its decision later in the phase. A strobe that comes
+# sooner than a quarter period after the switch banks' drive moved reads an unsettled residue and decides x.
 CLEAR_NS = 0.1
 DECIDE_NS = 2.0
 SETTLE_NS = PERIOD_NS / 4
@@ -33,8 +34,8 @@ EARLY_GAP_NS = 5.0
 EARLY_WIDTH_NS = 5.0
 LATENCY_TOLERANCE_NS = 0.05
 
-# each start state converts a code of its own and then its complement, so that the walk passes every code and
-# every bit is decided both ways; the step is odd, so the codes repeat only every 1024 states
+# each start state converts a code of its own and then its complement, so every bit is decided both ways, and the
+# odd step passes every code once in 1024 states
 FIRST_CODE = 693
 CODE_STEP = 613
 
