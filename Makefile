@@ -41,19 +41,27 @@ carries: $(VENV)/installed
 second-method: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests/test_comparator.py -k hand_calculation
 
-# the files whose benches run longest go to two more pytest runs beside the main one; their output follows its own
+# the files whose benches run longest go to pytest runs of their own beside the main one, one run a group (files
+# joined by commas); their output follows the main run's
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
-TESTS_1 := tests/test_comparator.py tests/test_hold.py
-TESTS_2 := tests/test_selfclk.py tests/test_dacsw.py
+TEST_GROUPS := tests/test_comparator.py,tests/test_hold.py tests/test_selfclk.py,tests/test_dacsw.py tests/test_walk.py
+comma := ,
 
 test: $(VENV)/installed
 	@mkdir -p build
-	@$(PYTEST) $(TESTS_1) > build/test-1.txt 2>&1 & first=$$!; \
-	$(PYTEST) $(TESTS_2) > build/test-2.txt 2>&1 & second=$$!; \
-	$(PYTEST) $(addprefix --ignore=,$(TESTS_1) $(TESTS_2)); rest=$$?; \
-	wait $$first; first=$$?; wait $$second; second=$$?; \
-	cat build/test-1.txt build/test-2.txt; \
-	[ $$rest -eq 0 ] && [ $$first -eq 0 ] && [ $$second -eq 0 ]
+	@pids=""; index=0; \
+	for group in $(TEST_GROUPS); do \
+		index=$$((index + 1)); \
+		$(PYTEST) $$(echo $$group | tr , ' ') > build/test-$$index.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(PYTEST) $(addprefix --ignore=,$(subst $(comma), ,$(TEST_GROUPS))); status=$$?; \
+	index=0; \
+	for pid in $$pids; do \
+		index=$$((index + 1)); \
+		wait $$pid || status=1; \
+		cat build/test-$$index.txt; \
+	done; \
+	exit $$status
 
 signoff: build
 	signoff run signoff/sar10.toml
