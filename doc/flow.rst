@@ -516,7 +516,7 @@ The times below come from ``.ci/run`` on a clean clone of commit ce7cb96 in a fo
    * - whole ``.ci/run``
      - 955 s
 
-``make test`` took 47 s on the 8 cores at commit 190f5f0, and 75 s restricted to two cores with ``taskset -c 0,1`` in the clone of commit ce7cb96, with the same work going on beside both. Before, it took 237 s on 8 cores, most of it four parallel builds that each swept the tables and extracted the array, and builds in the fixtures of the array and shield tests. Those tests now build only the layouts that they check, the comparator's and the self-clock's tests read the built tables and records, and the four files whose benches take longest (``test_comparator.py``, ``test_hold.py``, ``test_selfclk.py`` and ``test_dacsw.py``) ran in two more pytest runs beside the rest. The register's walk (``test_walk.py``) has a run of its own since commit ce7cb96's successor.
+``make test`` took 47 s on the 8 cores at commit 190f5f0, and 75 s restricted to two cores with ``taskset -c 0,1`` in the clone of commit ce7cb96, with the same work going on beside both. Before, it took 237 s on 8 cores, most of it four parallel builds that each swept the tables and extracted the array, and builds in the fixtures of the array and shield tests. Those tests now build only the layouts that they check, the comparator's and the self-clock's tests read the built tables and records, and the four files whose benches take longest (``test_comparator.py``, ``test_hold.py``, ``test_selfclk.py`` and ``test_dacsw.py``) ran in two more pytest runs beside the rest. The register's walk, ``test_walk.py``, was added later in a third run of its own.
 
 .. list-table:: Sign-off groups in that run
    :header-rows: 1
