@@ -1,0 +1,224 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import comparator, decks, fullscale, nodal, post, spice, top
+
+SAMPLE_NS = 60.0
+PERIOD_NS = 200.0
+WINDOW_NS = 600.0
+STEP_PS = 200
+BITS = top.BITS
+# q counts as between the rails inside this share of the supply about its middle
+BETWEEN = 0.8
+STUCK_SETTLE_NS = 400.0
+
+
+class ConvError(Exception):
+    pass
+
+
+class Case(NamedTuple):
+    name: str
+    lsb: float
+    edges: int = 1
+    stop: bool = True
+    states: tuple = ()
+
+
+class Result(NamedTuple):
+    name: str
+    tconv_ns: float
+    code: int | None
+    expected: int
+    q_between: int
+    held: bool | None
+    ready: bool | None
+
+
+# the mid-scale carry, 511 to 512, half an LSB above it, and a code in the lower half where the low array carries too
+CASES = (Case("carry", 0.5), Case("lower", -307.5))
+# at tt only: d held to the next sample edge, and two power-up states that the register must leave by itself, one
+# converting with no active stage (C1) and one with two active stages and the clock stopped (P2)
+TT_CASES = (Case("hold", 0.5, edges=2, stop=False),
+            Case("no_stage", 0.5, states=(("active", ()), ("stopped", False))),
+            Case("two_stages", 0.5, states=(("active", (3, 6)), ("stopped", True))))
+
+
+def stdcells(kit_root):
+    return Path(kit_root) / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def deck(header, netlist, case, vdiff, vdd, initial=(), cells=None):
+    start = SAMPLE_NS + (STUCK_SETTLE_NS if case.states else 0.0)
+    end = start + (PERIOD_NS * (case.edges - 1) + WINDOW_NS if case.stop else PERIOD_NS * case.edges + 20)
+    bits = " ".join(f"d{bit}" for bit in reversed(range(BITS)))
+    lines = [
+        f"conv bench: {case.name}, one conversion of {vdiff * 1e3:+.4f} mV at transistor level",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    if cells is not None:
+        lines.append(f".include {cells}")
+    lines += [
+        # the trapezoidal rule stopped on a too small step where trk rises after eoc, and gear does not
+        ".option method=gear",
+        f"xdut vip vin vcm sample {bits} eoc avdd 0 dvdd 0 {top.NAME}",
+        f"vavdd avdd 0 {vdd:g}",
+        f"vdvdd dvdd 0 {vdd:g}",
+        "vvcm vcm 0 0.6",
+        f"vip vip 0 {0.6 + vdiff / 2!r}",
+        f"vin vin 0 {0.6 - vdiff / 2!r}",
+        # a 20 % duty cycle; the register takes only the rising edge
+        f"vsample sample 0 pulse(0 {vdd:g} {start:g}n 0.1n 0.1n {0.2 * PERIOD_NS:g}n {PERIOD_NS:g}n {case.edges})",
+        f"bdone done 0 v={{(v(eoc) > {vdd / 2:g}) && (time > {(start + 5) * 1e-9!r}) ? 1 : 0}}",
+    ]
+    # a power-up state starts from zero, every node but the flip-flops' at 0 V with the supplies up, since an
+    # operating point held to a converting state did not converge in the bootstrapped sampler
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in initial))
+    probes = ["v(sample)", "v(eoc)", "v(xdut.clk)", "v(xdut.q)", "v(xdut.en)"] + [f"v(d{bit})" for bit in range(BITS)]
+    lines += [".control", "set noaskquit"]
+    if case.stop:
+        lines.append("stop when v(done) > 0.5")
+    lines += [
+        f"tran 0.01n {end:g}n 0 {STEP_PS}p" + (" uic" if initial else ""),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata wave.txt {' '.join(probes)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), start
+
+
+def crossing(time, value, level, after, rising=True):
+    """First time after `after` at which value crosses level in the given sense, or None."""
+    sign = 1 if rising else -1
+    above = sign * (value - level) > 0
+    for low in np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]:
+        high = low + 1
+        moment = time[low] + (time[high] - time[low]) * (level - value[low]) / (value[high] - value[low])
+        if moment > after:
+            return moment
+    return None
+
+
+def read(folder, case, start, vdd):
+    """Conversion time to the tenth decision, code, q between the rails at each capture edge, whether d held to the
+    next sample edge, and whether a power-up state had reached eoc before the sample edge, from the waveform."""
+    waves = post.read_columns(Path(folder) / "wave.txt")
+    needed = ["time", "v(sample)", "v(eoc)", "v(xdut.clk)", "v(xdut.q)"] + [f"v(d{bit})" for bit in range(BITS)]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise ConvError(f"{folder}/wave.txt: no {', '.join(missing)}")
+    time = waves["time"]
+    half = vdd / 2
+    start_s = start * 1e-9
+    ready = float(np.interp(start_s - 1e-9, time, waves["v(eoc)"])) > half if case.states else None
+    done = crossing(time, waves["v(eoc)"], half, start_s + 5e-9)
+    if done is None:
+        return time[-1] * 1e9 - start, None, 0, None, ready
+
+    def code_at(moment):
+        values = [float(np.interp(moment, time, waves[f"v(d{bit})"])) for bit in range(BITS)]
+        return sum((1 << bit) for bit, value in enumerate(values) if value > half)
+
+    # each decision is captured on a falling clk edge between the sample edge and eoc
+    captures = []
+    moment = start_s
+    while True:
+        moment = crossing(time, waves["v(xdut.clk)"], half, moment, rising=False)
+        if moment is None or moment > done:
+            break
+        captures.append(moment)
+    q_between = sum(abs(float(np.interp(moment, time, waves["v(xdut.q)"])) - half) < BETWEEN * half
+                    for moment in captures)
+    tenth = captures[BITS - 1] if len(captures) >= BITS else done
+    code = code_at(done + 1e-9)
+    held = None
+    if case.edges > 1:
+        following = (start + PERIOD_NS) * 1e-9
+        held = all(code_at(moment) == code for moment in np.linspace(done + 1e-9, following - 0.5e-9, 20))
+    return (tenth - start_s) * 1e9, code, q_between, held, ready
+
+
+def expected_code(vdiff, vdd, cap, comparator_record):
+    """Code of the behavioural loop of Eq. (2) on the extracted weights at the corner, with the comparator's load."""
+    array = decks.cell_path("cdac")
+    try:
+        load = comparator.full_scale_f(comparator_record, cap[0])
+        weights = nodal.differential_weights(nodal.sides(array, corner=cap[1]), load=load)
+    except (comparator.ComparatorError, nodal.NodalError) as error:
+        raise ConvError(str(error)) from None
+    return int(nodal.codes([vdiff / vdd], weights)[0]), float(weights.sum())
+
+
+def initial_states(case, vdd):
+    """Node voltages of the register's flip-flops for a power-up state, set on the slave latch (net5 of the kit's
+    flip-flops, which its Q follows) and on Q itself."""
+    nodes = []
+    states = dict(case.states)
+    if "active" in states:
+        for stage in range(11):
+            active = stage in states["active"]
+            # stage 0 is active while its flip-flop is clear, the others while theirs is set
+            level = (not active) if stage == 0 else active
+            nodes.append((f"xdut.xsarlogic.xstage{stage}.net5", vdd * level))
+    if "stopped" in states:
+        nodes.append(("xdut.xsarlogic.xenable.net5", vdd * states["stopped"]))
+        nodes.append(("xdut.xsarlogic.stopped", vdd * states["stopped"]))
+    return nodes
+
+
+def measure(found, environ, root="."):
+    corner = found["SIGNOFF_CORNER"]
+    vdd = found["SIGNOFF_VDD"]
+    folder = Path(found["SIGNOFF_DIR"])
+    record = environ.get("WETCAP_COMPARATOR", str(Path(root) / "build" / "comparator" / "design.json"))
+    cap = fullscale.corner(corner)["cap"]
+    _, gain = expected_code(0.0, vdd, (corner, cap), record)
+    lsb = 2 * gain * vdd / 2**BITS
+    cases = CASES + (TT_CASES if corner == "tt" else ())
+    cells = stdcells(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2")
+
+    def one(case):
+        vdiff = case.lsb * lsb
+        text, start = deck(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], case, vdiff, vdd,
+                           initial_states(case, vdd), cells)
+        spice.run(text, folder / case.name, "conv", timeout=3600)
+        tconv, code, q_between, held, ready = read(folder / case.name, case, start, vdd)
+        expected, _ = expected_code(vdiff, vdd, (corner, cap), record)
+        return Result(case.name, tconv, code, expected, q_between, held, ready)
+
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(one, cases))
+    figures = {"tconv_ns": max(result.tconv_ns for result in results if result.name in ("carry", "lower"))}
+    for result in results:
+        print(f"{result.name}: {result.tconv_ns:.2f} ns, code {result.code}, loop {result.expected}, "
+              f"q between the rails {result.q_between}" + ("" if result.held is None else f", d held {result.held}")
+              + ("" if result.ready is None else f", eoc before the sample edge {result.ready}"), file=sys.stderr)
+        figures[f"tconv_{result.name}_ns"] = result.tconv_ns
+        figures[f"code_{result.name}"] = -1 if result.code is None else result.code
+    figures["code_errors"] = sum(result.code is None or abs(result.code - result.expected) > 1 for result in results)
+    figures["q_between_rails"] = sum(result.q_between for result in results)
+    if corner == "tt":
+        figures["d_hold_changes"] = sum(result.held is False for result in results)
+        figures["stuck_failures"] = sum(result.ready is False or result.code is None for result in results)
+    figures["lsb_mv"] = lsb * 1e3
+    return figures
+
+
+def main(environ=os.environ):
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    return spice.command("conv", environ, lambda found: measure(found, environ),
+                         (ConvError, spice.SpiceError, post.PostError, ValueError), names)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
