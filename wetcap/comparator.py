@@ -9,7 +9,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import extracted, files, tables
-from .kit import KitError, mim_cap_ff, model_dir
+from .kit import NUMBER, mim_cap_ff, rppd_law, rppd_ohm
+from .parts import Device, snap, subcircuit
 
 BOLTZMANN = 1.380649e-23
 NMOS, PMOS = tables.MODELS
@@ -51,8 +52,6 @@ NOISE_LOW_HZ = 5e3
 DESIGN_CORNER = "tt"
 SLOW_CORNER = "ss_cold"
 
-NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
-
 
 class ComparatorError(Exception):
     pass
@@ -91,66 +90,11 @@ class Sizes:
         return IBIAS_UA * self.tail_fingers / self.bias_fingers
 
 
-def snap(um, grid=0.005):
-    return round(round(um / grid) * grid, 6)
-
-
 def corner_table(limits="signoff/sar10.limits.toml"):
     return tables.corner_table(limits, ComparatorError)
 
 
-# rppd from the kit's model: sheet and temperature terms of the body, contact terms at each end
-
-def rppd_law(kit="ihp-sg13g2"):
-    folder = model_dir(kit)
-    try:
-        corners = (folder / "cornerRES.lib").read_text()
-        model = (folder / "resistors_mod.lib").read_text()
-    except OSError as error:
-        raise KitError(f"cannot read the rppd model: {error}") from None
-
-    sheets = {}
-    for name, body in re.findall(r"\.LIB res_(\w+)\s*\n(.*?)\.ENDL", corners, re.S):
-        found = re.search(rf"rsh_rppd\s*=\s*{NUMBER}", body)
-        if found and not name.endswith(("_mismatch", "_stat")):
-            sheets[name] = float(found.group(1))
-    block = re.search(r"\.model res_rppd r3_cmc(.*?)(?:\n\s*\n|\n\.)", model, re.S)
-    subckt = re.search(r"\.subckt rppd\b(.*?)\n\s*NR1", model, re.S)
-    if not block or not subckt or not {"typ", "bcs", "wcs"} <= sheets.keys():
-        raise KitError("rppd sheet resistance or model card not found in cornerRES.lib or resistors_mod.lib")
-
-    def value(text, name):
-        found = re.search(rf"\b{name}\s*=\s*{NUMBER}", text)
-        if not found:
-            raise KitError(f"rppd model lacks {name}")
-        return float(found.group(1))
-
-    card = block.group(1)
-    widening = re.search(rf"weff\s*=\s*w\s*\+\s*{NUMBER}", subckt.group(1))
-    if not widening:
-        raise KitError("rppd model lacks its width offset")
-    return {
-        "sheets": sheets,
-        "tc1": value(card, "tc1"),
-        "tc2": value(card, "tc2"),
-        "tc1rc": value(card, "tc1rc"),
-        "xw_um": value(card, "xw"),
-        "dw_um": float(widening.group(1)) * 1e6,
-        "rzspec": value(subckt.group(1), "rzspec"),
-        "cax": value(subckt.group(1), "cax"),
-        "cpx": value(subckt.group(1), "cpx"),
-        "lhead_um": value(subckt.group(1), "lhead") * 1e6,
-    }
-
-
-def rppd_ohm(width_um, length_um, res, temp, law):
-    """Resistance of an unbent rppd, body and both contacts."""
-    delta = temp - 27.0
-    width = width_um + law["dw_um"] + law["xw_um"]
-    body = law["sheets"][res] * length_um / width * (1 + law["tc1"] * delta + law["tc2"] * delta**2)
-    contacts = 2 * law["rzspec"] / (width_um * 1e-6) * (1 + law["tc1rc"] * delta)
-    return body + contacts
-
+# rppd capacitance from the kit's model
 
 def rppd_cap_f(width_um, length_um, law):
     """Capacitance to the substrate at each end of an rppd."""
@@ -464,27 +408,6 @@ def latch_width_um(sizes, corner, node):
 
 # devices and netlist
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    nets: tuple
-    w_um: float = 0.0
-    l_um: float = 0.0
-    ng: int = 1
-
-    def line(self):
-        if self.model == "cap_cmim":
-            return f"{self.name} {' '.join(self.nets)} {self.model} w={_um(self.w_um)} l={_um(self.l_um)}"
-        if self.model == "rppd":
-            return f"{self.name} {' '.join(self.nets)} {self.model} w={_um(self.w_um)} l={_um(self.l_um)}"
-        return f"{self.name} {' '.join(self.nets)} {self.model} w={_um(self.w_um)} l={_um(self.l_um)} ng={self.ng}"
-
-
-def _um(value):
-    return f"{value:g}u"
-
-
 def halves(name, count):
     """Names of the separate devices that one matched device is split into, for common-centroid placement."""
     return [f"{name}{chr(ord('A') + index)}" for index in range(count)]
@@ -563,15 +486,6 @@ def devices(sizes):
         nmos("XS14", ("qs2", "q", "avss"), SR_N_UM),
     ]))
     return groups
-
-
-def subcircuit(name, ports, comments, groups):
-    """A .subckt of kit devices under comment lines, each group of devices under its title."""
-    lines = [f"* {comment}" for comment in comments] + [f".subckt {name} {' '.join(ports)}"]
-    for title, members in groups:
-        lines.append(f"* {title}")
-        lines += [member.line() for member in members]
-    return "\n".join(lines + [f".ends {name}", ""])
 
 
 def netlist(sizes, source="wetcap"):

@@ -8,7 +8,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import comparator, extracted, files, network, nodal, ron, tables
-from .comparator import Device, junction_ratio, snap, subcircuit
+from .comparator import junction_ratio
+from .parts import Device, snap, subcircuit
 
 NMOS, PMOS = tables.MODELS
 BRANCHES = nodal.BRANCH_COUNT

@@ -7,6 +7,8 @@ import tempfile
 from pathlib import Path
 
 
+NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
+
 # MIM.gR of the kit's layout rules, section 6.11
 MIM_AREA_PER_CHIP_UM2 = 174800.0
 
@@ -71,6 +73,59 @@ def mim_width_um(cap_ff, length_um, grid_um, kit="ihp-sg13g2"):
 def mim_cap_ff(width_um, length_um, kit="ihp-sg13g2", corner="typ"):
     area, perimeter = mim_density(kit, corner)
     return (area * width_um * length_um + 2 * perimeter * (width_um + length_um)) * 1e15
+
+
+# rppd from the kit's model: sheet and temperature terms of the body, contact terms at each end
+
+def rppd_law(kit="ihp-sg13g2"):
+    folder = model_dir(kit)
+    try:
+        corners = (folder / "cornerRES.lib").read_text()
+        model = (folder / "resistors_mod.lib").read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the rppd model: {error}") from None
+
+    sheets = {}
+    for name, body in re.findall(r"\.LIB res_(\w+)\s*\n(.*?)\.ENDL", corners, re.S):
+        found = re.search(rf"rsh_rppd\s*=\s*{NUMBER}", body)
+        if found and not name.endswith(("_mismatch", "_stat")):
+            sheets[name] = float(found.group(1))
+    block = re.search(r"\.model res_rppd r3_cmc(.*?)(?:\n\s*\n|\n\.)", model, re.S)
+    subckt = re.search(r"\.subckt rppd\b(.*?)\n\s*NR1", model, re.S)
+    if not block or not subckt or not {"typ", "bcs", "wcs"} <= sheets.keys():
+        raise KitError("rppd sheet resistance or model card not found in cornerRES.lib or resistors_mod.lib")
+
+    def value(text, name):
+        found = re.search(rf"\b{name}\s*=\s*{NUMBER}", text)
+        if not found:
+            raise KitError(f"rppd model lacks {name}")
+        return float(found.group(1))
+
+    card = block.group(1)
+    widening = re.search(rf"weff\s*=\s*w\s*\+\s*{NUMBER}", subckt.group(1))
+    if not widening:
+        raise KitError("rppd model lacks its width offset")
+    return {
+        "sheets": sheets,
+        "tc1": value(card, "tc1"),
+        "tc2": value(card, "tc2"),
+        "tc1rc": value(card, "tc1rc"),
+        "xw_um": value(card, "xw"),
+        "dw_um": float(widening.group(1)) * 1e6,
+        "rzspec": value(subckt.group(1), "rzspec"),
+        "cax": value(subckt.group(1), "cax"),
+        "cpx": value(subckt.group(1), "cpx"),
+        "lhead_um": value(subckt.group(1), "lhead") * 1e6,
+    }
+
+
+def rppd_ohm(width_um, length_um, res, temp, law):
+    """Resistance of an unbent rppd, body and both contacts."""
+    delta = temp - 27.0
+    width = width_um + law["dw_um"] + law["xw_um"]
+    body = law["sheets"][res] * length_um / width * (1 + law["tc1"] * delta + law["tc2"] * delta**2)
+    contacts = 2 * law["rzspec"] / (width_um * 1e-6) * (1 + law["tc1rc"] * delta)
+    return body + contacts
 
 
 def load_pcells(kit="ihp-sg13g2"):

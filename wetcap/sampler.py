@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import comparator, dacsw, extracted, files, fullscale, kit, network, nodal, ron, tables
-from .comparator import Device, snap, subcircuit
+from .parts import Device, snap, subcircuit
 
 BOLTZMANN = 1.380649e-23
 PORTS = ("vip", "vin", "top_p", "top_n", "lowtop_p", "lowtop_n", "vcm", "trk", "avdd", "avss")

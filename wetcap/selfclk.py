@@ -8,9 +8,9 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from . import comparator, files, ron, tables
-from .comparator import Device, snap, subcircuit
-from .kit import KitError, mim_cap_ff
+from . import files, ron, tables
+from .kit import KitError, mim_cap_ff, rppd_law, rppd_ohm
+from .parts import Device, snap, subcircuit
 
 NMOS, PMOS = tables.MODELS
 PORTS = ("en", "clk", "dvdd", "dvss")
@@ -337,14 +337,14 @@ class Corner:
         except tables.TablesError as error:
             raise SelfclkError(f"{error} (run `wetcap tables` first)") from None
         try:
-            self.law = law or comparator.rppd_law(kit)
+            self.law = law or rppd_law(kit)
         except KitError as error:
             raise SelfclkError(str(error)) from None
         self.kit = kit
         self.chains = {}
 
     def resistor(self, length_um, units=1):
-        return units * comparator.rppd_ohm(RES_W_UM, length_um, self.res, self.temp, self.law)
+        return units * rppd_ohm(RES_W_UM, length_um, self.res, self.temp, self.law)
 
     def mim_f(self, side_um):
         return mim_cap_ff(side_um, side_um, self.kit, corner=self.cap) * 1e-15
@@ -356,7 +356,7 @@ def corner_table(limits="signoff/sar10.limits.toml"):
 
 def corners(folder="build/tables", limits="signoff/sar10.limits.toml"):
     try:
-        law = comparator.rppd_law()
+        law = rppd_law()
     except KitError as error:
         raise SelfclkError(str(error)) from None
     return {name: Corner(entry, folder, law) for name, entry in corner_table(limits).items()}
