@@ -102,6 +102,46 @@ class Sizes:
 
 # devices and netlist
 
+def repeated(make, name, count, *args, **options):
+    return [make(f"{name}{chr(ord('A') + index)}", *args, **options) for index in range(count)]
+
+
+def resistors(name, start, end, count, length_um, ground="dvss"):
+    nets = [start] + [f"{name[1:].lower()}_{index}" for index in range(1, count)] + [end]
+    return [Device(f"{name}{chr(ord('A') + index)}", "rppd", (nets[index], nets[index + 1], ground), RES_W_UM,
+                   length_um) for index in range(count)]
+
+
+def cap(name, plus, minus, side):
+    return Device(name, "cap_cmim", (plus, minus), side, side)
+
+
+def beta_multiplier(resistor_um, supply="dvdd", ground="dvss", pg="pg", nb="nb"):
+    """The supply-independent bias and its start-up between supply and ground, as two titled groups of devices; pg
+    and nb name the gates of its pmos and nmos mirrors."""
+    def nmos(name, nets, w, l):
+        return Device(name, NMOS, (*nets, ground), w, l)
+
+    def pmos(name, nets, w, l, bulk=supply):
+        return Device(name, PMOS, (*nets, bulk), w, l)
+
+    bias = [pmos("XMB1", (pg, pg, supply), P_UNIT_UM, MIRROR_L_UM)]
+    bias += repeated(pmos, "XMB2", BETA_RATIO, (nb, pg, "rs"), P_UNIT_UM, MIRROR_L_UM, bulk="rs")
+    bias += resistors("XRB", supply, "rs", BIAS_RES_UNITS, resistor_um, ground)
+    bias += [nmos("XMB3", (pg, nb, ground), N_UNIT_UM, MIRROR_L_UM),
+             nmos("XMB4", (nb, nb, ground), N_UNIT_UM, MIRROR_L_UM),
+             cap("XCB1", pg, supply, BIAS_DECAP_UM), cap("XCB2", nb, ground, BIAS_DECAP_UM)]
+    chain = [supply] + [f"su_{index}" for index in range(1, STARTUP_PULLUPS)] + ["su"]
+    startup = [pmos(f"XMS1{chr(ord('A') + index)}", (chain[index + 1], ground, chain[index]), STARTUP_PULLUP_W_UM,
+                    STARTUP_PULLUP_L_UM) for index in range(STARTUP_PULLUPS)]
+    startup += [nmos("XMS2", ("su", nb, ground), STARTUP_SENSE_W_UM, MIRROR_L_UM),
+                nmos("XMS3", (pg, "su", ground), STARTUP_KICK_W_UM, STARTUP_KICK_L_UM)]
+    return [
+        ("beta multiplier, its source degeneration in a well of its own", bias),
+        (f"start-up, XMS3 pulling {pg} down until XMS2 finds current in the loop", startup),
+    ]
+
+
 def devices(sizes):
     r = sizes.resistor_um
 
@@ -110,17 +150,6 @@ def devices(sizes):
 
     def pmos(name, nets, w, l=L_MIN_UM, bulk="dvdd"):
         return Device(name, PMOS, (*nets, bulk), w, l)
-
-    def repeated(make, name, count, *args, **options):
-        return [make(f"{name}{chr(ord('A') + index)}", *args, **options) for index in range(count)]
-
-    def resistors(name, start, end, count):
-        nets = [start] + [f"{name[1:].lower()}_{index}" for index in range(1, count)] + [end]
-        return [Device(f"{name}{chr(ord('A') + index)}", "rppd", (nets[index], nets[index + 1], "dvss"), RES_W_UM, r)
-                for index in range(count)]
-
-    def cap(name, plus, minus, side):
-        return Device(name, "cap_cmim", (plus, minus), side, side)
 
     def inverter(name, out, source, n_um=INVERTER_N_UM, p_um=INVERTER_P_UM):
         return [pmos(f"{name}P", (out, source, "dvdd"), p_um), nmos(f"{name}N", (out, source, "dvss"), n_um)]
@@ -132,21 +161,10 @@ def devices(sizes):
                 nmos(f"{name}N1", (out, first, "dvss"), NOR_N_UM),
                 nmos(f"{name}N2", (out, second, "dvss"), NOR_N_UM)]
 
-    bias = [pmos("XMB1", ("pg", "pg", "dvdd"), P_UNIT_UM, MIRROR_L_UM)]
-    bias += repeated(pmos, "XMB2", BETA_RATIO, ("nb", "pg", "rs"), P_UNIT_UM, MIRROR_L_UM, bulk="rs")
-    bias += resistors("XRB", "dvdd", "rs", BIAS_RES_UNITS)
-    bias += [nmos("XMB3", ("pg", "nb", "dvss"), N_UNIT_UM, MIRROR_L_UM),
-             nmos("XMB4", ("nb", "nb", "dvss"), N_UNIT_UM, MIRROR_L_UM),
-             cap("XCB1", "pg", "dvdd", BIAS_DECAP_UM), cap("XCB2", "nb", "dvss", BIAS_DECAP_UM)]
-    chain = ["dvdd"] + [f"su_{index}" for index in range(1, STARTUP_PULLUPS)] + ["su"]
-    startup = [pmos(f"XMS1{chr(ord('A') + index)}", (chain[index + 1], "dvss", chain[index]), STARTUP_PULLUP_W_UM,
-                    STARTUP_PULLUP_L_UM) for index in range(STARTUP_PULLUPS)]
-    startup += [nmos("XMS2", ("su", "nb", "dvss"), STARTUP_SENSE_W_UM, MIRROR_L_UM),
-                nmos("XMS3", ("pg", "su", "dvss"), STARTUP_KICK_W_UM, STARTUP_KICK_L_UM)]
     string = [pmos("XMR1", ("v0", "v0", "dvdd"), REPLICA_W_UM, INPUT_L_UM)]
-    string += resistors("XRM", "v0", "th", MARGIN_UNITS)
-    string += resistors("XRH", "th", "tl", HYSTERESIS_UNITS)
-    string += resistors("XRZ", "tl", "vh", HOLD_UNITS)
+    string += resistors("XRM", "v0", "th", MARGIN_UNITS, r)
+    string += resistors("XRH", "th", "tl", HYSTERESIS_UNITS, r)
+    string += resistors("XRZ", "tl", "vh", HOLD_UNITS, r)
     string += [nmos("XMR2", ("vh", "nb", "dvss"), N_UNIT_UM, MIRROR_L_UM),
                cap("XCT1", "th", "dvdd", TAP_DECAP_UM), cap("XCT2", "tl", "dvdd", TAP_DECAP_UM)]
     ramps = repeated(pmos, "XMC", CHARGE_UNITS, ("cp", "pg", "dvdd"), P_UNIT_UM, MIRROR_L_UM)
@@ -170,8 +188,7 @@ def devices(sizes):
     logic += inverter("XI3", "db", "d") + inverter("XI4", "chgb", "chg")
     logic += inverter("XI5", "ck", "d") + inverter("XI6", "clk", "ck", CLOCK_N_UM, CLOCK_P_UM)
     return [
-        ("beta multiplier, its source degeneration in a well of its own", bias),
-        ("start-up, XMS3 pulling pg down until XMS2 finds current in the loop", startup),
+        *beta_multiplier(r),
         ("thresholds hung from a replica of the comparator input, so that both follow dvdd and the corner", string),
         ("charge and discharge currents, each steered between vc and a dump diode so that the mirrors never switch "
          "off, and the hold at vh while en is low", ramps),
