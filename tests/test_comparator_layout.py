@@ -17,7 +17,7 @@ from wetcap.layout import layers, rows
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 0.005
-SIZES = comparator.Sizes(1, 9, 9.13, 2, 25.98, 4.265, 3.525, 0.0)
+SIZES = comparator.Sizes(1, 9, 9.13, 2, 25.98, 4.265, 3.525, 0.0, 21.14)
 PAIRS = {"preamplifier input pair": (("XM1A", "XM1B"), ("XM2A", "XM2B")),
          "latch input pair": (("XL1A", "XL1B"), ("XL2A", "XL2B"))}
 MATCHED = [name for first, second in PAIRS.values() for name in first + second]

@@ -8,13 +8,13 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import extracted, files, tables
+from . import extracted, files, selfclk, tables
 from .kit import NUMBER, mim_cap_ff, rppd_law, rppd_ohm
 from .parts import Device, snap, subcircuit
 
 BOLTZMANN = 1.380649e-23
 NMOS, PMOS = tables.MODELS
-PORTS = ("vip", "vin", "clk", "ibias", "q", "qb", "avdd", "avss")
+PORTS = ("vip", "vin", "clk", "q", "qb", "avdd", "avss")
 
 # design targets, the 58 dB budget at the hottest corners
 NOISE_TARGET_MV = 0.35
@@ -26,7 +26,6 @@ COMPARE_SHARE = 0.3
 
 # preamplifier choices
 INPUT_CM_V = 0.6
-IBIAS_UA = 5.0
 PREAMP_GM_ID = 18.0
 PREAMP_L_UM = 0.36
 LOAD_DROP_V = 0.3
@@ -52,6 +51,11 @@ NOISE_LOW_HZ = 5e3
 DESIGN_CORNER = "tt"
 SLOW_CORNER = "ss_cold"
 
+# the self-clock's beta multiplier drawn a second time on avdd, sized for its current at tt, and a pmos copy of its
+# mirror into the diode at ibias
+IBIAS_UA = 5.0
+BIAS_NETS = {"pg": "pbias", "nb": "nbias"}
+
 
 class ComparatorError(Exception):
     pass
@@ -67,6 +71,7 @@ class Sizes:
     load_cap_um: float
     latch_n_w_um: float
     latch_cap_um: float
+    bias_resistor_um: float
 
     # fixed ratios of the latch to its cross-coupled nmos
     @property
@@ -84,10 +89,6 @@ class Sizes:
     @property
     def latch_reset_w_um(self):
         return snap(max(0.3, self.latch_n_w_um / 2))
-
-    @property
-    def tail_ua(self):
-        return IBIAS_UA * self.tail_fingers / self.bias_fingers
 
 
 def corner_table(limits="signoff/sar10.limits.toml"):
@@ -139,9 +140,22 @@ class Corner:
             raise ComparatorError(f"{error} (run `wetcap tables` first)") from None
         self.law = law or rppd_law(kit)
         self.kit = kit
+        self.entry = corner
+        self.folder = folder
+        self.loop = None
+        self.bias = {}
 
     def resistor(self, length_um):
         return rppd_ohm(LOAD_W_UM, length_um, self.res, self.temp, self.law)
+
+    def beta(self):
+        """The self-clock's model of this corner, which holds the beta multiplier."""
+        if self.loop is None:
+            try:
+                self.loop = selfclk.Corner(self.entry, self.folder, self.law, self.kit)
+            except selfclk.SelfclkError as error:
+                raise ComparatorError(str(error)) from None
+        return self.loop
 
     def mim_f(self, side_um):
         if side_um <= 0:
@@ -169,10 +183,38 @@ def clamp_vds(vds):
     return min(max(vds, tables.VDS[0]), tables.VDS[-1])
 
 
+def bias_a(corner, resistor_um, fingers=1):
+    """Current at ibias: the beta multiplier's operating point from the self-clock's model at the corner's own tables
+    and supply, copied by a pmos unit whose drain sits at the gate voltage of the diode at ibias."""
+    key = (round(resistor_um, 6), fingers)
+    if key not in corner.bias:
+        loop = corner.beta()
+        try:
+            state = selfclk.bias(selfclk.Sizes(resistor_um, 0.0), loop, corner.vdd)
+            current = state.mirror_a
+            for _ in range(8):
+                drain = loop.n.gate_of(MIRROR_FINGER_UM * fingers, MIRROR_L_UM, current)
+                current = loop.p.device(selfclk.P_UNIT_UM, selfclk.MIRROR_L_UM, corner.vdd - state.pg,
+                                        corner.vdd - drain)
+        except (selfclk.SelfclkError, tables.TablesError) as error:
+            raise ComparatorError(str(error)) from None
+        corner.bias[key] = current
+    return corner.bias[key]
+
+
+def bias_resistor_um(corner):
+    """Length of the beta multiplier's rppd unit for IBIAS_UA through its resistor at the corner, as the self-clock
+    sizes its own."""
+    try:
+        return selfclk.resistor_for(corner.beta(), IBIAS_UA * 1e-6)
+    except (selfclk.SelfclkError, tables.TablesError) as error:
+        raise ComparatorError(str(error)) from None
+
+
 def mirror_gate_v(sizes, corner):
     """Gate voltage of the diode-connected bias device carrying the bias current."""
     width = MIRROR_FINGER_UM * sizes.bias_fingers
-    target = IBIAS_UA * 1e-6 / width
+    target = bias_a(corner, sizes.bias_resistor_um, sizes.bias_fingers) / width
 
     def excess(vgs):
         return math.log(at_vgs(corner.nmos, "id_w", vgs, MIRROR_L_UM, clamp_vds(vgs)) / target)
@@ -189,7 +231,7 @@ def preamp(sizes, corner, wiring=0.0):
     # the tail copies the bias device at the same gate voltage but at its own drain voltage, the input less one vgs
     gate = mirror_gate_v(sizes, corner)
     tail_width = MIRROR_FINGER_UM * sizes.tail_fingers
-    current = sizes.tail_ua * 1e-6 / 2
+    current = bias_a(corner, sizes.bias_resistor_um, sizes.bias_fingers) * sizes.tail_fingers / sizes.bias_fingers / 2
     for _ in range(4):
         vgs = corner.nmos.by_density("vgs", current / sizes.input_w_um, PREAMP_L_UM, tables.VDS[-2])
         tail_vds = clamp_vds(INPUT_CM_V - vgs)
@@ -306,6 +348,7 @@ def predict(sizes, corner, load_wiring=0.0, node_wiring=0.0):
     vini, margin = eq15(regen["tau"], corner.vdd)
     return {
         "corner": corner.name,
+        "bias_ua": bias_a(corner, sizes.bias_resistor_um, sizes.bias_fingers) * 1e6,
         "tail_ua": pre["current"] * 2e6,
         "gm_us": pre["gm"] * 1e6,
         "gamma": pre["gamma"],
@@ -348,16 +391,19 @@ def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER):
     preamp_target = NOISE_TARGET_MV * 1e-3 * math.sqrt(1 - LATCH_SHARE)
     latch_target = NOISE_TARGET_MV * 1e-3 * math.sqrt(LATCH_SHARE)
 
+    # every corner takes the bias current that the beta multiplier gives there
+    resistor = bias_resistor_um(typical)
     tail_fingers = 2
     load_cap = MIM_MIN_UM
     latch_n = 1.0
     latch_cap = 0.0
     previous = None
     for _ in range(12):
-        current = IBIAS_UA * 1e-6 * tail_fingers / 2
+        current = bias_a(typical, resistor) * tail_fingers / 2
         width = input_width_um(current, typical)
         load_l = load_length_um(LOAD_DROP_V / current, typical.law)
-        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap)
+        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap,
+                      resistor)
 
         # load capacitor: thermal noise falls as 1 / C, so scale to the worst corner
         worst = max(preamp(sizes, corner)["noise"] ** 2 / preamp_target**2 for corner in corners.values())
@@ -370,7 +416,8 @@ def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER):
         tail_fingers = max(tail_fingers, math.ceil(tail_fingers * tau / (PREAMP_TAU_NS * 1e-9) - 1e-9))
 
         # latch node for its share of the noise, then widths for the regeneration time at the slow corner
-        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap)
+        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap,
+                      resistor)
         node = max(2 * BOLTZMANN * corner.kelvin / (preamp(sizes, corner)["gain"] * latch_target) ** 2
                    for corner in corners.values())
         latch_n = latch_width_um(sizes, slowest, node)
@@ -378,7 +425,8 @@ def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER):
         intrinsic = latch(sizes, typical, 1.0)["node"]
         latch_cap = mim_side_for(max(node - intrinsic, 0.0), typical)
 
-        final = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap)
+        final = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap,
+                      resistor)
         if final == previous:
             return final
         previous = final
@@ -426,10 +474,12 @@ def devices(sizes):
     def pmos(name, nets, w, l=LATCH_L_UM):
         return Device(name, p, (*nets, "avdd"), w, l)
 
-    groups = [("bias and tail", [
+    groups = selfclk.beta_multiplier(s.bias_resistor_um, "avdd", "avss", **BIAS_NETS)
+    groups.append(("bias copy, diode and tail", [
+        pmos("XMB5", ("ibias", BIAS_NETS["pg"], "avdd"), selfclk.P_UNIT_UM, selfclk.MIRROR_L_UM),
         nmos("XMB", ("ibias", "ibias", "avss"), MIRROR_FINGER_UM * s.bias_fingers, MIRROR_L_UM, s.bias_fingers),
         nmos("XMT", ("tail", "ibias", "avss"), MIRROR_FINGER_UM * s.tail_fingers, MIRROR_L_UM, s.tail_fingers),
-    ])]
+    ]))
     preamp = [nmos(name, ("pren", "vip", "tail"), input_w, PREAMP_L_UM) for name in halves("XM1", s.input_fingers)]
     preamp += [nmos(name, ("prep", "vin", "tail"), input_w, PREAMP_L_UM) for name in halves("XM2", s.input_fingers)]
     preamp += [Device("XR1", "rppd", ("avdd", "pren", "avss"), LOAD_W_UM, s.load_l_um),
@@ -490,7 +540,8 @@ def devices(sizes):
 
 def netlist(sizes, source="wetcap"):
     return subcircuit("comparator", PORTS, [
-        f"comparator: preamplifier, dynamic latch and SR latch, tail {sizes.tail_ua:g} uA from {IBIAS_UA:g} uA at ibias",
+        f"comparator: preamplifier, dynamic latch and SR latch, a tail of {sizes.tail_fingers} mirror units from a "
+        f"beta-multiplier bias of {IBIAS_UA:g} uA at tt on avdd",
         f"written by {source} from the gm/ID tables",
     ], devices(sizes))
 

@@ -27,7 +27,9 @@ def plan(sizes):
         middle = (len(names) + 1) // 2
         return parts(*names[:middle]) + flipped(*names[middle:])
 
-    ptap, ntap = ("tap", "avss"), ("tap", "avdd")
+    ptap, ntap, rtap = ("tap", "avss"), ("tap", "avdd"), ("tap", "rs")
+    pullups = [name for name in devices if name.startswith("XMS1")]
+    degenerated = [name for name in devices if name.startswith("XMB2")]
 
     # the latch has rows of its own, mirrored about its tail, with the first buffer of each output beside it, so no
     # logic net shares a channel with the latch outputs
@@ -46,6 +48,12 @@ def plan(sizes):
         Row([ptap, *parts(*nmos_logic[:len(nmos_logic) // 2]), ptap, *parts(*nmos_logic[len(nmos_logic) // 2:]), ptap]),
         Row([ntap, *parts(*pmos_logic[:len(pmos_logic) // 2]), ntap, *parts(*pmos_logic[len(pmos_logic) // 2:]), ntap],
             well=True),
+        # the bias on top, its degenerated pmos in a well of their own on rs, kept off the avdd well by the nmos row
+        Row([ntap, *parts(*pullups[2:]), ntap], well=True),
+        Row([ntap, *parts("XMB1", "XMB5"), ntap, *parts(*pullups[:2]), ntap], well=True),
+        Row([ptap, *parts("XMB3", "XMB4", "XMS2", "XMS3"), ptap]),
+        Row([rtap, *parts(*degenerated), rtap], well=True),
+        Row(parts("XRBA", "XRBB", "XCB1", "XCB2")),
     ]
 
 

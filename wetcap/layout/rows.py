@@ -131,9 +131,12 @@ def mos(builder, device, x, y, flipped=False):
     kind = "nmos" if device.model.endswith("nmos") else "pmos"
     cell = builder.pcell(kind, {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u", "ng": str(device.ng)})
     activ = builder.boxes(cell, ACTIV)
-    outline = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    outline = (min(b[0] for b in activ), min(b[1] for b in activ), max(b[2] for b in activ), max(b[3] for b in activ))
     height = (outline[3] - outline[1]) / 1000
-    stripes = sorted({b[0] for b in builder.boxes(cell, METAL1) if b[3] - b[1] == outline[3] - outline[1]})
+    # a device narrower than a contact has its contacts on wider pads at its ends, and its Metal1 short of the pads
+    contacts = builder.boxes(cell, CONT)
+    stripes = sorted({(b[0], b[1]) for b in builder.boxes(cell, METAL1)
+                      if any(b[0] <= c[0] and c[2] <= b[2] and b[1] <= c[1] and c[3] <= b[3] for c in contacts)})
     gates = sorted({(b[0], b[2]) for b in builder.boxes(cell, GATPOLY)})
     if len(stripes) != device.ng + 1 or len(gates) != device.ng:
         raise LayoutError(f"{device.name}: the {kind} PCell drew {len(stripes)} contact stripes and {len(gates)} gates "
@@ -143,9 +146,10 @@ def mos(builder, device, x, y, flipped=False):
 
     drain, gate, source, _ = device.nets
     placed = Placed(device.name, kind=kind, left=x, right=x + (outline[2] - outline[0]) / 1000)
-    for index, left in enumerate(stripes):
+    for index, (left, bottom) in enumerate(stripes):
         centre = origin_x + left / 1000 + M1_WIDTH / 2
-        placed.terminals.append(Terminal(source if (index % 2 == 0) != flipped else drain, centre, y, "low"))
+        placed.terminals.append(Terminal(source if (index % 2 == 0) != flipped else drain, centre,
+                                         origin_y + bottom / 1000, "low"))
 
     top = y + height
     for first, last in gates:
