@@ -8,7 +8,6 @@ hold bench: droop of the held top plates over one conversion time at the corner'
 
 vavdd avdd 0 {vdd}
 vvcm vcm 0 0.6
-iibias avdd ibias 5u
 vclk clk 0 0
 vip vip 0 pwl(0 {0.6-amp} 54n {0.6-amp} 54.1n {0.6+amp} 274n {0.6+amp} 274.1n {0.6-amp})
 vin vin 0 pwl(0 {0.6+amp} 54n {0.6+amp} 54.1n {0.6-amp} 274n {0.6-amp} 274.1n {0.6+amp})
@@ -19,7 +18,7 @@ vbotn botn 0 pwl(0 0.6 57n 0.6 57.1n {0.6-all*0.6})
 xsampler vip vin top_p top_n lowtop_p lowtop_n vcm trk avdd 0 sampler
 xcdac top_p top_n botp botp botp botp botp botp botp botp botp
 + botn botn botn botn botn botn botn botn botn lowtop_p lowtop_n 0 cdac
-xcomparator top_p top_n clk ibias q qb avdd 0 comparator
+xcomparator top_p top_n clk q qb avdd 0 comparator
 
 .ic v(top_p)=0.6 v(top_n)=0.6 v(lowtop_p)=0.45 v(lowtop_n)=0.75
 

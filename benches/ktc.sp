@@ -4,7 +4,6 @@ ktc bench: kT/C noise of the sampling network while the top plates track
 
 vavdd avdd 0 {vdd}
 vvcm vcm 0 0.6
-iibias avdd ibias 5u
 vclk clk 0 0
 vip vip 0 dc 0.6 ac 1
 vin vin 0 dc 0.6
@@ -13,7 +12,7 @@ vbot bot 0 0.6
 
 xsampler vip vin top_p top_n lowtop_p lowtop_n vcm trk avdd 0 sampler
 xcdac top_p top_n bot bot bot bot bot bot bot bot bot bot bot bot bot bot bot bot bot bot lowtop_p lowtop_n 0 cdac
-xcomparator top_p top_n clk ibias q qb avdd 0 comparator
+xcomparator top_p top_n clk q qb avdd 0 comparator
 
 .control
 set noaskquit

@@ -7,7 +7,6 @@ settle bench: sampling step and branch 8 step of the split array with its switch
 
 vavdd avdd 0 {vdd}
 vvcm vcm 0 0.6
-iibias avdd ibias 5u
 vclk clk 0 0
 vip vip 0 pwl(0 {0.6-amp} 60n {0.6-amp} 60.1n {0.6+amp})
 vin vin 0 pwl(0 {0.6+amp} 60n {0.6+amp} 60.1n {0.6-amp})
@@ -38,7 +37,7 @@ xcdac top_p top_n bot_p0 bot_p1 bot_p2 bot_p3 bot_p4 bot_p5 bot_p6 bot_p7 bot_p8
 xdacsw conv hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 vcm
 + bot_p0 bot_p1 bot_p2 bot_p3 bot_p4 bot_p5 bot_p6 bot_p7 bot_p8
 + bot_n0 bot_n1 bot_n2 bot_n3 bot_n4 bot_n5 bot_n6 bot_n7 bot_n8 avdd 0 dacsw
-xcomparator top_p top_n clk ibias q qb avdd 0 comparator
+xcomparator top_p top_n clk q qb avdd 0 comparator
 
 * the top plates float until the first track, the low-side ones start 0.3 V apart
 .ic v(top_p)=0.6 v(top_n)=0.6 v(lowtop_p)=0.45 v(lowtop_n)=0.75

@@ -13,7 +13,6 @@ HAND_TOLERANCE = 0.3
 HELD = """* hold: the top plates held by sources at the voltages the hold bench leaves them at
 vavdd avdd 0 {{vdd}}
 vvcm vcm 0 0.6
-iibias avdd ibias 5u
 vclk clk 0 0
 vtrk trk 0 0
 vip vip 0 {vip}
@@ -23,7 +22,7 @@ vtop_n top_n 0 {top_n}
 vlowtop_p lowtop_p 0 0.6
 vlowtop_n lowtop_n 0 0.6
 xsampler vip vin top_p top_n lowtop_p lowtop_n vcm trk avdd 0 sampler
-xcomparator top_p top_n clk ibias q qb avdd 0 comparator
+xcomparator top_p top_n clk q qb avdd 0 comparator
 .control
 op
 let into_p = i(vtop_p)

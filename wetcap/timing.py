@@ -23,7 +23,6 @@ def deck(step_ps=None, vdiff=VDIFF_V, lowtop=(0.6, 0.6)):
         f".param vdiff={vdiff:g}",
         "vavdd avdd 0 {vdd}",
         "vvcm vcm 0 0.6",
-        "iibias avdd ibias 5u",
         "vip vip 0 {0.6+vdiff/2}",
         "vin vin 0 {0.6-vdiff/2}",
         f"vtrk trk 0 pwl(0 0 2n 0 2.1n {{vdd}} {SAMPLE_NS:g}n {{vdd}} {SAMPLE_NS + 0.1:g}n 0)",
@@ -34,7 +33,7 @@ def deck(step_ps=None, vdiff=VDIFF_V, lowtop=(0.6, 0.6)):
         + " lowtop_p lowtop_n 0 cdac",
         "xdacsw conv " + " ".join(f"hi{k}" for k in range(9)) + " " + " ".join(f"lo{k}" for k in range(9)) + " vcm "
         + " ".join(f"bot_p{k}" for k in range(9)) + " " + " ".join(f"bot_n{k}" for k in range(9)) + " avdd 0 dacsw",
-        "xcomparator top_p top_n clk ibias q qb avdd 0 comparator",
+        "xcomparator top_p top_n clk q qb avdd 0 comparator",
         "* the bench's register: decision k is taken in the middle of phase k, and decisions 0 to 8 move",
         "* branches 8 to 0; q high (top_p above top_n) takes the p side of the branch to avss",
         "aq [q] [qd] sense",
