@@ -240,24 +240,121 @@ def test_transient_deck_writes_the_columns_read_back():
     (0.33, 0.30, 10.0), (0.27, 0.30, 10.0), (0.30, 0.33, 100 * 0.03 / 0.33),
 ])
 def test_compare_error_percentage(simulated, predicted, error):
-    values = cmp.compare({"noise_mv": simulated, "tau_regen_ps": 70.0}, {"noise_mv": predicted, "tau_regen_ps": 80.0})
+    values = cmp.compare({"noise_mv": simulated, "tau_regen_ps": 70.0, "bias_ua": 5.0},
+                         {"noise_mv": predicted, "tau_regen_ps": 80.0, "bias_ua": 5.0})
     assert values["noise_pred_err_pct"] == pytest.approx(error)
     assert values["noise_pred_mv"] == predicted and values["noise_mv"] == simulated
     assert values["tau_regen_pred_ps"] == 80.0 and values["tau_regen_ps"] == 70.0
 
 
-@pytest.mark.parametrize("predicted, error", [({"tau_regen_ps": 80.0}, KeyError),
-                                              ({"noise_mv": 0.0, "tau_regen_ps": 80.0}, ZeroDivisionError)])
+@pytest.mark.parametrize("simulated, predicted, error", [(6.0, 5.0, 20.0), (4.0, 5.0, 20.0), (5.0, 6.0, 100 / 6)])
+def test_compare_bias_error_percentage(simulated, predicted, error):
+    values = cmp.compare({"noise_mv": 0.3, "tau_regen_ps": 70.0, "bias_ua": simulated},
+                         {"noise_mv": 0.3, "tau_regen_ps": 80.0, "bias_ua": predicted})
+    assert values["bias_pred_err_pct"] == pytest.approx(error)
+    assert values["bias_pred_ua"] == predicted and values["bias_ua"] == simulated
+
+
+@pytest.mark.parametrize("predicted, error", [({"tau_regen_ps": 80.0, "bias_ua": 5.0}, KeyError),
+                                              ({"noise_mv": 0.0, "tau_regen_ps": 80.0, "bias_ua": 5.0},
+                                               ZeroDivisionError),
+                                              ({"noise_mv": 0.3, "tau_regen_ps": 80.0}, KeyError),
+                                              ({"noise_mv": 0.3, "tau_regen_ps": 80.0, "bias_ua": 0.0},
+                                               ZeroDivisionError)])
 def test_compare_without_a_usable_prediction_fails(predicted, error):
     with pytest.raises(error):
-        cmp.compare({"noise_mv": 0.3, "tau_regen_ps": 70.0}, predicted)
+        cmp.compare({"noise_mv": 0.3, "tau_regen_ps": 70.0, "bias_ua": 5.0}, predicted)
+
+
+# bias and its start-up
+
+SCHEMATIC = """* comparator
+.subckt comparator vip vin clk q qb avdd avss
+XMB5 ibias pbias avdd avdd sg13_lv_pmos w=5u l=1u ng=1
+XMB ibias ibias avss avss sg13_lv_nmos w=2u l=1u ng=1
+XMT tail ibias avss avss sg13_lv_nmos w=14u l=1u ng=7
+.ends comparator
+"""
+
+# the extraction may swap drain and source and split a device; a diode outside the comparator is not its bias
+EXTRACTED = """* comparator, extracted
+XOUT ibias ibias avss avss sg13_lv_nmos w=2u l=1u
+.subckt comparator vip vin clk q qb avdd avss
+X3 tail ibias avss avss sg13_lv_nmos ad=0.38p w=2u l=1u
+X7 avss ibias ibias avss sg13_lv_nmos
++ ad=0.38p w=1u l=1u
+X9 ibias ibias avss avss sg13_lv_nmos ad=0.38p w=1u l=1u
+X12 ibias pbias avdd avdd sg13_lv_pmos w=5u l=1u
+.ends comparator
+"""
+
+
+def test_bias_probes_of_the_schematic(tmp_path):
+    path = tmp_path / "comparator.spice"
+    path.write_text(SCHEMATIC)
+    assert cmp.bias_probes(path) == ["@n.xdut.xmb.nsg13_lv_nmos[ids]"]
+
+
+def test_bias_probes_of_an_extraction(tmp_path):
+    path = tmp_path / "comparator.spice"
+    path.write_text(EXTRACTED)
+    assert cmp.bias_probes(path) == ["@n.xdut.x7.nsg13_lv_nmos[ids]", "@n.xdut.x9.nsg13_lv_nmos[ids]"]
+
+
+@pytest.mark.parametrize("text", [SCHEMATIC.replace("XMB ibias ibias", "XMB ibias tail"),
+                                  SCHEMATIC.replace("XMB ibias ibias avss", "XMB ibias ibias tail"),
+                                  SCHEMATIC.replace(".subckt comparator", ".subckt other").replace(".ends comparator",
+                                                                                                   ".ends other"),
+                                  ""])
+def test_bias_probes_without_the_diode_fail(tmp_path, text):
+    path = tmp_path / "comparator.spice"
+    path.write_text(text)
+    with pytest.raises(cmp.BenchError, match="no diode on ibias"):
+        cmp.bias_probes(path)
+
+
+def test_bias_probes_of_a_missing_netlist_fail(tmp_path):
+    with pytest.raises(cmp.BenchError, match="cannot be read"):
+        cmp.bias_probes(tmp_path / "absent.spice")
+
+
+def test_startup_deck_ramps_from_zero_and_reads_after_each_ramp():
+    probes = ["@n.xdut.xmb.nsg13_lv_nmos[ids]"]
+    deck = cmp.startup_deck("header.spice", "comparator.spice", VDD, probes)
+    assert re.search(r"^vavdd avdd 0 pwl\(0 0 ", deck, re.M)
+    assert "iibias" not in deck and "ibias" not in deck.split(".control")[0]
+    assert f"save {probes[0]}" in deck
+    for ramp, name in zip(cmp.RAMPS_S, cmp.RAMP_NAMES):
+        stop = ramp + cmp.STARTUP_READ_S
+        assert f"alter @vavdd[pwl] = [ 0 0 {ramp:g} {VDD:g} ]" in deck
+        assert f"meas tran {name}_a find bias_t at={stop:g}" in deck
+        assert re.search(rf"^tran \S+ {stop:g}$", deck, re.M)
+
+
+# a start-up that ends just inside the tolerance is made, one just past it is missed, whichever ramp it is
+@pytest.mark.parametrize("reached, missed", [((1.0199, 1.0), 0), ((1.0201, 1.0), 1), ((1.0, 1.0201), 1),
+                                             ((0.9801, 1.0), 0), ((0.9799, 1.0), 1), ((0.0, 0.0), 2)])
+def test_startup_missed_just_past_the_tolerance(reached, missed):
+    assert cmp.startup_missed(5e-6, [5e-6 * value for value in reached]) == missed
+
+
+@pytest.mark.parametrize("first, second", [(1.03, 0.99), (0.99, 1.03)])
+def test_startup_error_is_the_worst_ramp_in_either_order(first, second):
+    assert cmp.startup_error(5e-6, [5e-6 * first, 5e-6 * second]) == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("operating, reached", [(0.0, [5e-6, 5e-6]), (math.nan, [5e-6, 5e-6]), (-5e-6, [5e-6, 5e-6]),
+                                                (5e-6, [math.nan, 5e-6]), (5e-6, [])])
+def test_startup_without_a_usable_current_fails(operating, reached):
+    with pytest.raises(cmp.BenchError):
+        cmp.startup_missed(operating, reached)
 
 
 # command
 
 @pytest.fixture
 def environment(tmp_path):
-    sizes = comparator.Sizes(1, 2, 4.0, 1, 20.0, 1.14, 1.0, 0.0)
+    sizes = comparator.Sizes(1, 2, 4.0, 1, 20.0, 1.14, 1.0, 0.0, 21.0)
     design = tmp_path / "design.json"
     design.write_text(json.dumps({"sizes": dataclasses.asdict(sizes),
                                   "prediction": {"tt": {"noise_mv": 0.3, "tau_regen_ps": 80.0}}}))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import comparator, spice
+from . import comparator, extracted, spice
 
 BOLTZMANN = comparator.BOLTZMANN
 STRENGTH = 1e-3
@@ -33,19 +33,26 @@ WAVE = (("time", "time"), ("clk", "v(clk)"), ("prep", "v(xdut.prep)"), ("pren", 
         ("nb", "v(xdut.nb)"), ("pb", "v(xdut.pb)"), ("q", "v(q)"))
 LATCH_FIGURES = ("node_imag", "node_real", "balance")
 
+# the bias starts from a supply at zero ramped to the corner's in each of these times, and is read a while after
+RAMPS_S = (1e-6, 1e-3)
+RAMP_NAMES = ("fast", "slow")
+STARTUP_READ_S = 5e-6
+RAMP_STEPS = 500
+# a start-up is missed when the current read then lies further than this from the operating point's
+STARTUP_TOLERANCE = 0.02
+
 
 class BenchError(Exception):
     pass
 
 
-def testbench(title, header, netlist, vdd, sources):
+def testbench(title, header, netlist, vdd, sources, supply=None):
     return [
         f"* cmp bench: {title}",
         f".include {header}",
         f".include {netlist}",
-        f"vavdd avdd 0 dc {vdd:g}",
+        supply or f"vavdd avdd 0 dc {vdd:g}",
         "vavss avss 0 dc 0",
-        f"iibias avdd ibias dc {comparator.IBIAS_UA:g}u",
         *sources,
         f"xdut {' '.join(comparator.PORTS)} comparator",
         f"cq q 0 {LOAD}",
@@ -168,6 +175,93 @@ def offset(header, netlist, folder, vdd, steps=OFFSET_STEPS, window=None):
     return (found["lo"] + found["hi"]) / 2
 
 
+def bias_probes(netlist):
+    """ngspice probes of the drain current of the diode at ibias, every nmos of the comparator with its gate and one
+    end on ibias and its other end on avss."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{netlist}: cannot be read ({error.strerror})") from None
+    probes, inside = [], False
+    for _, words, _ in extracted.statements(lines, netlist, error=BenchError):
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == "comparator"
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(words) > 5 and words[5] == comparator.NMOS:
+            drain, gate, source = words[1:4]
+            if gate == "ibias" and sorted((drain, source)) == ["avss", "ibias"]:
+                probes.append(f"@n.xdut.{head}.n{comparator.NMOS}[ids]")
+    if not probes:
+        raise BenchError(f"{netlist}: the comparator has no diode on ibias")
+    return probes
+
+
+def bias_deck(header, netlist, vdd, probes):
+    """The current at ibias at the operating point with clk low and the inputs at the common mode."""
+    cm = comparator.INPUT_CM_V
+    lines = testbench("bias", header, netlist, vdd, [f"vip vip 0 dc {cm:g}", f"vin vin 0 dc {cm:g}", "vclk clk 0 dc 0"])
+    lines += [".control", "set noaskquit", "set numdgt=10", "op",
+              f"let bias_a = {' + '.join(f'abs({probe})' for probe in probes)}", "print bias_a",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def startup_deck(header, netlist, vdd, probes):
+    """The current at ibias after avdd and the inputs have ramped from zero in each of RAMPS_S, clk held low."""
+    cm = comparator.INPUT_CM_V
+    first = RAMPS_S[0]
+    lines = testbench("bias start-up", header, netlist, vdd, [
+        f"vip vip 0 pwl(0 0 {first:g} {cm:g})",
+        f"vin vin 0 pwl(0 0 {first:g} {cm:g})",
+        "vclk clk 0 dc 0",
+    ], supply=f"vavdd avdd 0 pwl(0 0 {first:g} {vdd:g})")
+    lines += [".control", "set noaskquit", "set numdgt=10", f"save {' '.join(probes)}"]
+    for ramp, name in zip(RAMPS_S, RAMP_NAMES):
+        stop = ramp + STARTUP_READ_S
+        lines += [
+            f"alter @vavdd[pwl] = [ 0 0 {ramp:g} {vdd:g} ]",
+            f"alter @vip[pwl] = [ 0 0 {ramp:g} {cm:g} ]",
+            f"alter @vin[pwl] = [ 0 0 {ramp:g} {cm:g} ]",
+            f"tran {ramp / RAMP_STEPS:g} {stop:g}",
+            f"let bias_t = {' + '.join(f'abs({probe})' for probe in probes)}",
+            f"meas tran {name}_a find bias_t at={stop:g}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def startup_error(operating, reached):
+    """Largest relative distance of the currents reached after the ramps from the operating point's."""
+    if not (math.isfinite(operating) and operating > 0):
+        raise BenchError(f"the bias carries {operating!r} A at its operating point")
+    if not reached or not all(math.isfinite(value) for value in reached):
+        raise BenchError(f"the bias reached {reached!r} A after its ramps")
+    return max(abs(value / operating - 1) for value in reached)
+
+
+def startup_missed(operating, reached, tolerance=STARTUP_TOLERANCE):
+    """Ramps after which the current lies further than tolerance from the operating point's."""
+    startup_error(operating, reached)
+    return sum(abs(value / operating - 1) > tolerance for value in reached)
+
+
+def bias(header, netlist, folder, vdd):
+    """The current at ibias at the operating point and after each supply ramp from zero, in amperes."""
+    probes = bias_probes(netlist)
+    try:
+        operating = spice.figures(spice.run(bias_deck(header, netlist, vdd, probes), folder, "bias"), ("bias_a",),
+                                  "bias")["bias_a"]
+        names = tuple(f"{name}_a" for name in RAMP_NAMES)
+        ramps = spice.figures(spice.run(startup_deck(header, netlist, vdd, probes), folder, "startup"), names,
+                              "startup")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return operating, [ramps[name] for name in names]
+
+
 def read_wave(path):
     try:
         data = np.loadtxt(path, skiprows=1)
@@ -287,6 +381,7 @@ def simulate(header, netlist, folder, vdd, temp):
     capacitance = node["node_imag"] / (2 * math.pi * ADMITTANCE_HZ)
     if capacitance <= 0:
         raise BenchError(f"latch node capacitance {capacitance:g} F is not positive")
+    operating, reached = bias(header, netlist, folder, vdd)
 
     # every input is taken about the comparator's own offset
     centre = offset(header, netlist, folder, vdd)
@@ -329,6 +424,10 @@ def simulate(header, netlist, folder, vdd, temp):
     latch = math.sqrt(2 * BOLTZMANN * kelvin / capacitance) / gain
     vini, margin = comparator.eq15(tau, vdd)
     return {
+        "bias_ua": operating * 1e6,
+        **{f"startup_{name}_ua": value * 1e6 for name, value in zip(RAMP_NAMES, reached)},
+        "startup_error_pct": startup_error(operating, reached) * 100,
+        "startup_missed": startup_missed(operating, reached),
         "noise_mv": math.hypot(preamp, latch) * 1e3,
         "offset_mv": centre * 1e3,
         "preamp_noise_mv": preamp * 1e3,
@@ -362,6 +461,8 @@ def compare(simulated, predicted):
     figures["noise_pred_mv"] = predicted["noise_mv"]
     figures["noise_pred_err_pct"] = abs(simulated["noise_mv"] - predicted["noise_mv"]) / predicted["noise_mv"] * 100
     figures["tau_regen_pred_ps"] = predicted["tau_regen_ps"]
+    figures["bias_pred_ua"] = predicted["bias_ua"]
+    figures["bias_pred_err_pct"] = abs(simulated["bias_ua"] - predicted["bias_ua"]) / predicted["bias_ua"] * 100
     return figures
 
 
