@@ -1,10 +1,12 @@
 import re
 from pathlib import Path
 
-from . import spice, tables
+from . import extracted, spice, tables
 from .kit import KitError, model_dir
 
 CELLS = ("sampler", "cdac", "comparator", "dacsw")
+# a current source of no DC and an AC value alone, as a small-signal bench drives a node with
+SMALL_SIGNAL = re.compile(r"dc\s+0*\.?0*\s+ac\s+\S+(\s+\S+)?")
 
 
 class DeckError(Exception):
@@ -105,3 +107,29 @@ def printed(text):
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+def current_sources(text, source="deck", titled=True):
+    """Every independent current source of a SPICE text outside its .control section, as (name, plus, minus,
+    value as written). The first line of a titled text is its title."""
+    lines = text.splitlines()
+    found, control = [], False
+    for _, words, _ in extracted.statements(lines[1:] if titled else lines, source, error=DeckError):
+        head = words[0].lower()
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif not control and head.startswith("i"):
+            if len(words) < 4:
+                raise DeckError(f"{source}: current source {words[0]} lacks its nodes or its value")
+            found.append((words[0], words[1], words[2], " ".join(words[3:])))
+    return found
+
+
+def ideal_biases(text, source="deck", titled=True):
+    """The current sources of a SPICE text that could bias a circuit: every one that carries DC or a waveform, and
+    every one on a node named ibias."""
+    return [entry for entry in current_sources(text, source, titled)
+            if not SMALL_SIGNAL.fullmatch(entry[3].lower())
+            or any(node.lower().split(".")[-1] == "ibias" for node in entry[1:3])]
