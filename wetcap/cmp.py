@@ -381,7 +381,7 @@ def simulate(header, netlist, folder, vdd, temp):
     capacitance = node["node_imag"] / (2 * math.pi * ADMITTANCE_HZ)
     if capacitance <= 0:
         raise BenchError(f"latch node capacitance {capacitance:g} F is not positive")
-    operating, reached = bias(header, netlist, folder, vdd)
+    operating, ramped = bias(header, netlist, folder, vdd)
 
     # every input is taken about the comparator's own offset
     centre = offset(header, netlist, folder, vdd)
@@ -425,9 +425,9 @@ def simulate(header, netlist, folder, vdd, temp):
     vini, margin = comparator.eq15(tau, vdd)
     return {
         "bias_ua": operating * 1e6,
-        **{f"startup_{name}_ua": value * 1e6 for name, value in zip(RAMP_NAMES, reached)},
-        "startup_error_pct": startup_error(operating, reached) * 100,
-        "startup_missed": startup_missed(operating, reached),
+        **{f"startup_{name}_ua": value * 1e6 for name, value in zip(RAMP_NAMES, ramped)},
+        "startup_error_pct": startup_error(operating, ramped) * 100,
+        "startup_missed": startup_missed(operating, ramped),
         "noise_mv": math.hypot(preamp, latch) * 1e3,
         "offset_mv": centre * 1e3,
         "preamp_noise_mv": preamp * 1e3,
