@@ -111,6 +111,9 @@ PLANTED = [
     ("ibias2 avdd\n+ ibias dc 0 ac 1", True),
     ("iinject xdut.ibias avss dc 0 ac 1", True),
     ("iinject xdut.outn xdut.outp dc 0 ac 1", False),
+    ("iinject xdut.outn xdut.outp dc 0.0 ac 1 90", False),
+    ("iinject xdut.outn xdut.outp dc 1n ac 1", True),
+    ("iinject xdut.outn xdut.outp dc ac 1", True),
     ("vibias avdd ibias 0", False),
     (".control\nif level > 0.6\nlet ibias = 1\n.endc", False),
 ]

@@ -51,9 +51,9 @@ NOISE_LOW_HZ = 5e3
 DESIGN_CORNER = "tt"
 SLOW_CORNER = "ss_cold"
 
-# the self-clock's beta multiplier drawn a second time on avdd, sized for its current at tt, and a pmos copy of its
-# mirror into the diode at ibias
-IBIAS_UA = 5.0
+# the self-clock's beta multiplier drawn a second time on avdd, sized for this current through its resistor at tt,
+# and a pmos copy of its mirror into the diode at ibias
+BIAS_UA = 5.0
 BIAS_NETS = {"pg": "pbias", "nb": "nbias"}
 
 
@@ -203,10 +203,10 @@ def bias_a(corner, resistor_um, fingers=1):
 
 
 def bias_resistor_um(corner):
-    """Length of the beta multiplier's rppd unit for IBIAS_UA through its resistor at the corner, as the self-clock
+    """Length of the beta multiplier's rppd unit for BIAS_UA through its resistor at the corner, as the self-clock
     sizes its own."""
     try:
-        return selfclk.resistor_for(corner.beta(), IBIAS_UA * 1e-6)
+        return selfclk.resistor_for(corner.beta(), BIAS_UA * 1e-6)
     except (selfclk.SelfclkError, tables.TablesError) as error:
         raise ComparatorError(str(error)) from None
 
@@ -541,7 +541,7 @@ def devices(sizes):
 def netlist(sizes, source="wetcap"):
     return subcircuit("comparator", PORTS, [
         f"comparator: preamplifier, dynamic latch and SR latch, a tail of {sizes.tail_fingers} mirror units from a "
-        f"beta-multiplier bias of {IBIAS_UA:g} uA at tt on avdd",
+        f"beta-multiplier bias of {BIAS_UA:g} uA at tt on avdd",
         f"written by {source} from the gm/ID tables",
     ], devices(sizes))
 

@@ -5,8 +5,8 @@ from . import extracted, spice, tables
 from .kit import KitError, model_dir
 
 CELLS = ("sampler", "cdac", "comparator", "dacsw")
-# a current source of no DC and an AC value alone, as a small-signal bench drives a node with
-SMALL_SIGNAL = re.compile(r"dc\s+0*\.?0*\s+ac\s+\S+(\s+\S+)?")
+# a small-signal source, zero DC and an AC value only
+SMALL_SIGNAL = re.compile(r"dc\s+(0+\.?0*|\.0+)\s+ac\s+\S+(\s+\S+)?")
 
 
 class DeckError(Exception):
