@@ -82,7 +82,7 @@ def _tables(out, workers):
         print(path)
 
 
-PREDICTION = (("tail_ua", "tail uA", "{:.1f}"), ("gm_us", "gm uS", "{:.0f}"), ("gain", "gain", "{:.2f}"),
+PREDICTION = (("bias_ua", "bias uA", "{:.2f}"), ("tail_ua", "tail uA", "{:.1f}"), ("gm_us", "gm uS", "{:.0f}"), ("gain", "gain", "{:.2f}"),
               ("out_cm_v", "out V", "{:.3f}"), ("load_ff", "load fF", "{:.1f}"), ("tau_preamp_ns", "tau ns", "{:.3f}"),
               ("preamp_noise_mv", "pre mV", "{:.3f}"), ("latch_node_ff", "node fF", "{:.1f}"),
               ("latch_noise_mv", "latch mV", "{:.3f}"), ("noise_mv", "noise mV", "{:.3f}"),
