@@ -158,16 +158,21 @@ def test_sizes_meet_the_targets_at_every_corner(design):
 
 
 def test_sizing_takes_the_worst_corner_in_either_order(design):
-    out, sizes, _ = design
+    out, sizes, predictions = design
     law = comparator.rppd_law()
     corners = {name: comparator.Corner(corner, out / "tables", law) for name, corner in comparator.corner_table().items()}
     forward = comparator.size(dict(corners))
     backward = comparator.size(dict(reversed(list(corners.items()))))
     assert forward == backward == sizes
 
-    # the noise is worst at ff_hot, so leaving it out must shrink the load capacitor
-    milder = comparator.size({name: corner for name, corner in corners.items() if name != "ff_hot"})
+    # the load capacitor is set where the preamplifier's noise is worst, ss_hot at each corner's own bias current,
+    # so leaving that corner out must shrink it and leaving out ff_cold, the quietest, must not
+    worst = max(predictions, key=lambda name: predictions[name]["preamp_noise_mv"])
+    assert worst == "ss_hot"
+    milder = comparator.size({name: corner for name, corner in corners.items() if name != worst})
     assert milder.load_cap_um < sizes.load_cap_um
+    quietest = comparator.size({name: corner for name, corner in corners.items() if name != "ff_cold"})
+    assert quietest.load_cap_um == sizes.load_cap_um
 
 
 def test_netlist_holds_only_kit_devices(design):
