@@ -4,7 +4,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import comparator, dacsw, files, netlist, ron, sampler, sarlogic, selfclk, tables
+from . import comparator, dacsw, files, netlist, ron, sampler, sarlogic, selfclk, tables, top
 from .layout import cdac, comparator as comparator_layout, sampler as sampler_layout
 
 
@@ -92,6 +92,9 @@ def steps(spec, out, workers=2):
     def sarlogic_netlist():
         sarlogic.write(out)
 
+    def top_netlist():
+        top.write(out)
+
     def cdac_netlist():
         files.write_text(out / "netlist" / f"{cell}.spice", netlist.cdac(spec))
 
@@ -114,6 +117,7 @@ def steps(spec, out, workers=2):
         ("layout sampler", sampler_gds),
         ("selfclk", selfclk_netlist),
         ("sarlogic", sarlogic_netlist),
+        ("sar10", top_netlist),
     ]
 
 

@@ -3,12 +3,12 @@ import sys
 
 import numpy as np
 
-from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, sampler, sarlogic, spec, tables
+from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, sampler, sarlogic, selfclk, spec, tables, top
 
 
 ERRORS = (spec.SpecError, kit.KitError, extracted.NetlistError, nodal.NodalError, mismatch.MismatchError,
           bridge.BridgeError, dnl.BenchError, tables.TablesError, comparator.ComparatorError, build.BuildError,
-          sampler.SamplerError, sarlogic.SarlogicError)
+          sampler.SamplerError, sarlogic.SarlogicError, selfclk.SelfclkError, top.TopError)
 
 
 def main(argv=None):

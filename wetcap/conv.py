@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +16,7 @@ STEP_PS = 200
 BITS = top.BITS
 # q counts as between the rails inside this share of the supply about its middle
 BETWEEN = 0.8
-STUCK_SETTLE_NS = 400.0
+STUCK_SETTLE_NS = 200.0
 
 
 class ConvError(Exception):
@@ -28,6 +29,7 @@ class Case(NamedTuple):
     edges: int = 1
     stop: bool = True
     states: tuple = ()
+    duty: float = 0.2
 
 
 class Result(NamedTuple):
@@ -42,18 +44,15 @@ class Result(NamedTuple):
 
 # the mid-scale carry, 511 to 512, half an LSB above it, and a code in the lower half where the low array carries too
 CASES = (Case("carry", 0.5), Case("lower", -307.5))
-# at tt only: d held to the next sample edge, and two power-up states that the register must leave by itself, one
-# converting with no active stage (C1) and one with two active stages and the clock stopped (P2)
-TT_CASES = (Case("hold", 0.5, edges=2, stop=False),
+# at tt only: d held to the next sample edge at a duty cycle of 80 % against the carry's 20 %, and two power-up states
+# that the register must leave by itself, one converting with no active stage (C1) and one with two active stages and
+# the clock stopped (P2)
+TT_CASES = (Case("hold", 0.5, edges=2, stop=False, duty=0.8),
             Case("no_stage", 0.5, states=(("active", ()), ("stopped", False))),
             Case("two_stages", 0.5, states=(("active", (3, 6)), ("stopped", True))))
 
 
-def stdcells(kit_root):
-    return Path(kit_root) / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-
-
-def deck(header, netlist, case, vdiff, vdd, initial=(), cells=None):
+def deck(header, netlist, case, vdiff, vdd, initial=()):
     start = SAMPLE_NS + (STUCK_SETTLE_NS if case.states else 0.0)
     end = start + (PERIOD_NS * (case.edges - 1) + WINDOW_NS if case.stop else PERIOD_NS * case.edges + 20)
     bits = " ".join(f"d{bit}" for bit in reversed(range(BITS)))
@@ -62,23 +61,21 @@ def deck(header, netlist, case, vdiff, vdd, initial=(), cells=None):
         f".include {header}",
         f".include {netlist}",
     ]
-    if cells is not None:
-        lines.append(f".include {cells}")
     lines += [
-        # the trapezoidal rule stopped on a too small step where trk rises after eoc, and gear does not
-        ".option method=gear",
+        # the trapezoidal rule stopped on a too small step where trk rises after eoc, and the operating point at
+        # ss_cold did not converge in the sampler's floating boost nodes; gear and a 1 Tohm shunt on every node
+        # (1 pA a volt, against nA of switch leakage) take both
+        ".option method=gear rshunt=1e12",
         f"xdut vip vin vcm sample {bits} eoc avdd 0 dvdd 0 {top.NAME}",
         f"vavdd avdd 0 {vdd:g}",
         f"vdvdd dvdd 0 {vdd:g}",
         "vvcm vcm 0 0.6",
         f"vip vip 0 {0.6 + vdiff / 2!r}",
         f"vin vin 0 {0.6 - vdiff / 2!r}",
-        # a 20 % duty cycle; the register takes only the rising edge
-        f"vsample sample 0 pulse(0 {vdd:g} {start:g}n 0.1n 0.1n {0.2 * PERIOD_NS:g}n {PERIOD_NS:g}n {case.edges})",
+        f"vsample sample 0 pulse(0 {vdd:g} {start:g}n 0.1n 0.1n {case.duty * PERIOD_NS:g}n {PERIOD_NS:g}n {case.edges})",
         f"bdone done 0 v={{(v(eoc) > {vdd / 2:g}) && (time > {(start + 5) * 1e-9!r}) ? 1 : 0}}",
     ]
-    # a power-up state starts from zero, every node but the flip-flops' at 0 V with the supplies up, since an
-    # operating point held to a converting state did not converge in the bootstrapped sampler
+    # a power-up state is the operating point with the flip-flops held to it, released at the start
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in initial))
     probes = ["v(sample)", "v(eoc)", "v(xdut.clk)", "v(xdut.q)", "v(xdut.en)"] + [f"v(d{bit})" for bit in range(BITS)]
@@ -86,7 +83,7 @@ def deck(header, netlist, case, vdiff, vdd, initial=(), cells=None):
     if case.stop:
         lines.append("stop when v(done) > 0.5")
     lines += [
-        f"tran 0.01n {end:g}n 0 {STEP_PS}p" + (" uic" if initial else ""),
+        f"tran 0.01n {end:g}n 0 {STEP_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata wave.txt {' '.join(probes)}",
@@ -185,13 +182,21 @@ def measure(found, environ, root="."):
     _, gain = expected_code(0.0, vdd, (corner, cap), record)
     lsb = 2 * gain * vdd / 2**BITS
     cases = CASES + (TT_CASES if corner == "tt" else ())
-    cells = stdcells(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2")
 
     def one(case):
         vdiff = case.lsb * lsb
+        # sign-off's netlist carries the kit's cells that the register uses
         text, start = deck(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], case, vdiff, vdd,
-                           initial_states(case, vdd), cells)
-        spice.run(text, folder / case.name, "conv", timeout=3600)
+                           initial_states(case, vdd))
+        try:
+            spice.run(text, folder / case.name, "conv", timeout=3600)
+        except spice.SpiceError as error:
+            # a run of tt's own cases that does not finish is counted against its figure, not taken as the bench's
+            if case in CASES:
+                raise
+            print(f"{case.name}: {error}", file=sys.stderr)
+            return Result(case.name, math.nan, None, 0, 0, False if case.edges > 1 else None,
+                          False if case.states else None)
         tconv, code, q_between, held, ready = read(folder / case.name, case, start, vdd)
         expected, _ = expected_code(vdiff, vdd, (corner, cap), record)
         return Result(case.name, tconv, code, expected, q_between, held, ready)
@@ -203,13 +208,17 @@ def measure(found, environ, root="."):
         print(f"{result.name}: {result.tconv_ns:.2f} ns, code {result.code}, loop {result.expected}, "
               f"q between the rails {result.q_between}" + ("" if result.held is None else f", d held {result.held}")
               + ("" if result.ready is None else f", eoc before the sample edge {result.ready}"), file=sys.stderr)
-        figures[f"tconv_{result.name}_ns"] = result.tconv_ns
+        if math.isfinite(result.tconv_ns):
+            figures[f"tconv_{result.name}_ns"] = result.tconv_ns
         figures[f"code_{result.name}"] = -1 if result.code is None else result.code
     figures["code_errors"] = sum(result.code is None or abs(result.code - result.expected) > 1 for result in results)
     figures["q_between_rails"] = sum(result.q_between for result in results)
     if corner == "tt":
         figures["d_hold_changes"] = sum(result.held is False for result in results)
-        figures["stuck_failures"] = sum(result.ready is False or result.code is None for result in results)
+        figures["stuck_failures"] = sum(result.ready is False or result.code is None or abs(result.code - result.expected) > 1
+                                        for result in results if result.ready is not None)
+        codes = {result.name: result.code for result in results}
+        figures["duty_code_differences"] = int(codes["hold"] != codes["carry"])
     figures["lsb_mv"] = lsb * 1e3
     return figures
 
