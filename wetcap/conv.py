@@ -30,6 +30,7 @@ class Case(NamedTuple):
     stop: bool = True
     states: tuple = ()
     duty: float = 0.2
+    step_ps: int = STEP_PS
 
 
 class Result(NamedTuple):
@@ -46,10 +47,11 @@ class Result(NamedTuple):
 CASES = (Case("carry", 0.5), Case("lower", -307.5))
 # at tt only: d held to the next sample edge at a duty cycle of 80 % against the carry's 20 %, and two power-up states
 # that the register must leave by itself, one converting with no active stage (C1) and one with two active stages and
-# the clock stopped (P2)
+# the clock stopped (P2). The power-up states run at a 100 ps step, because the two-stage start stopped ngspice on a
+# too small step at trk with 200 ps.
 TT_CASES = (Case("hold", 0.5, edges=2, stop=False, duty=0.8),
-            Case("no_stage", 0.5, states=(("active", ()), ("stopped", False))),
-            Case("two_stages", 0.5, states=(("active", (3, 6)), ("stopped", True))))
+            Case("no_stage", 0.5, states=(("active", ()), ("stopped", False)), step_ps=100),
+            Case("two_stages", 0.5, states=(("active", (3, 6)), ("stopped", True)), step_ps=100))
 
 
 def deck(header, netlist, case, vdiff, vdd, initial=()):
@@ -83,7 +85,7 @@ def deck(header, netlist, case, vdiff, vdd, initial=()):
     if case.stop:
         lines.append("stop when v(done) > 0.5")
     lines += [
-        f"tran 0.01n {end:g}n 0 {STEP_PS}p",
+        f"tran 0.01n {end:g}n 0 {case.step_ps}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata wave.txt {' '.join(probes)}",
