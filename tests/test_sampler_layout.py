@@ -2,10 +2,10 @@ import klayout.db as db
 import pytest
 
 from wetcap import sampler
-from wetcap.layout import rows, sampler as drawn
+from wetcap.layout import layers, rows, sampler as drawn
 
 GRID = 0.005
-SIZES = {"design": sampler.Sizes(0.375, 10.85, 3.3, 6.6), "wide": sampler.Sizes(1.235, 14.15, 5.05, 10.1)}
+SIZES = {"design": sampler.Sizes(0.505, 17.75, 16.7, 3.55, 7.1), "wide": sampler.Sizes(1.235, 14.15, 12.0, 5.05, 10.1)}
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 
@@ -36,7 +36,7 @@ def test_every_port_is_labelled_on_metal(placed):
     assert sorted(found) == sorted(sampler.PORTS)
 
 
-@pytest.mark.parametrize("stem", ["XMS1", "XMS2", "XCB", "XMYC", "XMRN", "XMRP"])
+@pytest.mark.parametrize("stem", ["XMS1", "XMS2", "XCB", "XCBT", "XMYC", "XMYCT", "XMG1", "XMG1T", "XMRN", "XMRP"])
 def test_sides_are_mirror_images(placed, stem):
     layout, _, placements, _ = placed
     devices = db.Box()
@@ -58,15 +58,33 @@ def test_boosted_pmos_have_wells_of_their_own(placed):
             if device.model == sampler.PMOS]
     on_avdd = activ(layout, [instance for device in pmos if device.nets[3] == "avdd"
                              for instance in placements[device.name]])
+    boosted = {}
     for side in ("p", "n"):
-        boosted = [device for device in pmos if device.nets[3] == f"y_{side}"]
-        assert len(boosted) == 3
-        region = activ(layout, [instance for device in boosted for instance in placements[device.name]])
+        for tag in ("", "top"):
+            members = [device for device in pmos if device.nets[3] == f"y{tag}_{side}"]
+            assert len(members) == 3
+            boosted[(side, tag)] = activ(layout, [instance for device in members for instance in placements[device.name]])
+    for key, region in boosted.items():
         assert (region - wells).is_empty()
         own = wells.interacting(region)
         assert own.interacting(on_avdd).is_empty()
-        other = "n" if side == "p" else "p"
-        assert own.interacting(activ(layout, placements[f"XMYC{other}"])).is_empty()
+        for other, other_region in boosted.items():
+            if other != key:
+                assert own.interacting(other_region).is_empty()
+
+
+def test_thick_oxide_only_over_the_discharge_devices(placed):
+    layout, top, placements, name = placed
+    oxide = db.Region(top.begin_shapes_rec(layout.layer(*layers.THICK_OXIDE))).merged()
+    devices = [device for _, members in sampler.devices(SIZES[name]) for device in members
+               if device.model.startswith("sg13_")]
+    thick = [device for device in devices if device.model == sampler.HV_NMOS]
+    assert sorted(device.name for device in thick) == ["XMG1Tn", "XMG1Tp", "XMG1n", "XMG1p"]
+    assert (activ(layout, [instance for device in thick for instance in placements[device.name]]) - oxide).is_empty()
+    thin = activ(layout, [instance for device in devices if device not in thick for instance in placements[device.name]])
+    assert (thin & oxide).is_empty()
+    # the kit merges oxide regions closer than 0.86 um, so each discharge device keeps one of its own
+    assert oxide.count() == len(thick)
 
 
 def test_same_gds_on_two_builds(tmp_path):

@@ -27,6 +27,7 @@ def header(entry, kit="ihp-sg13g2"):
     return "\n".join([
         f"* {entry['name']}",
         f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{entry['process']}",
         f".lib {models}/cornerRES.lib res_{entry['res']}",
         f".lib {models}/cornerCAP.lib cap_{entry['cap']}",
         f".temp {entry['temp']:g}",

@@ -13,7 +13,9 @@ from .comparator import Device, snap, subcircuit
 BOLTZMANN = 1.380649e-23
 PORTS = ("vip", "vin", "top_p", "top_n", "lowtop_p", "lowtop_n", "vcm", "trk", "avdd", "avss")
 SIDES = (("p", "vip"), ("n", "vin"))
-NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+NMOS, PMOS, HV_NMOS = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"
+# the input-side half takes its gate from the input and the top-side half from its top plate
+NETWORKS = ("input", "top")
 
 VCM_V = 0.6
 TRACK_NS = 50.0
@@ -32,14 +34,27 @@ DELAY_L_UM = 1.0
 # z is held at y only while the switch is off; a weak device, because it fights the pull-down of z for a moment
 # as the switch turns on and drains the boost capacitor through it
 ZP_L_UM = 0.5
-# wiring of g and y to nodes outside them, as extracted from the layout of 0797239 (12.5 fF and 7.7 fF), taken into
-# the sizing ahead of the layout; the bench's prediction reads the extraction that it runs on
-ISLAND_WIRING_F = (12.5e-15, 7.7e-15)
+# the gate's discharge device holds the boosted gate, up to 2.2 V, against a source that falls to avss, so it is
+# a thick-oxide device
+DISCHARGE_L_UM = 0.45
+DISCHARGE_FINGERS = 2
+# wiring of each network's g and y to nodes outside them, as extracted from the layout with two networks a side,
+# taken into the sizing ahead of the layout; the bench's prediction reads the extraction that it runs on
+ISLAND_WIRING_F = {"input": (20.8e-15, 12.1e-15), "top": (17.8e-15, 13.6e-15)}
 RESET_CONSTANTS = 10
 
-# fixed widths of the bootstrap network, in um
-BOOT_W = {"xi": 1.0, "x0": 0.5, "yc": 0.5, "gy": 1.0, "zp": 0.3, "zn": 0.6, "zg": 0.3,
-          "g1": 1.0, "g0": 1.0, "np": 0.3, "mid": 1.0}
+# fixed widths of the two bootstrap networks, in um
+BOOT_W = {
+    # the gate follows a falling input through x, and a full-scale step falls in 0.1 ns
+    "input": {"xi": 2.0, "x0": 0.5, "yc": 0.5, "gy": 1.0, "zp": 0.3, "zn": 0.6, "zg": 0.3,
+              "g1": 4.0, "g0": 1.0, "np": 0.3},
+    # the top plate's network follows the plate through a narrow device, which leaks into x while the switch is off
+    # and which draws charge from the plate while x is dragged down at the opening; its g drags y less through a
+    # narrow pmos, so g falls ahead of y there
+    "top": {"xi": 0.3, "x0": 0.5, "yc": 0.5, "gy": 0.4, "zp": 0.3, "zn": 0.6, "zg": 0.3,
+            "g1": 6.0, "g0": 1.0, "np": 0.3},
+}
+MID_W = 2.0
 INVERTER_W = {"n": 0.5, "p": 1.0}
 
 
@@ -51,8 +66,12 @@ class SamplerError(Exception):
 class Sizes:
     switch_w_um: float
     boost_side_um: float
+    boost_top_side_um: float
     reset_n_w_um: float
     reset_p_w_um: float
+
+    def side_um(self, half):
+        return self.boost_side_um if half == "input" else self.boost_top_side_um
 
     # the two series halves of the T switch each take twice the width of the one switch they replace
     @property
@@ -130,39 +149,49 @@ class Island:
         return charge / (cb + self.fixed_g + self.fixed_y + self.following)
 
 
-def island(sizes, corner, wiring=ISLAND_WIRING_F):
+def island(sizes, corner, half="input", wiring=ISLAND_WIRING_F):
+    """The island of one network. Each drives one half of the T switch, and the top plate's network follows the plate
+    through its own narrow device. The thick-oxide discharge device has no table, so its drain is taken as an lv
+    nmos of the same width, whose drain diffusion the kit draws the same length."""
     n, p = corner.nmos, corner.pmos
+    w = BOOT_W[half]
     vgs = corner.vdd
-    following = sum(n.gate_f(width, vgs, VCM_V, SWITCH_L_UM)
-                    for width in (sizes.half_w_um, sizes.half_w_um, BOOT_W["xi"], BOOT_W["zg"]))
-    following += p.gate_f(BOOT_W["gy"], vgs, 0.0, SWITCH_L_UM)
-    following += p.junction_f(BOOT_W["zp"], 0.0, 0.0, ZP_L_UM) + p.gate_f(BOOT_W["zp"], 0.0, 0.0, ZP_L_UM) / 2
-    fixed_g = n.junction_f(BOOT_W["g1"], 0.0, 0.0, SWITCH_L_UM) + n.gate_f(BOOT_W["g1"], 0.0, 0.0, SWITCH_L_UM) / 2
-    fixed_y = p.junction_f(BOOT_W["yc"], 0.0, 0.0, SWITCH_L_UM) + p.gate_f(BOOT_W["yc"], 0.0, 0.0, SWITCH_L_UM) / 2
-    return Island(fixed_g + wiring[0], fixed_y + wiring[1], following)
+    following = sum(n.gate_f(width, vgs, VCM_V, SWITCH_L_UM) for width in (sizes.half_w_um, w["xi"], w["zg"]))
+    following += p.gate_f(w["gy"], vgs, 0.0, SWITCH_L_UM)
+    following += p.junction_f(w["zp"], 0.0, 0.0, ZP_L_UM) + p.gate_f(w["zp"], 0.0, 0.0, ZP_L_UM) / 2
+    fixed_g = n.junction_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) + n.gate_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) / 2
+    fixed_y = p.junction_f(w["yc"], 0.0, 0.0, SWITCH_L_UM) + p.gate_f(w["yc"], 0.0, 0.0, SWITCH_L_UM) / 2
+    g_wiring, y_wiring = wiring[half]
+    return Island(fixed_g + g_wiring, fixed_y + y_wiring, following)
 
 
-def boost_f(sizes):
-    return kit.mim_cap_ff(sizes.boost_side_um, sizes.boost_side_um) * 1e-15
+def boost_f(sizes, half="input"):
+    side = sizes.side_um(half)
+    return kit.mim_cap_ff(side, side) * 1e-15
 
 
-def boosted_vgs(sizes, corner, vin, wiring=ISLAND_WIRING_F):
-    return island(sizes, corner, wiring).boost(boost_f(sizes), corner.vdd, vin)
+def boosted_vgs(sizes, corner, vin, half="input", wiring=ISLAND_WIRING_F):
+    return island(sizes, corner, half, wiring).boost(boost_f(sizes, half), corner.vdd, vin)
 
 
 def switch_ohm(sizes, corner, vin, wiring=ISLAND_WIRING_F):
-    """Both series halves of the T switch at the gate drive that the boost leaves at this input."""
-    return 2 * corner.nmos.ohm(sizes.half_w_um, boosted_vgs(sizes, corner, vin, wiring), vin, SWITCH_L_UM)
+    """Both series halves of the T switch, settled at this input, each at the gate drive that its own boost leaves."""
+    return sum(corner.nmos.ohm(sizes.half_w_um, boosted_vgs(sizes, corner, vin, half, wiring), vin, SWITCH_L_UM)
+               for half in NETWORKS)
 
 
 def leakage_a(sizes, corner, gain):
-    """Off current of the inner half while its top plate is held at the bottom of the input range.
+    """Current that changes the held differential top plate, one plate at each end of the input range.
 
-    The outer half leaks into the middle node, which is held at vcm, so only the inner half discharges the
-    plate. Its gate is at 0 V and its source, the plate, sits vcm - A above it, which is what keeps it off.
+    The outer half leaks into the middle node, which is held at vcm, so the inner half charges the plate at the
+    bottom of the range, its gate at 0 V and its source, the plate, vcm - A above it. The top network's follower
+    drains the plate at the top of the range into its x, which sits at avss, with no lift. Both move the
+    difference the same way. The follower's drain voltage is taken at the table's highest point.
     """
     peak = amplitude(corner, gain)
-    return corner.nmos.leakage_a(sizes.half_w_um, peak, SWITCH_L_UM, lift=VCM_V - peak)
+    inner = corner.nmos.leakage_a(sizes.half_w_um, peak, SWITCH_L_UM, lift=VCM_V - peak)
+    follower = corner.nmos.leakage_a(BOOT_W["top"]["xi"], min(VCM_V + peak, max(corner.nmos.leak_vds)), SWITCH_L_UM)
+    return inner + follower
 
 
 def predict(sizes, corner, array, gain, vcm_tau, wiring=ISLAND_WIRING_F, top_wiring=0.0):
@@ -177,8 +206,8 @@ def predict(sizes, corner, array, gain, vcm_tau, wiring=ISLAND_WIRING_F, top_wir
     droop = leakage_a(sizes, corner, gain) * CONVERSION_NS * 1e-9 / array.hold / lsb(corner, gain)
     ktc = math.sqrt(2 * BOLTZMANN * (corner.temp + 273.15) / ctotal)
     return {
-        "boost_top_v": boosted_vgs(sizes, corner, VCM_V + peak, wiring),
-        "boost_bottom_v": boosted_vgs(sizes, corner, VCM_V - peak, wiring),
+        "boost_top_v": min(boosted_vgs(sizes, corner, VCM_V + peak, half, wiring) for half in NETWORKS),
+        "boost_bottom_v": min(boosted_vgs(sizes, corner, VCM_V - peak, half, wiring) for half in NETWORKS),
         "rise_ohm": rise_ohm,
         "fall_ohm": fall_ohm,
         "ctotal_ff": ctotal * 1e15,
@@ -200,16 +229,15 @@ def size(corner_set, arrays, gains, vcm_tau):
 
     @functools.lru_cache(maxsize=None)
     def sizes_at(width):
-        return Sizes(snap(width), boost_side(width), *reset)
+        return Sizes(snap(width), boost_side(width, "input"), boost_side(width, "top"), *reset)
 
-    def boost_side(width):
-        trial = Sizes(snap(width), 1.0, 0.0, 0.0)
+    def boost_side(width, half):
         for side in np.arange(2.0, 30.0, 0.05):
-            trial = dataclasses.replace(trial, boost_side_um=snap(float(side)))
-            if all(boosted_vgs(trial, corner, VCM_V + amplitude(corner, gains[name])) >= BOOST_SHARE * corner.vdd
-                   for name, corner in corner_set.items()):
-                return trial.boost_side_um
-        raise SamplerError("no boost capacitor up to 30 um a side lifts the gate to "
+            trial = Sizes(snap(width), snap(float(side)), snap(float(side)), 0.0, 0.0)
+            if all(boosted_vgs(trial, corner, VCM_V + amplitude(corner, gains[name]), half)
+                   >= BOOST_SHARE * corner.vdd for name, corner in corner_set.items()):
+                return trial.side_um(half)
+        raise SamplerError(f"no boost capacitor up to 30 um a side lifts the gate of the {half} half to "
                            f"{BOOST_SHARE:.0%} of the supply at the top of the input range")
 
     def settles(width):
@@ -252,7 +280,7 @@ def reset_widths(corner_set, arrays):
     """
     for width in np.arange(MIN_W_UM, 20.0, 0.05):
         n_w, p_w = snap(float(width)), snap(2 * float(width))
-        trial = Sizes(0.0, 0.0, n_w, p_w)
+        trial = Sizes(0.0, 0.0, 0.0, n_w, p_w)
         worst = max(arrays[name].lowtop * reset_ohm(trial, corner) for name, corner in corner_set.items())
         if worst <= TRACK_NS * 1e-9 / RESET_CONSTANTS:
             return n_w, p_w
@@ -268,10 +296,36 @@ def devices(sizes):
     def pmos(name, nets, w, l=SWITCH_L_UM, bulk="avdd"):
         return Device(name, PMOS, (*nets, bulk), w, l)
 
-    w = BOOT_W
-    # the middle node is held by a transmission gate: an nmos alone, with 0.54 V of drive at ss_cold, left it
-    # settling for 40 ns after the opening and coupled 0.02 LSB into the held plate
-    groups = [("track and hold drive; the middle nodes are held at vcm only once the gates have fallen", [
+    def bootstrap(side, half, reference, holds):
+        """One network: the capacitor charged to avdd while the switch is off, put between the reference and g
+        while it is on, and the gate's discharge path with its middle node held at avdd while it is on."""
+        tag = "" if half == "input" else "top"
+        stem = "" if half == "input" else "T"
+
+        def net(name):
+            return f"{name}{tag}_{side}"
+
+        def name(device):
+            return f"{device}{stem}{side}"
+
+        y, x, z, n1, g = (net(node) for node in ("y", "x", "z", "n1", "g"))
+        w = BOOT_W[half]
+        side_um = sizes.side_um(half)
+        return [
+            Device(name("XCB"), "cap_cmim", (y, x), side_um, side_um),
+            nmos(name("XMXI"), (x, g, reference), w["xi"]),
+            *(nmos(name(device), (x, gate, "avss"), w["x0"]) for device, gate in holds),
+            pmos(name("XMYC"), (y, g, "avdd"), w["yc"], bulk=y),
+            pmos(name("XMGY"), (g, z, y), w["gy"], bulk=y),
+            pmos(name("XMZP"), (z, g, y), w["zp"], ZP_L_UM, bulk=y),
+            nmos(name("XMZN"), (z, "trk", x), w["zn"]),
+            nmos(name("XMZG"), (z, g, x), w["zg"]),
+            Device(name("XMG1"), HV_NMOS, (g, "avdd", n1, "avss"), w["g1"], DISCHARGE_L_UM, DISCHARGE_FINGERS),
+            nmos(name("XMG0"), (n1, "trkb", "avss"), w["g0"]),
+            pmos(name("XMNP"), (n1, "trkb", "avdd"), w["np"]),
+        ]
+
+    groups = [("track and hold drive; hd rises once the gates have fallen and falls once they have risen", [
         pmos("XI1", ("trkb", "trk", "avdd"), INVERTER_W["p"]),
         nmos("XI2", ("trkb", "trk", "avss"), INVERTER_W["n"]),
         pmos("XI3", ("hd1", "trkb", "avdd"), INVERTER_W["p"], DELAY_L_UM),
@@ -285,24 +339,23 @@ def devices(sizes):
         def net(name):
             return f"{name}_{side}"
 
-        y, g, x, z, n1, mid = (net(name) for name in ("y", "g", "x", "z", "n1", "mid"))
-        groups.append((f"bootstrapped T switch, {source} to top_{side}", [
-            nmos(f"XMS1{side}", (mid, g, source), sizes.half_w_um),
-            nmos(f"XMS2{side}", (f"top_{side}", g, mid), sizes.half_w_um),
-            nmos(f"XMM{side}", (mid, "hd", "vcm"), w["mid"]),
-            pmos(f"XMMP{side}", (mid, "hdb", "vcm"), w["mid"]),
-            Device(f"XCB{side}", "cap_cmim", (y, x), sizes.boost_side_um, sizes.boost_side_um),
-            nmos(f"XMXI{side}", (x, g, source), w["xi"]),
-            nmos(f"XMX0{side}", (x, "trkb", "avss"), w["x0"]),
-            pmos(f"XMYC{side}", (y, g, "avdd"), w["yc"], bulk=y),
-            pmos(f"XMGY{side}", (g, z, y), w["gy"], bulk=y),
-            pmos(f"XMZP{side}", (z, g, y), w["zp"], ZP_L_UM, bulk=y),
-            nmos(f"XMZN{side}", (z, "trk", x), w["zn"]),
-            nmos(f"XMZG{side}", (z, g, x), w["zg"]),
-            nmos(f"XMG1{side}", (g, "avdd", n1), w["g1"]),
-            nmos(f"XMG0{side}", (n1, "trkb", "avss"), w["g0"]),
-            pmos(f"XMNP{side}", (n1, "trkb", "avdd"), w["np"]),
+        top, mid = f"top_{side}", net("mid")
+        # the middle node's gate is two in series, so trk releases it at once and hd holds it only once the gates
+        # have fallen; the devices on hd sit next to the middle node, so their shared node stays at vcm
+        groups.append((f"T switch, {source} to {top}, each half on a gate of its own", [
+            nmos(f"XMS1{side}", (mid, net("g"), source), sizes.half_w_um),
+            nmos(f"XMS2{side}", (top, net("gtop"), mid), sizes.half_w_um),
+            nmos(f"XMM{side}", (mid, "hd", net("midn")), MID_W),
+            nmos(f"XMMR{side}", (net("midn"), "trkb", "vcm"), MID_W),
+            pmos(f"XMMP{side}", (mid, "hdb", net("midp")), MID_W),
+            pmos(f"XMMRP{side}", (net("midp"), "trk", "vcm"), MID_W),
         ]))
+        # x of the input network is held at avss until hd falls, so y and g share their charge before x moves;
+        # the top network's x leaves avss only then as well, and returns there only once both gates have fallen,
+        # because its follower still joins it to the plate while the gate falls
+        groups.append((f"gate of the input half, boosted from {source}",
+                       bootstrap(side, "input", source, (("XMX0", "trkb"), ("XMXH", "hd")))))
+        groups.append((f"gate of the top half, boosted from {top}", bootstrap(side, "top", top, (("XMX0", "hd"),))))
         groups.append((f"low-side top plate reset, opened with trk", [
             nmos(f"XMRN{side}", (f"lowtop_{side}", "trk", "vcm"), sizes.reset_n_w_um),
             pmos(f"XMRP{side}", (f"lowtop_{side}", "trkb", "vcm"), sizes.reset_p_w_um),
@@ -312,7 +365,8 @@ def devices(sizes):
 
 def netlist(sizes, source="wetcap"):
     return subcircuit("sampler", PORTS, [
-        f"sampler: bootstrapped T switches, {sizes.half_w_um:g} um halves, low-side top plate reset to vcm",
+        f"sampler: T switches of {sizes.half_w_um:g} um halves, the input half boosted from the input and the top half "
+        "from its top plate, low-side top plate reset to vcm",
         f"written by {source} from the on-resistance tables and the extracted array",
     ], devices(sizes))
 
@@ -387,8 +441,9 @@ def extracted_prediction(netlist, array_netlist, corner_name, fit, root="."):
     root = Path(root)
     sizes, record = read(root / "build" / "sampler" / "design.json")
     try:
-        wiring = tuple(sum(extracted.net_wiring(netlist, f"{name}_{side}", (f"g_{side}", f"y_{side}"))
-                           for side, _ in SIDES) / 2 for name in ("g", "y"))
+        wiring = {half: tuple(sum(extracted.net_wiring(netlist, f"{name}{tag}_{side}", (f"g{tag}_{side}", f"y{tag}_{side}"))
+                                     for side, _ in SIDES) / 2 for name in ("g", "y"))
+                  for half, tag in zip(NETWORKS, ("", "top"))}
         top = sum(extracted.net_wiring(netlist, f"top_{side}") for side, _ in SIDES) / 2
     except extracted.NetlistError as error:
         raise SamplerError(str(error)) from None
@@ -414,7 +469,9 @@ def extracted_prediction(netlist, array_netlist, corner_name, fit, root="."):
                                                            reset_ohm(sizes, corner), top_load, fit) * 1e9
     except (dacsw.DacswError, network.NetworkError) as error:
         raise SamplerError(str(error)) from None
-    found.update({"g_wiring_ff": wiring[0] * 1e15, "y_wiring_ff": wiring[1] * 1e15, "top_wiring_ff": top * 1e15})
+    for half in NETWORKS:
+        found[f"{half}_g_wiring_ff"], found[f"{half}_y_wiring_ff"] = (value * 1e15 for value in wiring[half])
+    found["top_wiring_ff"] = top * 1e15
     return found
 
 

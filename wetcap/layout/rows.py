@@ -129,14 +129,15 @@ def mos(builder, device, x, y, flipped=False):
     """One kit transistor with its activ's lower left corner at (x, y), with a contact on every gate; a flipped one
     has its drain on the left, the mirror image of an unflipped one."""
     kind = "nmos" if device.model.endswith("nmos") else "pmos"
-    cell = builder.pcell(kind, {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u", "ng": str(device.ng)})
+    name = kind + ("HV" if "_hv_" in device.model else "")
+    cell = builder.pcell(name, {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u", "ng": str(device.ng)})
     activ = builder.boxes(cell, ACTIV)
     outline = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     height = (outline[3] - outline[1]) / 1000
     stripes = sorted({b[0] for b in builder.boxes(cell, METAL1) if b[3] - b[1] == outline[3] - outline[1]})
     gates = sorted({(b[0], b[2]) for b in builder.boxes(cell, GATPOLY)})
     if len(stripes) != device.ng + 1 or len(gates) != device.ng:
-        raise LayoutError(f"{device.name}: the {kind} PCell drew {len(stripes)} contact stripes and {len(gates)} gates "
+        raise LayoutError(f"{device.name}: the {name} PCell drew {len(stripes)} contact stripes and {len(gates)} gates "
                           f"for {device.ng} fingers")
     origin_x, origin_y = x - outline[0] / 1000, y - outline[1] / 1000
     builder.insert(cell, origin_x, origin_y, device.name)

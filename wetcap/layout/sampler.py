@@ -5,12 +5,14 @@ from .rows import Row, assemble
 # the p side is drawn on the left and the n side as its mirror image; the pairs nearest the front of this list
 # get the outermost spine lines and so the shortest tracks
 MATCHED = (("top_p", "top_n"), ("vip", "vin"),
-           *((f"{net}_p", f"{net}_n") for net in ("lowtop", "mid", "g", "y", "x", "z", "n1")))
+           *((f"{net}_p", f"{net}_n") for net in ("lowtop", "mid", "g", "gtop", "y", "ytop", "x", "xtop", "z", "ztop",
+                                                     "n1", "n1top", "midn", "midp")))
 
 
 def plan(sizes):
-    """Rows from the bottom up: boost capacitors, the pmos in the boosted wells, the T switches, the rest of the
-    bootstrap nmos with the reset nmos, the pmos on avdd and the shared inverters."""
+    """Rows from the bottom up: boost capacitors, the pmos in the input network's boosted well, the T switches, the
+    pmos in the top network's well, the rest of the bootstrap nmos with the reset nmos, the thick-oxide discharge
+    devices, the pmos on avdd and the shared inverters."""
     devices = {device.name: device for _, members in design.devices(sizes) for device in members}
 
     def half(side, stems, flipped):
@@ -29,14 +31,18 @@ def plan(sizes):
     def middle(*stems):
         return [("tap", stem) if stem in design.PORTS else ("device", devices[stem]) for stem in stems]
 
-    # pmos with their bulk on y_SIDE get a well of their own on each side, with the nmos rows between them and the
-    # avdd wells; the inverters, which are not mirrored, come last, so no line of a matched pair runs over them
+    # the two boosted wells of a side sit in rows of their own with an nmos row between them, apart from the avdd
+    # wells; a tap stands between the two thick-oxide devices of a side, whose oxide regions could not be spaced
+    # in a plain gap; the inverters, which are not mirrored, come last, so no line of a matched pair runs over them
     return [
-        Row(mirrored("XCB")),
+        Row(mirrored("XCB", "XCBT")),
         Row(mirrored("y", "XMYC", "XMGY", "XMZP"), well=True),
-        Row(mirrored("avss", "XMS1", "XMS2", "XMM", "XMXI")),
-        Row(mirrored("avss", "XMRN", "XMX0", "XMZN", "XMZG", "XMG1", "XMG0")),
-        Row(mirrored("avdd", "XMRP", "XMNP", "XMMP"), well=True),
+        Row(mirrored("avss", "XMS1", "XMS2", "XMM", "XMMR", "XMXI", "XMXIT")),
+        Row(mirrored("ytop", "XMYCT", "XMGYT", "XMZPT"), well=True),
+        Row(mirrored("avss", "XMRN", "XMX0", "XMXH", "XMZN", "XMZG", "XMG0")),
+        Row(mirrored("avss", "XMX0T", "XMZNT", "XMZGT", "XMG0T")),
+        Row(mirrored("avss", "XMG1", "avss", "XMG1T")),
+        Row(mirrored("avdd", "XMRP", "XMNP", "XMMP", "XMMRP", "XMNPT"), well=True),
         Row(middle("avss", "XI2", "XI4", "XI6", "XI8", "avss")),
         Row(middle("avdd", "XI1", "XI3", "XI5", "XI7", "avdd"), well=True),
     ]
