@@ -30,7 +30,9 @@ SWITCH_L_UM = 0.13
 MIN_W_UM = 0.15
 
 BOOST_SHARE = 0.85
-DELAY_L_UM = 1.0
+# hd follows trk through one slow inverter and one quicker one, enough for the gates to fall first at every corner
+# while the middle node is back at vcm before the hold bench starts to read the plates
+DELAY_L_UM = (1.0, 0.5)
 # z is held at y only while the switch is off; a weak device, because it fights the pull-down of z for a moment
 # as the switch turns on and drains the boost capacitor through it
 ZP_L_UM = 0.5
@@ -46,7 +48,7 @@ RESET_CONSTANTS = 10
 # fixed widths of the two bootstrap networks, in um
 BOOT_W = {
     # the gate follows a falling input through x, and a full-scale step falls in 0.1 ns
-    "input": {"xi": 2.0, "x0": 0.5, "yc": 0.5, "gy": 1.0, "zp": 0.3, "zn": 0.6, "zg": 0.3,
+    "input": {"xi": 4.0, "x0": 0.5, "yc": 0.5, "gy": 1.0, "zp": 0.3, "zn": 0.6, "zg": 0.3,
               "g1": 4.0, "g0": 1.0, "np": 0.3},
     # the top plate's network follows the plate through a narrow device, which leaks into x while the switch is off
     # and which draws charge from the plate while x is dragged down at the opening; its g drags y less through a
@@ -328,10 +330,10 @@ def devices(sizes):
     groups = [("track and hold drive; hd rises once the gates have fallen and falls once they have risen", [
         pmos("XI1", ("trkb", "trk", "avdd"), INVERTER_W["p"]),
         nmos("XI2", ("trkb", "trk", "avss"), INVERTER_W["n"]),
-        pmos("XI3", ("hd1", "trkb", "avdd"), INVERTER_W["p"], DELAY_L_UM),
-        nmos("XI4", ("hd1", "trkb", "avss"), INVERTER_W["n"], DELAY_L_UM),
-        pmos("XI5", ("hd", "hd1", "avdd"), INVERTER_W["p"], DELAY_L_UM),
-        nmos("XI6", ("hd", "hd1", "avss"), INVERTER_W["n"], DELAY_L_UM),
+        pmos("XI3", ("hd1", "trkb", "avdd"), INVERTER_W["p"], DELAY_L_UM[0]),
+        nmos("XI4", ("hd1", "trkb", "avss"), INVERTER_W["n"], DELAY_L_UM[0]),
+        pmos("XI5", ("hd", "hd1", "avdd"), INVERTER_W["p"], DELAY_L_UM[1]),
+        nmos("XI6", ("hd", "hd1", "avss"), INVERTER_W["n"], DELAY_L_UM[1]),
         pmos("XI7", ("hdb", "hd", "avdd"), INVERTER_W["p"]),
         nmos("XI8", ("hdb", "hd", "avss"), INVERTER_W["n"]),
     ])]
