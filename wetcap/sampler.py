@@ -40,6 +40,9 @@ ZP_L_UM = 0.5
 # a thick-oxide device
 DISCHARGE_L_UM = 0.45
 DISCHARGE_FINGERS = 2
+# the tables hold lv devices only; a transient of the kit's models puts 0.53 of an lv nmos drain of the same width
+# on the thick-oxide drain with 1.2 to 2.2 V on it and its gate at the supply, at tt, ss_cold and ff_cold alike
+THICK_DRAIN_SHARE = 0.53
 # wiring of each network's g and y to nodes outside them, as extracted from the layout with two networks a side,
 # taken into the sizing ahead of the layout; the bench's prediction reads the extraction that it runs on
 ISLAND_WIRING_F = {"input": (20.8e-15, 12.1e-15), "top": (17.8e-15, 13.6e-15)}
@@ -153,15 +156,14 @@ class Island:
 
 def island(sizes, corner, half="input", wiring=ISLAND_WIRING_F):
     """The island of one network. Each drives one half of the T switch, and the top plate's network follows the plate
-    through its own narrow device. The thick-oxide discharge device has no table, so its drain is taken as an lv
-    nmos of the same width, whose drain diffusion the kit draws the same length."""
+    through its own narrow device."""
     n, p = corner.nmos, corner.pmos
     w = BOOT_W[half]
     vgs = corner.vdd
     following = sum(n.gate_f(width, vgs, VCM_V, SWITCH_L_UM) for width in (sizes.half_w_um, w["xi"], w["zg"]))
     following += p.gate_f(w["gy"], vgs, 0.0, SWITCH_L_UM)
     following += p.junction_f(w["zp"], 0.0, 0.0, ZP_L_UM) + p.gate_f(w["zp"], 0.0, 0.0, ZP_L_UM) / 2
-    fixed_g = n.junction_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) + n.gate_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) / 2
+    fixed_g = THICK_DRAIN_SHARE * (n.junction_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) + n.gate_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) / 2)
     fixed_y = p.junction_f(w["yc"], 0.0, 0.0, SWITCH_L_UM) + p.gate_f(w["yc"], 0.0, 0.0, SWITCH_L_UM) / 2
     g_wiring, y_wiring = wiring[half]
     return Island(fixed_g + g_wiring, fixed_y + y_wiring, following)
