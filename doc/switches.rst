@@ -61,23 +61,75 @@ Sampler
      - supply
      - analog supply and ground
 
-Each side is a T switch, two sg13_lv_nmos in series whose shared gate is
-bootstrapped by a cap_cmim, with the middle node held at vcm while the switch
-is off. The bootstrap network charges the capacitor to avdd while the switch is
-off, and on the rising edge of trk puts it between the input and the gate, so
-the gate drive stays near the supply over the input range. The discharge path
-of the gate has its source node pulled to avdd while the switch is on, so no
-drain-source voltage in it exceeds the supply. The middle node is released
-when trk rises and held again through a transmission gate, driven by a delayed
-copy of the inverted trk, once the gate has fallen, so the top plate is never
-joined to vcm. A transmission gate on
-each low-side top plate resets it to vcm while trk is high and opens with trk,
-before the sampling switch.
+Each side is a T switch of two sg13_lv_nmos in series, and each half has a
+gate of its own, bootstrapped by a cap_cmim of its own. The input half's
+capacitor is put between the input and its gate, and the top half's capacitor
+between the top plate and its gate. Each gate therefore stands one boost above
+the outer end of its half, whichever way the input moves. When the input
+steps up by the full scale while the switch tracks, the input half's gate
+rises with the input within half a nanosecond and the top half's gate rises
+only as the top plate follows. When the input steps down, the input half's
+gate falls with it and the top half's gate stays one boost above the plate.
+In both cases the middle node sits within a few hundred millivolts of the end
+that moved, because the half whose gate stands higher above it conducts more.
+A single gate shared by both halves, as first drawn, stood 1.70 V (ss_cold) to
+1.90 V (ff_cold) above the lagging top plate for about a nanosecond after a
+full-scale rise.
+
+Each network charges its capacitor to avdd while the switch is off and puts
+it between its reference and its gate on the rising edge of trk. The top
+network follows its plate through a 0.3 um nmos, the narrowest that the row
+generator draws, because that device leaks from the held plate into x, which
+sits at avss. Its x is held at avss by hd while tracking starts and again once
+both gates have fallen, since the follower joins x to the plate for as long
+as the gate is high. At the opening the gate's discharge drags the capacitor
+down with it, and x dips below the plate while the follower is still on. The
+pmos that joins the top network's gate to its capacitor is therefore 0.4 um,
+so the gate falls ahead of the capacitor and the follower turns off early.
+With 1 um there, each plate lost 12 mV at the opening in a schematic run at
+ff_cold, against 6 mV with 0.4 um. The extracted cell loses 5.7 to 6.9 mV a
+side at tt and ff_cold, the two sides within 0.8 mV of each other, against
+3.1 and 1.6 mV for the shared gate at ff_cold.
+
+The input network's x is held at avss until hd falls as well as while trkb
+is high, so its gate and capacitor share their charge before x moves and x
+does not dip below avss at the start of tracking. Its follower is 4 um,
+because the gate follows a falling input through x and the full-scale step of
+the settle bench falls in 0.1 ns. With 2 um the gate stood 1.51 V above the
+falling input at ss_hot.
+
+The discharge path of each gate has its middle node pulled to avdd while the
+switch is on. Its upper device holds a gate of up to 2.2 V against a source
+that falls to avss at the opening, and as an lv nmos it saw 1.53 to 1.60 V
+drain to source. It is an sg13_hv_nmos of 0.45 um in two fingers, whose stated
+maximum is 3.3 V, 4 um wide for the input network and 6 um for the top
+network. The kit merges thick-oxide regions closer than 0.86 um, so the two of
+a side stand in one row with a substrate tap between them. The on-resistance
+tables hold lv devices only, and a transient of the kit's models puts 0.53 of
+an lv drain of the same width on the thick-oxide drain with 1.2 to 2.2 V on
+it, at tt, ss_cold and ff_cold alike, so the boost counts it so.
+
+The middle node is held at vcm through two transmission gates in series. The
+one next to vcm is driven by trk and trkb, so the node is released as soon as
+trk rises. The one next to the middle node is driven by hd and hdb, so the node
+returns to vcm only once both gates have fallen, and the node between the two
+gates stays at vcm. hd follows trk through an inverter of 1 um long devices
+and one of 0.5 um devices. The first design held the middle node until hd
+fell at the start of tracking, and its negative side saw 1.49 V between the
+input half's gate and the middle node at ff_cold in a schematic run. With two
+inverters of 1 um devices, the middle node reached vcm only about 6 ns after
+the opening at ss_hot and moved the held plate by 0.2 mV through 1.3 fF of
+wiring, inside the hold bench's window (droop_lsb 0.103 against 0.004 now).
+
+A transmission gate on each low-side top plate resets it to vcm while trk is
+high and opens with trk, before the sampling switch.
 
 The T switch answers the hold leakage at ff_hot. With a single switch the worst
 held plate sees the whole input range across an off device. With the middle at
 vcm, only the inner half leaks, and only while its plate sits below vcm, where
-the plate is its source and its gate drive is minus the plate voltage.
+the plate is its source and its gate drive is minus the plate voltage. The top
+network's follower adds a leak from a plate near the top of the range into
+its x, which moves the held difference the same way.
 
 Sizing runs over the five corners with the array's capacitance at each
 corner's MIM corner and the comparator's input near a decision (``input_ff`` of
@@ -85,49 +137,121 @@ the comparator's record, 46.6 to 56.3 fF a side) on the top plate, and with g
 from the comparator's input at full scale (``full_scale_ff``, 29.5 to 30.9 fF),
 both at the corner (see Comparator):
 
-- the boost capacitor is the smallest that leaves a gate drive of 0.85 vdd at
-  the top of the input range, where the boost is lowest because the charge
-  on the nodes that follow the input is taken from it;
+- each boost capacitor is the smallest that leaves its half a gate drive of
+  0.85 vdd at the top of the input range, where the boost is lowest because
+  the charge on the nodes that follow the input is taken from it;
 - the switch is the narrowest whose full-scale step settles to 0.25 LSB in
-  80 % of the 50 ns tracking time at every corner by Eq. (10), the time
-  constant of the slower, rising side;
-- the droop that its inner half's leakage gives over 150 ns must then stay
-  within 80 % of 0.25 LSB at every corner;
+  80 % of the 50 ns tracking time at every corner by Eq. (10), each half at
+  its own boost, the time constant of the slower, rising side;
+- the droop that the inner half's and the follower's leakage give over 150 ns
+  must then stay within 80 % of 0.25 LSB at every corner, the follower's
+  drain taken at the table's highest point of 0.9 V;
 - the reset gate brings the low-side plate to vcm with ten time constants in
   the tracking time.
 
-The boost prediction counts the gates that are on, the overlaps and junctions
-that reach outside the boosted nodes, and their wiring, 12.5 fF on the gate and
-7.7 fF on the capacitor's top plate, as extracted from the layout of 0797239.
-The layout of 0ecc8e9 has 13.5 fF and 7.6 fF, and the bench's prediction reads
-the extraction that it runs on.
-At the first sizes (a 10.75 um boost capacitor), the prediction without the
-wiring was 1.14 V against 1.00 V simulated at tt at the bottom of the input
-range.
-The pmos that holds the node between the two pull-downs of the gate high while
-the switch is off is 0.3 um by 0.5 um, because it fights the pull-down for a
-moment at turn-on and drains the boost capacitor through it.
+The prediction of Eq. (10) takes each half at its settled gate drive. It
+leaves out the start of a rising step, where the top half's gate follows the
+plate and the plate slews, so the settling is taken from the bench
+(``sample_error_lsb``). The boost prediction counts the gates that are on, the
+overlaps and junctions that reach outside the boosted nodes, and their wiring,
+20.8 fF on the input network's gate and 12.1 fF on its capacitor's top plate,
+17.8 fF and 13.6 fF for the top network, as extracted from the first layout
+with two networks a side. The layout of 4c28aab has 19.4, 12.1, 16.6 and
+13.4 fF, and the bench's prediction reads the extraction that it runs on.
+The pmos that holds z at y while the switch is off is 0.3 um by 0.5 um,
+because it fights the pull-down of z for a moment at turn-on and drains the
+boost capacitor through it.
 
-.. list-table:: Sizes of ``sampler``
+.. list-table:: Sizes of ``sampler`` (build of 4c28aab)
    :header-rows: 1
 
    * - Device
      - Size
    * - each half of the T switch
-     - 0.99 um / 0.13 um
-   * - boost capacitor
-     - cap_cmim 14.45 um square
+     - 1.01 um / 0.13 um
+   * - boost capacitors
+     - cap_cmim 18.2 um square (input), 15.95 um square (top)
    * - reset gate
      - 3.55 um nmos and 7.1 um pmos, 0.13 um
-   * - bootstrap network
+   * - followers
+     - 4 um (input) and 0.3 um (top), 0.13 um
+   * - gate discharge
+     - sg13_hv_nmos 4 um (input) and 6 um (top), 0.45 um, two fingers
+   * - rest of the bootstrap networks
      - 0.3 to 1 um, 0.13 um (one pmos at 0.5 um)
-   * - middle-node gate
-     - 1 um nmos and 1 um pmos, 0.13 um
+   * - middle-node gates
+     - two of 2 um nmos and 2 um pmos in series, 0.13 um
 
-The layout is 4932 um2 (sign-off's figure). The two sides mirror each other
-about a Metal3 spine in the middle, the three pmos whose bulk is the boosted
-node sit in an NWell of their own on each side, and the extracted wiring is
-2.0 fF on each top plate.
+The layout is 14187 um2 (sign-off's figure), against 4932 um2 with one network
+a side. The two sides mirror each other
+about a Metal3 spine in the middle, the three pmos of each network whose bulk
+is its boosted node sit in an NWell of their own, with an nmos row between
+the two wells of a side, and the extracted wiring is 3.4 fF on each top
+plate.
+
+.. list-table:: Sampler figures at each corner (run of 4c28aab, extracted
+   sampler, array and comparator, schematic of ``dacsw``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - device_voltage of the bench (limit 1)
+     - 0.949
+     - 0.953
+     - 0.975
+     - 0.934
+     - 0.890
+   * - largest ratio in the sampler
+     - 0.949
+     - 0.953
+     - 0.964
+     - 0.934
+     - 0.890
+   * - its pair
+     - XMXIn gate to vin
+     - XMXIn gate to vin
+     - XMS1p gate to middle node
+     - XMXIn gate to vin
+     - XMXIn gate to vin
+   * - tau_sample_err_pct (limit 15)
+     - 10.31
+     - 7.35
+     - 13.55
+     - 12.33
+     - 11.79
+   * - sample_error_lsb (limit 0.25)
+     - 0.000003
+     - 0.0019
+     - 0.000006
+     - 0.0024
+     - 0.000054
+   * - droop_lsb (limit 0.25)
+     - 0.0024
+     - 0.0039
+     - 0.0059
+     - 0.0158
+     - 0.1317
+   * - ktc noise_pred_err_pct (limit 15)
+     - 2.39
+     - 1.80
+     - 2.65
+     - 0.96
+     - 3.24
+
+At ff_cold the bench's largest ratio is in the switch banks (drain to source
+of a pull-down of branch 8 at the branch step, 1.46 V). The sampler's worst
+pairs are the input network's follower while the gate catches up with a
+falling input, and the input half while the middle node catches up with a
+rising one. A track that starts with the top plate at one end of the range and
+the input at the other, as after a conversion of a full-scale sample, gave
+0.924 at ff_cold, 0.865 at ss_cold and 0.866 at ss_hot in the sampler, the
+settle deck run with its initial top plates moved there. That case is not part
+of the settle bench. The droop at ff_hot is 0.132 LSB, mostly the follower's
+leak, against 0.039 LSB with one network a side.
 
 Switch banks
 ------------

@@ -5,7 +5,7 @@ from wetcap import sampler
 from wetcap.layout import layers, rows, sampler as drawn
 
 GRID = 0.005
-SIZES = {"design": sampler.Sizes(0.505, 17.75, 16.7, 3.55, 7.1), "wide": sampler.Sizes(1.235, 14.15, 12.0, 5.05, 10.1)}
+SIZES = {"design": sampler.Sizes(0.505, 18.2, 15.95, 3.55, 7.1), "wide": sampler.Sizes(1.235, 14.15, 12.0, 5.05, 10.1)}
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 
