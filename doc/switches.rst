@@ -156,8 +156,9 @@ plate and the plate slews, so the settling is taken from the bench
 overlaps and junctions that reach outside the boosted nodes, and their wiring,
 20.8 fF on the input network's gate and 12.1 fF on its capacitor's top plate,
 17.8 fF and 13.6 fF for the top network, as extracted from the first layout
-with two networks a side. The layout of 4c28aab has 19.4, 12.1, 16.6 and
-13.4 fF, and the bench's prediction reads the extraction that it runs on.
+with two networks a side. The layout of 4c28aab has 19.7, 12.1, 17.0 and
+13.4 fF (the mean of the two sides), and the bench's prediction reads the
+extraction that it runs on.
 The pmos that holds z at y while the switch is off is 0.3 um by 0.5 um,
 because it fights the pull-down of z for a moment at turn-on and drains the
 boost capacitor through it.

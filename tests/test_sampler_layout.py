@@ -63,7 +63,8 @@ def test_boosted_pmos_have_wells_of_their_own(placed):
         for tag in ("", "top"):
             members = [device for device in pmos if device.nets[3] == f"y{tag}_{side}"]
             assert len(members) == 3
-            boosted[(side, tag)] = activ(layout, [instance for device in members for instance in placements[device.name]])
+            instances = [instance for device in members for instance in placements[device.name]]
+            boosted[(side, tag)] = activ(layout, instances)
     for key, region in boosted.items():
         assert (region - wells).is_empty()
         own = wells.interacting(region)
@@ -81,7 +82,8 @@ def test_thick_oxide_only_over_the_discharge_devices(placed):
     thick = [device for device in devices if device.model == sampler.HV_NMOS]
     assert sorted(device.name for device in thick) == ["XMG1Tn", "XMG1Tp", "XMG1n", "XMG1p"]
     assert (activ(layout, [instance for device in thick for instance in placements[device.name]]) - oxide).is_empty()
-    thin = activ(layout, [instance for device in devices if device not in thick for instance in placements[device.name]])
+    thin = activ(layout, [instance for device in devices if device not in thick
+                          for instance in placements[device.name]])
     assert (thin & oxide).is_empty()
     # the kit merges oxide regions closer than 0.86 um, so each discharge device keeps one of its own
     assert oxide.count() == len(thick)

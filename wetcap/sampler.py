@@ -163,7 +163,8 @@ def island(sizes, corner, half="input", wiring=ISLAND_WIRING_F):
     following = sum(n.gate_f(width, vgs, VCM_V, SWITCH_L_UM) for width in (sizes.half_w_um, w["xi"], w["zg"]))
     following += p.gate_f(w["gy"], vgs, 0.0, SWITCH_L_UM)
     following += p.junction_f(w["zp"], 0.0, 0.0, ZP_L_UM) + p.gate_f(w["zp"], 0.0, 0.0, ZP_L_UM) / 2
-    fixed_g = THICK_DRAIN_SHARE * (n.junction_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) + n.gate_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) / 2)
+    drain = n.junction_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) + n.gate_f(w["g1"], 0.0, 0.0, SWITCH_L_UM) / 2
+    fixed_g = THICK_DRAIN_SHARE * drain
     fixed_y = p.junction_f(w["yc"], 0.0, 0.0, SWITCH_L_UM) + p.gate_f(w["yc"], 0.0, 0.0, SWITCH_L_UM) / 2
     g_wiring, y_wiring = wiring[half]
     return Island(fixed_g + g_wiring, fixed_y + y_wiring, following)
@@ -445,9 +446,11 @@ def extracted_prediction(netlist, array_netlist, corner_name, fit, root="."):
     root = Path(root)
     sizes, record = read(root / "build" / "sampler" / "design.json")
     try:
-        wiring = {half: tuple(sum(extracted.net_wiring(netlist, f"{name}{tag}_{side}", (f"g{tag}_{side}", f"y{tag}_{side}"))
+        wiring = {}
+        for half, tag in zip(NETWORKS, ("", "top")):
+            wiring[half] = tuple(sum(extracted.net_wiring(netlist, f"{name}{tag}_{side}",
+                                                          (f"g{tag}_{side}", f"y{tag}_{side}"))
                                      for side, _ in SIDES) / 2 for name in ("g", "y"))
-                  for half, tag in zip(NETWORKS, ("", "top"))}
         top = sum(extracted.net_wiring(netlist, f"top_{side}") for side, _ in SIDES) / 2
     except extracted.NetlistError as error:
         raise SamplerError(str(error)) from None
