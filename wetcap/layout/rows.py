@@ -129,7 +129,8 @@ def mos(builder, device, x, y, flipped=False):
     """One kit transistor with its activ's lower left corner at (x, y), with a contact on every gate; a flipped one
     has its drain on the left, the mirror image of an unflipped one."""
     kind = "nmos" if device.model.endswith("nmos") else "pmos"
-    cell = builder.pcell(kind, {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u", "ng": str(device.ng)})
+    name = kind + ("HV" if "_hv_" in device.model else "")
+    cell = builder.pcell(name, {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u", "ng": str(device.ng)})
     activ = builder.boxes(cell, ACTIV)
     outline = (min(b[0] for b in activ), min(b[1] for b in activ), max(b[2] for b in activ), max(b[3] for b in activ))
     height = (outline[3] - outline[1]) / 1000
@@ -139,7 +140,7 @@ def mos(builder, device, x, y, flipped=False):
                       if any(b[0] <= c[0] and c[2] <= b[2] and b[1] <= c[1] and c[3] <= b[3] for c in contacts)})
     gates = sorted({(b[0], b[2]) for b in builder.boxes(cell, GATPOLY)})
     if len(stripes) != device.ng + 1 or len(gates) != device.ng:
-        raise LayoutError(f"{device.name}: the {kind} PCell drew {len(stripes)} contact stripes and {len(gates)} gates "
+        raise LayoutError(f"{device.name}: the {name} PCell drew {len(stripes)} contact stripes and {len(gates)} gates "
                           f"for {device.ng} fingers")
     origin_x, origin_y = x - outline[0] / 1000, y - outline[1] / 1000
     builder.insert(cell, origin_x, origin_y, device.name)
