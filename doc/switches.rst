@@ -536,22 +536,7 @@ corner, with the device, pair, voltage and time of the worst.
   keeps them as ``wetcap:rule:device_voltage``. The largest junction voltage
   is printed as ``device_junction_v``.
 
-The row fails at every corner, with ratios of 1.36 (ff_hot) to 1.46
-(ff_cold), each time gate to bulk of the upper half of the T switch on the
-positive side (2.03 to 2.19 V) at a moment where its VGD is past 1.5 V. When
-the bench steps the input by the full scale during the track, the boosted gate
-rises with the input in under half a nanosecond while the top plate follows it
-with the sampling time constant, so VGD reaches 1.70 V (ss_cold) to 1.90 V
-(ff_cold) for about a nanosecond. At ff_cold the negative side's upper half
-also sees 1.51 V gate to source when tracking starts with its top plate at vcm
-and the input near the top of its range, as a track after a conversion that
-leaves the top plate near vcm would with an input near full scale. The upper device of the gate's discharge path sees 1.53 to 1.60 V
-drain to source at the opening at tt, ss_hot, ff_cold and ss_cold. Apart from
-these, the sampler's boosted gates stand 2.04 to 2.21 V above the grounded
-bulk with VGS and VGD within 1.5 V, which the rule accepts, and the largest
-junction voltage is that of the discharge device's drain, 2.04 to 2.21 V
-against 12 V. The switch banks reach 1.33 V drain to source at tt and the
-comparator 1.20 V; its two rppd are not judged.
+With the sampler as first drawn the row failed at every corner, with ratios of 1.36 (ff_hot) to 1.46 (ff_cold), each time gate to bulk of the upper half of the T switch on the positive side (2.03 to 2.19 V) at a moment where its VGD was past 1.5 V (commit bb1f10a). When the bench steps the input by the full scale during the track, the boosted gate rose with the input in under half a nanosecond while the top plate followed it with the sampling time constant, so VGD reached 1.70 V (ss_cold) to 1.90 V (ff_cold) for about a nanosecond. The gate's discharge device also saw 1.53 to 1.60 V drain to source at the opening. The old check held every pair to 1.5 V and so reported gate to bulk only, which hid these. The sampler now gives each half of the T switch a gate and a boost capacitor of its own, the top half boosted from its top plate, and a thick-oxide discharge device (see Sampler). The row is then met at every corner, 0.890 (ff_hot) to 0.975 (ff_cold) (``signoff sim signoff/sar10.toml settle`` at each corner, commit 4c28aab). At ff_cold the worst is a switch bank's pull-down of branch 8, 1.46 V drain to source at the branch step, and at the other corners the input follower of the sampler's gate network as the input falls by the full scale. The switch banks have no layout, so the row is held on their schematic and stays in the pending list for that reason alone.
 
 The kit's model cards also carry a safe-operating-area check (SWSOA, off by
 default) with VGS, VGD, VGB, VDS, VDB and VSB maxima of 1.6 V for the lv MOS,

@@ -2,7 +2,6 @@ import dataclasses
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,10 +9,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-import wetcap
 from wetcap import comparator
 from wetcap.layout import comparator as drawn
 from wetcap.layout import layers, rows
+from planting import patched_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 0.005
@@ -330,10 +329,7 @@ def planted(tmp_path_factory):
     runs = {}
     for fault in (None, *FAULTS):
         root = tmp_path_factory.mktemp(fault or "clean")
-        shutil.copytree(Path(wetcap.__file__).parent, root / "wetcap", ignore=shutil.ignore_patterns("__pycache__"))
-        if fault:
-            subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")], cwd=root,
-                           check=True, capture_output=True)
+        patched_copy(root, fault)
         command = [sys.executable, "-c", BUILD, json.dumps(dataclasses.astuple(SIZES)), str(root / "comparator.gds"),
                    str(root / "placements.json")]
         runs[fault] = root, subprocess.Popen(command, cwd=root, env=dict(os.environ, PYTHONPATH=str(root)),

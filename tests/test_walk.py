@@ -1,15 +1,14 @@
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-import wetcap
 from wetcap import sarlogic, walk
 from wetcap.sarlogic import instance
+from planting import patched_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "sarlogic.v"
@@ -50,10 +49,7 @@ def planted(tmp_path_factory):
     written = {}
     for fault in (None, *FAULTS):
         root = tmp_path_factory.mktemp(fault or "clean")
-        shutil.copytree(Path(wetcap.__file__).parent, root / "wetcap", ignore=shutil.ignore_patterns("__pycache__"))
-        if fault:
-            subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")], cwd=root,
-                           check=True, capture_output=True)
+        patched_copy(root, fault)
         netlist = root / "sarlogic.v"
         run = subprocess.run([sys.executable, "-c", WRITE, json.dumps(drives()), str(netlist)], cwd=root,
                              env=dict(os.environ, PYTHONPATH=str(root)), capture_output=True, text=True, timeout=120)

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import array, kit
+from . import array, kit, paper
 
 KITS = ("ihp-sg13g2",)
 
@@ -66,12 +66,16 @@ class Spec:
     grid_um: float
 
     @property
+    def split(self):
+        return paper.Split(self.low_bits, self.high_bits)
+
+    @property
     def low_units(self):
-        return 2**self.low_bits - 1
+        return self.split.low_units
 
     @property
     def high_units(self):
-        return 2**self.high_bits - 1
+        return self.split.high_units
 
     @property
     def kit_root(self):
