@@ -377,6 +377,44 @@ Building and reading what had landed at commit 6093a17, as a new user would, fou
      - closed. The patched copy fails the mirror test and no other (commit 91d181d), and the fault is caught in sign-off.
      - none
 
+Review of the changed plan
+--------------------------
+
+One reviewer read the requirements and the whole plan as changed after the switches and reported five faults. P3 and P5 stand with H4 and H2 above. The severities are those of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 22 20 14 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - State
+     - Pending row
+   * - P1
+     - high
+     - The changed plan captured q on the next rising selfclk edge, which also strobes the next comparison, so comparison k+1 saw the residue without step k. An input of +200 LSB gives bit 9 = 1 and bit 8 decided on +200 LSB instead of -56 LSB, a code at least 56 LSB off.
+     - The decision is taken into the code flip-flop on the falling edge of the same phase, through one OR gate of the inverted clock and the stage's active-low output, so the branch moves before the next strobe. No synchronizer.
+     - The walk's codes from every start state (``startup_eoc``), the fault sarlogic_take_inverted, which clocks one code flip-flop on every falling edge but its own and fails ``startup_eoc``, and the conv bench's count of q between the rails at every capture edge
+     - closed. The walk gives the right code after every start state (commit f56905e and after), and the conv bench counts {Q} values of q between the rails over its conversions ({RUN}).
+     - none
+   * - P2
+     - high
+     - With the oscillator's enable low, a sequence stage set and eoc low, no selfclk edge comes and every sample edge is ignored. A walk of the sequence flip-flops alone with selfclk from the testbench passes this state.
+     - A sample edge is accepted whenever the oscillator is stopped, and eoc is the stopped state itself. The walk covers every state of the control flip-flops with selfclk stopped while the enable is low, within twelve ss_cold periods, and counts a state that sees no edge as failed.
+     - The walk over 8192 control states with the code flip-flops at all zeros and all ones (``startup_eoc``), and the fault sarlogic_eoc_from_stage, which takes eoc from the last stage, hangs 2048 states and fails ``startup_eoc``
+     - closed by the walk (16384 runs, no state late or hung, the slowest at 126.4 ns against 139.2 ns) and the fault caught in sign-off
+     - none
+   * - P4
+     - medium
+     - A coherent record needs M/N below 0.5 with M and N coprime, so 8 to 16 points reach at most 0.4375 fs, short of the 0.45 fs of the sndr row, and the conv bench as planned ran its d-hold and stuck-state cases at every corner.
+     - 11 points (M = 5) or 13 with a plain DFT, the d-hold and stuck-state cases at one corner, carry one code a corner, and the budget taken from one conversion of the real cells.
+     - The adc bench's record length and input bin, and the CI time on two cores
+     - open. The conv bench runs its d-hold and stuck-state cases at tt only and its conversion times are recorded (Flow figures, section The whole converter at transistor level). The adc and carry benches do not exist, and the CI time of this state on two cores was not measured.
+     - ``wetcap:study:design_review``
+
 Random draw of faults
 ---------------------
 

@@ -72,3 +72,14 @@ def test_run_returns_the_printed_value(tmp_path):
     output = spice.run(DIVIDER, tmp_path / "run", "divider")
     assert "v(a) = 6.000000e-01" in output
     assert (tmp_path / "run" / ".spiceinit").read_text().endswith("set num_threads=1\n")
+
+
+def test_warning_that_says_failed_is_no_error(tmp_path):
+    deck = DIVIDER.replace("op\n", "echo Warning: Dynamic gmin stepping failed\nop\n")
+    assert "6.000000e-01" in spice.run(deck, tmp_path, "divider")
+
+
+def test_error_that_says_failed_stops_the_run(tmp_path):
+    deck = DIVIDER.replace("op\n", "echo Transient solution failed\nop\n")
+    with pytest.raises(spice.SpiceError, match="Transient solution failed"):
+        spice.run(deck, tmp_path, "divider")

@@ -55,7 +55,10 @@ TT_CASES = (Case("hold", 0.5, edges=2, stop=False, duty=0.8),
 
 
 def deck(header, netlist, case, vdiff, vdd, initial=()):
-    start = SAMPLE_NS + (STUCK_SETTLE_NS if case.states else 0.0)
+    # the conversion that is read follows a first one, because the sampler's boost capacitors take their charge in a
+    # conversion; from the operating point the switches track only part of the input
+    first = SAMPLE_NS + (STUCK_SETTLE_NS if case.states else 0.0)
+    start = first + PERIOD_NS
     end = start + (PERIOD_NS * (case.edges - 1) + WINDOW_NS if case.stop else PERIOD_NS * case.edges + 20)
     bits = " ".join(f"d{bit}" for bit in reversed(range(BITS)))
     lines = [
@@ -64,17 +67,19 @@ def deck(header, netlist, case, vdiff, vdd, initial=()):
         f".include {netlist}",
     ]
     lines += [
-        # the trapezoidal rule stopped on a too small step where trk rises after eoc, and the operating point at
-        # ss_cold did not converge in the sampler's floating boost nodes; gear and a 1 Tohm shunt on every node
-        # (1 pA a volt, against nA of switch leakage) take both
-        ".option method=gear rshunt=1e12",
+        # the trapezoidal rule stopped on a too small step where trk rises after eoc, the operating point at ss_cold
+        # did not converge in the sampler's floating boost nodes, and the extracted cells at tt stopped on a too small
+        # step at the sampler's trkb; gear, a 1 Tohm shunt on every node and gmin of 10 pS (each some pA a volt,
+        # against nA of switch leakage) take all three
+        ".option method=gear rshunt=1e12 gmin=1e-11",
         f"xdut vip vin vcm sample {bits} eoc avdd 0 dvdd 0 {top.NAME}",
         f"vavdd avdd 0 {vdd:g}",
         f"vdvdd dvdd 0 {vdd:g}",
         "vvcm vcm 0 0.6",
         f"vip vip 0 {0.6 + vdiff / 2!r}",
         f"vin vin 0 {0.6 - vdiff / 2!r}",
-        f"vsample sample 0 pulse(0 {vdd:g} {start:g}n 0.1n 0.1n {case.duty * PERIOD_NS:g}n {PERIOD_NS:g}n {case.edges})",
+        f"vsample sample 0 pulse(0 {vdd:g} {first:g}n 0.1n 0.1n {case.duty * PERIOD_NS:g}n {PERIOD_NS:g}n "
+        f"{case.edges + 1})",
         f"bdone done 0 v={{(v(eoc) > {vdd / 2:g}) && (time > {(start + 5) * 1e-9!r}) ? 1 : 0}}",
     ]
     # a power-up state is the operating point with the flip-flops held to it, released at the start
@@ -119,7 +124,9 @@ def read(folder, case, start, vdd):
     time = waves["time"]
     half = vdd / 2
     start_s = start * 1e-9
-    ready = float(np.interp(start_s - 1e-9, time, waves["v(eoc)"])) > half if case.states else None
+    # a power-up state must show eoc before the first sample edge, a period before the one read
+    first_s = start_s - PERIOD_NS * 1e-9
+    ready = float(np.interp(first_s - 1e-9, time, waves["v(eoc)"])) > half if case.states else None
     done = crossing(time, waves["v(eoc)"], half, start_s + 5e-9)
     if done is None:
         return time[-1] * 1e9 - start, None, 0, None, ready

@@ -46,7 +46,9 @@ def run(text, folder, name, kit="ihp-sg13g2", timeout=TIMEOUT):
         raise SpiceError(f"{name}: ngspice did not finish within {timeout} s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b|failed", line, re.I)]
+    # ngspice reports a gmin or source stepping that it then gets past as a warning that says failed
+    errors = [line.strip() for line in log.splitlines()
+              if re.search(r"\berror\b|failed", line, re.I) and not line.lstrip().startswith("Warning:")]
     if result.returncode != 0 or errors:
         raise SpiceError(f"{name}: ngspice failed (exit {result.returncode}): "
                          f"{errors[0] if errors else 'see ' + str(folder / (name + '.log'))}")
