@@ -124,7 +124,11 @@ The severities are those given by the review.
        falling edge of sample are not used.
      - conv bench at 20 % and at 80 % duty cycle giving the same codes
      - Step 6, the SAR register, router and top cell
-     - open, no test or run yet
+     - open. The register uses only the rising edge of sample, and the walk
+       counts no code that differs between a 20 % and an 80 % duty cycle
+       over every start state (row ``d_hold``). The conv bench compares the
+       two duty cycles at transistor level at tt, and does not yet run to
+       the end there.
      - ``wetcap:study:design_review``
    * - R6
      - medium
@@ -137,7 +141,11 @@ The severities are those given by the review.
      - The timing_cap_tripled fault failing spec tconv with a printed
        figure
      - Step 6, the SAR register, router and top cell
-     - open, no test or run yet
+     - open. The conv bench stops at eoc or after a window of 600 ns and
+       prints the time of the tenth decision or else the window, and the
+       fault's patch (``tests/faults/timing_cap_tripled.patch``) is
+       written. Neither is in sign-off until the bench runs to the end at
+       every corner.
      - ``wetcap:study:design_review``
    * - R7
      - medium
@@ -252,7 +260,10 @@ switch.
      - A logic-level test over every start state of the sequence
        flip-flops, and transistor-level conv runs from a few stuck states
      - Step 6, the SAR register, router and top cell
-     - open, no test or run yet
+     - open. The walk holds every start state of the control flip-flops at
+       logic level, and the row ``startup_eoc`` is met on the register's
+       netlist. The conv bench's two stuck states at transistor level are
+       written but do not yet run to the end on the extracted cells.
      - ``wetcap:case:startup_states``
    * - C2
      - high
@@ -287,7 +298,12 @@ switch.
      - conv bench reading d at eoc and again just before the next sample
        edge
      - Step 6, the SAR register, router and top cell
-     - open, no test or run yet
+     - open. The register gates the switch-bank drive with the converting
+       state and clears d only at an accepted sample edge, and the walk
+       counts no change of d from eoc to the next accepted edge over every
+       start state (row ``d_hold``, met on the register's netlist). The conv
+       bench's run of d to the next sample edge at transistor level does not
+       yet run to the end.
      - ``wetcap:case:d_hold``
    * - A1
      - medium (project's own)
@@ -398,7 +414,7 @@ One reviewer read the requirements and the whole plan as changed after the switc
      - The changed plan captured q on the next rising selfclk edge, which also strobes the next comparison, so comparison k+1 saw the residue without step k. An input of +200 LSB gives bit 9 = 1 and bit 8 decided on +200 LSB instead of -56 LSB, a code at least 56 LSB off.
      - The decision is taken into the code flip-flop on the falling edge of the same phase, through one OR gate of the inverted clock and the stage's active-low output, so the branch moves before the next strobe. No synchronizer.
      - The walk's codes from every start state (``startup_eoc``), the fault sarlogic_take_inverted, which clocks one code flip-flop on every falling edge but its own and fails ``startup_eoc``, and the conv bench's count of q between the rails at every capture edge
-     - closed. The walk gives the right code after every start state (commit f56905e and after), and the conv bench counts {Q} values of q between the rails over its conversions ({RUN}).
+     - closed at logic level. The walk gives the right code after every start state (commit f56905e and after). The conv bench, which counts q between the rails at every capture edge, ran to the end at ss_hot, ss_cold and ff_hot and counted none there (Flow figures, section The whole converter at transistor level); it is not yet in sign-off.
      - none
    * - P2
      - high

@@ -441,6 +441,37 @@ strobe. At the same time the switch banks' drivers became chains tapered by
 gate (56 um of vcm gate on branch 8). The delay of the single inverters was
 not measured on its own.
 
+The whole converter at transistor level
+---------------------------------------
+
+``wetcap build`` writes the top cell ``build/netlist/sar10.spice`` from the blocks' netlists, every block port joined to the top net of its name, with the ports of the plan's table. ``wetcap.conv`` is the conv bench, a command bench that runs each conversion as a transient of its own, two at a time, at a 200 ps maximum step with gear integration. Each run converts twice and reads the second conversion, because the sampler's boost capacitors take their charge in a conversion and from the operating point the switches tracked only part of the input (an input of -307.5 LSB came out as code 364 at ss_cold instead of 205). It stops at eoc or after a window of 600 ns. It prints the time from the sample edge to the tenth capture edge, the code against the loop of Eq. (2) on the extracted weights at the corner, and q between the rails at every capture edge. At tt it also runs d on to the next sample edge at an 80 % duty cycle, and two power-up states (no active stage while converting, and two active stages with the clock stopped) at a 100 ps step.
+
+The bench does not yet run to the end at every corner, so it is not in sign-off, and tconv stands in the pending list. It runs under ``signoff sim`` once a ``[[bench]]`` named conv with cell ``sar10`` and command ``build/venv/bin/python -m wetcap.conv`` is added to ``signoff/sar10.toml``. Such a run on the code of commit 95f04e2 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - carry, +0.5 LSB
+     - lower, -307.5 LSB (loop 205)
+   * - tt
+     - stopped at 342 ns, a too small step at the sampler's trkb
+     - 87.2 ns, code 226
+   * - ss_hot
+     - 93.6 ns, code 512
+     - the operating point failed
+   * - ff_cold
+     - the operating point failed
+     - the operating point failed
+   * - ss_cold
+     - 113.7 ns, code 512
+     - 114.1 ns, code 224
+   * - ff_hot
+     - 64.9 ns, code 512
+     - a too small step at the sampler's trkb
+
+Where it runs, the tenth decision comes at 64.9 ns (ff_hot) to 114.1 ns (ss_cold), within the 150 ns of tconv, and no capture edge saw q between the rails. The mid-scale carry gives 512 at every corner that ran. The large input comes out about 20 LSB short of the loop at tt and ss_cold (226 and 224 against 205), which is about 7 % of the input. The loop's weights count the array and the comparator's input but not the sampler's load on the top plates, which grew with the sampler's second gate network, so the full scale and g that the benches take are about that much too high. This is not yet measured on its own. Each run of two conversions took 2 to 6 minutes of one core on the shared machine.
+
 CI budget
 ---------
 

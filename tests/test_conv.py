@@ -181,3 +181,13 @@ def test_top_fails_on_a_block_defined_twice(tmp_path):
     (folder / "cdac.spice").write_text((folder / "cdac.spice").read_text() * 2)
     with pytest.raises(top.TopError, match="2 definitions"):
         top.write(tmp_path)
+
+
+def test_run_stopped_on_the_point_where_eoc_rises(tmp_path):
+    # the last point of a stopped run is the first above eoc's threshold, so no crossing lies inside the waveform
+    folder = conversion(tmp_path, end_ns=START + 4 + PHASE * 10, step_ns=0.05)
+    lines = (folder / "wave.txt").read_text().splitlines()
+    (folder / "wave.txt").write_text("\n".join(lines[:-1]) + "\n" + lines[-1] + "\n")
+    tconv, code, _, _, _ = conv.read(folder, conv.CASES[0], START, VDD)
+    assert code == CODE
+    assert tconv == pytest.approx(4 + PHASE * 9 + PHASE / 2, abs=0.06)

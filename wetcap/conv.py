@@ -128,6 +128,9 @@ def read(folder, case, start, vdd):
     first_s = start_s - PERIOD_NS * 1e-9
     ready = float(np.interp(first_s - 1e-9, time, waves["v(eoc)"])) > half if case.states else None
     done = crossing(time, waves["v(eoc)"], half, start_s + 5e-9)
+    # the run stops at the first point past eoc's threshold, which may be its last
+    if done is None and time[-1] > start_s + 5e-9 and waves["v(eoc)"][-1] > half:
+        done = float(time[-1])
     if done is None:
         return time[-1] * 1e9 - start, None, 0, None, ready
 
