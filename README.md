@@ -11,7 +11,7 @@ make test
 
 `make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record). `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests, with the five files whose benches take longest in four pytest runs beside the main one.
 
-The machine must provide ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+The machine must provide ngspice, Magic, Netgen, KLayout, Icarus Verilog (iverilog), Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Sign-off
 
@@ -38,6 +38,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `wetcap carries build/extracted/cdac.spice` | DNL at every code where the low array carries (xxxxx1111 at 4 + 5) of an extracted array, in ngspice at tt; fails past 0.5 LSB |
 | `make second-method` | the comparator's noise from .noise and from the tables against a hand calculation at tt |
 | `make array`, `make shield` | the split array alone, and the shield check on it |
+| `python -m wetcap.walk` | the register walked at logic level in iverilog from every start state of its control flip-flops, with the kit's cell models (the walk bench of sign-off) |
+| `python -m wetcap.conv` | the conv bench, transistor-level conversions of the top cell; a command bench that signoff runs, not yet listed in `signoff/sar10.toml` (see doc/flow.rst) |
 | `python -m wetcap.timing tt` | one conversion at transistor level with the SAR sequence from the bench, at several maximum steps, timed |
 | `python -m wetcap.voltages NETLIST RAWFILE [--top xsampler]` | VGS, VGD, VDS, gate to bulk and junctions of every kit device (or of one instance) against the kit's stated maxima |
 | `make rules` | the project's shield check on every array (`rules/shield.py`) and the LU.b measurement on every drawn cell (`rules/latchup.py`), on the build as it is |
@@ -54,5 +56,6 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `doc/unit_capacitor.rst` | the unit capacitor from the kit's mismatch |
 | `doc/comparator.rst` | the comparator, its sizes from the gm/ID tables, and its predicted and simulated figures |
 | `doc/switches.rst` | the sampler and the switch banks, their sizes, and the settle, ktc and hold figures at each corner |
+| `doc/sarlogic.rst` | the SAR register, its ports, stages and timing, and its logic-level walk |
 | `doc/selfclk.rst` | the self-clock, its sizes, and its predicted and simulated frequency, bias current and ripple figure at each corner |
 | `doc/crossings.rst` | runs with the transistors and the passives at opposite extremes, outside CI |
