@@ -444,33 +444,39 @@ not measured on its own.
 The whole converter at transistor level
 ---------------------------------------
 
-``wetcap build`` writes the top cell ``build/netlist/sar10.spice`` from the blocks' netlists, every block port joined to the top net of its name, with the ports of the plan's table. ``wetcap.conv`` is the conv bench, a command bench that runs each conversion as a transient of its own, two at a time, at a 200 ps maximum step with gear integration. Each run converts twice and reads the second conversion, because the sampler's boost capacitors take their charge in a conversion and from the operating point the switches tracked only part of the input (an input of -307.5 LSB came out as code 364 at ss_cold instead of 205). It stops at eoc or after a window of 600 ns. It prints the time from the sample edge to the tenth capture edge, the code against the loop of Eq. (2) on the extracted weights at the corner, and q between the rails at every capture edge. At tt it also runs d on to the next sample edge at an 80 % duty cycle, and two power-up states (no active stage while converting, and two active stages with the clock stopped) at a 100 ps step.
+``wetcap build`` writes the top cell ``build/netlist/sar10.spice`` from the blocks' netlists, every block port joined to the top net of its name, with the ports of the plan's table. ``wetcap.conv`` is the conv bench, a command bench that runs each conversion as a transient of its own, two at a time, at a 100 ps maximum step with gear integration. Each run converts twice and reads the second conversion, because the sampler's boost capacitors take their charge in a conversion and from the operating point the switches tracked only part of the input (an input of -307.5 LSB came out as code 364 at ss_cold instead of 205). It stops at eoc or after a window of 600 ns. It prints the time from the sample edge to the tenth capture edge, the code against the loop of Eq. (2), and q between the rails at every capture edge. At tt it also runs d on to the next sample edge at an 80 % duty cycle, and two power-up states (no active stage while converting, and two active stages with the clock stopped).
 
-The bench does not yet run to the end at every corner, so it is not in sign-off, and tconv stands in the pending list. It runs under ``signoff sim`` once a ``[[bench]]`` named conv with cell ``sar10`` and command ``build/venv/bin/python -m wetcap.conv`` is added to ``signoff/sar10.toml``. Such a run on the code of commit 95f04e2 gave:
+The loop takes its weights from the array that the run simulates, the ``cdac`` subcircuit of the netlist that sign-off hands the bench, and the input is set in LSB of that array's full scale. While the top cell is held on its schematic, sign-off simulates every block as its schematic, and the schematic array has no wiring capacitance. Its gain at tt is 0.9694 against 0.9094 for the extraction, so a loop on the extracted weights expected a code about 7 % of the input further from mid-scale than the schematic converter gives. That was the code error of the first runs (226 and 224 against 205). The sampler was ruled out by two runs outside sign-off at tt, with the extracted array and the schematic sampler and comparator. The hold bench's deck read a gain of 0.9143 for the array with the sampler and comparator on its top plates, and a deck that samples a fixed differential input and holds it with every bottom plate at vcm held each input from -0.8 V to +0.8 V within 0.05 mV.
+
+The step was 200 ps until these runs. At 200 ps, a gear run at tt stopped on a too small step at the sampler's trkb (124.8 ns), and a run with the trapezoidal rule decided a residue of -2.58 mV as positive and gave 208. The same deck with gear at 100 ps ran to the end and gave 206 against 205.
+
+Runs of the lower code (-307.5 LSB) outside sign-off, with the sampler, comparator and array extracted by the clean-clone CI run of commit e6b7d69 and the switch banks, self-clock and register as schematics, at a 100 ps step on the code of that commit:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - carry, +0.5 LSB
-     - lower, -307.5 LSB (loop 205)
+     - tenth decision
+     - code (loop 205)
    * - tt
-     - stopped at 342 ns, a too small step at the sampler's trkb
-     - 87.2 ns, code 226
+     - 89.9 ns
+     - 205
    * - ss_hot
-     - 93.6 ns, code 512
-     - the operating point failed
+     - 95.7 ns
+     - 204
    * - ff_cold
-     - the operating point failed
-     - the operating point failed
+     - 77.9 ns
+     - 205
    * - ss_cold
-     - 113.7 ns, code 512
-     - 114.1 ns, code 224
+     - 115.8 ns
+     - 205 (204 at a 200 ps step)
    * - ff_hot
-     - 64.9 ns, code 512
-     - a too small step at the sampler's trkb
+     - 66.6 ns
+     - 202
 
-Where it runs, the tenth decision comes at 64.9 ns (ff_hot) to 114.1 ns (ss_cold), within the 150 ns of tconv, and no capture edge saw q between the rails. The mid-scale carry gives 512 at every corner that ran. The large input comes out about 20 LSB short of the loop at tt and ss_cold (226 and 224 against 205), which is about 7 % of the input. The loop's weights count the array and the comparator's input but not the sampler's load on the top plates, which grew with the sampler's second gate network, so the full scale and g that the benches take are about that much too high. This is not yet measured on its own. Each run of two conversions took 2 to 6 minutes of one core on the shared machine.
+At ff_hot the last decision took a residue of +0.77 mV as negative. The extracted comparator's systematic offset there is +2.4 mV in the cmp bench of the same CI run, and the second conversion sampled 1.1 mV less than the input, together about 1.7 LSB. The comparator's offset is the subject of its redraw as mirror halves.
+
+``signoff sim signoff/sar10.toml conv``, with the bench added to the configuration on the same commit and every block as its schematic, gave the carry code 512 at ss_cold (115.7 ns) and ff_hot (66.3 ns), and the lower code 224 at ss_cold and 225 at ff_hot. The loop on the schematic array gives 221 and 226 there, so ff_hot is within one code and ss_cold three codes off. At ss_hot (lower code) and ff_cold (both codes) the transient operating point failed, also with ngspice's iteration limits and gmin and source steps raised. At tt the five cases did not end within the 40 minutes of the bench while the machine ran about 15 single-thread jobs on 8 cores. Each run of two conversions took 5 to 23 minutes of wall time there. The bench therefore stays out of sign-off, and tconv and the tripled timing capacitor stay in the pending list.
 
 CI budget
 ---------

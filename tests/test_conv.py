@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -191,3 +193,45 @@ def test_run_stopped_on_the_point_where_eoc_rises(tmp_path):
     tconv, code, _, _, _ = conv.read(folder, conv.CASES[0], START, VDD)
     assert code == CODE
     assert tconv == pytest.approx(4 + PHASE * 9 + PHASE / 2, abs=0.06)
+
+
+BUILT_ARRAY = Path("build/extracted/cdac.spice")
+COMPARATOR = "build/comparator/design.json"
+
+
+def test_array_of_takes_the_cdac_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n" + BUILT_ARRAY.read_text()
+                       + ".subckt sar10 a\n.ends sar10\n")
+    path = conv.array_of(netlist, tmp_path / "run")
+    text = path.read_text()
+    assert text.startswith(".subckt cdac ")
+    assert text.rstrip().endswith(".ends cdac")
+    assert "other" not in text and "sar10" not in text
+
+
+def test_array_of_fails_without_the_array(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
+    with pytest.raises(conv.ConvError, match="no subcircuit cdac"):
+        conv.array_of(netlist, tmp_path / "run")
+
+
+def test_array_of_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(conv.ConvError, match="cannot read"):
+        conv.array_of(tmp_path / "missing.spice", tmp_path / "run")
+
+
+def test_loop_takes_the_simulated_array(tmp_path):
+    # the same array without its wiring capacitors has a larger gain, so a large negative input lands nearer mid-scale
+    wired = conv.array_of(BUILT_ARRAY, tmp_path / "wired")
+    bare = tmp_path / "bare.spice"
+    bare.write_text("".join(line for line in BUILT_ARRAY.read_text().splitlines(keepends=True)
+                            if not line.startswith("Cw")))
+    vdiff = -0.65
+    wired_code, wired_gain = conv.expected_code(vdiff, VDD, ("tt", "typ"), COMPARATOR, wired)
+    bare_code, bare_gain = conv.expected_code(vdiff, VDD, ("tt", "typ"), COMPARATOR, bare)
+    assert bare_gain > wired_gain
+    assert wired_code < bare_code < 512
+    # hand calculation: the code lies about vdiff / (2 g vdd) full scales below mid-scale
+    assert wired_code == pytest.approx(512 + vdiff / (2 * wired_gain * VDD) * 1024, abs=1.5)

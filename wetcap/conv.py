@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,12 +8,14 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import comparator, decks, fullscale, nodal, post, spice, top
+from . import comparator, extracted, fullscale, nodal, post, spice, top
 
 SAMPLE_NS = 60.0
 PERIOD_NS = 200.0
 WINDOW_NS = 600.0
-STEP_PS = 200
+# at 200 ps a gear run at tt stopped on a too small step at the sampler's trkb, and a run with the trapezoidal rule
+# took a residue of -2.6 mV as positive
+STEP_PS = 100
 BITS = top.BITS
 # q counts as between the rails inside this share of the supply about its middle
 BETWEEN = 0.8
@@ -47,11 +50,10 @@ class Result(NamedTuple):
 CASES = (Case("carry", 0.5), Case("lower", -307.5))
 # at tt only: d held to the next sample edge at a duty cycle of 80 % against the carry's 20 %, and two power-up states
 # that the register must leave by itself, one converting with no active stage (C1) and one with two active stages and
-# the clock stopped (P2). The power-up states run at a 100 ps step, because the two-stage start stopped ngspice on a
-# too small step at trk with 200 ps.
+# the clock stopped (P2)
 TT_CASES = (Case("hold", 0.5, edges=2, stop=False, duty=0.8),
-            Case("no_stage", 0.5, states=(("active", ()), ("stopped", False)), step_ps=100),
-            Case("two_stages", 0.5, states=(("active", (3, 6)), ("stopped", True)), step_ps=100))
+            Case("no_stage", 0.5, states=(("active", ()), ("stopped", False))),
+            Case("two_stages", 0.5, states=(("active", (3, 6)), ("stopped", True))))
 
 
 def deck(header, netlist, case, vdiff, vdd, initial=()):
@@ -157,13 +159,29 @@ def read(folder, case, start, vdd):
     return (tenth - start_s) * 1e9, code, q_between, held, ready
 
 
-def expected_code(vdiff, vdd, cap, comparator_record):
-    """Code of the behavioural loop of Eq. (2) on the extracted weights at the corner, with the comparator's load."""
-    array = decks.cell_path("cdac")
+def array_of(netlist, folder):
+    """The array's subcircuit as the run simulates it, written beside the run, so that the loop takes the same
+    capacitors: the schematic's while the top cell is held on its schematic, the extraction's once it is drawn."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise ConvError(f"{netlist}: cannot read the netlist ({error})") from None
+    found = re.search(r"^\.subckt\s+cdac\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if found is None:
+        raise ConvError(f"{netlist}: no subcircuit cdac")
+    path = Path(folder) / "cdac.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(found.group(0) + "\n")
+    return path
+
+
+def expected_code(vdiff, vdd, cap, comparator_record, array):
+    """Code of the behavioural loop of Eq. (2) on the simulated array's weights at the corner, with the comparator's
+    load, and the sum of the weights."""
     try:
         load = comparator.full_scale_f(comparator_record, cap[0])
         weights = nodal.differential_weights(nodal.sides(array, corner=cap[1]), load=load)
-    except (comparator.ComparatorError, nodal.NodalError) as error:
+    except (comparator.ComparatorError, nodal.NodalError, extracted.NetlistError) as error:
         raise ConvError(str(error)) from None
     return int(nodal.codes([vdiff / vdd], weights)[0]), float(weights.sum())
 
@@ -191,7 +209,9 @@ def measure(found, environ, root="."):
     folder = Path(found["SIGNOFF_DIR"])
     record = environ.get("WETCAP_COMPARATOR", str(Path(root) / "build" / "comparator" / "design.json"))
     cap = fullscale.corner(corner)["cap"]
-    _, gain = expected_code(0.0, vdd, (corner, cap), record)
+    array = array_of(found["SIGNOFF_NETLIST"], folder)
+    _, gain = expected_code(0.0, vdd, (corner, cap), record, array)
+    print(f"loop on the array of {found['SIGNOFF_NETLIST']}, gain {gain:.4f}", file=sys.stderr)
     lsb = 2 * gain * vdd / 2**BITS
     cases = CASES + (TT_CASES if corner == "tt" else ())
 
@@ -210,7 +230,7 @@ def measure(found, environ, root="."):
             return Result(case.name, math.nan, None, 0, 0, False if case.edges > 1 else None,
                           False if case.states else None)
         tconv, code, q_between, held, ready = read(folder / case.name, case, start, vdd)
-        expected, _ = expected_code(vdiff, vdd, (corner, cap), record)
+        expected, _ = expected_code(vdiff, vdd, (corner, cap), record, array)
         return Result(case.name, tconv, code, expected, q_between, held, ready)
 
     with ThreadPoolExecutor(2) as pool:
@@ -232,6 +252,7 @@ def measure(found, environ, root="."):
         codes = {result.name: result.code for result in results}
         figures["duty_code_differences"] = int(codes["hold"] != codes["carry"])
     figures["lsb_mv"] = lsb * 1e3
+    figures["array_gain"] = gain
     return figures
 
 
