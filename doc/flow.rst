@@ -476,7 +476,11 @@ Runs of the lower code (-307.5 LSB) outside sign-off, with the sampler, comparat
 
 At ff_hot the last decision took a residue of +0.77 mV as negative. The extracted comparator's systematic offset there is +2.4 mV in the cmp bench of the same CI run, and the second conversion sampled 1.1 mV less than the input, together about 1.7 LSB. The comparator's offset is the subject of its redraw as mirror halves.
 
-``signoff sim signoff/sar10.toml conv``, with the bench added to the configuration on the same commit and every block as its schematic, gave the carry code 512 at ss_cold (115.7 ns) and ff_hot (66.3 ns), and the lower code 224 at ss_cold and 225 at ff_hot. The loop on the schematic array gives 221 and 226 there, so ff_hot is within one code and ss_cold three codes off. At ss_hot (lower code) and ff_cold (both codes) the transient operating point failed, also with ngspice's iteration limits and gmin and source steps raised. At tt the five cases did not end within the 40 minutes of the bench while the machine ran about 15 single-thread jobs on 8 cores. Each run of two conversions took 5 to 23 minutes of wall time there. The bench therefore stays out of sign-off, and tconv and the tripled timing capacitor stay in the pending list.
+``signoff sim signoff/sar10.toml conv``, with the bench added to the configuration on the same commit and every block as its schematic, gave the carry code 512 at ss_cold (115.7 ns) and ff_hot (66.3 ns), and the lower code 224 at ss_cold and 225 at ff_hot. The loop on the schematic array gives 221 and 226 there, so ff_hot is within one code and ss_cold three codes off. At ss_hot (lower code) and ff_cold (both codes) the transient operating point failed, also with ngspice's iteration limits and gmin and source steps raised. At tt the five cases did not end within the 40 minutes of the bench while the machine ran about 15 single-thread jobs on 8 cores. The four of its runs that had ended, read afterwards with ``wetcap.conv.read``, gave the carry code 512 at 89.9 ns and the lower code 226 (loop 223). With an 80 % duty cycle d held from eoc to the next sample edge, with the same code 512 as at 20 %. The power-up state with no active stage reached eoc before the sample edge and then converted to 512. The state with two active stages had not finished. Each run of two conversions took 5 to 23 minutes of wall time there.
+
+Three more decks of the same netlists skipped the operating point (``uic``) and ramped the supplies and inputs from zero in 2 ns. Every one ran to eoc. At ff_cold the carry gave 512 (loop 513) at 77.5 ns, and at tt the lower code gave 226 against 223 from the loop on the schematic array. At ss_hot the register converted once after the ramp and read the wrong conversion, code 512 with its tenth decision 45.2 ns after the sample edge, so a start from zero does not give a defined first conversion. The lower code on the schematic blocks is three codes above the loop at tt and ss_cold, and within one code on the extracted sampler, comparator and array. The comparator's input capacitance in the loop is that of the extracted comparator (4.3 fF of it wiring at ff_hot), which accounts for about one of the three codes. The rest was not traced.
+
+The bench therefore stays out of sign-off, and tconv and the tripled timing capacitor stay in the pending list. Its 13 runs took about 80 core-minutes in the ``signoff sim`` run above, far above the 4.2 minutes of the CI budget below.
 
 CI budget
 ---------
