@@ -235,3 +235,44 @@ def test_loop_takes_the_simulated_array(tmp_path):
     assert wired_code < bare_code < 512
     # hand calculation: the code lies about vdiff / (2 g vdd) full scales below mid-scale
     assert wired_code == pytest.approx(512 + vdiff / (2 * wired_gain * VDD) * 1024, abs=1.5)
+
+
+def bias_inputs(tmp_path, comparator_text):
+    from wetcap import decks
+    header = tmp_path / "header.spice"
+    header.write_text(decks.header(decks.corner("tt")))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(comparator_text)
+    return header, netlist
+
+
+def test_bias_point_of_the_built_comparator(tmp_path):
+    header, netlist = bias_inputs(tmp_path, Path("build/netlist/comparator.spice").read_text())
+    found = dict(conv.bias_point(header, netlist, tmp_path / "run", VDD))
+    assert set(found) == set(conv.BIAS_NODES)
+    # the pmos diode sits a threshold and more below avdd, the nmos diode a threshold and more above avss
+    assert 0.3 < VDD - found["pbias"] < 0.8
+    assert 0.25 < found["nbias"] < 0.6
+    text, _ = conv.deck(header, netlist, conv.CASES[0], 0.001, VDD, nodeset=tuple(found.items()))
+    assert f"v(xdut.xcomparator.pbias)={found['pbias']:.6g}" in text
+
+
+def test_bias_point_without_the_bias_nodes_sets_nothing(tmp_path):
+    header, netlist = bias_inputs(tmp_path, ".subckt comparator vip vin clk q qb avdd avss\n"
+                                            "R1 vip avss 1k\n.ends comparator\n")
+    assert conv.bias_point(header, netlist, tmp_path / "run", VDD) == ()
+    text, _ = conv.deck(header, netlist, conv.CASES[0], 0.001, VDD)
+    assert ".nodeset" not in text
+
+
+def test_bias_point_fails_without_the_comparator(tmp_path):
+    header, netlist = bias_inputs(tmp_path, ".subckt other a b\nR1 a b 1k\n.ends other\n")
+    with pytest.raises(conv.ConvError, match="no subcircuit comparator"):
+        conv.bias_point(header, netlist, tmp_path / "run", VDD)
+
+
+def test_bias_point_fails_on_a_garbled_comparator(tmp_path):
+    header, netlist = bias_inputs(tmp_path, ".subckt comparator vip vin clk q qb avdd avss\n"
+                                            "XMB1 pbias pbias avdd avdd nokit_pmos w=5u l=1u\n.ends comparator\n")
+    with pytest.raises(conv.ConvError):
+        conv.bias_point(header, netlist, tmp_path / "run", VDD)

@@ -20,6 +20,8 @@ BITS = top.BITS
 # q counts as between the rails inside this share of the supply about its middle
 BETWEEN = 0.8
 STUCK_SETTLE_NS = 200.0
+# the comparator's bias nodes that the whole converter's operating point is started from
+BIAS_NODES = ("pbias", "nbias", "rs")
 
 
 class ConvError(Exception):
@@ -56,7 +58,7 @@ TT_CASES = (Case("hold", 0.5, edges=2, stop=False, duty=0.8),
             Case("two_stages", 0.5, states=(("active", (3, 6)), ("stopped", True))))
 
 
-def deck(header, netlist, case, vdiff, vdd, initial=()):
+def deck(header, netlist, case, vdiff, vdd, initial=(), nodeset=()):
     # the conversion that is read follows a first one, because the sampler's boost capacitors take their charge in a
     # conversion; from the operating point the switches track only part of the input
     first = SAMPLE_NS + (STUCK_SETTLE_NS if case.states else 0.0)
@@ -84,6 +86,8 @@ def deck(header, netlist, case, vdiff, vdd, initial=()):
         f"{case.edges + 1})",
         f"bdone done 0 v={{(v(eoc) > {vdd / 2:g}) && (time > {(start + 5) * 1e-9!r}) ? 1 : 0}}",
     ]
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v(xdut.xcomparator.{node})={value:.6g}" for node, value in nodeset))
     # a power-up state is the operating point with the flip-flops held to it, released at the start
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in initial))
@@ -159,6 +163,41 @@ def read(folder, case, start, vdd):
     return (tenth - start_s) * 1e9, code, q_between, held, ready
 
 
+def bias_point(header, netlist, folder, vdd):
+    """The comparator's bias nodes at the operating point of the comparator alone. On the top cell's schematic the
+    whole converter's operating point failed at ss_hot and ff_cold unless it started from them."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise ConvError(f"{netlist}: cannot read the netlist ({error})") from None
+    found = re.search(r"^\.subckt\s+comparator\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if found is None:
+        raise ConvError(f"{netlist}: no subcircuit comparator")
+    nodes = [node for node in BIAS_NODES if re.search(rf"\s{node}(?=\s|$)", found.group(0), re.M)]
+    if not nodes:
+        return ()
+    lines = [
+        "conv bench: operating point of the comparator's bias",
+        f".include {header}",
+        f".include {netlist}",
+        "xcomparator vcm vcm 0 q qb avdd 0 comparator",
+        f"vavdd avdd 0 {vdd:g}",
+        "vvcm vcm 0 0.6",
+        ".control",
+        "op",
+        *(f"let {node} = v(xcomparator.{node})" for node in nodes),
+        "print " + " ".join(nodes),
+        ".endc",
+        ".end",
+        "",
+    ]
+    try:
+        values = spice.figures(spice.run("\n".join(lines), Path(folder) / "bias", "bias"), nodes, "bias")
+    except spice.SpiceError as error:
+        raise ConvError(str(error)) from None
+    return tuple((node, values[node]) for node in nodes)
+
+
 def array_of(netlist, folder):
     """The array's subcircuit as the run simulates it, written beside the run, so that the loop takes the same
     capacitors: the schematic's while the top cell is held on its schematic, the extraction's once it is drawn."""
@@ -212,6 +251,7 @@ def measure(found, environ, root="."):
     array = array_of(found["SIGNOFF_NETLIST"], folder)
     _, gain = expected_code(0.0, vdd, (corner, cap), record, array)
     print(f"loop on the array of {found['SIGNOFF_NETLIST']}, gain {gain:.4f}", file=sys.stderr)
+    nodeset = bias_point(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], folder, vdd)
     lsb = 2 * gain * vdd / 2**BITS
     cases = CASES + (TT_CASES if corner == "tt" else ())
 
@@ -219,7 +259,7 @@ def measure(found, environ, root="."):
         vdiff = case.lsb * lsb
         # sign-off's netlist carries the kit's cells that the register uses
         text, start = deck(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], case, vdiff, vdd,
-                           initial_states(case, vdd))
+                           initial_states(case, vdd), nodeset)
         try:
             spice.run(text, folder / case.name, "conv", timeout=3600)
         except spice.SpiceError as error:
