@@ -478,7 +478,27 @@ At ff_hot the last decision took a residue of +0.77 mV as negative. The extracte
 
 ``signoff sim signoff/sar10.toml conv``, with the bench added to the configuration on the same commit and every block as its schematic, gave the carry code 512 at ss_cold (115.7 ns) and ff_hot (66.3 ns), and the lower code 224 at ss_cold and 225 at ff_hot. The loop on the schematic array gives 221 and 226 there, so ff_hot is within one code and ss_cold three codes off. At ss_hot (lower code) and ff_cold (both codes) the transient operating point failed, also with ngspice's iteration limits and gmin and source steps raised. At tt the five cases did not end within the 40 minutes of the bench while the machine ran about 15 single-thread jobs on 8 cores. The four of its runs that had ended, read afterwards with ``wetcap.conv.read``, gave the carry code 512 at 89.9 ns and the lower code 226 (loop 223). With an 80 % duty cycle d held from eoc to the next sample edge, with the same code 512 as at 20 %. The power-up state with no active stage reached eoc before the sample edge and then converted to 512. The state with two active stages had not finished. Each run of two conversions took 5 to 23 minutes of wall time there.
 
-Three more decks of the same netlists skipped the operating point (``uic``) and ramped the supplies and inputs from zero in 2 ns. Every one ran to eoc. At ff_cold the carry gave 512 (loop 513) at 77.5 ns, and at tt the lower code gave 226 against 223 from the loop on the schematic array. At ss_hot the register converted once after the ramp and read the wrong conversion, code 512 with its tenth decision 45.2 ns after the sample edge, so a start from zero does not give a defined first conversion. The lower code on the schematic blocks is three codes above the loop at tt and ss_cold, and within one code on the extracted sampler, comparator and array. The comparator's input capacitance in the loop is that of the extracted comparator (4.3 fF of it wiring at ff_hot), which accounts for about one of the three codes. The rest was not traced.
+Three more decks of the same netlists skipped the operating point (``uic``) and ramped the supplies and inputs from zero in 2 ns. Every one ran to eoc. At ff_cold the carry gave 512 (loop 513) at 77.5 ns, and at tt the lower code gave 226 against 223 from the loop on the schematic array. At ss_hot the register converted once after the ramp and read the wrong conversion, code 512 with its tenth decision 45.2 ns after the sample edge, so a start from zero does not give a defined first conversion. The lower code on the schematic blocks is three codes above the loop at tt and ss_cold, and within one code on the extracted sampler, comparator and array. The comparator's input capacitance in the loop is that of the extracted comparator (4.3 fF of it wiring at ff_hot), which accounts for about one of the three codes. The ss_cold run on the schematic blocks was repeated with the top plates probed. It sampled the input within 0.02 mV, and each branch step, read between the strobes, against the loop's weight times the supply was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - step against the loop
+   * - 8
+     - +0.85 %
+   * - 7
+     - -0.22 %
+   * - 6
+     - +0.60 %
+   * - 5
+     - -1.1 %
+   * - 4
+     - -1.4 %
+   * - 3 to 0
+     - -3.0 to -3.5 %
+
+The first step alone is 4.7 mV (2.2 LSB) larger than the loop's, which gives most of the three codes. The loop takes one comparator load, its input capacitance at full scale (28.5 fF), while near a decision the comparator loads each plate with about 52 fF, and the steps of the low array are smaller by about that much. The sampler's junctions on the top plates and the low-side top plates are nonlinear loads that the loop does not hold either. Why the first step is larger than the loop's was not traced.
 
 The bench therefore stays out of sign-off, and tconv and the tripled timing capacitor stay in the pending list. Its 13 runs took about 80 core-minutes in the ``signoff sim`` run above, far above the 4.2 minutes of the CI budget below.
 
@@ -531,6 +551,21 @@ adc short form 8 points a corner at tt, ss_hot and ff_cold. That leaves about
 13 minutes. Sixteen points a corner would take another 10 minutes and still
 fit, with 3 minutes to spare, and is the step to take once the register and
 the oscillator have been timed with the cells drawn.
+
+The conversions of the real register and oscillator cost far more than that
+estimate. In the ``signoff sim`` run of the conv bench on the top cell's
+schematic (section The whole converter at transistor level), the 13 ngspice
+runs used 82 minutes of CPU in 40 minutes. Nine of them ran to eoc, three
+failed at the operating point after about 5.5 minutes each and one was cut off
+by the time-out, so a run of two conversions at the 100 ps step costs 5 to 7
+minutes of one core, or about 3 minutes a conversion with its share of the
+operating point and the tracking. That is three to four times the 50 s taken
+above. The conv
+bench's 13 runs would take 33 to 45 minutes of two cores on their own, and the
+tripled timing capacitor as much again, so the conv short form does not fit the
+60 minutes on two cores, and the adc record of 11 or 13 points (finding P4) at
+three corners would take about 50 minutes more. The budget needs a cheaper
+conversion before either bench enters CI.
 
 Run times
 ---------

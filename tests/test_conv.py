@@ -276,3 +276,19 @@ def test_bias_point_fails_on_a_garbled_comparator(tmp_path):
                                             "XMB1 pbias pbias avdd avdd nokit_pmos w=5u l=1u\n.ends comparator\n")
     with pytest.raises(conv.ConvError):
         conv.bias_point(header, netlist, tmp_path / "run", VDD)
+
+
+def test_conversion_cases_start_from_the_rest_state():
+    found = dict(conv.start_states(conv.CASES[1], VDD))
+    assert found["xdut.xsarlogic.xstage10.net5"] == VDD
+    # stage 0 is held inverted, so its flip-flop is set while it is not active
+    assert found["xdut.xsarlogic.xstage0.net5"] == VDD
+    assert all(found[f"xdut.xsarlogic.xstage{stage}.net5"] == 0 for stage in range(1, 10))
+    assert found["xdut.xsarlogic.stopped"] == VDD
+
+
+def test_power_up_cases_keep_their_own_state():
+    case = conv.TT_CASES[2]
+    assert conv.start_states(case, VDD) == conv.initial_states(case, VDD)
+    assert dict(conv.start_states(case, VDD))["xdut.xsarlogic.stopped"] == VDD
+    assert dict(conv.start_states(conv.TT_CASES[1], VDD))["xdut.xsarlogic.stopped"] == 0

@@ -22,6 +22,9 @@ BETWEEN = 0.8
 STUCK_SETTLE_NS = 200.0
 # the comparator's bias nodes that the whole converter's operating point is started from
 BIAS_NODES = ("pbias", "nbias", "rs")
+# the register's state after eoc, stage 10 active and the oscillator stopped, from which a conversion case starts;
+# left to itself, the operating point failed at ff_cold on the top cell's schematic
+REST = (("active", (10,)), ("stopped", True))
 
 
 class ConvError(Exception):
@@ -242,6 +245,11 @@ def initial_states(case, vdd):
     return nodes
 
 
+def start_states(case, vdd):
+    """The flip-flop nodes that a case's operating point is held to: its power-up state, or else the rest state."""
+    return initial_states(case if case.states else case._replace(states=REST), vdd)
+
+
 def measure(found, environ, root="."):
     corner = found["SIGNOFF_CORNER"]
     vdd = found["SIGNOFF_VDD"]
@@ -259,7 +267,7 @@ def measure(found, environ, root="."):
         vdiff = case.lsb * lsb
         # sign-off's netlist carries the kit's cells that the register uses
         text, start = deck(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], case, vdiff, vdd,
-                           initial_states(case, vdd), nodeset)
+                           start_states(case, vdd), nodeset)
         try:
             spice.run(text, folder / case.name, "conv", timeout=3600)
         except spice.SpiceError as error:
