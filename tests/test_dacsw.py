@@ -133,15 +133,49 @@ def test_missing_or_garbled_comparator_record_fails(case, tmp_path, text, messag
         dacsw.design(folder / "cdac.spice", folder / "tables", LIMITS, record)
 
 
+def test_bottom_wiring_adds_to_both_loads(case):
+    folder = case[0]
+    bare = dacsw.array_loads(folder / "cdac.spice", COMPARATOR_F, wiring_ff=(0.0,) * dacsw.BRANCHES)
+    wired = dacsw.array_loads(folder / "cdac.spice", COMPARATOR_F)
+    for k, wiring in enumerate(dacsw.BOTTOM_WIRING_FF):
+        assert wired.converting[k] - bare.converting[k] == pytest.approx(wiring * 1e-15, rel=1e-9)
+        assert wired.tracking[k] - bare.tracking[k] == pytest.approx(wiring * 1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("count", [dacsw.BRANCHES - 1, dacsw.BRANCHES + 1])
+def test_bottom_wiring_of_another_branch_count_fails(case, count):
+    with pytest.raises(dacsw.DacswError, match=f"wiring of {count} branches"):
+        dacsw.array_loads(case[0] / "cdac.spice", COMPARATOR_F, wiring_ff=(1.0,) * count)
+
+
+def test_gate_wiring_widens_only_its_own_driver(case):
+    _, everywhere, sizes, _, _ = case
+    bare = dacsw.with_drivers(sizes[8], everywhere["tt"])
+    wired = dacsw.with_drivers(sizes[8], everywhere["tt"], {"vcm_n": 100.0})
+    assert wired.drive_vcm_n_um > bare.drive_vcm_n_um
+    assert (wired.drive_rail_n_um, wired.drive_rail_p_um, wired.drive_vcm_p_um) == (
+        bare.drive_rail_n_um, bare.drive_rail_p_um, bare.drive_vcm_p_um)
+
+
+@pytest.mark.parametrize("width, drawn", [(0.15, 0.15), (0.151, 0.16), (0.225, 0.23), (0.299, 0.3), (0.3, 0.3),
+                                          (0.301, 0.3), (0.3026, 0.305), (2.4417, 2.44)])
+def test_narrow_widths_are_drawn_on_the_10_nm_grid(width, drawn):
+    assert dacsw.drawable(width) == pytest.approx(drawn, abs=1e-9)
+
+
 # sizes
 
 def bracket(branch, name, load, everywhere, event, target):
-    """Worst time constants half a grid step either side of the drawn switch, fastest first."""
+    """Worst time constants either side of the drawn switch, fastest first: half a grid step either side, or the
+    drawn width and one 10 nm step narrower where a narrow width is rounded up."""
     switch = getattr(branch, name)
     step = GRID / 2
     if switch.lengthened:
+        step = dacsw.NARROW_GRID_UM / 2
         shorter, longer = replace(switch, l_um=switch.l_um - step), replace(switch, l_um=switch.l_um + step)
         trials = (shorter, longer)
+    elif switch.w_um < dacsw.NARROW_UM:
+        trials = (switch, replace(switch, w_um=switch.w_um - dacsw.NARROW_GRID_UM))
     else:
         trials = (replace(switch, w_um=switch.w_um + step), replace(switch, w_um=switch.w_um - step))
 
@@ -167,7 +201,10 @@ def test_every_branch_has_the_target_at_the_slowest_corner(case, name, event, ta
 
 
 def test_narrow_switch_is_lengthened(case):
-    _, everywhere, sizes, loads, _ = case
+    # the array alone, without the switch banks' own wiring, leaves branch 0 light enough
+    folder, everywhere, _, _, _ = case
+    loads = dacsw.array_loads(folder / "cdac.spice", COMPARATOR_F, wiring_ff=(0.0,) * dacsw.BRANCHES)
+    sizes = dacsw.size(loads, everywhere)
     lengthened = [k for k, branch in enumerate(sizes) if branch.rail_n.lengthened]
     assert 0 in lengthened and 8 not in lengthened
     for k in lengthened:

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from . import comparator, dacsw, files, netlist, ron, sampler, sarlogic, selfclk, tables, top
-from .layout import cdac, comparator as comparator_layout, sampler as sampler_layout
+from .layout import cdac, comparator as comparator_layout, dacsw as dacsw_layout, sampler as sampler_layout
 
 
 class BuildError(Exception):
@@ -62,6 +62,10 @@ def steps(spec, out, workers=2):
     def dacsw_netlist():
         dacsw.write(out, array=out / "extracted" / f"{cell}.spice")
 
+    def dacsw_gds():
+        sizes, _, _ = dacsw.read(out / "dacsw" / "design.json")
+        dacsw_layout.build_file(sizes, out / "gds" / "dacsw.gds")
+
     def sampler_netlist():
         sampler.write(out, switches=out / "dacsw" / "design.json")
 
@@ -113,6 +117,7 @@ def steps(spec, out, workers=2):
         ("comparator input", comparator_input),
         (f"extract {cell}", cdac_extraction),
         ("dacsw", dacsw_netlist),
+        ("layout dacsw", dacsw_gds),
         ("sampler", sampler_netlist),
         ("layout sampler", sampler_gds),
         ("selfclk", selfclk_netlist),

@@ -40,12 +40,34 @@ MIN_L_UM = ron.LENGTHS_UM[0]
 MAX_L_UM = ron.LENGTHS_UM[-1]
 FINGER_MAX_UM = 2.5
 
+# the kit's PCells draw a finger under 0.3 um without contacts unless it is a multiple of 10 nm, so such widths
+# are rounded up to that grid; lengths are rounded to it too, so that a gate's contact is centred on the 5 nm grid
+NARROW_UM = 0.3
+NARROW_GRID_UM = 0.01
+
 DESIGN_CORNER = "tt"
 PASSES = 12
+
+# wiring of each branch's bottom plate in the switch banks (its switch wiring and its bus to the cell's edge) and of
+# each switch gate, the worse side, in fF; extracted from the layout drawn at the sizes taken without wiring and
+# taken into the sizing once
+BOTTOM_WIRING_FF = (56.07, 54.78, 57.82, 55.93, 39.26, 40.51, 42.25, 45.44, 48.11)
+GATE_WIRING_FF = {
+    "rail_n": (22.57, 22.46, 27.65, 27.76, 22.51, 25.42, 27.78, 28.12, 28.20),
+    "rail_p": (21.63, 21.52, 26.50, 26.59, 21.58, 24.86, 26.60, 27.16, 27.48),
+    "vcm_n": (17.41, 18.14, 25.91, 26.62, 17.67, 24.76, 26.63, 29.27, 31.66),
+    "vcm_p": (19.56, 20.25, 29.68, 30.39, 19.80, 25.15, 30.36, 33.38, 35.92),
+}
 
 
 class DacswError(Exception):
     pass
+
+
+def drawable(width_um):
+    if width_um < NARROW_UM - 1e-9:
+        return round(math.ceil(width_um / NARROW_GRID_UM - 1e-6) * NARROW_GRID_UM, 6)
+    return snap(width_um)
 
 
 def fingers(width_um):
@@ -176,16 +198,20 @@ def comparator_load(path=COMPARATOR, corner=DESIGN_CORNER):
         raise DacswError(str(error)) from None
 
 
-def array_loads(path, comparator_f):
-    """Worse side of each branch at tt, with the comparator's input capacitance at tt on the high-side top plate."""
+def array_loads(path, comparator_f, wiring_ff=BOTTOM_WIRING_FF):
+    """Worse side of each branch at tt, with the comparator's input capacitance at tt on the high-side top plate,
+    and the bottom plate's wiring in the switch banks."""
     try:
         halves = nodal.sides(path, one_bridge=False)
     except (extracted.NetlistError, nodal.NodalError) as error:
         raise DacswError(f"split array: {error}") from None
     if halves[0].split.branches != BRANCHES:
         raise DacswError(f"split array: {halves[0].split.branches} branches a side, the switch banks drive {BRANCHES}")
-    converting = tuple(max(driven_f(half, k, comparator_f) for half in halves) for k in range(BRANCHES))
-    tracking = tuple(max(half.bottom_plates()[k].total for half in halves) for k in range(BRANCHES))
+    if len(wiring_ff) != BRANCHES:
+        raise DacswError(f"bottom-plate wiring of {len(wiring_ff)} branches given, the switch banks drive {BRANCHES}")
+    wiring = [value * 1e-15 for value in wiring_ff]
+    converting = tuple(max(driven_f(half, k, comparator_f) for half in halves) + wiring[k] for k in range(BRANCHES))
+    tracking = tuple(max(half.bottom_plates()[k].total for half in halves) + wiring[k] for k in range(BRANCHES))
     return Loads(converting, tracking, comparator_f)
 
 
@@ -224,13 +250,13 @@ def fit(trial, tau, target):
         if excess_l(MAX_L_UM) < 0:
             raise DacswError(f"a {MIN_W_UM:g} um switch is faster than {target * 1e9:g} ns even at "
                              f"l = {MAX_L_UM:g} um, the longest in the on-resistance tables")
-        return Switch(MIN_W_UM, snap(brentq(excess_l, MIN_L_UM, MAX_L_UM, xtol=1e-5)))
+        return Switch(MIN_W_UM, snap(brentq(excess_l, MIN_L_UM, MAX_L_UM, xtol=1e-5), NARROW_GRID_UM))
 
     def excess_w(width):
         return math.log(tau(trial(Switch(width))) / target)
 
     try:
-        return Switch(snap(brentq(excess_w, MIN_W_UM, 500.0, xtol=1e-5)))
+        return Switch(drawable(brentq(excess_w, MIN_W_UM, 500.0, xtol=1e-5)))
     except ValueError:
         raise DacswError(f"no width up to 500 um gives {target * 1e9:g} ns") from None
 
@@ -247,7 +273,7 @@ def size_branch(array_f, everywhere):
                                             lambda b: slowest(b, array_f, everywhere, "up"), rail))
 
         def paired(switch):
-            return replace(branch, vcm_n=switch, vcm_p=replace(switch, w_um=snap(VCM_P_PER_N * switch.w_um)))
+            return replace(branch, vcm_n=switch, vcm_p=replace(switch, w_um=drawable(VCM_P_PER_N * switch.w_um)))
 
         vcm_n = fit(paired, lambda b: slowest(b, array_f, everywhere, "vcm"), vcm)
         branch = paired(vcm_n)
@@ -262,30 +288,35 @@ def driver_um(gate_f, corner):
 
     def excess(width):
         n = Switch(width)
-        p = Switch(snap(DRIVER_P_PER_N * width))
+        p = Switch(drawable(DRIVER_P_PER_N * width))
         return corner.gate_f(corner.nmos, n, corner.vdd, 0.0) + corner.gate_f(corner.pmos, p, corner.vdd, 0.0) - target
 
     if excess(MIN_W_UM) >= 0:
         return MIN_W_UM
-    return snap(brentq(excess, MIN_W_UM, 500.0, xtol=1e-5))
+    return drawable(brentq(excess, MIN_W_UM, 500.0, xtol=1e-5))
 
 
-def with_drivers(branch, corner):
+def with_drivers(branch, corner, wiring_ff=None):
+    """The branch with the drivers of its switch gates, each gate with its wiring in fF where given."""
     vdd = corner.vdd
+    wiring_ff = wiring_ff or {}
     gates = {
         "rail_n": corner.gate_f(corner.nmos, branch.rail_n, vdd, 0.0),
         "rail_p": corner.gate_f(corner.pmos, branch.rail_p, vdd, 0.0),
         "vcm_n": corner.gate_f(corner.nmos, branch.vcm_n, vdd - VCM_V, VCM_V),
         "vcm_p": corner.gate_f(corner.pmos, branch.vcm_p, VCM_V, vdd - VCM_V),
     }
-    return replace(branch, **{f"drive_{name}_um": driver_um(farads, corner) for name, farads in gates.items()})
+    return replace(branch, **{f"drive_{name}_um": driver_um(farads + wiring_ff.get(name, 0.0) * 1e-15, corner)
+                              for name, farads in gates.items()})
 
 
-def size(loads, everywhere, design=DESIGN_CORNER):
+def size(loads, everywhere, design=DESIGN_CORNER, gate_wiring_ff=GATE_WIRING_FF):
     if design not in everywhere:
         raise DacswError(f"no corner named {design}")
     try:
-        return tuple(with_drivers(size_branch(array_f, everywhere), everywhere[design]) for array_f in loads.converting)
+        return tuple(with_drivers(size_branch(array_f, everywhere), everywhere[design],
+                                  {name: values[k] for name, values in gate_wiring_ff.items()})
+                     for k, array_f in enumerate(loads.converting))
     except tables.TablesError as error:
         raise DacswError(str(error)) from None
 
@@ -344,7 +375,7 @@ def stages(n_um):
     if count % 2 == 0:
         count += 1
     step = ratio ** (1 / count)
-    return [max(MIN_W_UM, snap(LOGIC_N_UM * step ** (index + 1))) for index in range(count - 1)] + [n_um]
+    return [max(MIN_W_UM, drawable(LOGIC_N_UM * step ** (index + 1))) for index in range(count - 1)] + [n_um]
 
 
 def driver(name, out, source, n_um):
@@ -355,7 +386,7 @@ def driver(name, out, source, n_um):
     for index, width in enumerate(widths):
         suffix = "" if index == len(widths) - 1 else f"T{index + 1}"
         members += inverter(f"{name}{suffix}", nets[index + 1], nets[index], width,
-                            max(MIN_W_UM, snap(DRIVER_P_PER_N * width)))
+                            max(MIN_W_UM, drawable(DRIVER_P_PER_N * width)))
     return members
 
 
@@ -430,7 +461,8 @@ def write(out="build", array=ARRAY, folder=None, limits="signoff/sar10.limits.to
     files.write_text(out / "netlist" / "dacsw.spice", netlist(sizes))
     record = {
         "sizes": [asdict(branch) for branch in sizes],
-        "load": {"converting_ff": [value * 1e15 for value in loads.converting],
+        "load": {"bottom_wiring_ff": list(BOTTOM_WIRING_FF), "gate_wiring_ff": GATE_WIRING_FF,
+                 "converting_ff": [value * 1e15 for value in loads.converting],
                  "tracking_ff": [value * 1e15 for value in loads.tracking],
                  "comparator_ff": loads.comparator * 1e15},
         "prediction": predictions,
