@@ -124,11 +124,12 @@ class Branch:
 
 
 def stack(cell, layout, x, y, cuts=(L.VIA3, L.VIA4)):
-    """Vias at (x, y) from a Metal3 line up to Metal5, with pads on Metal4 and Metal5."""
+    """Via3 from a Metal3 line, Via4 to Metal5 or both at (x, y), with a Metal4 pad and a Metal5 one above a Via4."""
     half = PAD / 2
+    pads = (L.METAL4, L.METAL5) if L.VIA4 in cuts else (L.METAL4,)
     for spec in cuts:
         cell.shapes(layout.layer(*spec)).insert(box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-    for spec in (L.METAL4, L.METAL5):
+    for spec in pads:
         cell.shapes(layout.layer(*spec)).insert(box(x - half, y - half, x + half, y + half))
 
 
@@ -204,8 +205,9 @@ def build(sizes, placements=None):
         for branch in branches:
             for via_y in branch.vias[net]:
                 y = via_y + offsets[branch.k][1]
-                stack(top, layout, line_x, y)
-                # no Via3 under the trunk, where another net's line may run
+                # Via3 only at the line, whose x may lie under another trunk, and no Via3 under the trunk, where
+                # another net's line may run
+                stack(top, layout, line_x, y, cuts=(L.VIA3,))
                 stack(top, layout, x, y, cuts=(L.VIA4,))
                 top.shapes(metal4).insert(db.DBox(min(x, line_x), y - BUS_WIDTH / 2, max(x, line_x), y + BUS_WIDTH / 2))
         top.shapes(layout.layer(*L.METAL5)).insert(
