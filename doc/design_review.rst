@@ -369,7 +369,7 @@ Building and reading what had landed at commit 6093a17, as a new user would, fou
      - The voltage check held every pair of terminals to 1.5 V and failed five nmos a side of the bootstrapped sampler, gate to bulk or drain to bulk, at every corner. No row judged it.
      - VGS, VGD and VDS of every lv MOS at most 1.5 V. A gate-to-bulk voltage above 1.5 V is accepted at a moment where VGS and VGD both hold and the gate is on the inverting side of the bulk. Drain and source to bulk are held to the 12 V junction breakdown of the SG13G2 Process Specification, sections 2.1 and 2.2. The row device_voltage judges the settle bench's cells at every corner.
      - ``tests/test_voltages.py`` (a case just past 1.5 V in each pair, gate to bulk at 2.2 V with VGS and VGD within and with VGD just past, the junction, unequal pairs in both orders), and the row device_voltage at every corner
-     - closed for the rule. The row, judged at every corner, first failed with ratios of 1.36 to 1.46 (commit bb1f10a), because the sampler's VGD reached 1.70 to 1.90 V while its top plate followed a full-scale input step, which the old check had hidden behind gate to bulk. With each half of the T switch on a gate of its own and a thick-oxide discharge device it is met at every corner, 0.890 to 0.975 (commit 4c28aab, Switches, section Voltages across the devices). It stays pending only because the switch banks have no layout.
+     - closed for the rule. The row, judged at every corner, first failed with ratios of 1.36 to 1.46 (commit bb1f10a), because the sampler's VGD reached 1.70 to 1.90 V while its top plate followed a full-scale input step, which the old check had hidden behind gate to bulk. With each half of the T switch on a gate of its own and a thick-oxide discharge device it is met at every corner, 0.890 to 0.975 (commit 4c28aab, Switches, section Voltages across the devices). With the switch banks laid out it is met on the extracted cells at every corner, 0.890 to 0.965, and its pending row is dropped (Switches, section Switch-bank layout).
      - ``sar10:spec:device_voltage``
    * - H5
      - medium

@@ -9,9 +9,9 @@ from the array as extracted, so the build extracts ``cdac`` with signoff before
 it sizes them. ``wetcap.sampler`` and ``wetcap.dacsw`` write
 ``build/netlist/sampler.spice`` and ``build/netlist/dacsw.spice`` and record
 their sizes and predictions in ``build/sampler/design.json`` and
-``build/dacsw/design.json``. The sampler is laid out
-(``wetcap.layout.sampler``); the switch banks are not yet, so sign-off holds
-their rows on the schematic.
+``build/dacsw/design.json``. Both are laid out (``wetcap.layout.sampler`` and
+``wetcap.layout.dacsw``), and sign-off runs their benches on the extracted
+cells.
 
 Every figure on this page comes from the build and the sign-off run of commit
 0ecc8e9 (``make build``, then ``signoff run signoff/sar10.toml`` on 8 cores,
@@ -295,65 +295,83 @@ for the rail switches (ss_hot is slowest) and 0.5 ns for the vcm gates (ss_cold,
 where both devices of a gate at mid-supply are near threshold). The load is
 the capacitance that the bottom plate drives with the other plates at AC ground
 and both top plates floating, from the extracted array with the comparator's
-input near a decision at tt (51.1 fF) on the high-side top plate, plus the
-junctions and gate overlaps of its four switches. A rail nmos that would be narrower than
-0.15 um is lengthened instead (branches 0, 1 and 4).
+input near a decision at tt (46.9 fF) on the high-side top plate, plus the
+junctions and gate overlaps of its four switches and the bottom plate's wiring
+in the switch banks' layout. That wiring, and the wiring of each switch gate,
+which its driver sees, were extracted once from the layout drawn at the sizes
+taken without them (see Switch-bank layout) and are constants of the sizing. A
+rail nmos that would be narrower than 0.15 um is lengthened instead, which no
+branch needs with the wiring. A width under 0.3 um is rounded up to the 10 nm
+grid and a lengthened gate is rounded to it. The kit's PCells draw a finger
+under 0.3 um off that grid without contacts, and a gate length off it put the
+row generator's gate contact off the 5 nm grid, 0.155 um wide in Metal1.
 
-.. list-table:: Sizes of ``dacsw``, the same on both sides (W / L in um)
+.. list-table:: Sizes of ``dacsw``, the same on both sides (W / L in um, build
+   of fdbfe4f)
    :header-rows: 1
 
    * - Branch
-     - Load fF
+     - Array load fF
+     - Wiring fF
      - Rail nmos
      - Rail pmos
      - vcm gate, each device
    * - 0
      - 42.3
-     - 0.15 / 0.26
-     - 0.225 / 0.13
-     - 6.925 / 0.13
+     - 56.1
+     - 0.18 / 0.13
+     - 0.64 / 0.13
+     - 15.98 / 0.13
    * - 1
      - 78.5
-     - 0.15 / 0.155
-     - 0.5 / 0.13
-     - 12.885 / 0.13
+     - 54.8
+     - 0.355 / 0.13
+     - 0.88 / 0.13
+     - 21.395 / 0.13
    * - 2
      - 125.2
-     - 0.335 / 0.13
-     - 0.825 / 0.13
-     - 20.37 / 0.13
+     - 57.8
+     - 0.48 / 0.13
+     - 1.215 / 0.13
+     - 29.075 / 0.13
    * - 3
      - 167.7
-     - 0.445 / 0.13
-     - 1.115 / 0.13
-     - 26.73 / 0.13
+     - 55.9
+     - 0.585 / 0.13
+     - 1.505 / 0.13
+     - 35.78 / 0.13
    * - 4
      - 53.8
-     - 0.15 / 0.215
-     - 0.33 / 0.13
-     - 8.785 / 0.13
+     - 39.3
+     - 0.16 / 0.13
+     - 0.605 / 0.13
+     - 15.3 / 0.13
    * - 5
-     - 99.6
-     - 0.18 / 0.13
-     - 0.65 / 0.13
-     - 16.14 / 0.13
+     - 99.7
+     - 40.5
+     - 0.375 / 0.13
+     - 0.925 / 0.13
+     - 22.68 / 0.13
    * - 6
-     - 158.4
-     - 0.42 / 0.13
-     - 1.055 / 0.13
-     - 25.555 / 0.13
+     - 158.7
+     - 42.2
+     - 0.53 / 0.13
+     - 1.345 / 0.13
+     - 31.925 / 0.13
    * - 7
-     - 256.6
-     - 0.665 / 0.13
-     - 1.73 / 0.13
-     - 40.93 / 0.13
+     - 257.9
+     - 45.4
+     - 0.77 / 0.13
+     - 2.05 / 0.13
+     - 48.24 / 0.13
    * - 8
-     - 353.6
-     - 0.89 / 0.13
-     - 2.41 / 0.13
-     - 56.16 / 0.13
+     - 359.0
+     - 48.1
+     - 1.005 / 0.13
+     - 2.71 / 0.13
+     - 64.255 / 0.13
 
-The vcm gates are large, 112 um of gate on branch 8, because at ss_cold each
+The vcm gates are large, 128.5 um of gate on branch 8, because at ss_cold each
 device of the gate has only 0.54 V to 0.6 V of drive. With the vcm gates at
 1.0 ns instead, a branch step settled on the top plate with about 1.5 ns at
 ss_cold in a linear model of the array, because the branches that do not move
@@ -362,7 +380,191 @@ are held by their vcm gates while the top plate moves.
 Each switch gate is driven through a chain of inverters tapered by 4 from the
 0.3 um logic, an odd number of stages so that the chain inverts, rather than
 by one inverter sized for the gate behind a 0.3 um logic gate as first drawn.
-The netlist holds 682 transistors.
+The netlist holds 834 transistors.
+
+Switch-bank layout
+------------------
+
+Each branch is a cell of its own, drawn by the row generator
+(``wetcap.layout.dacsw`` on ``wetcap.layout.rows``) with its Metal3 spine in the
+middle. From the bottom up it has four rows: the nmos of both bottom plates,
+the pmos of both bottom plates, and the pmos and nmos of the branch's decode.
+In the two plate rows the p plate is drawn left of the spine and the n plate
+right of it as its mirror image. The switches stand at the outer ends of these
+rows, so their nets take the tracks next to the row and the risers from the
+many fingers of a vcm gate stay short, and the drivers and their logic follow
+towards the spine. The decode, which both plates share, lies across the
+middle. A tie stands at each end of every row and after every five devices. A
+device of an even number of fingers is not flipped on the n side, because it
+has sources at both ends and is already its own mirror image.
+
+The nine branch cells are stacked with branch 8 at the top, next to the array,
+and branch 0 at the bottom, their spines on one axis. conv runs in one Metal3
+column through all nine, which the build checks that no other line takes. vcm,
+avdd and avss run on Metal5 trunks 3 um wide over the spines and are tied to
+their lines in every branch at each of the lines' vias. Each bottom plate is
+led from its line to the top edge on a 0.3 um Metal5 line at a 3 um pitch. The
+top edge carries them in the order of the array's bus pins, bot_p0 to bot_p8
+from the left edge towards the axis and bot_n8 to bot_n0 from the axis to the
+right edge, so that the buses of ``cdac`` can continue into them without
+crossing. The top cell is not drawn yet, so that join is not checked.
+
+.. list-table:: Pins of the ``dacsw`` layout
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - bot_p0 to bot_p8, bot_n0 to bot_n8
+     - Metal5
+     - top edge, p side left of the axis, branch 8 innermost
+   * - vcm, avdd, avss
+     - Metal5
+     - trunks over the axis, avdd left, vcm in the middle, avss right
+   * - conv
+     - Metal3
+     - column beside the trunks, through every branch
+   * - hi0 to hi8, lo0 to lo8
+     - Metal3
+     - spine line of their branch
+
+The cell is 149.8 um by 828.9 um, 124131 um2 (sign-off's figure), more than
+five times the area of ``cdac``. Most of it is the channels of Metal2 tracks
+above and below each row, one track a net, and the spine, one line a net. It
+is clean in the kit's DRC deck and in LVS and its farthest n+ area is 10.84 um
+from a substrate tie (LU.b, ``make rules``), on the layouts of fdbfe4f
+(``signoff run signoff/sar10.toml --only drawn,spec``) and 1deda67 (``signoff
+run signoff/sar10.toml --only drawn``), both on 2026-12-25.
+
+The bottom plates' wiring was extracted once with ``signoff extract`` on
+2026-12-25 from the layout drawn at the sizes taken without wiring, and the
+sizing took it back as the constants ``BOTTOM_WIRING_FF`` and
+``GATE_WIRING_FF`` of ``wetcap.dacsw``. The wider switches and drivers then
+drawn carry more wiring, which the sizing has not taken back. On branch 8 the
+bottom plate's 56 fF is mostly its coupling to vcm (34 fF) through the
+interleaved fingers of the vcm gate. Branch 0, whose bus runs 0.8 mm to the top
+edge, has 71 fF, of which 33 fF go to avss and 14 fF to the bus beside it. The
+two sides of a branch differ by at most 0.06 fF.
+
+.. list-table:: Wiring of ``dacsw`` in fF, worse side (taken: the extraction the
+   sizing took; drawn: the extraction of the build of fdbfe4f)
+   :header-rows: 1
+
+   * - Branch
+     - Bottom plate, taken
+     - Bottom plate, drawn
+     - vcm pmos gate, taken
+     - vcm pmos gate, drawn
+   * - 0
+     - 56.07
+     - 71.35
+     - 19.56
+     - 28.96
+   * - 1
+     - 54.78
+     - 68.50
+     - 20.25
+     - 30.16
+   * - 2
+     - 57.82
+     - 71.07
+     - 29.68
+     - 39.66
+   * - 3
+     - 55.93
+     - 69.76
+     - 30.39
+     - 40.70
+   * - 4
+     - 39.26
+     - 49.98
+     - 19.80
+     - 28.99
+   * - 5
+     - 40.51
+     - 52.42
+     - 25.15
+     - 38.72
+   * - 6
+     - 42.25
+     - 51.65
+     - 30.36
+     - 40.27
+   * - 7
+     - 45.44
+     - 54.11
+     - 33.38
+     - 42.50
+   * - 8
+     - 48.11
+     - 56.15
+     - 35.92
+     - 45.53
+
+With the extracted switch banks beside the extracted sampler, array and
+comparator, the settle bench holds tau_sample_pred, tau_conv_pred and
+device_voltage at every corner. The branch prediction takes the load of the
+sizing, so the wiring that the wider switches added and the sizing did not
+take back (8 fF on branch 8) is left in its error. The largest voltage ratio
+is in the sampler at every corner, so no device of the switch banks comes
+nearer its limit. The figures come from ``signoff run signoff/sar10.toml
+--only drawn,spec`` on 2026-12-25 on the layout of fdbfe4f. The layout of the
+next commit draws no Via4 at the vcm and supply lines, and its extraction
+differs from that one by at most 0.0014 fF on any bottom plate or switch gate
+and by under 1 fF on vcm, avdd and avss.
+
+.. list-table:: settle on the extracted switch banks at each corner (run of
+   2026-12-25, layout of fdbfe4f)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - rising sampling tail, simulated / predicted ns
+     - 2.614 / 2.707
+     - 3.973 / 4.232
+     - 1.896 / 1.902
+     - 3.916 / 4.497
+     - 2.840 / 2.674
+   * - falling sampling tail, simulated / predicted ns
+     - 1.818 / 1.650
+     - 2.745 / 2.555
+     - 1.365 / 1.213
+     - 2.697 / 2.540
+     - 2.042 / 1.847
+   * - tau_sample_err_pct (limit 15)
+     - 10.15
+     - 7.43
+     - 12.50
+     - 12.92
+     - 10.54
+   * - branch 8 down, simulated / predicted ns
+     - 0.365 / 0.358
+     - 0.535 / 0.500
+     - 0.288 / 0.297
+     - 0.409 / 0.386
+     - 0.418 / 0.452
+   * - branch 8 up, simulated / predicted ns
+     - 0.362 / 0.367
+     - 0.518 / 0.500
+     - 0.239 / 0.257
+     - 0.400 / 0.423
+     - 0.313 / 0.335
+   * - tau_conv_err_pct (limit 15)
+     - 2.11
+     - 6.99
+     - 6.78
+     - 5.78
+     - 7.47
+   * - device_voltage (limit 1)
+     - 0.950
+     - 0.954
+     - 0.965
+     - 0.936
+     - 0.890
 
 Benches
 -------
@@ -477,9 +679,10 @@ Ron from the tables at the corner times the load of the sizing table.
      - 0.0103
      - 0.0000
 
-The settle rows run on the schematic of ``dacsw`` and the extracted sampler,
-array and comparator, and stay in ``signoff/pending`` until the switch banks
-are laid out. The ktc and hold rows run on extracted netlists only. Ctotal is
+In that run the settle rows ran on the schematic of ``dacsw`` and the extracted
+sampler, array and comparator. They now run on the extracted switch banks too,
+with the figures under Switch-bank layout. The ktc and hold rows run on
+extracted netlists only. Ctotal is
 961 fF a side at tt (876.7 fF at the bcs MIM corner, 1045.4 fF at wcs), and the
 step left after the 50 ns tracking time is under 0.0011 LSB at every corner.
 
@@ -536,7 +739,7 @@ corner, with the device, pair, voltage and time of the worst.
   keeps them as ``wetcap:rule:device_voltage``. The largest junction voltage
   is printed as ``device_junction_v``.
 
-With the sampler as first drawn the row failed at every corner, with ratios of 1.36 (ff_hot) to 1.46 (ff_cold), each time gate to bulk of the upper half of the T switch on the positive side (2.03 to 2.19 V) at a moment where its VGD was past 1.5 V (commit bb1f10a). When the bench steps the input by the full scale during the track, the boosted gate rose with the input in under half a nanosecond while the top plate followed it with the sampling time constant, so VGD reached 1.70 V (ss_cold) to 1.90 V (ff_cold) for about a nanosecond. The gate's discharge device also saw 1.53 to 1.60 V drain to source at the opening. The old check held every pair to 1.5 V and so reported gate to bulk only, which hid these. The sampler now gives each half of the T switch a gate and a boost capacitor of its own, the top half boosted from its top plate, and a thick-oxide discharge device (see Sampler). The row is then met at every corner, 0.890 (ff_hot) to 0.975 (ff_cold) (``signoff sim signoff/sar10.toml settle`` at each corner, commit 4c28aab). At ff_cold the worst is a switch bank's pull-down of branch 8, 1.46 V drain to source at the branch step, and at the other corners the input follower of the sampler's gate network as the input falls by the full scale. The switch banks have no layout, so the row is held on their schematic and stays in the pending list for that reason alone.
+With the sampler as first drawn the row failed at every corner, with ratios of 1.36 (ff_hot) to 1.46 (ff_cold), each time gate to bulk of the upper half of the T switch on the positive side (2.03 to 2.19 V) at a moment where its VGD was past 1.5 V (commit bb1f10a). When the bench steps the input by the full scale during the track, the boosted gate rose with the input in under half a nanosecond while the top plate followed it with the sampling time constant, so VGD reached 1.70 V (ss_cold) to 1.90 V (ff_cold) for about a nanosecond. The gate's discharge device also saw 1.53 to 1.60 V drain to source at the opening. The old check held every pair to 1.5 V and so reported gate to bulk only, which hid these. The sampler now gives each half of the T switch a gate and a boost capacitor of its own, the top half boosted from its top plate, and a thick-oxide discharge device (see Sampler). The row is then met at every corner, 0.890 (ff_hot) to 0.975 (ff_cold) (``signoff sim signoff/sar10.toml settle`` at each corner, commit 4c28aab). At ff_cold the worst is a switch bank's pull-down of branch 8, 1.46 V drain to source at the branch step, and at the other corners the input follower of the sampler's gate network as the input falls by the full scale. With the switch banks laid out and extracted the row is met at every corner, 0.890 (ff_hot) to 0.965 (ff_cold), the worst device each time in the sampler (see Switch-bank layout).
 
 The kit's model cards also carry a safe-operating-area check (SWSOA, off by
 default) with VGS, VGD, VGB, VDS, VDB and VSB maxima of 1.6 V for the lv MOS,
