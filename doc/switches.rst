@@ -295,10 +295,10 @@ for the rail switches (ss_hot is slowest) and 0.5 ns for the vcm gates (ss_cold,
 where both devices of a gate at mid-supply are near threshold). The load is
 the capacitance that the bottom plate drives with the other plates at AC ground
 and both top plates floating, from the extracted array with the comparator's
-input near a decision at tt (46.9 fF) on the high-side top plate, plus the
-junctions and gate overlaps of its four switches and the bottom plate's wiring
-in the switch banks' layout. That wiring, and the wiring of each switch gate,
-which its driver sees, were extracted once from the layout drawn at the sizes
+input near a decision at tt (46.9 fF in the build of fdbfe4f) on the high-side
+top plate, plus the junctions and gate overlaps of its four switches and the
+bottom plate's wiring in the switch banks' layout. That wiring, and the wiring
+of each switch gate, which its driver sees, were extracted once from the layout drawn at the sizes
 taken without them (see Switch-bank layout) and are constants of the sizing. A
 rail nmos that would be narrower than 0.15 um is lengthened instead, which no
 branch needs with the wiring. A width under 0.3 um is rounded up to the 10 nm
