@@ -127,8 +127,11 @@ The severities are those given by the review.
      - open. The register uses only the rising edge of sample, and the walk
        counts no code that differs between a 20 % and an 80 % duty cycle
        over every start state (row ``d_hold``). The conv bench compares the
-       two duty cycles at transistor level at tt, and does not yet run to
-       the end there.
+       two duty cycles at transistor level at tt. In its ``signoff sim`` run
+       on the top cell's schematic at commit e6b7d69 the 80 % run gave the
+       same code as the 20 % run (Flow figures, section The whole converter
+       at transistor level). The bench is not in sign-off, because its runs
+       exceed the CI budget.
      - ``wetcap:study:design_review``
    * - R6
      - medium
@@ -144,8 +147,8 @@ The severities are those given by the review.
      - open. The conv bench stops at eoc or after a window of 600 ns and
        prints the time of the tenth decision or else the window, and the
        fault's patch (``tests/faults/timing_cap_tripled.patch``) is
-       written. Neither is in sign-off until the bench runs to the end at
-       every corner.
+       written. Neither is in sign-off, because the bench's runs exceed the
+       CI budget (Flow figures, section CI budget).
      - ``wetcap:study:design_review``
    * - R7
      - medium
@@ -262,8 +265,11 @@ switch.
      - Step 6, the SAR register, router and top cell
      - open. The walk holds every start state of the control flip-flops at
        logic level, and the row ``startup_eoc`` is met on the register's
-       netlist. The conv bench's two stuck states at transistor level are
-       written but do not yet run to the end on the extracted cells.
+       netlist. At transistor level, in the conv bench's ``signoff sim``
+       run on the top cell's schematic at tt, the state with no active stage
+       reached eoc before the sample edge and then converted, and the state
+       with two active stages did not finish within the bench's 40 minutes.
+       The bench is not in sign-off.
      - ``wetcap:case:startup_states``
    * - C2
      - high
@@ -301,9 +307,9 @@ switch.
      - open. The register gates the switch-bank drive with the converting
        state and clears d only at an accepted sample edge, and the walk
        counts no change of d from eoc to the next accepted edge over every
-       start state (row ``d_hold``, met on the register's netlist). The conv
-       bench's run of d to the next sample edge at transistor level does not
-       yet run to the end.
+       start state (row ``d_hold``, met on the register's netlist). In the
+       conv bench's ``signoff sim`` run on the top cell's schematic at tt, d
+       held from eoc to the next sample edge. The bench is not in sign-off.
      - ``wetcap:case:d_hold``
    * - A1
      - medium (project's own)
@@ -414,7 +420,7 @@ One reviewer read the requirements and the whole plan as changed after the switc
      - The changed plan captured q on the next rising selfclk edge, which also strobes the next comparison, so comparison k+1 saw the residue without step k. An input of +200 LSB gives bit 9 = 1 and bit 8 decided on +200 LSB instead of -56 LSB, a code at least 56 LSB off.
      - The decision is taken into the code flip-flop on the falling edge of the same phase, through one OR gate of the inverted clock and the stage's active-low output, so the branch moves before the next strobe. No synchronizer.
      - The walk's codes from every start state (``startup_eoc``), the fault sarlogic_take_inverted, which clocks one code flip-flop on every falling edge but its own and fails ``startup_eoc``, and the conv bench's count of q between the rails at every capture edge
-     - closed at logic level. The walk gives the right code after every start state (commit f56905e and after). The conv bench, which counts q between the rails at every capture edge, ran to the end at ss_hot, ss_cold and ff_hot and counted none there (Flow figures, section The whole converter at transistor level); it is not yet in sign-off.
+     - closed at logic level. The walk gives the right code after every start state (commit f56905e and after). The conv bench, which counts q between the rails at every capture edge, counted none at any of the five corners in runs of the lower code outside sign-off on the extracted sampler, comparator and array at commit e6b7d69 (Flow figures, section The whole converter at transistor level); it is not in sign-off.
      - none
    * - P2
      - high
