@@ -240,6 +240,54 @@ def test_extracted_wiring_enters_the_prediction(design, tmp_path):
     assert wired["preamp_noise_mv"] < bare["preamp_noise_mv"] and wired["tau_regen_ps"] > bare["tau_regen_ps"]
 
 
+# the sizing takes back the wiring of the preamplifier's outputs
+
+WIRED = (".subckt comparator prep pren outp outn avss\n"
+         "Cw1 prep avss 12f\nCw2 pren avss 12f\nCw3 outp avss 20f\nCw4 outn avss 20f\n.ends comparator\n")
+
+
+def test_sizing_with_wiring_holds_the_preamplifier_time_constant(design):
+    out, sizes, _ = design
+    law = comparator.rppd_law()
+    corners = {name: comparator.Corner(corner, out / "tables", law) for name, corner in comparator.corner_table().items()}
+    slow = corners[comparator.SLOW_CORNER]
+    target = comparator.PREAMP_TAU_NS * 1e-9
+    assert comparator.preamp(sizes, slow, 12e-15)["tau"] > target
+    taken = comparator.size(corners, load_wiring=12e-15)
+    assert comparator.preamp(taken, slow, 12e-15)["tau"] <= target * 1.001
+    assert taken.load_cap_um < sizes.load_cap_um
+
+
+def test_design_reads_the_wiring_of_a_layout(design, tmp_path):
+    out, _, _ = design
+    path = tmp_path / "wired.spice"
+    path.write_text(WIRED)
+    assert comparator.layout_wiring(path) == pytest.approx((12e-15, 20e-15))
+    sizes, predictions = comparator.write(tmp_path, folder=out / "tables", layout=path)
+    record = comparator.read(tmp_path / "comparator" / "design.json")
+    assert record == (sizes, predictions)
+    assert predictions["tt"]["load_ff"] == pytest.approx(comparator.preamp(sizes, comparator.Corner(
+        comparator.corner_table()["tt"], out / "tables"), 12e-15)["load"] * 1e15, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot be read|no such file|No such file"),
+    (".subckt comparator prep pren outp outn avss\nXM1 pren vip tail avss sg13_lv_nmos w=1u l=0.36u\n"
+     ".ends comparator\n", "no wiring"),
+    (".subckt comparator prep pren outp outn avss\nCw1 prep avss 12q\n.ends comparator\n", ""),
+])
+def test_layout_wiring_of_a_missing_schematic_or_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "extracted.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(comparator.ComparatorError, match=message):
+        comparator.layout_wiring(path)
+
+
+def test_input_devices_split_into_an_even_number():
+    assert [comparator.input_fingers(width) for width in (4.0, 10.0, 10.01, 21.0)] == [2, 2, 4, 6]
+
+
 def test_prediction_at_an_unknown_corner_fails(design):
     out, sizes, _ = design
     with pytest.raises(comparator.ComparatorError, match="no corner named hot"):

@@ -82,6 +82,17 @@ def steps(spec, out, workers=2):
         extract(out / "gds" / "comparator.gds", out / "netlist" / "comparator.spice",
                 out / "comparator" / "extracted.spice", cell="comparator")
 
+    # the sizing takes the extracted wiring back, and the comparator is drawn and extracted again, until its sizes
+    # stay or three passes have been made
+    def comparator_wiring():
+        for _ in range(3):
+            before, _ = comparator.read(out / "comparator" / "design.json")
+            after, _ = comparator.write(out, layout=out / "comparator" / "extracted.spice")
+            if after == before:
+                return
+            comparator_gds()
+            comparator_extraction()
+
     def comparator_input():
         comparator.write_input(out)
 
@@ -110,6 +121,7 @@ def steps(spec, out, workers=2):
         ("comparator", comparator_netlist),
         ("layout comparator", comparator_gds),
         ("extract comparator", comparator_extraction),
+        ("comparator wiring", comparator_wiring),
         ("comparator input", comparator_input),
         (f"extract {cell}", cdac_extraction),
         ("dacsw", dacsw_netlist),

@@ -377,7 +377,7 @@ def input_width_um(current, corner):
     """Width of each input device, a whole number of fingers on the grid."""
     density = corner.nmos.at("id_w", PREAMP_GM_ID, PREAMP_L_UM, tables.VDS[-1])
     width = current / density
-    count = fingers(width, INPUT_FINGER_MAX_UM)
+    count = input_fingers(width)
     return round(count * snap(width / count), 6)
 
 
@@ -385,8 +385,15 @@ def fingers(width_um, largest):
     return max(1, math.ceil(width_um / largest - 1e-9))
 
 
-def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER):
-    """Sizes for the noise target at every corner and the preamplifier and latch time constants at the slow corner."""
+def input_fingers(width_um):
+    """Separate devices that each input device is split into, an even number, so that each side of the layout's
+    spine holds half of both."""
+    return 2 * fingers(width_um, 2 * INPUT_FINGER_MAX_UM)
+
+
+def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER, load_wiring=0.0, node_wiring=0.0):
+    """Sizes for the noise target at every corner and the preamplifier and latch time constants at the slow corner,
+    with the wiring of each preamplifier output and each latch output in farads, as extracted from a layout."""
     typical, slowest = corners[design], corners[slow]
     preamp_target = NOISE_TARGET_MV * 1e-3 * math.sqrt(1 - LATCH_SHARE)
     latch_target = NOISE_TARGET_MV * 1e-3 * math.sqrt(LATCH_SHARE)
@@ -402,30 +409,37 @@ def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER):
         current = bias_a(typical, resistor) * tail_fingers / 2
         width = input_width_um(current, typical)
         load_l = load_length_um(LOAD_DROP_V / current, typical.law)
-        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap,
+        sizes = Sizes(1, tail_fingers, width, input_fingers(width), load_l, load_cap, latch_n, latch_cap,
                       resistor)
 
         # load capacitor: thermal noise falls as 1 / C, so scale to the worst corner
-        worst = max(preamp(sizes, corner)["noise"] ** 2 / preamp_target**2 for corner in corners.values())
-        extra = (worst - 1) * preamp(sizes, typical)["load"]
-        load_cap = mim_side_for(max(typical.mim_f(load_cap) + extra, 0.0), typical)
+        # left out when the noise holds without it to 0.1 %, the tolerance of the sizes' own test, since a need
+        # below the smallest capacitor would otherwise alternate between none and the smallest, and the drawn
+        # capacitor's wiring between the two
+        worst = max(preamp(sizes, corner, load_wiring)["noise"] ** 2 / preamp_target**2 for corner in corners.values())
+        extra = (worst - 1) * preamp(sizes, typical, load_wiring)["load"]
+        bare = dataclasses.replace(sizes, load_cap_um=0.0)
+        if all(preamp(bare, corner, load_wiring)["noise"] <= preamp_target * 1.001 for corner in corners.values()):
+            load_cap = 0.0
+        else:
+            load_cap = mim_side_for(max(typical.mim_f(load_cap) + extra, 0.0), typical) or MIM_MIN_UM
 
         # tail current: the load resistance scales as 1 / I, so the time constant does too; it only grows,
         # because the input width and the load capacitor follow the current and could otherwise make it alternate
-        tau = preamp(dataclasses.replace(sizes, load_cap_um=load_cap), slowest)["tau"]
+        tau = preamp(dataclasses.replace(sizes, load_cap_um=load_cap), slowest, load_wiring)["tau"]
         tail_fingers = max(tail_fingers, math.ceil(tail_fingers * tau / (PREAMP_TAU_NS * 1e-9) - 1e-9))
 
         # latch node for its share of the noise, then widths for the regeneration time at the slow corner
-        sizes = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap,
+        sizes = Sizes(1, tail_fingers, width, input_fingers(width), load_l, load_cap, latch_n, latch_cap,
                       resistor)
-        node = max(2 * BOLTZMANN * corner.kelvin / (preamp(sizes, corner)["gain"] * latch_target) ** 2
+        node = max(2 * BOLTZMANN * corner.kelvin / (preamp(sizes, corner, load_wiring)["gain"] * latch_target) ** 2
                    for corner in corners.values())
-        latch_n = latch_width_um(sizes, slowest, node)
+        latch_n = latch_width_um(sizes, slowest, node, node_wiring)
         sizes = dataclasses.replace(sizes, latch_n_w_um=latch_n, latch_cap_um=0.0)
-        intrinsic = latch(sizes, typical, 1.0)["node"]
+        intrinsic = latch(sizes, typical, 1.0, node_wiring)["node"]
         latch_cap = mim_side_for(max(node - intrinsic, 0.0), typical)
 
-        final = Sizes(1, tail_fingers, width, fingers(width, INPUT_FINGER_MAX_UM), load_l, load_cap, latch_n, latch_cap,
+        final = Sizes(1, tail_fingers, width, input_fingers(width), load_l, load_cap, latch_n, latch_cap,
                       resistor)
         if final == previous:
             return final
@@ -436,14 +450,16 @@ def size(corners, design=DESIGN_CORNER, slow=SLOW_CORNER):
 def mim_side_for(farads, corner):
     if farads <= 0:
         return 0.0
+    if farads <= corner.mim_f(MIM_MIN_UM):
+        return MIM_MIN_UM
     side = brentq(lambda um: corner.mim_f(um) - farads, 0.1, 200.0, xtol=1e-4)
     return snap(max(side, MIM_MIN_UM))
 
 
-def latch_width_um(sizes, corner, node):
+def latch_width_um(sizes, corner, node, wiring=0.0):
     def excess(width):
         trial = dataclasses.replace(sizes, latch_n_w_um=snap(width), latch_cap_um=0.0)
-        result = latch(trial, corner, 1.0)
+        result = latch(trial, corner, 1.0, wiring)
         return (max(node, result["node"]) + result["miller"]) / result["gm"] - LATCH_TAU_PS * 1e-12
 
     if excess(0.5) <= 0:
@@ -489,7 +505,7 @@ def devices(sizes):
                    Device("XC2", "cap_cmim", ("prep", "avss"), s.load_cap_um, s.load_cap_um)]
     groups.append(("preamplifier, each input device split in two for a common centroid", preamp))
 
-    latch = [nmos("XL0", ("lt", "clk", "avss"), s.latch_tail_w_um, ng=2)]
+    latch = [nmos(name, ("lt", "clk", "avss"), snap(s.latch_tail_w_um / 2)) for name in halves("XL0", 2)]
     latch += [nmos(name, ("xn", "prep", "lt"), latch_w) for name in halves("XL1", 2)]
     latch += [nmos(name, ("xp", "pren", "lt"), latch_w) for name in halves("XL2", 2)]
     latch += [
@@ -548,18 +564,39 @@ def netlist(sizes, source="wetcap"):
 
 # files
 
-def design(folder="build/tables", limits="signoff/sar10.limits.toml"):
+def layout_wiring(path):
+    """Wiring of each preamplifier output and each latch output of an extracted comparator for a differential signal,
+    in farads."""
+    try:
+        load = sum(extracted.pair_wiring(path, "prep", "pren")) / 2
+        node = sum(extracted.pair_wiring(path, "outp", "outn")) / 2
+    except extracted.NetlistError as error:
+        raise ComparatorError(str(error)) from None
+    if not (load > 0 and node > 0):
+        raise ComparatorError(f"{path}: no wiring on the preamplifier or the latch outputs")
+    return load, node
+
+
+def design(folder="build/tables", limits="signoff/sar10.limits.toml", wiring=(0.0, 0.0)):
+    """Sizes and the prediction at every corner, with the wiring of each preamplifier output and each latch output.
+
+    The sizing takes the preamplifier's wiring back. The latch's is left to the prediction, because held to the
+    regeneration target it widened the latch to twice its width, whose gates then slowed the preamplifier.
+    """
     law = rppd_law()
     corners = {name: Corner(corner, folder, law) for name, corner in corner_table(limits).items()}
-    sizes = size(corners)
-    return sizes, {name: predict(sizes, corner) for name, corner in corners.items()}
+    sizes = size(corners, load_wiring=wiring[0])
+    return sizes, {name: predict(sizes, corner, *wiring) for name, corner in corners.items()}
 
 
-def write(out="build", folder=None, limits="signoff/sar10.limits.toml"):
+def write(out="build", folder=None, limits="signoff/sar10.limits.toml", layout=None):
+    """Sizes and netlist of the comparator, with the wiring of an extracted layout of it when one is given."""
     out = Path(out)
-    sizes, predictions = design(folder or out / "tables", limits)
+    wiring = layout_wiring(layout) if layout else (0.0, 0.0)
+    sizes, predictions = design(folder or out / "tables", limits, wiring)
     files.write_text(out / "netlist" / "comparator.spice", netlist(sizes))
-    record = {"sizes": dataclasses.asdict(sizes), "prediction": predictions}
+    record = {"sizes": dataclasses.asdict(sizes), "prediction": predictions,
+              "wiring": {"load_ff": wiring[0] * 1e15, "node_ff": wiring[1] * 1e15}}
     files.write_text(out / "comparator" / "design.json", json.dumps(record, indent=1) + "\n")
     return sizes, predictions
 

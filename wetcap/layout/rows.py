@@ -182,18 +182,26 @@ def tap(builder, net, x, y, well):
     return placed, TAP
 
 
-def resistor(builder, device, x, y):
-    """An rppd standing upright, its avdd end at the top."""
+def resistor(builder, device, x, y, flipped=False):
+    """An rppd standing upright, its avdd end at the top; a flipped one is turned upside down."""
     cell = builder.pcell("rppd", {"w": f"{device.w_um:.3f}u", "l": f"{device.l_um:.3f}u"})
     pins = builder.boxes(cell, METAL1)
     if len(pins) != 2:
         raise LayoutError(f"{device.name}: the rppd PCell drew {len(pins)} Metal1 pins")
     low, high = pins
     outline = cell.bbox()
-    origin_x, origin_y = x - outline.left / 1000, y - outline.bottom / 1000
-    builder.insert(cell, origin_x, origin_y)
     top, bottom, _ = device.nets
     placed = Placed(device.name, kind="rppd", left=x, right=x + outline.width() / 1000)
+    origin_x = x - outline.left / 1000
+    if flipped:
+        origin_y = y + outline.top / 1000
+        builder.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, um(origin_x), um(origin_y))))
+        placed.terminals.append(Terminal(top, origin_x + (high[0] + high[2]) / 2000, origin_y - high[3] / 1000, "low"))
+        placed.terminals.append(Terminal(bottom, origin_x + (low[0] + low[2]) / 2000, origin_y - low[1] / 1000,
+                                         "high"))
+        return placed, outline.height() / 1000
+    origin_y = y - outline.bottom / 1000
+    builder.insert(cell, origin_x, origin_y)
     placed.terminals.append(Terminal(bottom, origin_x + (low[0] + low[2]) / 2000, origin_y + low[1] / 1000, "low"))
     placed.terminals.append(Terminal(top, origin_x + (high[0] + high[2]) / 2000, origin_y + high[3] / 1000, "high"))
     return placed, outline.height() / 1000
@@ -252,12 +260,20 @@ def draw_row(builder, row, y, x=0.0, spine=0.0):
         if kind == "spine":
             part = Placed("spine", kind="spine", left=x, right=x + spine)
             placed.append(part)
+            # a group of parts given with the spine is centred in its room
+            if item:
+                width = probe(Row(item))[-1].right
+                if spine and spine < width + 2 * GAP:
+                    raise LayoutError(f"{width:.2f} um of parts do not fit the {spine:.2f} um of the spine")
+                group, height = draw_row(builder, Row(item, well=row.well), y, on_grid(x + (spine - width) / 2))
+                placed += group
+                heights.append(height)
             x = part.right + step
             continue
         if kind == "tap":
             part, height = tap(builder, item, x, y, well=row.well)
         elif item.model == "rppd":
-            part, height = resistor(builder, item, x, y)
+            part, height = resistor(builder, item, x, y, flipped=kind == "flipped")
         elif item.model == "cap_cmim":
             part, height = capacitor(builder, item, x, y)
         else:
@@ -266,7 +282,7 @@ def draw_row(builder, row, y, x=0.0, spine=0.0):
         heights.append(height)
         step = GAP if kind == "tap" or item.model.startswith("sg13") else 2.0
         x = part.right + step
-    return placed, max(heights)
+    return placed, max(heights, default=0.0)
 
 
 def draw_well(builder, row, placed, y, height):
@@ -532,3 +548,291 @@ def assemble(name, rows, ports, matched=(), placements=None, spine="right", flan
     if missing:
         raise LayoutError(f"ports without a connection: {', '.join(missing)}")
     return layout, top
+
+
+def axis_of(parts):
+    """Where a row's halves meet: its spine, or else its middle."""
+    spines = [part.left for part in parts if part.kind == "spine"]
+    if spines:
+        return spines[0]
+    return (parts[0].left + max(part.right for part in parts)) / 2
+
+
+def side_of(x, axis):
+    return -1 if x < axis - 1e-6 else 1 if x > axis + 1e-6 else 0
+
+
+def mirrored_slots(terminals, matched, axis):
+    """Tracks of a channel for a spine in the middle, each a tuple of (net, side), side -1 or 1 for the
+    connections left or right of the axis and None for all of them. The two nets of a matched pair share a track when
+    each lies wholly on the side of its own line, the first net's line being on the left. A pair that crosses the axis
+    is twisted over two tracks: the first holds each net's connections on the side of its own line, the second those
+    on the other side, which reach their lines over the spine by a jumper, so each track is its own mirror image.
+    Every other net has a track of its own."""
+    order = unique(terminal.net for terminal in terminals)
+    sides = {}
+    for terminal in terminals:
+        sides.setdefault(terminal.net, set()).add(side_of(terminal.x, axis))
+    first = {a: b for a, b in matched}
+    second = {b: a for a, b in matched}
+    shared_slots, middle, twisted, taken, turned = [], [], [], set(), True
+    for net in order:
+        if net in taken:
+            continue
+        partner = first.get(net) or second.get(net)
+        if partner in order:
+            left, right = (net, partner) if net in first else (partner, net)
+            if 0 in sides[left] | sides[right]:
+                raise LayoutError(f"{left} or {right} has a connection on the axis of its row")
+            if sides[left] == {-1} and sides[right] == {1}:
+                shared_slots.append(((left, None), (right, None)))
+            else:
+                near = tuple(item for item in ((left, -1), (right, 1)) if item[1] in sides[item[0]])
+                far = tuple(item for item in ((right, -1), (left, 1)) if item[1] in sides[item[0]])
+                # two empty tracks between twisted pairs, and every other pair turned over, keep the jumpers of
+                # different pairs apart
+                group = [slot for slot in (near, far) if slot]
+                twisted += [(), ()] * bool(twisted) + (group[::-1] if turned else group)
+                turned = not turned
+            taken.update((left, right))
+        else:
+            middle.append(((net, None),))
+            taken.add(net)
+    # the twisted tracks lie nearest the row, away from the next channel's
+    return twisted + shared_slots + middle
+
+
+def track_of(tracks, net, side):
+    return tracks[(net, side)] if (net, side) in tracks else tracks[(net, None)]
+
+
+def pack(spans, clearance=1.0):
+    """Columns for lines given as {net: (low, high)}, the longest first, so that lines of one column keep clearance
+    apart; returns {net: column}."""
+    columns, placed = [], {}
+    for net in sorted(spans, key=lambda name: (spans[name][0] - spans[name][1], name)):
+        low, high = spans[net]
+        for index, taken in enumerate(columns):
+            if all(high + clearance <= other_low or other_high + clearance <= low for other_low, other_high in taken):
+                taken.append((low, high))
+                placed[net] = index
+                break
+        else:
+            columns.append([(low, high)])
+            placed[net] = len(columns) - 1
+    return placed
+
+
+# room between the outermost lines of a centre spine and the parts beside it
+CENTRE_CLEAR = 1.0
+
+# a jumper lifts a twisted track's far connection to Metal5, which crosses the spine above its Metal3 lines, this
+# far above or below the track
+JUMP = 0.35
+
+
+def assemble_centre(name, rows, ports, matched=(), placements=None):
+    """A cell of two mirror halves about a Metal3 spine in its middle, for rows like those of assemble. The lines of
+    the matched pairs stand next to the centre, the first nets left and their partners mirrored right, and beyond
+    them a column on each side holds the jumpers of twisted tracks. Every other net has two lines, mirrored, packed
+    outside those, and a net met in one channel only needs none. A part ("spine", [parts]) centres a group in a row's
+    spine room. The guard ring is drawn symmetric about the spine, tied at both lower corners."""
+    kit.load_pcells()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    probes = [probe(row) for row in rows]
+    first_nets = {a for a, _ in matched}
+    matched_nets = {net for pair in matched for net in pair}
+    slots = []
+    for parts in probes:
+        axis = axis_of(parts)
+        terminals = [t for part in parts for t in part.terminals]
+        slots.append((mirrored_slots([t for t in terminals if t.side == "low"], matched, axis),
+                      mirrored_slots([t for t in terminals if t.side == "high"], matched, axis)))
+
+    # a row's width leaves out the group in its spine room, which the room holds
+    bare = [probe(Row([(kind, None if kind == "spine" else item) for kind, item in row.parts]))[-1].right
+            for row in rows]
+
+    def lay(builder, gap):
+        widths = [width + gap * sum(kind == "spine" for kind, _ in row.parts) for width, row in zip(bare, rows)]
+        centre = on_grid(max(widths) / 2)
+        y = 0.0
+        segments, jumpers, extent = [], {}, 0.0
+        ring = [None, None]
+        for index, row in enumerate(rows):
+            if row.ring and ring[0] is None:
+                ring[0] = y
+                y += RING + RING_CLEAR
+            if not row.ring and ring[0] is not None and ring[1] is None:
+                ring[1] = y + RING_CLEAR
+                y = ring[1] + RING + 0.6
+            low_slots, high_slots = slots[index]
+            low_tracks = {item: y + CHANNEL_EDGE + (len(low_slots) - 1 - k) * TRACK_PITCH + TRACK / 2
+                          for k, slot in enumerate(low_slots) for item in slot}
+            row_y = y + CHANNEL_EDGE * 2 + len(low_slots) * TRACK_PITCH
+            placed, height = draw_row(builder, row, row_y, on_grid(centre - widths[index] / 2), gap)
+            extent = max([extent] + [max(abs(part.left - centre), abs(part.right - centre))
+                                     for part in placed if part.kind != "spine"])
+            if row.well:
+                draw_well(builder, row, placed, row_y, height)
+            terminals = [t for part in placed for t in part.terminals]
+            reach = max((t.y for t in terminals if t.side == "high"), default=row_y + height)
+            high_base = max(reach, row_y + height) + CHANNEL_EDGE
+            high_tracks = {item: high_base + k * TRACK_PITCH + TRACK / 2
+                           for k, slot in enumerate(high_slots) for item in slot}
+            for terminal in terminals:
+                side = side_of(terminal.x, centre)
+                track_y = track_of(low_tracks if terminal.side == "low" else high_tracks, terminal.net, side)
+                if terminal.layer == "metal5":
+                    pad = STACK_PAD / 2
+                    builder.shape(L.METAL5, terminal.x - pad, min(terminal.y, track_y) - pad, terminal.x + pad,
+                                  max(terminal.y, track_y) + pad)
+                    stack(builder, terminal.x, track_y)
+                else:
+                    builder.shape(METAL1, terminal.x - M1_WIDTH / 2, min(terminal.y, track_y),
+                                  terminal.x + M1_WIDTH / 2, max(terminal.y, track_y))
+                    via1(builder, terminal.x, track_y)
+                segments.append((terminal.net, round(track_y, 4), terminal.x))
+                # a connection on the far side of its own line goes over the spine by a jumper, below its track for
+                # the first net of a pair in even rows and above it in odd ones, so a pair's jumpers take turns
+                if side == (1 if terminal.net in first_nets else -1) and terminal.net in matched_nets:
+                    jumpers[(terminal.net, round(track_y, 4))] = (side, (terminal.net in first_nets) != index % 2)
+            y = high_base + len(high_slots) * TRACK_PITCH + CHANNEL_EDGE
+        if ring[0] is not None and ring[1] is None:
+            ring[1] = y + RING_CLEAR
+        return segments, jumpers, centre, extent, ring
+
+    # a first pass in a scratch cell finds the heights of every track, which the spine's width does not change
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    segments, jumpers, centre, _, _ = lay(Builder(scratch, scratch.create_cell("scratch")), 0.0)
+    lines, offsets, jump, twins = centre_spine(segments, matched, ports, centre, jumpers)
+    outermost = max((abs(offset) for offset in [*offsets.values(), *twins.values()]), default=0.5)
+    if jumpers:
+        outermost = max(outermost, jump)
+    groups = [probe(Row(item))[-1].right for row in rows for kind, item in row.parts if kind == "spine" and item]
+    gap = on_grid(max([2 * outermost * SPINE_PITCH + 2 * CENTRE_CLEAR] + [width + 2 * GAP for width in groups]))
+
+    builder = Builder(layout, top)
+    segments, jumpers, centre, extent, ring = lay(builder, gap)
+    if ring[0] is not None:
+        inner = on_grid(extent + 1.0 + RING_CLEAR)
+        draw_ring(builder, centre - inner - RING, ring[0], centre + inner + RING, ring[1] + RING)
+        # the ring's avss: a Via1 at each lower corner and a track between them along its lower side
+        for side in (-1, 1):
+            x = centre + side * (inner + RING / 2)
+            builder.shape(VIA1, x - VIA / 2, ring[0] + RING / 2 - VIA / 2, x + VIA / 2, ring[0] + RING / 2 + VIA / 2)
+            segments.append(("avss", round(ring[0] + RING / 2, 4), x))
+    spine_x = {net: on_grid(centre + offset * SPINE_PITCH) for net, offset in offsets.items()}
+    twin_x = {net: on_grid(centre + offset * SPINE_PITCH) for net, offset in twins.items()}
+
+    def reached(net, xs):
+        """The lines that a track of a net joins: both of a net with two, so every track crosses the spine whole."""
+        if net not in twin_x:
+            return [spine_x[net]] if net in spine_x else []
+        return [spine_x[net], twin_x[net]]
+
+    by_track = {}
+    for net, track_y, x in segments:
+        by_track.setdefault((net, track_y), []).append(x)
+    extents = {}
+    for (net, track_y), xs in by_track.items():
+        low, high = min(xs) - VIA_PAD_LONG / 2, max(xs) + VIA_PAD_LONG / 2
+        if (net, track_y) in jumpers:
+            ends = [on_grid(centre + jumpers[(net, track_y)][0] * jump * SPINE_PITCH)]
+        else:
+            ends = reached(net, xs)
+        for end in ends:
+            low, high = min(low, end - TRACK / 2 - 0.05), max(high, end + TRACK / 2 + 0.05)
+        # Metal2 pieces of at least 0.144 um2 (M2.d)
+        extents[(net, track_y)] = (low, max(high, low + 0.5))
+    for (net, track_y), (low, high) in extents.items():
+        for (other, other_y), (other_low, other_high) in extents.items():
+            if (net, track_y) < (other, other_y) and track_y == other_y and low < other_high + TRACK_SPACE \
+                    and other_low < high + TRACK_SPACE:
+                raise LayoutError(f"the tracks of {net} and {other} meet at y = {track_y:.3f} um")
+    for (net, track_y), (low, high) in extents.items():
+        builder.shape(METAL2, low, track_y - TRACK / 2, high, track_y + TRACK / 2)
+        if (net, track_y) in jumpers:
+            side, below = jumpers[(net, track_y)]
+            jumper(builder, below, on_grid(centre + side * jump * SPINE_PITCH), spine_x[net], track_y)
+        else:
+            for line in reached(net, by_track[(net, track_y)]):
+                builder.shape(VIA2, line - VIA / 2, track_y - VIA / 2, line + VIA / 2, track_y + VIA / 2)
+    for net, (low, high) in lines.items():
+        line = spine_x[net]
+        for at in [line] + ([twin_x[net]] if net in twin_x else []):
+            builder.shape(L.METAL3, at - TRACK / 2, low, at + TRACK / 2, high)
+        if net in ports:
+            builder.shape(L.pin(L.METAL3), line - TRACK / 2, low, line + TRACK / 2, high)
+            top.shapes(layout.layer(*L.text(L.METAL3))).insert(db.Text(net, db.Trans(um(line), um((low + high) / 2))))
+    if placements is not None:
+        placements.update(builder.instances)
+    missing = [port for port in ports if port not in spine_x]
+    if missing:
+        raise LayoutError(f"ports without a connection: {', '.join(missing)}")
+    return layout, top
+
+
+def jumper(builder, below, x, line, track_y):
+    """From a Metal2 track at x up to Metal5, across the spine to a net's Metal3 line, and down onto it. Metal5 lies
+    far above the tracks, so a jumper's place above or below its track hardly shows."""
+    strap_y = track_y - JUMP if below else track_y + JUMP
+    pad = STACK_PAD / 2
+    builder.shape(VIA2, x - VIA / 2, track_y - VIA / 2, x + VIA / 2, track_y + VIA / 2)
+    builder.shape(L.METAL3, x - pad, min(track_y, strap_y) - pad, x + pad, max(track_y, strap_y) + pad)
+    for at in (x, line):
+        for spec in (L.VIA3, L.VIA4):
+            builder.shape(spec, at - VIA / 2, strap_y - VIA / 2, at + VIA / 2, strap_y + VIA / 2)
+        builder.shape(L.METAL4, at - pad, strap_y - pad, at + pad, strap_y + pad)
+    builder.shape(L.METAL5, min(x, line) - pad, strap_y - TRACK / 2, max(x, line) + pad, strap_y + TRACK / 2)
+
+
+def centre_spine(segments, matched, ports, centre, jumpers=()):
+    """Heights of the spine's lines in pitches from the centre. The
+    matched pairs with twisted tracks come first, the first pair innermost, then a column for their jumpers and the
+    other matched pairs, and both lines of a pair run over the span of either; the other nets with tracks in two
+    channels or more, and the ports, are packed outside them with a line on each side, the first on the side of most
+    of their connections. Returns the lines, their places, the jumpers' place and the places of the second lines."""
+    tracks, xs = {}, {}
+    for net, track_y, x in segments:
+        tracks.setdefault(net, set()).add(track_y)
+        xs.setdefault(net, []).append(x)
+    # a jumper lands on its line beside the track
+    reach = {}
+    for (net, track_y), (_, below) in dict(jumpers).items():
+        reach.setdefault(net, set()).add(track_y - JUMP if below else track_y + JUMP)
+
+    def span(*nets):
+        ys = [y for net in nets for y in tracks[net] | reach.get(net, set())]
+        low = min(ys) - TRACK / 2 - 0.05
+        return low, max(max(ys) + TRACK / 2 + 0.05, low + SPINE_MIN)
+
+    lines, offsets = {}, {}
+    jumping = {net for net, _ in dict(jumpers)}
+    pairs = [(a, b) for a, b in matched if a in tracks and b in tracks]
+    twisted = [pair for pair in pairs if set(pair) & jumping]
+    plain = [pair for pair in pairs if pair not in twisted]
+    jump = len(twisted) + 0.5
+    column = 0
+    for group in (twisted, plain):
+        for first, second in group:
+            lines[first] = lines[second] = span(first, second)
+            offsets[first], offsets[second] = -(column + 0.5), column + 0.5
+            column += 1
+        if group is twisted and jumping:
+            column += 1
+    others = [net for net in tracks if net not in lines and (len(tracks[net]) > 1 or net in ports)]
+
+    # every other net has a line on each side, mirrored, and each of its tracks runs across the spine between
+    # them, so the lines of a matched pair are crossed alike
+    twins = {}
+    spans = {net: span(net) for net in others}
+    for net, place in pack(spans).items():
+        side = -1 if sum(xs[net]) / len(xs[net]) < centre else 1
+        lines[net] = spans[net]
+        offsets[net] = side * (column + place + 0.5)
+        twins[net] = -offsets[net]
+    return lines, offsets, jump, twins
