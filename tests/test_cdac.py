@@ -212,7 +212,7 @@ def test_build_command_prints_each_step(tmp_path, capsys, monkeypatch):
     # the sweeps and the sizing
     names = [name for name, _ in build.steps(SPEC, tmp_path)]
     assert names == ["netlist cdac", "layout cdac", "gm/ID tables", "comparator", "layout comparator",
-                     "extract comparator", "comparator input", "extract cdac", "dacsw", "sampler", "layout sampler",
+                     "extract comparator", "comparator wiring", "comparator input", "extract cdac", "dacsw", "sampler", "layout sampler",
                      "selfclk", "sarlogic", "sar10"]
     ran = []
     monkeypatch.setattr(build, "steps", lambda spec, out, workers: [(name, lambda name=name: ran.append(name))
@@ -223,6 +223,33 @@ def test_build_command_prints_each_step(tmp_path, capsys, monkeypatch):
     assert lines[0].split()[0] == "spec"
     assert [line.rsplit(None, 2)[0] for line in lines[1:]] == names + ["build"]
     assert all(line.rstrip().endswith(" s") for line in lines[1:])
+
+
+# the comparator is sized again from each extraction, drawn and extracted again until its sizes stay, at most three
+# times
+@pytest.mark.parametrize("sequence, drawn", [
+    ([("a", "a")], []),
+    ([("a", "b"), ("b", "b")], ["b"]),
+    ([("a", "b"), ("b", "c"), ("c", "d")], ["b", "c", "d"]),
+])
+def test_comparator_wiring_step_draws_again_until_the_sizes_stay(monkeypatch, tmp_path, sequence, drawn):
+    from wetcap import comparator
+    from wetcap.layout import comparator as comparator_layout
+
+    passes, drawings, record = iter(sequence), [], {"sizes": sequence[0][0]}
+
+    def write(out, layout=None, **ignored):
+        before, after = next(passes)
+        assert record["sizes"] == before
+        record["sizes"] = after
+        return after, {}
+
+    monkeypatch.setattr(comparator, "read", lambda path: (record["sizes"], {}))
+    monkeypatch.setattr(comparator, "write", write)
+    monkeypatch.setattr(comparator_layout, "build_file", lambda sizes, path: drawings.append(sizes))
+    monkeypatch.setattr(build, "extract", lambda *arguments, **keywords: None)
+    dict(build.steps(SPEC, tmp_path))["comparator wiring"]()
+    assert drawings == drawn
 
 
 CONDUCTORS = [L.METAL3, L.VIA3, L.METAL4, L.VIA4, L.METAL5, L.TOPVIA1, L.TOPMETAL1, L.TOPVIA2, L.TOPMETAL2]

@@ -271,10 +271,10 @@ def test_design_reads_the_wiring_of_a_layout(design, tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, "cannot be read|no such file|No such file"),
+    (None, "cannot be read"),
     (".subckt comparator prep pren outp outn avss\nXM1 pren vip tail avss sg13_lv_nmos w=1u l=0.36u\n"
      ".ends comparator\n", "no wiring"),
-    (".subckt comparator prep pren outp outn avss\nCw1 prep avss 12q\n.ends comparator\n", ""),
+    (".subckt comparator prep pren outp outn avss\nCw1 prep avss 12q\n.ends comparator\n", "not understood"),
 ])
 def test_layout_wiring_of_a_missing_schematic_or_garbled_netlist_fails(tmp_path, text, message):
     path = tmp_path / "extracted.spice"

@@ -77,3 +77,4 @@ def test_other_nets_have_mirrored_lines():
     _, offsets, _, twins = rows.centre_spine(segments, PAIR, (), 0.0)
     assert offsets == {"a": -0.5, "b": 0.5, "s": -1.5, "t": -2.5}
     assert twins == {"s": 1.5, "t": 2.5}
+
