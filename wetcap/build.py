@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from . import comparator, dacsw, files, netlist, ron, sampler, sarlogic, selfclk, tables, top
-from .layout import cdac, comparator as comparator_layout, sampler as sampler_layout
+from .layout import cdac, comparator as comparator_layout, sampler as sampler_layout, selfclk as selfclk_layout
 
 
 class BuildError(Exception):
@@ -88,6 +88,10 @@ def steps(spec, out, workers=2):
     def selfclk_netlist():
         selfclk.write(out)
 
+    def selfclk_gds():
+        sizes, _ = selfclk.read(out / "selfclk" / "design.json")
+        selfclk_layout.build_file(sizes, out / "gds" / "selfclk.gds")
+
     # the register's drivers are sized on the gates that the switch banks, the sampler and the oscillator hang on them
     def sarlogic_netlist():
         sarlogic.write(out)
@@ -116,6 +120,7 @@ def steps(spec, out, workers=2):
         ("sampler", sampler_netlist),
         ("layout sampler", sampler_gds),
         ("selfclk", selfclk_netlist),
+        ("layout selfclk", selfclk_gds),
         ("sarlogic", sarlogic_netlist),
         ("sar10", top_netlist),
     ]
