@@ -25,6 +25,7 @@ rules: $(VENV)/installed
 	$(PYTHON) rules/latchup.py build/gds/cdac.gds
 	$(PYTHON) rules/latchup.py build/gds/comparator.gds
 	$(PYTHON) rules/latchup.py build/gds/sampler.gds
+	$(PYTHON) rules/latchup.py build/gds/selfclk.gds
 
 # the array alone, for a check that needs no switch sized from it
 array: $(VENV)/installed

@@ -1,7 +1,7 @@
 Self-clock
 ==========
 
-The self-clock ``selfclk`` times the ten decisions of a conversion. It follows Fig. 11 of the split-capacitor 65 nm paper: a supply-independent bias feeds mirrored charge and discharge currents into a timing capacitor, and a comparator with hysteresis turns the capacitor voltage into the clock. It runs from the logic supply dvdd, which the register switches beside it, so its frequency must hold while that supply moves. ``wetcap build`` sizes it from the gm/ID and on-resistance tables and writes ``build/netlist/selfclk.spice`` and its record ``build/selfclk/design.json``. It has no layout yet, so the osc bench holds its rows on the schematic.
+The self-clock ``selfclk`` times the ten decisions of a conversion. It follows Fig. 11 of the split-capacitor 65 nm paper: a supply-independent bias feeds mirrored charge and discharge currents into a timing capacitor, and a comparator with hysteresis turns the capacitor voltage into the clock. It runs from the logic supply dvdd, which the register switches beside it, so its frequency must hold while that supply moves. ``wetcap build`` sizes it from the gm/ID and on-resistance tables and writes ``build/netlist/selfclk.spice`` and its record ``build/selfclk/design.json``. ``wetcap build`` also draws its layout into ``build/gds/selfclk.gds`` (step ``layout selfclk``), and sign-off runs the osc bench on the extraction of that layout.
 
 Ports
 -----
@@ -53,6 +53,77 @@ The resistor unit is set for 5 uA at tt and 1.2 V. The timing capacitor is set a
      - pmos 2 um by 0.13 um
    * - logic
      - minimum length, 0.3 um to 2 um wide
+
+Layout
+------
+
+``wetcap/layout/selfclk.py`` places the devices in rows of the kit's SG13_dev PCells with the project's row generator, which gives every row a channel of Metal2 tracks below it for sources and drains and one above it for gates, and runs every net to a Metal3 line of its own in a spine on the right. The ports are labelled on their spine lines. The comparator and the logic are placed at the bottom, so their nets get the spine lines nearest the rows.
+
+.. list-table:: Rows from the bottom up
+   :header-rows: 1
+
+   * - row
+     - parts
+     - ties
+   * - 1
+     - comparator input pair XM1 and XM2
+     - NWell ties on tail
+   * - 2
+     - nmos of the NOR gates and inverters, comparator loads XM3 to XM5
+     - substrate
+   * - 3
+     - pmos of the NOR gates and inverters, tail XMT, second stage XM6
+     - NWell ties on dvdd
+   * - 4
+     - dump diode XMQN, discharge mirror XMD, hold XSH1, steering and threshold select switches
+     - substrate
+   * - 5
+     - replica XMR1, XMB1, dump diode XMQP, hold XSH2, charge mirror XMC
+     - NWell ties on dvdd
+   * - 6
+     - threshold decoupling XCT1 and XCT2, timing capacitor XC
+     - substrate, one on each side of XC
+   * - 7
+     - bias nmos XMB3 and XMB4, string sink XMR2, start-up XMS2 and XMS3
+     - substrate
+   * - 8
+     - degenerated pmos XMB2
+     - NWell ties on rs
+   * - 9
+     - threshold string, bias resistor XRBA and XRBB
+     - substrate, one on each side of the bias resistor
+   * - 10
+     - bias decoupling XCB1 and XCB2
+     - substrate
+   * - 11, 12
+     - start-up pull-ups XMS1, two a row
+     - NWell ties on dvdd
+
+Every pmos row is a well of one bulk net, and wells on different nets have an nmos row or a passive row between them. The timing capacitor and the bias resistor each stand between two substrate ties in a row that holds no logic. The timing capacitor is 44.9 um and the bias resistor 90.7 um from the nearest logic device. ``tests/test_selfclk_layout.py`` requires at least 20 um and a tie on each side, and it fails a plan with the timing capacitor moved into the logic row and a plan with its ties removed. Every capacitor on vc goes into the timing capacitor's row, so a netlist with the capacitor split into parallel units is still drawn whole. The four start-up pull-ups share no row, because four side by side are more than 20 um from a well tie (LU.a).
+
+The start-up pull-ups are 0.15 um wide and 10 um long. The kit's pmos PCell draws them with a 0.3 um wide Activ pad at each end of the channel and one contact on each pad, so the generator draws no contact of its own and the length stays at 10 um. LVS compares them at their drawn size.
+
+The cell measures 81.57 um by 189.37 um. ``signoff run signoff/sar10.toml --only drc,lvs,pex`` at commit 2b45370 (25 Dec 2026) passes drc, lvs and pex and gives selfclk.area_um2 = 15447. ``make rules`` finds 28 N+ areas in the substrate, the farthest 9.660 um from a substrate tie (LU.b asks 20 um).
+
+The extraction adds 11 to 47 fF of wiring to each switching node, where the schematic sees a few fF of gates and junctions. ``EXTRACTED_WIRING_F`` in ``wetcap/selfclk.py`` holds these figures from ``signoff extract`` of this layout, with every coupling to another net taken to ground.
+
+.. list-table:: Wiring of the switching nodes (``signoff extract``, commit 2b45370)
+   :header-rows: 1
+
+   * - node
+     - wiring in fF
+   * - vc
+     - 26.7
+   * - tail, m, x
+     - 15.1, 13.5, 11.6
+   * - xb, xa
+     - 25.4, 35.4
+   * - d, chg, enb
+     - 47.2, 43.3, 45.7
+   * - ck, clk
+     - 33.4, 15.4
+   * - cp, dn
+     - 17.4, 10.6
 
 Figures
 -------

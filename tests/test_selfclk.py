@@ -125,6 +125,31 @@ def test_netlist_holds_only_kit_devices():
                 assert float(field[2:-1]) >= 0.15, field
 
 
+# wiring of the row layout
+
+def test_wiring_slows_the_clock_where_it_is_added():
+    tables_present(BUILT, ("tt",))
+    tt = corner("tt")
+    bare = selfclk.predict(SIZES, tt)
+    assert selfclk.predict(SIZES, tt, wiring=selfclk.NO_WIRING) == bare
+    stage = selfclk.predict(SIZES, tt, wiring={"xb": selfclk.EXTRACTED_WIRING_F["xb"]})
+    full = selfclk.predict(SIZES, tt, wiring=selfclk.EXTRACTED_WIRING_F)
+    assert bare["period_ns"] < stage["period_ns"] < full["period_ns"]
+    assert stage["timing_ff"] == pytest.approx(bare["timing_ff"])
+    assert full["timing_ff"] * 1e-15 == pytest.approx(bare["timing_ff"] * 1e-15 + selfclk.EXTRACTED_WIRING_F["vc"]
+                                                      + selfclk.EXTRACTED_WIRING_F["cp"])
+
+
+def test_extracted_wiring_leaves_the_slow_period_out_of_reach():
+    tables_present(BUILT, ("ss_cold",))
+    slow = corner(selfclk.SLOW_CORNER)
+    found = selfclk.predict(SIZES, slow, 1.14, wiring=selfclk.EXTRACTED_WIRING_F)
+    assert found["delay_high_ns"] + found["delay_low_ns"] > selfclk.DESIGN_PERIOD_NS / 2
+    assert found["period_ns"] > 2 * selfclk.DESIGN_PERIOD_NS
+    with pytest.raises(selfclk.SelfclkError):
+        selfclk.cap_for(SIZES.resistor_um, slow, selfclk.DESIGN_PERIOD_NS * 1e-9, wiring=selfclk.EXTRACTED_WIRING_F)
+
+
 # sizing and files
 
 def test_sizing_meets_the_slow_period_and_the_fast_phase(design):

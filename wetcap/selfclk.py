@@ -89,6 +89,13 @@ STARTUP_KICK_L_UM = 1.0
 BIAS_DECAP_UM = 10.0
 TAP_DECAP_UM = 11.3
 
+# wiring of the switching nodes in the row layout (signoff extract selfclk), couplings to other nets taken to ground.
+# The sizing leaves it out, because with it no timing capacitor gives the slow period; it is kept for that study.
+EXTRACTED_WIRING_F = {"vc": 26.7e-15, "tail": 15.1e-15, "m": 13.5e-15, "x": 11.6e-15, "xb": 25.4e-15,
+                      "xa": 35.4e-15, "d": 47.2e-15, "chg": 43.3e-15, "enb": 45.7e-15, "ck": 33.4e-15,
+                      "clk": 15.4e-15, "cp": 17.4e-15, "dn": 10.6e-15}
+NO_WIRING = {}
+
 
 class SelfclkError(Exception):
     pass
@@ -496,7 +503,7 @@ class Loads:
     discharge_node: float
 
 
-def loads(sizes, corner, vdd, state, levels, tail_a):
+def loads(sizes, corner, vdd, state, levels, tail_a, wiring=NO_WIRING):
     n, p = corner.n, corner.p
     middle = (levels.high + levels.low) / 2
     on = vdd - middle
@@ -511,6 +518,9 @@ def loads(sizes, corner, vdd, state, levels, tail_a):
                    + 2 * drain_f(n, SWITCH_W_UM, L_MIN_UM, 0.0, middle))
     discharge_node = (DISCHARGE_UNITS * drain_f(n, N_UNIT_UM, MIRROR_L_UM, state.nb, middle)
                       + 2 * drain_f(n, SWITCH_W_UM, L_MIN_UM, 0.0, middle))
+    fixed += wiring.get("vc", 0.0)
+    charge_node += wiring.get("cp", 0.0)
+    discharge_node += wiring.get("dn", 0.0)
     return Loads(fixed + channel + charge_node, fixed + channel + discharge_node, charge_node, discharge_node)
 
 
@@ -536,7 +546,7 @@ class Chain:
     table currents. The gate-drain overlaps from one node to the next are kept as couplings, because each stage's
     output swings against its input while it switches; everything else is taken to ground."""
 
-    def __init__(self, corner, vdd, state):
+    def __init__(self, corner, vdd, state, wiring=NO_WIRING):
         n, p = corner.n, corner.p
         self.n, self.p, self.vdd = n, p, vdd
         self.tail_vsg = vdd - state.pg
@@ -567,7 +577,7 @@ class Chain:
             + 2 * gates(INVERTER_N_UM, INVERTER_P_UM),
             drains(2 * NOR_N_UM, NOR_P_UM) + gate_f(n, SWITCH_W_UM, L_MIN_UM, half, half)
             + gates(INVERTER_N_UM, INVERTER_P_UM),
-        ])
+        ]) + np.array([wiring.get(net, 0.0) for net in ("tail", "m", "x", "xb", "xa", "d", "chg")])
         couplings = {
             (2, 3): overlap(n, LOAD_W_UM, LOAD_L_UM),
             (3, 4): overlap(n, INVERTER_N_UM, L_MIN_UM) + overlap(p, INVERTER_P_UM, L_MIN_UM),
@@ -668,7 +678,7 @@ def step_s(curves, w, l, vdd, load_f, stacked=False):
     return load_f * vdd / 2 / average
 
 
-def node_loads(corner, vdd):
+def node_loads(corner, vdd, wiring=NO_WIRING):
     n, p = corner.n, corner.p
     half = vdd / 2
 
@@ -678,7 +688,7 @@ def node_loads(corner, vdd):
     def drains(n_um, p_um):
         return drain_f(n, n_um, L_MIN_UM, half, half) + drain_f(p, p_um, L_MIN_UM, half, half)
 
-    return {
+    found = {
         "d": drains(2 * NOR_N_UM, NOR_P_UM) + gate_f(n, SWITCH_W_UM + SELECT_W_UM, L_MIN_UM, half, half)
         + 2 * gates(INVERTER_N_UM, INVERTER_P_UM),
         "xa": drains(INVERTER_N_UM, INVERTER_P_UM) + gates(NOR_N_UM, NOR_P_UM),
@@ -689,11 +699,12 @@ def node_loads(corner, vdd):
         "ck": drains(INVERTER_N_UM, INVERTER_P_UM) + gates(CLOCK_N_UM, CLOCK_P_UM),
         "clk": drains(CLOCK_N_UM, CLOCK_P_UM) + CLOCK_LOAD_F,
     }
+    return {name: value + wiring.get(name, 0.0) for name, value in found.items()}
 
 
-def clock_buffer_s(corner, vdd):
+def clock_buffer_s(corner, vdd, wiring=NO_WIRING):
     """From d rising to clk rising: the small inverter falls, the large one rises."""
-    load = node_loads(corner, vdd)
+    load = node_loads(corner, vdd, wiring)
     return (step_s(corner.n, INVERTER_N_UM, L_MIN_UM, vdd, load["ck"])
             + step_s(corner.p, CLOCK_P_UM, L_MIN_UM, vdd, load["clk"]))
 
@@ -724,16 +735,17 @@ def dump_levels(corner, vdd, state, charge, discharge):
     return low + switch_drop(corner.n, vdd, low, charge), follower
 
 
-def predict(sizes, corner, vdd=None):
+def predict(sizes, corner, vdd=None, wiring=NO_WIRING):
     """Frequency, period, currents, thresholds and delays of the free-running clock at one corner and supply, all
     from that corner's own tables, resistor and capacitor corner and temperature."""
     vdd = corner.vdd if vdd is None else vdd
     state = bias(sizes, corner, vdd)
     levels = thresholds(sizes, corner, vdd, state)
-    if (vdd, state) not in corner.chains:
-        corner.chains[(vdd, state)] = Chain(corner, vdd, state)
-    chain = corner.chains[(vdd, state)]
-    load = loads(sizes, corner, vdd, state, levels, chain.tail_a)
+    key = (vdd, state, tuple(sorted(wiring.items())))
+    if key not in corner.chains:
+        corner.chains[key] = Chain(corner, vdd, state, wiring)
+    chain = corner.chains[key]
+    load = loads(sizes, corner, vdd, state, levels, chain.tail_a, wiring)
     high, low = levels.high, levels.low
 
     def charging(v):
@@ -759,11 +771,12 @@ def predict(sizes, corner, vdd=None):
     period = top_s + down_s + bottom_s + up_s
 
     # the first edge, once en has turned enb and chg over, ramps vc up from vh with the charge mirror's drain joined
-    nodes = node_loads(corner, vdd)
+    nodes = node_loads(corner, vdd, wiring)
     enable_s = (step_s(corner.n, INVERTER_N_UM, L_MIN_UM, vdd, nodes["enb"])
                 + step_s(corner.p, NOR_P_UM, L_MIN_UM, vdd, nodes["chg"], stacked=True))
     start = levels.hold + load.charge_node * (charge_dump - levels.hold) / load.charging
-    first = enable_s + ramp_s(charging, load.charging, start, high) + rising.discharge_s + clock_buffer_s(corner, vdd)
+    first = (enable_s + ramp_s(charging, load.charging, start, high) + rising.discharge_s
+             + clock_buffer_s(corner, vdd, wiring))
 
     static = (state.core_a + state.mirror_a + levels.current_a + chain.tail_a
               + charging((high + low) / 2) + discharging((high + low) / 2))
@@ -816,11 +829,11 @@ def resistor_for(corner, target_a):
         raise SelfclkError(f"no rppd unit from 10 to 80 um gives {target_a * 1e6:g} uA at {corner.name}") from None
 
 
-def cap_for(resistor_um, corner, period_s, smallest=4.0, largest=30.0):
+def cap_for(resistor_um, corner, period_s, smallest=4.0, largest=30.0, wiring=NO_WIRING):
     """Side of the timing capacitor that gives a period at the slow corner at its own supply. Below a few um the
     loop delays dominate and the ramps leave the thresholds' range, so the search starts there."""
     def excess(side):
-        return predict(Sizes(resistor_um, side), corner)["period_ns"] * 1e-9 - period_s
+        return predict(Sizes(resistor_um, side), corner, wiring=wiring)["period_ns"] * 1e-9 - period_s
 
     try:
         return snap(brentq(excess, smallest, largest, xtol=1e-3))

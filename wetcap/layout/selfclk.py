@@ -56,7 +56,20 @@ def plan(sizes):
 
 def build(sizes, placements=None):
     """The self-clock's layout; placements, a dict, receives the kit-cell instances of every device by name."""
-    return assemble("selfclk", plan(sizes), design.PORTS, (), placements)
+    rows = plan(sizes)
+    found = {} if placements is None else placements
+    layout, top = assemble("selfclk", rows, design.PORTS, (), found)
+
+    # the row builder names no resistor, so each rppd instance is matched to its device by the order of drawing,
+    # rows from the bottom and parts from the left
+    names = [item.name for row in rows for kind, item in row.parts if kind == "device" and item.model == "rppd"]
+    drawn = sorted((instance for instance in top.each_inst() if instance.cell.name.startswith("rppd")),
+                   key=lambda instance: (instance.bbox().bottom, instance.bbox().left))
+    if len(drawn) != len(names):
+        raise LayoutError(f"the selfclk layout holds {len(drawn)} rppd instances for {len(names)} resistors")
+    for name, instance in zip(names, drawn):
+        found[name] = [instance]
+    return layout, top
 
 
 def build_file(sizes, path):
