@@ -103,7 +103,7 @@ Every pmos row is a well of one bulk net, and wells on different nets have an nm
 
 The start-up pull-ups are 0.15 um wide and 10 um long. The kit's pmos PCell draws them with a 0.3 um wide Activ pad at each end of the channel and one contact on each pad, so the generator draws no contact of its own and the length stays at 10 um. LVS compares them at their drawn size.
 
-The cell measures 81.57 um by 189.37 um. ``signoff run signoff/sar10.toml --only drc,lvs,pex`` at commit 2b45370 (25 Dec 2026) passes drc, lvs and pex and gives selfclk.area_um2 = 15447. ``make rules`` finds 28 N+ areas in the substrate, the farthest 9.660 um from a substrate tie (LU.b asks 20 um).
+The cell measures 81.57 um by 189.37 um. ``signoff run signoff/sar10.toml --only drc,lvs,pex`` at commit 2b45370 (25 Dec 2026) passes drc, lvs and pex and gives selfclk.area_um2 = 15447. ``make rules`` on the same layout (25 Dec 2026) finds 28 N+ areas in the substrate, the farthest 9.660 um from a substrate tie (LU.b asks 20 um).
 
 The extraction adds 11 to 47 fF of wiring to each switching node, where the schematic sees a few fF of gates and junctions. ``EXTRACTED_WIRING_F`` in ``wetcap/selfclk.py`` holds these figures from ``signoff extract`` of this layout, with every coupling to another net taken to ground.
 
@@ -218,9 +218,109 @@ The osc bench (``benches/osc.sp`` with ``python -m wetcap.post osc``) runs the c
 
 The simulated bias current is the drop across the bias resistor divided by the resistance of the kit's rppd law at the corner. fpred_err_pct compares the frequency at the corner's own supply. The period at ss_cold and 1.14 V is 11.60 ns, so ten phases take 116 ns. The shortest period of the table is 6.65 ns at ff_hot and 1.14 V. The model predicts every corner within 3 %, and a little fast at each.
 
-The drop across the bias resistor 1 us after a ramp of 1 us and of 1 ms equals the drop after a step to the printed digits at every corner (startup_err_pct 0). The bench checks that dvdd was at half the supply halfway up each ramp, so a ramp that did not take place fails the run. The start-up is printed and not a row: a row held on a schematic needs a key in the pending list, and the locked list has none for it. It becomes a row with the cell's layout.
+The drop across the bias resistor 1 us after a ramp of 1 us and of 1 ms equals the drop after a step to the printed digits at every corner (startup_err_pct 0). The bench checks that dvdd was at half the supply halfway up each ramp, so a ramp that did not take place fails the run. The start-up is printed and not a row.
 
 The predicted supply current of the clock, including its bias, is 72.5 uA at tt and 1.2 V and 107 uA at ff_hot.
+
+Extracted figures
+-----------------
+
+Sign-off runs the osc bench on the extraction of the layout. The runs end at 1 us, because the extracted clock at ss_cold needs more than the 700 ns that served the schematic for fifteen edges. The bias current and the start-up are those of the schematic. The clock runs at about half of the predicted frequency at every corner, so fpred_err_pct misses its limit of 10 %, while fchange_pct and fchange_ripple_pct hold.
+
+.. list-table:: Frequency in MHz on the extracted cell, predicted from the schematic and simulated (``signoff run signoff/sar10.toml -j 2 --only drc,lvs,pex,spec`` at commit bd771dd, 25 Dec 2026)
+   :header-rows: 1
+
+   * - corner
+     - 1.14 V predicted
+     - 1.14 V simulated
+     - 1.2 V predicted
+     - 1.2 V simulated
+     - 1.26 V predicted
+     - 1.26 V simulated
+   * - tt
+     - 113.50
+     - 56.96
+     - 114.21
+     - 57.34
+     - 114.56
+     - 57.72
+   * - ss_hot
+     - 107.14
+     - 55.60
+     - 104.85
+     - 55.49
+     - 102.62
+     - 55.32
+   * - ff_cold
+     - 129.70
+     - 61.38
+     - 130.56
+     - 62.23
+     - 131.37
+     - 62.98
+   * - ss_cold
+     - 87.71
+     - 39.24
+     - 88.48
+     - 40.05
+     - 89.37
+     - 41.09
+   * - ff_hot
+     - 151.66
+     - 81.31
+     - 148.74
+     - 80.82
+     - 148.18
+     - 80.20
+
+.. list-table:: Rows and figures at each corner on the extracted cell (same run)
+   :header-rows: 1
+
+   * - corner
+     - fchange_pct (max 10)
+     - fpred_err_pct (max 10)
+     - fchange_ripple_pct (max 10)
+     - bias current, simulated and predicted
+     - startup_err_pct
+   * - tt
+     - 1.32
+     - 49.80
+     - 0.44
+     - 5.02 uA, 5.00 uA
+     - 0
+   * - ss_hot
+     - 0.51
+     - 48.10
+     - 0.30
+     - 5.38 uA, 5.39 uA
+     - 0
+   * - ff_cold
+     - 2.58
+     - 52.06
+     - 0.04
+     - 5.06 uA, 5.03 uA
+     - 0
+   * - ss_cold
+     - 4.62
+     - 55.26
+     - 0.14
+     - 3.26 uA, 3.25 uA
+     - 0
+   * - ff_hot
+     - 1.37
+     - 46.39
+     - 0.15
+     - 7.39 uA, 7.38 uA
+     - 0
+
+The period at ss_cold and 1.14 V is 25.5 ns, so ten phases take 255 ns against the 150 ns of tconv. The wiring slows mostly the turns of the loop, and the ramps less. In a run of the extraction at tt outside sign-off (``ngspice -b`` on a deck that enables the clock at 400 ns, 25 Dec 2026), vc overshoots the thresholds by 0.13 and 0.15 V, and xb rises 2.5 ns after x falls, while the second stage's two pmos units charge its 25 fF of wiring.
+
+Attempts on fpred
+~~~~~~~~~~~~~~~~~
+
+Three attempts are recorded. The first layout placed the capacitors and resistors at the bottom and the logic at the top, so the comparator's and the logic's nets took the spine lines furthest from the rows. Its extraction ran at 46.09 MHz at tt against 114.21 MHz predicted, an fpred_err_pct of 59.6 (``signoff sim signoff/sar10.toml osc --corner tt``, 25 Dec 2026, a layout that was not committed). The second is the layout above, with the comparator and the logic at the bottom, which cut the wiring of m and x by about half, of xb by 31 % and of d by 11 %, and gives the figures above (55.26 % at ss_cold the worst).
+
+The third takes the extracted wiring into the model (``EXTRACTED_WIRING_F``, passed as ``wiring`` to ``predict``). The model then predicts the extracted cell within 7.5 % at each corner's supply: 54.56 MHz at tt, 52.19 at ss_hot, 60.53 at ff_cold, 37.42 at ss_cold and 75.68 at ff_hot (``predict`` with the sizes of the build at commit bd771dd). The sizing cannot take this wiring back, though. At ss_cold and 1.14 V the two turns alone take 2.79 and 7.55 ns with a 7 um capacitor, and the period runs from 23.2 ns at 7 um to 86.9 ns at 30 um, while below about 6.5 um vc overshoots to dvss and the model has no solution, so no timing capacitor gives the 11.4 ns period. A sizing with the wiring therefore stops the build, and ``tests/test_selfclk.py`` holds that result. An uncommitted trial of the model, with the wiring of an intermediate placement (more on the comparator's nodes and less on the logic's than this one), a second stage of twelve units, a tail of twelve units, logic three times as wide and a 5 um capacitor, still gave 11.83 ns at ss_cold and 121 uA. The sizing stays on the schematic, and fpred stays open with 55.26 % as its best figure. The clock needs a layout with far less wiring on the comparator's second stage and the steering gates before its sizing can hold the period on the extracted cell.
 
 Crossings
 ---------
@@ -230,4 +330,4 @@ The crossings of the transistors and the passives are recorded in Crossing runs.
 Not done yet
 ------------
 
-The self-clock has no layout. The rows fchange, fpred and fchange_ripple are held on the schematic and stand in the pending list with wetcap:cell:selfclk. The first edge after en (3.0 ns at ff_hot to 4.6 ns at ss_cold, predicted) is not yet measured by a bench. The conv bench will show it in a conversion.
+On the extracted cell the clock runs at about half of the predicted frequency, and its period at ss_cold misses the 12 ns target. fpred stays in the pending list with its best figure, 55.26 % at ss_cold, and wetcap:cell:selfclk stays with it. fchange and fchange_ripple hold on the extracted cell at every corner and have left the list. The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (3.0 ns at ff_hot to 4.6 ns at ss_cold, predicted on the schematic) is not yet measured by a bench. The conv bench will show it in a conversion.

@@ -90,7 +90,7 @@ BIAS_DECAP_UM = 10.0
 TAP_DECAP_UM = 11.3
 
 # wiring of the switching nodes in the row layout (signoff extract selfclk), couplings to other nets taken to ground.
-# The sizing leaves it out, because with it no timing capacitor gives the slow period; it is kept for that study.
+# The sizing leaves it out, because with it no timing capacitor gives the slow period. It is kept to show that.
 EXTRACTED_WIRING_F = {"vc": 26.7e-15, "tail": 15.1e-15, "m": 13.5e-15, "x": 11.6e-15, "xb": 25.4e-15,
                       "xa": 35.4e-15, "d": 47.2e-15, "chg": 43.3e-15, "enb": 45.7e-15, "ck": 33.4e-15,
                       "clk": 15.4e-15, "cp": 17.4e-15, "dn": 10.6e-15}
