@@ -1,12 +1,13 @@
 import klayout.db as db
 import pytest
 
+from labels import labelled_ports
+
 from wetcap import dacsw
 from wetcap.dacsw import Branch, Switch
 from wetcap.layout import dacsw as drawn, rows
 
 GRID = 0.005
-METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 # sizes of a build with the wiring taken back, and one with a lengthened rail nmos and no taper on its drivers
 SIZES = {
@@ -35,14 +36,7 @@ def placed(request):
 
 def test_every_port_is_labelled_on_metal(placed):
     layout, top, _, _ = placed
-    found = {}
-    for number in METALS:
-        metal = db.Region(top.shapes(layout.layer(number, 0)))
-        for shape in top.shapes(layout.layer(number, 25)).each():
-            if shape.is_text() and metal.interacting(db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp)
-                                                          .enlarged(1, 1))):
-                found[shape.text.string] = METALS[number]
-    assert sorted(found) == sorted(dacsw.PORTS)
+    assert sorted(labelled_ports(layout, top)) == sorted(dacsw.PORTS)
 
 
 def test_every_device_is_placed_once(placed):

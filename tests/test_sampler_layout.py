@@ -1,12 +1,13 @@
 import klayout.db as db
 import pytest
 
+from labels import labelled_ports
+
 from wetcap import sampler
 from wetcap.layout import layers, rows, sampler as drawn
 
 GRID = 0.005
 SIZES = {"design": sampler.Sizes(0.505, 18.2, 15.95, 3.55, 7.1), "wide": sampler.Sizes(1.235, 14.15, 12.0, 5.05, 10.1)}
-METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 
 @pytest.fixture(scope="module", params=sorted(SIZES))
@@ -26,14 +27,7 @@ def activ(layout, instances):
 
 def test_every_port_is_labelled_on_metal(placed):
     layout, top, _, _ = placed
-    found = {}
-    for number in METALS:
-        metal = db.Region(top.shapes(layout.layer(number, 0)))
-        for shape in top.shapes(layout.layer(number, 25)).each():
-            if shape.is_text() and metal.interacting(db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp)
-                                                               .enlarged(1, 1))):
-                found[shape.text.string] = METALS[number]
-    assert sorted(found) == sorted(sampler.PORTS)
+    assert sorted(labelled_ports(layout, top)) == sorted(sampler.PORTS)
 
 
 @pytest.mark.parametrize("stem", ["XMS1", "XMS2", "XCB", "XCBT", "XMYC", "XMYCT", "XMG1", "XMG1T", "XMRN", "XMRP"])

@@ -3,11 +3,12 @@ import math
 import klayout.db as db
 import pytest
 
+from labels import labelled_ports
+
 from wetcap import selfclk
 from wetcap.layout import rows, selfclk as drawn
 
 SIZES = {"design": selfclk.Sizes(21.14, 9.54), "wide": selfclk.Sizes(30.0, 14.0)}
-METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 # a quiet part keeps this far from every logic device, the reach of a substrate tie in LU.b
 APART_UM = 20.0
@@ -70,14 +71,7 @@ def placed(request):
 
 def test_every_port_is_labelled_on_metal(placed):
     layout, top, _ = placed
-    found = {}
-    for number in METALS:
-        metal = db.Region(top.shapes(layout.layer(number, 0)))
-        for shape in top.shapes(layout.layer(number, 25)).each():
-            if shape.is_text() and metal.interacting(db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp)
-                                                               .enlarged(1, 1))):
-                found[shape.text.string] = METALS[number]
-    assert sorted(found) == sorted(selfclk.PORTS)
+    assert sorted(labelled_ports(layout, top)) == sorted(selfclk.PORTS)
 
 
 def test_every_device_is_placed_once(placed):

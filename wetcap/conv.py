@@ -166,17 +166,23 @@ def read(folder, case, start, vdd):
     return (tenth - start_s) * 1e9, code, q_between, held, ready
 
 
-def bias_point(header, netlist, folder, vdd):
-    """The comparator's bias nodes at the operating point of the comparator alone. On the top cell's schematic the
-    whole converter's operating point failed at ss_hot and ff_cold unless it started from them."""
+def subcircuit(netlist, name):
+    """The text of one subcircuit of a netlist, from .subckt to .ends."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise ConvError(f"{netlist}: cannot read the netlist ({error})") from None
-    found = re.search(r"^\.subckt\s+comparator\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
     if found is None:
-        raise ConvError(f"{netlist}: no subcircuit comparator")
-    nodes = [node for node in BIAS_NODES if re.search(rf"\s{node}(?=\s|$)", found.group(0), re.M)]
+        raise ConvError(f"{netlist}: no subcircuit {name}")
+    return found.group(0)
+
+
+def bias_point(header, netlist, folder, vdd):
+    """The comparator's bias nodes at the operating point of the comparator alone. On the top cell's schematic the
+    whole converter's operating point failed at ss_hot and ff_cold unless it started from them."""
+    body = subcircuit(netlist, "comparator")
+    nodes = [node for node in BIAS_NODES if re.search(rf"\s{node}(?=\s|$)", body, re.M)]
     if not nodes:
         return ()
     lines = [
@@ -204,16 +210,10 @@ def bias_point(header, netlist, folder, vdd):
 def array_of(netlist, folder):
     """The array's subcircuit as the run simulates it, written beside the run, so that the loop takes the same
     capacitors: the schematic's while the top cell is held on its schematic, the extraction's once it is drawn."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise ConvError(f"{netlist}: cannot read the netlist ({error})") from None
-    found = re.search(r"^\.subckt\s+cdac\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if found is None:
-        raise ConvError(f"{netlist}: no subcircuit cdac")
+    body = subcircuit(netlist, "cdac")
     path = Path(folder) / "cdac.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(found.group(0) + "\n")
+    path.write_text(body + "\n")
     return path
 
 
