@@ -510,6 +510,11 @@ The operating point of the whole converter on the schematic blocks failed with t
      - lower (loop)
      - tconv
      - q between the rails
+   * - tt
+     - 512 (513)
+     - 206 (204)
+     - 89.9 ns
+     - 0
    * - ss_hot
      - 512 (513)
      - 205 (204)
@@ -521,9 +526,9 @@ The operating point of the whole converter on the schematic blocks failed with t
      - 77.8 ns
      - 0
 
-The ff_cold pair of runs took 9.1 minutes of wall time and 15.7 minutes of CPU.
+At tt the same run also held d from eoc to the next sample edge at an 80 % duty cycle with the code of the 20 % run, and both power-up states (no active stage while converting, two active stages with the clock stopped) reached eoc before the sample edge and then converted to 512. The ff_cold pair of runs took 9.1 minutes of wall time and 15.7 minutes of CPU, and the five runs at tt 25.6 minutes of wall time and 43.1 minutes of CPU, two at a time beside other work.
 
-The bench stays out of sign-off, and tconv and the tripled timing capacitor stay in the pending list. Its 13 runs take far more than the 4.2 minutes of the CI budget below, and the lower code lies three codes above the loop at tt, ff_cold and ss_cold.
+The bench stays out of sign-off, and tconv and the tripled timing capacitor stay in the pending list. Its 13 runs take far more than the 4.2 minutes of the CI budget below, and the lower code lies two codes above the loop at tt and three at ff_cold (and three at ss_cold in the ``signoff sim`` run).
 
 CI budget
 ---------
