@@ -436,7 +436,7 @@ One reviewer read the requirements and the whole plan as changed after the switc
      - A coherent record needs M/N below 0.5 with M and N coprime, so 8 to 16 points reach at most 0.4375 fs, short of the 0.45 fs of the sndr row, and the conv bench as planned ran its d-hold and stuck-state cases at every corner.
      - 11 points (M = 5) or 13 with a plain DFT, the d-hold and stuck-state cases at one corner, carry one code a corner, and the budget taken from one conversion of the real cells.
      - The adc bench's record length and input bin, and the CI time on two cores
-     - open. The conv bench runs its d-hold and stuck-state cases at tt only and its conversion times are recorded (Flow figures, section The whole converter at transistor level). The adc and carry benches do not exist, and the CI time of this state on two cores was not measured.
+     - open. The conv bench runs its d-hold and stuck-state cases at tt only and its conversion times are recorded (Flow figures, section The whole converter at transistor level). The adc and carry benches do not exist. A clean-clone ``.ci/run`` of commit 96f3ef1 restricted to two cores (``taskset -c 0,1``), beside other work on the machine, took 67 s to install, 224 s to build, 246 s for the tests and 2510 s for the spec group of sign-off, and was still in the faults group after 61 minutes, so this state is already past the budget of 60 minutes on two cores without the conv bench (Flow figures, section CI budget).
      - ``wetcap:study:design_review``
 
 Random draw of faults

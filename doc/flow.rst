@@ -595,6 +595,12 @@ tripled timing capacitor as much again, so the conv short form does not fit the
 three corners would take about 50 minutes more. The budget needs a cheaper
 conversion before either bench enters CI.
 
+The state without the conv bench is already past the budget. A clean-clone
+``.ci/run`` of commit 96f3ef1 restricted to cores 0 and 1 with ``taskset``,
+while other work ran on the machine, took 67 s to install, 224 s to build and
+246 s for the tests, and the spec group of sign-off took 2510 s. The run was
+still in the faults group after 61 minutes.
+
 Run times
 ---------
 
