@@ -46,7 +46,8 @@ second-method: $(VENV)/installed
 # the files whose benches run longest go to pytest runs of their own beside the main one, one run a group (files
 # joined by commas); their output follows the main run's
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
-TEST_GROUPS := tests/test_comparator.py tests/test_hold.py tests/test_selfclk.py,tests/test_dacsw.py tests/test_walk.py
+TEST_GROUPS := tests/test_comparator.py tests/test_hold.py tests/test_selfclk.py tests/test_dacsw.py tests/test_walk.py \
+	tests/test_dacsw_layout.py,tests/test_parallel_build.py
 comma := ,
 
 test: $(VENV)/installed

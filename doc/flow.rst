@@ -628,6 +628,8 @@ The times below come from ``.ci/run`` on a clean clone of commit ce7cb96 in a fo
 
 ``make test`` took 47 s on the 8 cores at commit 190f5f0, and 75 s restricted to two cores with ``taskset -c 0,1`` in the clone of commit ce7cb96, with the same work going on beside both. Before, it took 237 s on 8 cores, most of it four parallel builds that each swept the tables and extracted the array, and builds in the fixtures of the array and shield tests. Those tests now build only the layouts that they check, the comparator's and the self-clock's tests read the built tables and records, and the four files whose benches take longest (``test_comparator.py``, ``test_hold.py``, ``test_selfclk.py`` and ``test_dacsw.py``) ran in two more pytest runs beside the rest. The register's walk, ``test_walk.py``, was added later in a third run of its own.
 
+After the switch banks' and the self-clock's layouts were merged, ``make test`` took 129 s in the clean-clone CI of commit 0141560 on 8 cores. Its main run took 127 s, of which 36 s were ``test_dacsw_layout.py`` and 16 s ``test_parallel_build.py``. With those two in a run of their own and ``test_selfclk.py`` and ``test_dacsw.py`` in one each, it took 93.4 s in the same clone with nothing else running on the machine. It is then bound by ``test_comparator.py`` (88 s, 66 s of it the fixtures that size the comparator and run its bench) and ``test_walk.py`` (92 s), which is still above the 90 s aimed at. Moving ``test_cmpbias.py`` and ``test_sampler.py`` out of the main run as well gave 97.6 s, because the eight runs then share the eight cores.
+
 .. list-table:: Sign-off groups in that run
    :header-rows: 1
 

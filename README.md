@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record), and sizes, draws and extracts the comparator again with the wiring of its preamplifier outputs until its sizes stay. `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests, with the five files whose benches take longest in four pytest runs beside the main one.
+`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record), and sizes, draws and extracts the comparator again with the wiring of its preamplifier outputs until its sizes stay. `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests, with the seven files whose benches and layouts take longest in six pytest runs beside the main one.
 
 The machine must provide ngspice, Magic, Netgen, KLayout, Icarus Verilog (iverilog), Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
