@@ -606,6 +606,8 @@ Run times
 
 The times below come from ``.ci/run`` on a clean clone of commit ce7cb96 in a folder beside the shared lock, with HOME set to a new empty folder, on the 8 cores of the machine while six single-thread ngspice runs of other work went on beside it. The two-core run of commit d88a5fb took 1363 s, with 264 s of tests.
 
+The clean-clone run of commit 0141560, with the sampler, array, switch banks, comparator and self-clock drawn, took 1586 s on the 8 cores, with a pytest run on two of them for about three minutes of it: 37 s to install, 163 s to build, 129 s of tests, 4 s of rules and 1253 s of sign-off (822 s in the spec group and 430 s in the faults group). Its verdict was SIGNOFF OPEN, with every failing item in the pending list.
+
 .. list-table::
    :header-rows: 1
 
