@@ -269,7 +269,7 @@ switch.
        run on the top cell's schematic at tt, the state with no active stage
        reached eoc before the sample edge and then converted, and the state
        with two active stages did not finish within the bench's 40 minutes.
-       Run again by hand at commit d429155, which starts the operating point
+       Run again outside sign-off at commit d429155, which starts the operating point
        from the comparator's bias, both states reached eoc and converted.
        The bench is not in sign-off.
      - ``wetcap:case:startup_states``

@@ -500,7 +500,7 @@ Three more decks of the same netlists skipped the operating point (``uic``) and 
 
 The first step alone is 4.7 mV (2.2 LSB) larger than the loop's, which gives most of the three codes. The loop takes one comparator load, its input capacitance at full scale (28.5 fF), while near a decision the comparator loads each plate with about 52 fF, and the steps of the low array are smaller by about that much. The sampler's junctions on the top plates and the low-side top plates are nonlinear loads that the loop does not hold either. Why the first step is larger than the loop's was not traced.
 
-The operating point of the whole converter on the schematic blocks failed with the comparator's bias left to find its own state. With the schematic comparator replaced by the extracted one it converged at ff_cold, and with the schematic sampler or array replaced it did not, and the comparator alone converges at every corner. The bench therefore runs an operating point of the comparator alone at the corner first and starts the whole converter from its bias nodes (``.nodeset`` of pbias, nbias and rs), and holds the register's flip-flops at their state after eoc (stage 10 active, the oscillator stopped) while the operating point is found. The power-up cases keep their own states. With both, the bench on the same netlists as the ``signoff sim`` run ran to the end at the two corners that had failed, run by hand with the ``SIGNOFF_`` variables of that run at commit d429155:
+The operating point of the whole converter on the schematic blocks failed with the comparator's bias left to find its own state. With the schematic comparator replaced by the extracted one it converged at ff_cold, and with the schematic sampler or array replaced it did not, and the comparator alone converges at every corner. The bench therefore runs an operating point of the comparator alone at the corner first and starts the whole converter from its bias nodes (``.nodeset`` of pbias, nbias and rs), and holds the register's flip-flops at their state after eoc (stage 10 active, the oscillator stopped) while the operating point is found. The power-up cases keep their own states. With both, the bench on the same netlists as the ``signoff sim`` run ran to the end at the two corners that had failed. It was started outside sign-off as ``python -m wetcap.conv`` with the ``SIGNOFF_`` variables of that run, at commit d429155:
 
 .. list-table::
    :header-rows: 1

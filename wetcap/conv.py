@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import comparator, extracted, fullscale, nodal, post, spice, top
+from . import cmp, comparator, extracted, fullscale, nodal, post, spice, top
 
 SAMPLE_NS = 60.0
 PERIOD_NS = 200.0
@@ -38,7 +38,6 @@ class Case(NamedTuple):
     stop: bool = True
     states: tuple = ()
     duty: float = 0.2
-    step_ps: int = STEP_PS
 
 
 class Result(NamedTuple):
@@ -99,7 +98,7 @@ def deck(header, netlist, case, vdiff, vdd, initial=(), nodeset=()):
     if case.stop:
         lines.append("stop when v(done) > 0.5")
     lines += [
-        f"tran 0.01n {end:g}n 0 {case.step_ps}p",
+        f"tran 0.01n {end:g}n 0 {STEP_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata wave.txt {' '.join(probes)}",
@@ -185,16 +184,15 @@ def bias_point(header, netlist, folder, vdd):
     nodes = [node for node in BIAS_NODES if re.search(rf"\s{node}(?=\s|$)", body, re.M)]
     if not nodes:
         return ()
-    lines = [
-        "conv bench: operating point of the comparator's bias",
-        f".include {header}",
-        f".include {netlist}",
-        "xcomparator vcm vcm 0 q qb avdd 0 comparator",
-        f"vavdd avdd 0 {vdd:g}",
-        "vvcm vcm 0 0.6",
+    lines = cmp.testbench("operating point of the bias", header, netlist, vdd, [
+        f"vip vip 0 dc {comparator.INPUT_CM_V:g}",
+        f"vin vin 0 dc {comparator.INPUT_CM_V:g}",
+        "vclk clk 0 dc 0",
+    ])
+    lines += [
         ".control",
         "op",
-        *(f"let {node} = v(xcomparator.{node})" for node in nodes),
+        *(f"let {node} = v(xdut.{node})" for node in nodes),
         "print " + " ".join(nodes),
         ".endc",
         ".end",

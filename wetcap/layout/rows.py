@@ -401,6 +401,25 @@ def probe(row):
     return draw_row(Builder(scratch, scratch.create_cell("probe")), row, 0.0)[0]
 
 
+def channel_base(terminals, row_y, height):
+    """Bottom of the channel above a row, clear of the row and of every terminal that reaches up into it."""
+    reach = max((t.y for t in terminals if t.side == "high"), default=row_y + height)
+    return max(reach, row_y + height) + CHANNEL_EDGE
+
+
+def drop(builder, terminal, track_y):
+    """A terminal's line to its Metal2 track: Metal1 and a Via1, or Metal5 and a via stack."""
+    if terminal.layer == "metal5":
+        pad = STACK_PAD / 2
+        builder.shape(L.METAL5, terminal.x - pad, min(terminal.y, track_y) - pad, terminal.x + pad,
+                      max(terminal.y, track_y) + pad)
+        stack(builder, terminal.x, track_y)
+    else:
+        builder.shape(METAL1, terminal.x - M1_WIDTH / 2, min(terminal.y, track_y), terminal.x + M1_WIDTH / 2,
+                      max(terminal.y, track_y))
+        via1(builder, terminal.x, track_y)
+
+
 def assemble(name, rows, ports, matched=(), placements=None, spine="right", flank=()):
     """A cell of rows from the bottom up, each with a channel of Metal2 tracks below it for sources and drains and
     one above it for gates, and a Metal3 spine with one line a net, on the right of the rows or in their middle.
@@ -453,22 +472,13 @@ def assemble(name, rows, ports, matched=(), placements=None, spine="right", flan
         if row.well:
             draw_well(builder, row, placed, row_y, height)
         terminals = [t for part in placed for t in part.terminals]
-        reach = max((t.y for t in terminals if t.side == "high"), default=row_y + height)
-        high_base = max(reach, row_y + height) + CHANNEL_EDGE
+        high_base = channel_base(terminals, row_y, height)
         high_tracks = {net: high_base + k * TRACK_PITCH + TRACK / 2
                        for k, slot in enumerate(high_slots) if slot is not None for net in slot}
 
         for terminal in terminals:
             track_y = (low_tracks if terminal.side == "low" else high_tracks)[terminal.net]
-            if terminal.layer == "metal5":
-                pad = STACK_PAD / 2
-                builder.shape(L.METAL5, terminal.x - pad, min(terminal.y, track_y) - pad, terminal.x + pad,
-                              max(terminal.y, track_y) + pad)
-                stack(builder, terminal.x, track_y)
-            else:
-                builder.shape(METAL1, terminal.x - M1_WIDTH / 2, min(terminal.y, track_y), terminal.x + M1_WIDTH / 2,
-                              max(terminal.y, track_y))
-                via1(builder, terminal.x, track_y)
+            drop(builder, terminal, track_y)
             segments.append((terminal.net, track_y, terminal.x, (index, terminal.side)))
         y = high_base + len(high_slots) * TRACK_PITCH + CHANNEL_EDGE
     if ring_top is None and ring_bottom is not None:
@@ -678,22 +688,13 @@ def assemble_centre(name, rows, ports, matched=(), placements=None):
             if row.well:
                 draw_well(builder, row, placed, row_y, height)
             terminals = [t for part in placed for t in part.terminals]
-            reach = max((t.y for t in terminals if t.side == "high"), default=row_y + height)
-            high_base = max(reach, row_y + height) + CHANNEL_EDGE
+            high_base = channel_base(terminals, row_y, height)
             high_tracks = {item: high_base + k * TRACK_PITCH + TRACK / 2
                            for k, slot in enumerate(high_slots) for item in slot}
             for terminal in terminals:
                 side = side_of(terminal.x, centre)
                 track_y = track_of(low_tracks if terminal.side == "low" else high_tracks, terminal.net, side)
-                if terminal.layer == "metal5":
-                    pad = STACK_PAD / 2
-                    builder.shape(L.METAL5, terminal.x - pad, min(terminal.y, track_y) - pad, terminal.x + pad,
-                                  max(terminal.y, track_y) + pad)
-                    stack(builder, terminal.x, track_y)
-                else:
-                    builder.shape(METAL1, terminal.x - M1_WIDTH / 2, min(terminal.y, track_y),
-                                  terminal.x + M1_WIDTH / 2, max(terminal.y, track_y))
-                    via1(builder, terminal.x, track_y)
+                drop(builder, terminal, track_y)
                 segments.append((terminal.net, round(track_y, 4), terminal.x))
                 # a connection on the far side of its own line goes over the spine by a jumper, below its track for
                 # the first net of a pair in even rows and above it in odd ones, so a pair's jumpers take turns
