@@ -78,3 +78,16 @@ def test_other_nets_have_mirrored_lines():
     assert offsets == {"a": -0.5, "b": 0.5, "s": -1.5, "t": -2.5}
     assert twins == {"s": 1.5, "t": 2.5}
 
+
+
+def test_spaced_nets_get_an_empty_slot_on_each_side():
+    slots = [("a",), ("b",), ("c",), ("d",)]
+    assert rows.spaced_out(slots, ("b", "c")) == [("a",), None, ("b",), None, ("c",), None, ("d",)]
+    assert rows.spaced_out(slots, ("a",)) == [("a",), None, ("b",), ("c",), ("d",)]
+    assert rows.spaced_out(slots, ("d",)) == [("a",), ("b",), ("c",), None, ("d",)]
+    assert rows.spaced_out(slots, ()) == slots
+
+
+def test_spaced_nets_need_the_spine_on_the_right():
+    with pytest.raises(rows.LayoutError, match="right"):
+        rows.assemble("nothing", [], ("a",), spine="middle", spaced=("a",))

@@ -131,8 +131,31 @@ def test_missing_model_file_fails(tmp_path):
 ])
 def test_failed_ngspice_run_fails_the_sweep(tmp_path, monkeypatch, old, new, message):
     original = tables.deck
-    monkeypatch.setattr(tables, "deck", lambda corner, models: original(corner, models).replace(old, new, 1))
+    monkeypatch.setattr(tables, "deck",
+                        lambda corner, models, drawn=False: original(corner, models, drawn).replace(old, new, 1))
     with pytest.raises(tables.TablesError, match=f"corner tt: .*{message}"):
         tables.sweep(corners=["tt", "ss_cold"], out=tmp_path, limits=LIMITS)
     assert not list(tmp_path.glob("*.npz"))
     assert not list(tmp_path.glob(".*.npz*"))
+
+
+# the drawn form that an extraction simulates
+
+def test_drawn_deck_sets_the_layout_form_on_every_device():
+    corner = tables.read_corners(LIMITS)[0]
+    plain, drawn = tables.deck(corner, model_dir()), tables.deck(corner, model_dir(), drawn=True)
+    devices = [line for line in drawn.splitlines() if line.startswith("x")]
+    assert devices and all(line.endswith(" pre_layout=0") for line in devices)
+    assert "pre_layout" not in plain
+
+
+def test_drawn_tables_keep_the_current_and_lose_overlap(swept):
+    tables.sweep(corners=["tt"], out=swept, limits=LIMITS, drawn=True)
+    for model in tables.MODELS:
+        plain, drawn = tables.load("tt", model, swept), tables.load("tt", model, swept, drawn=True)
+        assert drawn.column("id_w") == pytest.approx(plain.column("id_w"), rel=1e-6)
+        # the kit shortens the overlap by 9 nm a side on the drawn form (lov in its parameters)
+        ratio = drawn.column("cgdol") / plain.column("cgdol")
+        assert 0.55 < float(ratio.mean()) < 0.85
+    with pytest.raises(tables.TablesError):
+        tables.load("tt", tables.MODELS[0], swept / "none", drawn=True)

@@ -13,6 +13,10 @@ class BuildError(Exception):
     pass
 
 
+# the self-clock's sizing with its extracted wiring is taken as settled below this move of the timing capacitor
+SETTLED_UM = 0.05
+
+
 EXTRACT_CONFIG = """include = "signoff/sar10.limits.toml"
 
 [[cell]]
@@ -53,6 +57,7 @@ def steps(spec, out, workers=2):
 
     def gmid_tables():
         tables.sweep(workers=workers, out=out / "tables")
+        tables.sweep(workers=workers, out=out / "tables", drawn=True)
         ron.sweep(workers=workers, out=out / "tables")
 
     # the switches are sized from the array as drawn, so its extraction comes before them
@@ -108,6 +113,28 @@ def steps(spec, out, workers=2):
         sizes, _ = selfclk.read(out / "selfclk" / "design.json")
         selfclk_layout.build_file(sizes, out / "gds" / "selfclk.gds")
 
+    def selfclk_extraction():
+        extract(out / "gds" / "selfclk.gds", out / "netlist" / "selfclk.spice", out / "selfclk" / "extracted.spice",
+                cell="selfclk")
+
+    # the wiring slows the loop's turns as much as the ramps, so the timing capacitor is sized again with the
+    # extracted wiring and the clock drawn again, until the capacitor moves by less than SETTLED_UM. The first
+    # layout carries the schematic's larger capacitor and more wiring, so a pass may take the smallest capacitor
+    # that the model solves and try again; the last pass must meet the slow period
+    def selfclk_wiring():
+        for _ in range(4):
+            before, _ = selfclk.read(out / "selfclk" / "design.json")
+            after, prediction = selfclk.write(out, layout=out / "selfclk" / "extracted.spice", closest=True)
+            selfclk_gds()
+            selfclk_extraction()
+            if abs(after.cap_um - before.cap_um) < SETTLED_UM:
+                break
+        else:
+            raise BuildError(f"the self-clock's timing capacitor moved from {before.cap_um:g} to {after.cap_um:g} "
+                             f"um in the fourth pass with its extracted wiring")
+        if not selfclk.checks(prediction)["slow_period_ok"]:
+            raise BuildError("the self-clock with its extracted wiring misses the slow period")
+
     # the register's drivers are sized on the gates that the switch banks, the sampler and the oscillator hang on them
     def sarlogic_netlist():
         sarlogic.write(out)
@@ -139,6 +166,8 @@ def steps(spec, out, workers=2):
         ("layout sampler", sampler_gds),
         ("selfclk", selfclk_netlist),
         ("layout selfclk", selfclk_gds),
+        ("extract selfclk", selfclk_extraction),
+        ("selfclk wiring", selfclk_wiring),
         ("sarlogic", sarlogic_netlist),
         ("sar10", top_netlist),
     ]

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from . import files, ron, tables
+from . import extracted, files, ron, tables
 from .kit import KitError, mim_cap_ff, rppd_law, rppd_ohm
 from .parts import Device, snap, subcircuit
 
@@ -36,7 +36,7 @@ RES_W_UM = 0.5
 BIAS_RES_UNITS = 2
 CHARGE_UNITS = 2
 DISCHARGE_UNITS = 2
-TAIL_UNITS = 4
+TAIL_UNITS = 8
 
 # threshold string, from a replica of the comparator input at twice its balanced density down through a margin for
 # the tail, the hysteresis and the tap where the capacitor waits while en is low
@@ -48,14 +48,14 @@ REPLICA_W_UM = 0.5
 # comparator
 INPUT_W_UM = 2.0
 INPUT_L_UM = 0.13
-LOAD_W_UM = 1.0
+LOAD_W_UM = 2.0
 LOAD_L_UM = 0.26
 SELECT_W_UM = 1.0
 # the second stage copies the mirror diode against a current source, so that it turns where the pair balances at
 # any supply, which a CMOS inverter would not
 STAGE_P_W_UM = 1.5
 STAGE_P_L_UM = 0.26
-STAGE_UNITS = 2
+STAGE_UNITS = 4
 
 # steering switches and dump diodes
 SWITCH_W_UM = 1.0
@@ -65,14 +65,15 @@ HOLD_W_UM = 0.3
 
 # logic, at the kit's minimum length
 L_MIN_UM = 0.13
-INVERTER_N_UM = 0.3
-INVERTER_P_UM = 0.6
-NOR_N_UM = 0.5
-NOR_P_UM = 1.0
+INVERTER_N_UM = 0.6
+INVERTER_P_UM = 1.2
+NOR_N_UM = 1.0
+NOR_P_UM = 2.0
 CLOCK_N_UM = 1.0
 CLOCK_P_UM = 2.0
 # load on clk for the first-edge prediction, the comparator's clock input and the register's flip-flops
 CLOCK_LOAD_F = 20e-15
+PUMP_PASSES = 2
 
 # start-up, a weak pull-up that a small copy of the bias current overrides near the operating point. Four long
 # pmos are stacked because one passes 0.7 uA at ss_cold and 1.26 V and keeps the kick on. The sense device is a
@@ -89,11 +90,8 @@ STARTUP_KICK_L_UM = 1.0
 BIAS_DECAP_UM = 10.0
 TAP_DECAP_UM = 11.3
 
-# wiring of the switching nodes in the row layout (signoff extract selfclk), couplings to other nets taken to ground.
-# The sizing leaves it out, because with it no timing capacitor gives the slow period. It is kept to show that.
-EXTRACTED_WIRING_F = {"vc": 26.7e-15, "tail": 15.1e-15, "m": 13.5e-15, "x": 11.6e-15, "xb": 25.4e-15,
-                      "xa": 35.4e-15, "d": 47.2e-15, "chg": 43.3e-15, "enb": 45.7e-15, "ck": 33.4e-15,
-                      "clk": 15.4e-15, "cp": 17.4e-15, "dn": 10.6e-15}
+# nodes whose wiring the model takes from an extraction, every coupling to another net taken to ground
+WIRED_NETS = ("vc", "vr", "tail", "m", "x", "xb", "xa", "d", "chg", "enb", "ck", "clk", "cp", "dn")
 NO_WIRING = {}
 
 
@@ -349,15 +347,15 @@ class Curves:
 class Corner:
     """Tables, resistors and capacitors of one corner at its own temperature."""
 
-    def __init__(self, entry, folder="build/tables", law=None, kit="ihp-sg13g2"):
+    def __init__(self, entry, folder="build/tables", law=None, kit="ihp-sg13g2", drawn=False):
         self.name = entry["name"]
         self.vdd = entry["vdd"]
         self.temp = entry["temp"]
         self.res = entry["res"]
         self.cap = entry["cap"]
         try:
-            self.n = Curves(tables.load(self.name, NMOS, folder), ron.load(self.name, NMOS, folder))
-            self.p = Curves(tables.load(self.name, PMOS, folder), ron.load(self.name, PMOS, folder))
+            self.n = Curves(tables.load(self.name, NMOS, folder, drawn), ron.load(self.name, NMOS, folder))
+            self.p = Curves(tables.load(self.name, PMOS, folder, drawn), ron.load(self.name, PMOS, folder))
         except tables.TablesError as error:
             raise SelfclkError(f"{error} (run `wetcap tables` first)") from None
         try:
@@ -378,12 +376,12 @@ def corner_table(limits="signoff/sar10.limits.toml"):
     return tables.corner_table(limits, SelfclkError)
 
 
-def corners(folder="build/tables", limits="signoff/sar10.limits.toml"):
+def corners(folder="build/tables", limits="signoff/sar10.limits.toml", drawn=False):
     try:
         law = rppd_law()
     except KitError as error:
         raise SelfclkError(str(error)) from None
-    return {name: Corner(entry, folder, law) for name, entry in corner_table(limits).items()}
+    return {name: Corner(entry, folder, law, drawn=drawn) for name, entry in corner_table(limits).items()}
 
 
 # bias and thresholds
@@ -437,14 +435,16 @@ class Thresholds:
     current_a: float
 
 
-def thresholds(sizes, corner, vdd, state):
+def thresholds(sizes, corner, vdd, state, pumped=0.0):
+    """Taps of the string. pumped is the average current that the threshold select carries from th to tl, past
+    the hysteresis resistors."""
     n, p = corner.n, corner.p
     unit = corner.resistor(sizes.resistor_um)
 
     def taps(current):
         replica = vdd - p.gate_of(REPLICA_W_UM, INPUT_L_UM, current)
         high = replica - current * unit * MARGIN_UNITS
-        low = high - current * unit * HYSTERESIS_UNITS
+        low = high - (current - pumped) * unit * HYSTERESIS_UNITS
         return replica, high, low, low - current * unit * HOLD_UNITS
 
     def excess(current):
@@ -740,11 +740,22 @@ def predict(sizes, corner, vdd=None, wiring=NO_WIRING):
     from that corner's own tables, resistor and capacitor corner and temperature."""
     vdd = corner.vdd if vdd is None else vdd
     state = bias(sizes, corner, vdd)
-    levels = thresholds(sizes, corner, vdd, state)
     key = (vdd, state, tuple(sorted(wiring.items())))
     if key not in corner.chains:
         corner.chains[key] = Chain(corner, vdd, state, wiring)
     chain = corner.chains[key]
+
+    # vr swings from one tap to the other at each turn, so every period its capacitance takes charge from th and
+    # gives it to tl, which narrows the hysteresis; a few passes settle the period and the pumped current together
+    pumped = 0.0
+    for _ in range(PUMP_PASSES):
+        found = cycle(sizes, corner, vdd, state, chain, wiring, pumped)
+        pumped = found["select_f"] * (found["levels"].high - found["levels"].low) / found["period"]
+    return found["figures"]
+
+
+def cycle(sizes, corner, vdd, state, chain, wiring, pumped):
+    levels = thresholds(sizes, corner, vdd, state, pumped)
     load = loads(sizes, corner, vdd, state, levels, chain.tail_a, wiring)
     high, low = levels.high, levels.low
 
@@ -760,11 +771,15 @@ def predict(sizes, corner, vdd=None, wiring=NO_WIRING):
     falling = chain.switch_s(low, down_slope, high)
     charge_dump, discharge_dump = dump_levels(corner, vdd, state, charging(high), discharging(low))
 
-    # at the high threshold the charge current runs on, and the discharge mirror's drain joins vc from its dump
+    # at the high threshold the charge current runs on, and the discharge mirror's drain joins vc from its dump.
+    # A mirror stops at its rail, so an overshoot past dvss or dvdd ends there and the joining drain shares its
+    # charge with vc at that level
     ran, top_s = turnaround(rising, charging(high), -discharging(high))
-    peak = high + ran / load.charging + load.discharge_node * (discharge_dump - high) / load.discharging
+    over = min(high + ran / load.charging, vdd)
+    peak = over + load.discharge_node * (discharge_dump - over) / load.discharging
     ran, bottom_s = turnaround(falling, -discharging(low), charging(low))
-    valley = low + ran / load.discharging + load.charge_node * (charge_dump - low) / load.charging
+    under = max(low + ran / load.discharging, 0.0)
+    valley = under + load.charge_node * (charge_dump - under) / load.charging
 
     down_s = ramp_s(discharging, load.discharging, peak, low)
     up_s = ramp_s(charging, load.charging, valley, high)
@@ -784,7 +799,10 @@ def predict(sizes, corner, vdd=None, wiring=NO_WIRING):
     switched = sum(nodes[name] for name in ("d", "xa", "chg", "ck", "clk")) + chain.capacitance[2:].sum()
     supply = static + stage + switched * vdd / period
 
-    return {
+    balance = corner.p.gate_of(INPUT_W_UM, INPUT_L_UM, chain.tail_a / 2, 0.4)
+    select = (gate_f(corner.p, INPUT_W_UM, INPUT_L_UM, balance, 0.4)
+              + 2 * drain_f(corner.n, SELECT_W_UM, L_MIN_UM, 0.0, (high + low) / 2) + wiring.get("vr", 0.0))
+    return {"levels": levels, "period": period, "select_f": select, "figures": {
         "corner": corner.name,
         "vdd": vdd,
         "frequency_mhz": 1e-6 / period,
@@ -805,12 +823,13 @@ def predict(sizes, corner, vdd=None, wiring=NO_WIRING):
         "valley_v": valley,
         "first_edge_ns": first * 1e9,
         "supply_ua": supply * 1e6,
-    }
+        "pumped_ua": pumped * 1e6,
+    }}
 
 
-def figures(sizes, corner):
+def figures(sizes, corner, wiring=NO_WIRING):
     """Prediction at each of the three supplies and the change of frequency across them."""
-    found = {f"{vdd:g}": predict(sizes, corner, vdd) for vdd in SUPPLIES}
+    found = {f"{vdd:g}": predict(sizes, corner, vdd, wiring) for vdd in SUPPLIES}
     frequencies = [entry["frequency_mhz"] for entry in found.values()]
     found["fchange_pct"] = (max(frequencies) - min(frequencies)) / found["1.2"]["frequency_mhz"] * 100
     return found
@@ -829,25 +848,40 @@ def resistor_for(corner, target_a):
         raise SelfclkError(f"no rppd unit from 10 to 80 um gives {target_a * 1e6:g} uA at {corner.name}") from None
 
 
-def cap_for(resistor_um, corner, period_s, smallest=4.0, largest=30.0, wiring=NO_WIRING):
+def cap_for(resistor_um, corner, period_s, smallest=4.0, largest=30.0, wiring=NO_WIRING, closest=False):
     """Side of the timing capacitor that gives a period at the slow corner at its own supply. Below a few um the
-    loop delays dominate and the ramps leave the thresholds' range, so the search starts there."""
+    loop delays dominate and the ramps leave the thresholds' range, so the search starts at the smallest side, in
+    steps of 0.25 um, at which the model still finds the loop. When even that side is too slow, closest gives it
+    instead of an error."""
     def excess(side):
         return predict(Sizes(resistor_um, side), corner, wiring=wiring)["period_ns"] * 1e-9 - period_s
 
+    low = smallest
+    while True:
+        try:
+            excess(low)
+            break
+        except SelfclkError:
+            low += 0.25
+            if low >= largest:
+                raise SelfclkError(f"{corner.name}: the model finds no loop with a timing capacitor from "
+                                   f"{smallest:g} to {largest:g} um") from None
+    if closest and excess(low) > 0:
+        return snap(low)
     try:
-        return snap(brentq(excess, smallest, largest, xtol=1e-3))
+        return snap(brentq(excess, low, largest, xtol=1e-3))
     except ValueError:
-        raise SelfclkError(f"{corner.name}: no timing capacitor from {smallest:g} to {largest:g} um gives "
+        raise SelfclkError(f"{corner.name}: no timing capacitor from {low:g} to {largest:g} um gives "
                            f"{period_s * 1e9:g} ns") from None
 
 
-def size(everywhere, slow=SLOW_CORNER, reference=BIAS_CORNER):
+def size(everywhere, slow=SLOW_CORNER, reference=BIAS_CORNER, wiring=NO_WIRING, closest=False):
     for name in (slow, reference):
         if name not in everywhere:
             raise SelfclkError(f"no corner named {name}")
     resistor = resistor_for(everywhere[reference], BIAS_UA * 1e-6)
-    return Sizes(resistor, cap_for(resistor, everywhere[slow], DESIGN_PERIOD_NS * 1e-9))
+    return Sizes(resistor, cap_for(resistor, everywhere[slow], DESIGN_PERIOD_NS * 1e-9, wiring=wiring,
+                                   closest=closest))
 
 
 def checks(prediction):
@@ -866,11 +900,25 @@ def checks(prediction):
 
 # files
 
-def design(folder="build/tables", limits="signoff/sar10.limits.toml"):
-    everywhere = corners(folder, limits)
-    sizes = size(everywhere)
+def layout_wiring(path):
+    """Wiring of each modelled node of an extracted self-clock, in farads."""
     try:
-        prediction = {name: figures(sizes, corner) for name, corner in everywhere.items()}
+        found = {net: extracted.net_wiring(path, net) for net in WIRED_NETS}
+    except extracted.NetlistError as error:
+        raise SelfclkError(str(error)) from None
+    if not all(found.values()):
+        missing = [net for net, value in found.items() if not value]
+        raise SelfclkError(f"{path}: no wiring on {', '.join(missing)}")
+    return found
+
+
+def design(folder="build/tables", limits="signoff/sar10.limits.toml", wiring=NO_WIRING, closest=False):
+    """Sizes and the prediction at every corner. With the wiring of a layout, the devices take the tables of their
+    drawn form, whose overlaps the kit makes smaller once the wiring is extracted."""
+    everywhere = corners(folder, limits, drawn=bool(wiring))
+    sizes = size(everywhere, wiring=wiring, closest=closest)
+    try:
+        prediction = {name: figures(sizes, corner, wiring) for name, corner in everywhere.items()}
     except tables.TablesError as error:
         raise SelfclkError(str(error)) from None
     found = checks(prediction)
@@ -880,17 +928,20 @@ def design(folder="build/tables", limits="signoff/sar10.limits.toml"):
     return sizes, prediction
 
 
-def write(out="build", folder=None, limits="signoff/sar10.limits.toml"):
+def write(out="build", folder=None, limits="signoff/sar10.limits.toml", layout=None, closest=False):
+    """Sizes, prediction and netlist, with the wiring of an extracted layout of the clock when one is given."""
     out = Path(out)
-    sizes, prediction = design(folder or out / "tables", limits)
-    save(out, sizes, prediction)
+    wiring = layout_wiring(layout) if layout else NO_WIRING
+    sizes, prediction = design(folder or out / "tables", limits, wiring, closest)
+    save(out, sizes, prediction, wiring)
     return sizes, prediction
 
 
-def save(out, sizes, prediction):
+def save(out, sizes, prediction, wiring=NO_WIRING):
     out = Path(out)
     files.write_text(out / "netlist" / "selfclk.spice", netlist(sizes))
-    record = {"sizes": dataclasses.asdict(sizes), "prediction": prediction, "checks": checks(prediction)}
+    record = {"sizes": dataclasses.asdict(sizes), "prediction": prediction, "checks": checks(prediction),
+              "wiring_ff": {net: value * 1e15 for net, value in wiring.items()}}
     files.write_text(out / "selfclk" / "design.json", json.dumps(record, indent=1) + "\n")
 
 

@@ -112,9 +112,12 @@ def sweep_header(what, corner, models):
     ]
 
 
-def deck(corner, models):
-    """ngspice deck of one corner: every length and drain voltage of both models on one gate sweep."""
+def deck(corner, models, drawn=False):
+    """ngspice deck of one corner: every length and drain voltage of both models on one gate sweep. drawn sweeps
+    the devices as an extraction gives them (pre_layout=0), with the smaller overlaps that the kit takes when the
+    layout's own wiring is in the netlist."""
     vdd = corner["vdd"]
+    setting = " pre_layout=0" if drawn else ""
     top = gate_voltages(vdd)[-1]
     lines = [
         *sweep_header("gm/id sweep", corner, models),
@@ -125,10 +128,10 @@ def deck(corner, models):
         name = instance(model, length_index, vds_index)
         drain = f"d{name[1:]}"
         if model.endswith("nmos"):
-            lines += [f"{name} {drain} gn 0 0 {model} w={WIDTH_UM:g}u l={length:g}u ng=1",
+            lines += [f"{name} {drain} gn 0 0 {model} w={WIDTH_UM:g}u l={length:g}u ng=1{setting}",
                       f"v{drain} {drain} 0 dc {vds:g}"]
         else:
-            lines += [f"{name} {drain} gp sup sup {model} w={WIDTH_UM:g}u l={length:g}u ng=1",
+            lines += [f"{name} {drain} gp sup sup {model} w={WIDTH_UM:g}u l={length:g}u ng=1{setting}",
                       f"v{drain} sup {drain} dc {vds:g}"]
 
     # one wrdata file per device keeps the control lines short
@@ -170,7 +173,7 @@ def check_sections(corner, models):
             raise TablesError(f"corner {corner['name']}: no section {section} in {models / library}")
 
 
-def run(corner, folder, root, models, spiceinit, kit):
+def run(corner, folder, root, models, spiceinit, kit, drawn=False):
     """Runs one corner's deck in its own folder and returns the raw sweep of each model."""
     name = corner["name"]
     folder = Path(folder)
@@ -180,7 +183,7 @@ def run(corner, folder, root, models, spiceinit, kit):
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as handle:
         handle.write(spice.ONE_THREAD)
-    (folder / "deck.sp").write_text(deck(corner, models))
+    (folder / "deck.sp").write_text(deck(corner, models, drawn))
 
     environment = {**os.environ, "PDK_ROOT": str(root.parent), "PDK": kit, "OMP_NUM_THREADS": "1"}
     try:
@@ -301,7 +304,7 @@ def save(path, arrays):
 
 
 def sweep(corners=None, workers=2, out="build/tables", kit="ihp-sg13g2", limits="signoff/sar10.limits.toml",
-          models=None):
+          models=None, drawn=False):
     """Sweeps every chosen corner in parallel and saves one table per corner and model; returns the paths."""
     known = read_corners(limits)
     if corners is None:
@@ -323,7 +326,8 @@ def sweep(corners=None, workers=2, out="build/tables", kit="ihp-sg13g2", limits=
 
     out = Path(out)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {corner["name"]: pool.submit(run, corner, out / "run" / corner["name"], root, models, spiceinit, kit)
+        jobs = {corner["name"]: pool.submit(run, corner, out / "run" / (corner["name"] + suffix(drawn)), root, models,
+                                            spiceinit, kit, drawn)
                 for corner in chosen}
     failures = []
     results = {}
@@ -339,7 +343,7 @@ def sweep(corners=None, workers=2, out="build/tables", kit="ihp-sg13g2", limits=
     written = {}
     for corner in chosen:
         for model in MODELS:
-            written[out / f"{corner['name']}_{model}.npz"] = table_arrays(
+            written[out / f"{corner['name']}_{model}{suffix(drawn)}.npz"] = table_arrays(
                 corner, model, results[corner["name"]][model], root, models)
     for path, arrays in written.items():
         save(path, arrays)
@@ -357,8 +361,12 @@ def arrays_in(path, what="table"):
         raise TablesError(f"{what} {path} is damaged: {error}") from None
 
 
-def load(corner, model, folder="build/tables"):
-    path = Path(folder) / f"{corner}_{model}.npz"
+def suffix(drawn):
+    return "_drawn" if drawn else ""
+
+
+def load(corner, model, folder="build/tables", drawn=False):
+    path = Path(folder) / f"{corner}_{model}{suffix(drawn)}.npz"
     return Table(arrays_in(path), path)
 
 

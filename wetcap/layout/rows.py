@@ -378,6 +378,23 @@ def shared(terminals, matched):
     return slots
 
 
+def spaced_out(slots, spaced):
+    """Slots with an empty one on each side of every spaced net, two spaced nets sharing the one between them."""
+    if not spaced:
+        return slots
+    found = []
+    for slot in slots:
+        alone = slot is not None and any(net in spaced for net in slot)
+        if alone and found and found[-1] is not None:
+            found.append(None)
+        found.append(slot)
+        if alone:
+            found.append(None)
+    while found and found[-1] is None and slots and slots[-1] is not None:
+        found.pop()
+    return found
+
+
 def spine_order(nets, matched, middle, flank=()):
     """Lines of the spine from the left, None for an empty one. On the right of the cell the matched pairs come
     first, nested with empty lines between them; in the middle the first nets of the pairs are on the left, their
@@ -420,15 +437,18 @@ def drop(builder, terminal, track_y):
         via1(builder, terminal.x, track_y)
 
 
-def assemble(name, rows, ports, matched=(), placements=None, spine="right", flank=()):
+def assemble(name, rows, ports, matched=(), placements=None, spine="right", flank=(), spaced=()):
     """A cell of rows from the bottom up, each with a channel of Metal2 tracks below it for sources and drains and
     one above it for gates, and a Metal3 spine with one line a net, on the right of the rows or in their middle.
     The first nets of the matched pairs are one side of the cell, their partners the other. A spine in the middle
-    puts the two flank nets next to the innermost pair, so its two lines have alike neighbours. placements, a
-    dict, receives the kit-cell instances of every device by name."""
+    puts the two flank nets next to the innermost pair, so its two lines have alike neighbours. The spaced nets
+    get an empty track and an empty spine line on each side (right spine only). placements, a dict, receives the
+    kit-cell instances of every device by name."""
     if spine not in ("right", "middle"):
         raise LayoutError(f"no spine can be drawn on the {spine}")
     middle = spine == "middle"
+    if middle and spaced:
+        raise LayoutError("spaced nets need the spine on the right")
     kit.load_pcells()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -461,8 +481,8 @@ def assemble(name, rows, ports, matched=(), placements=None, spine="right", flan
 
         # the channel below, then the row, then the channel above
         terminals = [t for part in probes[index] for t in part.terminals]
-        low_slots = channel_slots([t for t in terminals if t.side == "low"], matched)
-        high_slots = channel_slots([t for t in terminals if t.side == "high"], matched)
+        low_slots = spaced_out(channel_slots([t for t in terminals if t.side == "low"], matched), spaced)
+        high_slots = spaced_out(channel_slots([t for t in terminals if t.side == "high"], matched), spaced)
         low_tracks = {net: y + CHANNEL_EDGE + (len(low_slots) - 1 - k) * TRACK_PITCH + TRACK / 2
                       for k, slot in enumerate(low_slots) if slot is not None for net in slot}
         row_y = y + CHANNEL_EDGE * 2 + len(low_slots) * TRACK_PITCH
@@ -498,7 +518,14 @@ def assemble(name, rows, ports, matched=(), placements=None, spine="right", flan
             raise LayoutError(f"no spine line for {missing[0]}")
         spine_x = {net: on_grid(centre + (k - (len(lines) - 1) / 2) * SPINE_PITCH) for k, net in enumerate(lines)}
     else:
-        nets = spine_order(unique(net for net, _, _, _ in segments), matched, False)
+        # the spaced nets take the lines nearest the rows, after the matched pairs
+        order = spine_order(unique(net for net, _, _, _ in segments), matched, False)
+        order = ([net for net in order if net is None or any(net in pair for pair in matched)]
+                 + [net for net in order if net in spaced and not any(net in pair for pair in matched)]
+                 + [net for net in order if net is not None and net not in spaced
+                    and not any(net in pair for pair in matched)])
+        nets = spaced_out([None if net is None else (net,) for net in order], spaced)
+        nets = [None if slot is None else slot[0] for slot in nets]
         spine_left = ring_right + RING + SPINE_CLEAR
         spine_x = {net: spine_left + k * SPINE_PITCH for k, net in enumerate(nets) if net is not None}
     by_track, channel_of = {}, {}

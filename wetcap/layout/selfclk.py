@@ -6,6 +6,8 @@ from .rows import LayoutError, Row, assemble
 TIMING = "XC"
 BIAS_RESISTOR = "XRB"
 LOGIC = ("XI", "XN")
+# nets that swing every period, each kept a track away from its neighbours
+SWITCHING = ("vc", "vr", "tail", "m", "x", "xb", "xa", "d", "db", "chg", "chgb", "ck", "clk", "cp", "dn")
 
 
 def plan(sizes):
@@ -35,8 +37,8 @@ def plan(sizes):
         Row([("tap", "tail"), *parts("XM1", "XM2"), ("tap", "tail")], well=True),
         Row([ptap, *parts(*nmos_logic, "XM3", "XM4", "XM5"), ptap]),
         Row([ntap, *parts(*pmos_logic, *named("XMT"), *named("XM6")), ntap], well=True),
-        Row([ptap, *parts("XMQN", "XMDA", "XMDB", "XSH1", "XSD2", "XSD1", "XSC2", "XSC1", "XSR2", "XSR1"), ptap]),
-        Row([ntap, *parts("XMR1", "XMB1", "XMQP", "XSH2", "XMCA", "XMCB"), ntap], well=True),
+        Row([ptap, *parts("XMQN", *named("XMD"), "XSH1", "XSD2", "XSD1", "XSC2", "XSC1", "XSR2", "XSR1"), ptap]),
+        Row([ntap, *parts("XMR1", "XMB1", "XMQP", "XSH2", *named("XMC")), ntap], well=True),
         Row([ptap, *parts("XCT1", "XCT2"), ptap, *parts(*timing), ptap]),
         Row([ptap, *parts("XMB3", "XMB4", "XMR2", "XMS2", "XMS3"), ptap]),
         Row([("tap", "rs"), *parts(*named("XMB2")), ("tap", "rs")], well=True),
@@ -58,7 +60,7 @@ def build(sizes, placements=None):
     """The self-clock's layout; placements, a dict, receives the kit-cell instances of every device by name."""
     rows = plan(sizes)
     found = {} if placements is None else placements
-    layout, top = assemble("selfclk", rows, design.PORTS, (), found)
+    layout, top = assemble("selfclk", rows, design.PORTS, (), found, spaced=SWITCHING)
 
     # the row builder names no resistor, so each rppd instance is matched to its device by the order of drawing,
     # rows from the bottom and parts from the left
