@@ -20,6 +20,11 @@ BITS = top.BITS
 # q counts as between the rails inside this share of the supply about its middle
 BETWEEN = 0.8
 STUCK_SETTLE_NS = 200.0
+# the trapezoidal rule stopped on a too small step where trk rises after eoc, the operating point at ss_cold did not
+# converge in the sampler's floating boost nodes, and the extracted cells at tt stopped on a too small step at the
+# sampler's trkb; gear, a 1 Tohm shunt on every node and gmin of 10 pS (each some pA a volt, against nA of switch
+# leakage) take all three
+OPTIONS = ".option method=gear rshunt=1e12 gmin=1e-11"
 # the comparator's bias nodes that the whole converter's operating point is started from
 BIAS_NODES = ("pbias", "nbias", "rs")
 # the register's state after eoc, stage 10 active and the oscillator stopped, from which a conversion case starts;
@@ -73,11 +78,7 @@ def deck(header, netlist, case, vdiff, vdd, initial=(), nodeset=()):
         f".include {netlist}",
     ]
     lines += [
-        # the trapezoidal rule stopped on a too small step where trk rises after eoc, the operating point at ss_cold
-        # did not converge in the sampler's floating boost nodes, and the extracted cells at tt stopped on a too small
-        # step at the sampler's trkb; gear, a 1 Tohm shunt on every node and gmin of 10 pS (each some pA a volt,
-        # against nA of switch leakage) take all three
-        ".option method=gear rshunt=1e12 gmin=1e-11",
+        OPTIONS,
         f"xdut vip vin vcm sample {bits} eoc avdd 0 dvdd 0 {top.NAME}",
         f"vavdd avdd 0 {vdd:g}",
         f"vdvdd dvdd 0 {vdd:g}",
@@ -88,11 +89,7 @@ def deck(header, netlist, case, vdiff, vdd, initial=(), nodeset=()):
         f"{case.edges + 1})",
         f"bdone done 0 v={{(v(eoc) > {vdd / 2:g}) && (time > {(start + 5) * 1e-9!r}) ? 1 : 0}}",
     ]
-    if nodeset:
-        lines.append(".nodeset " + " ".join(f"v(xdut.xcomparator.{node})={value:.6g}" for node, value in nodeset))
-    # a power-up state is the operating point with the flip-flops held to it, released at the start
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in initial))
+    lines += start_lines(initial, nodeset)
     probes = ["v(sample)", "v(eoc)", "v(xdut.clk)", "v(xdut.q)", "v(xdut.en)"] + [f"v(d{bit})" for bit in range(BITS)]
     lines += [".control", "set noaskquit"]
     if case.stop:
@@ -107,6 +104,18 @@ def deck(header, netlist, case, vdiff, vdd, initial=(), nodeset=()):
         "",
     ]
     return "\n".join(lines), start
+
+
+def start_lines(initial, nodeset):
+    """The .nodeset of the comparator's bias and the .ic of the register's flip-flops that the operating point of
+    xdut starts from."""
+    lines = []
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v(xdut.xcomparator.{node})={value:.6g}" for node, value in nodeset))
+    # a power-up state is the operating point with the flip-flops held to it, released at the start
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in initial))
+    return lines
 
 
 def crossing(time, value, level, after, rising=True):

@@ -26,7 +26,7 @@ class TopError(Exception):
 def ports_of(path, cell):
     """Port order of a block as its netlist defines it."""
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text().replace("\n+", " ")
     except OSError as error:
         raise TopError(f"{path}: {error.strerror}") from None
     found = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
@@ -38,11 +38,21 @@ def ports_of(path, cell):
 def netlist(folder, source="wetcap"):
     """The converter's top cell from the blocks' netlists in a build folder, every block port joined to the top
     net of its name."""
+    return joined(lambda cell: ports_of(Path(folder) / f"{cell}.spice", cell), source)
+
+
+def from_cells(path, source):
+    """The top cell with each block's ports read from one netlist that defines every block, such as the cells that
+    sign-off hands a bench."""
+    return joined(lambda cell: ports_of(path, cell), source)
+
+
+def joined(ports_of_cell, source):
     lines = [f"* {NAME}: split-capacitor SAR ADC, sampler, array, switch banks, comparator, self-clock and register",
              f"* written by {source} from the blocks' netlists, joined by port name",
              f".subckt {NAME} {' '.join(PORTS)}"]
     for instance, cell, renamed in INSTANCES:
-        ports = ports_of(Path(folder) / f"{cell}.spice", cell)
+        ports = ports_of_cell(cell)
         unknown = [port for port in renamed if port not in ports]
         if unknown:
             raise TopError(f"{cell} has no port {', '.join(unknown)}")
@@ -65,11 +75,15 @@ def nets(text):
 
 def write(out="build"):
     folder = Path(out) / "netlist"
-    text = netlist(folder)
+    text = closed(netlist(folder))
+    files.write_text(folder / f"{NAME}.spice", text)
+    return text
 
-    # a net that reaches a single block and is no port of the top is a block port left open
+
+def closed(text):
+    """The top cell's text, refused when a net reaches a single block and is no port of the top, which is a block
+    port left open."""
     open_nets = sorted(net for net, members in nets(text).items() if len(members) == 1 and net not in PORTS)
     if open_nets:
         raise TopError(f"block ports left open in {NAME}: {', '.join(open_nets)}")
-    files.write_text(folder / f"{NAME}.spice", text)
     return text

@@ -40,6 +40,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make array`, `make shield` | the split array alone, and the shield check on it |
 | `python -m wetcap.walk` | the register walked at logic level in iverilog from every start state of its control flip-flops, with the kit's cell models (the walk bench of sign-off) |
 | `python -m wetcap.conv` | the conv bench, transistor-level conversions of the top cell; a command bench that signoff runs, not yet listed in `signoff/sar10.toml` (see doc/flow.rst) |
+| `python -m wetcap.frame` | the frame bench, a command bench that signoff runs at tt: the top cell at 5 MS/s on the blocks as signoff hands them (extracted where drawn), with the sample edge to eoc, the tracking left before the next edge, the code against the loop and the edges taken |
 | `python -m wetcap.timing tt` | one conversion at transistor level with the SAR sequence from the bench, at several maximum steps, timed |
 | `python -m wetcap.voltages NETLIST RAWFILE [--top xsampler]` | VGS, VGD, VDS, gate to bulk and junctions of every kit device (or of one instance) against the kit's stated maxima |
 | `make rules` | the project's shield check on every array (`rules/shield.py`) and the LU.b measurement on every drawn cell (`rules/latchup.py`), on the build as it is |
