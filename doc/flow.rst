@@ -627,6 +627,8 @@ The clean-clone run of commit 0141560, with the sampler, array, switch banks, co
      - 767 s
    * - whole ``.ci/run``
      - 955 s
+   * - frame bench at tt, not part of that run (``signoff sim signoff/sar10.toml frame --corner tt`` at commit 25d4b3b beside other work): extraction of the five drawn cells, the comparator's bias point and one ngspice transient of 680 ns (974 s), 986 s of CPU
+     - 985 s
 
 ``make test`` took 47 s on the 8 cores at commit 190f5f0, and 75 s restricted to two cores with ``taskset -c 0,1`` in the clone of commit ce7cb96, with the same work going on beside both. Before, it took 237 s on 8 cores, most of it four parallel builds that each swept the tables and extracted the array, and builds in the fixtures of the array and shield tests. Those tests now build only the layouts that they check, the comparator's and the self-clock's tests read the built tables and records, and the four files whose benches take longest (``test_comparator.py``, ``test_hold.py``, ``test_selfclk.py`` and ``test_dacsw.py``) ran in two more pytest runs beside the rest. The register's walk, ``test_walk.py``, was added later in a third run of its own.
 

@@ -114,6 +114,17 @@ Stage 10 holds itself through an OR gate once it is active. conv is the NOR of
 stage 10 and the stopped state, so it cannot pulse high at falling edge 11,
 where stage 10 would otherwise clear while the enable flip-flop sets.
 
+The frame bench of sign-off converts on the drawn blocks at 5 MS/s. It runs
+the top cell at tt with the sampler, array, switch banks, comparator and
+self-clock extracted and the register as its netlist of kit cells. sample
+comes from an sg13g2_buf_2, the inputs through 50 ohm a side and vcm through
+10 ohm, with 20 fF on each d and on eoc. In ``signoff sim signoff/sar10.toml
+frame --corner tt`` at commit 25d4b3b, the laid-out self-clock ran at a
+period of 17.45 ns. eoc rose 193.09 ns after the sample edge of -0.4211 V and
+trk rose 6.80 ns before the next edge, and the code was 333 where the loop on
+the extracted array gives 314. The conversion of +0.3137 V before it gave 657
+against 659, and all four sample edges were taken.
+
 Start-up
 --------
 
