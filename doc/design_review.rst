@@ -57,12 +57,14 @@ The severities are those given by the review.
      - osc and conv benches at all five corners, and a test that the
        ss_cold and ff_hot predictions come from those corners' tables
      - Step 5, the oscillator and its bias (conv bench in step 6)
-     - open. The osc bench runs at all five corners on the schematic,
-       with fpred_err_pct at most 2.97 % (Self-clock, commit ce7cb96), and
-       ``test_each_corner_is_predicted_from_its_own_tables`` in
-       ``tests/test_selfclk.py`` shows that the ss_cold and ff_hot
-       predictions come from those corners' tables. The conv bench does not
-       exist yet.
+     - open. The osc bench runs at all five corners on the extracted
+       cell, with fpred_err_pct at most 2.83 % (Self-clock, commit
+       916ddcd), and ``test_each_corner_is_predicted_from_its_own_tables``
+       in ``tests/test_selfclk.py`` shows that the ss_cold and ff_hot
+       predictions come from those corners' tables. The first two layouts
+       ran at half speed until the switching nets were spaced and the
+       sizing took the extracted wiring back. The conv bench is not in
+       sign-off.
      - ``wetcap:study:design_review``
    * - R2
      - high

@@ -1,7 +1,7 @@
 Self-clock
 ==========
 
-The self-clock ``selfclk`` times the ten decisions of a conversion. It follows Fig. 11 of the split-capacitor 65 nm paper: a supply-independent bias feeds mirrored charge and discharge currents into a timing capacitor, and a comparator with hysteresis turns the capacitor voltage into the clock. It runs from the logic supply dvdd, which the register switches beside it, so its frequency must hold while that supply moves. ``wetcap build`` sizes it from the gm/ID and on-resistance tables and writes ``build/netlist/selfclk.spice`` and its record ``build/selfclk/design.json``. ``wetcap build`` also draws its layout into ``build/gds/selfclk.gds`` (step ``layout selfclk``), and sign-off runs the osc bench on the extraction of that layout.
+The self-clock ``selfclk`` times the ten decisions of a conversion. It follows Fig. 11 of the split-capacitor 65 nm paper: a supply-independent bias feeds mirrored charge and discharge currents into a timing capacitor, and a comparator with hysteresis turns the capacitor voltage into the clock. It runs from the logic supply dvdd, which the register switches beside it, so its frequency must hold while that supply moves. ``wetcap build`` sizes it from the gm/ID and on-resistance tables, draws it into ``build/gds/selfclk.gds``, extracts the layout and sizes it again with the wiring of that extraction (steps ``selfclk``, ``layout selfclk``, ``extract selfclk`` and ``selfclk wiring``). The build writes ``build/netlist/selfclk.spice`` and its record ``build/selfclk/design.json``, and sign-off runs the osc bench on the extraction of the final layout.
 
 Ports
 -----
@@ -27,14 +27,22 @@ Circuit
 
 The bias is a pmos beta multiplier. Four pmos units in a well of their own run with two rppd units of 0.5 um by 21.14 um in their sources, against one diode-connected unit, and an nmos mirror closes the loop. Its current follows 1 / (mu Cox (W/L) R^2), which rises when hot on this kit. The start-up is a stack of four long pmos that pulls the nmos gate up until a small copy of the bias current turns it off. Both bias gates carry 10 um cap_cmim decoupling.
 
-The two thresholds hang from a resistor string fed by the bias, below a replica of the comparator's input device. Both thresholds therefore follow dvdd as the comparator's input does, and the hysteresis (the drop across four rppd units) follows the bias current and not the supply. Two pmos units charge and two nmos units discharge the 9.54 um cap_cmim timing capacitor (138 fF at typical). Each current is steered by a switch between the capacitor and a dump diode, so that its mirror never switches off. The comparator is a pmos pair in a well tied to its tail, whose second stage copies the mirror diode against a current source, so that it turns where the pair balances at any supply. Two NOR gates steer the currents and select the threshold, and two inverters buffer clk. While en is low the capacitor is held at the hold tap of the string, so the first edge after en rises comes at a known delay.
+The two thresholds hang from a resistor string fed by the bias, below a replica of the comparator's input device. Both thresholds therefore follow dvdd as the comparator's input does, and the hysteresis (the drop across four rppd units) follows the bias current and not the supply. Two pmos units charge and two nmos units discharge the 4.5 um cap_cmim timing capacitor (31 fF at typical), which carries about as much again in wiring. Each current is steered by a switch between the capacitor and a dump diode, so that its mirror never switches off. The comparator is a pmos pair in a well tied to its tail of eight mirror units, whose second stage copies the mirror diode against four current-source units, so that it turns where the pair balances at any supply. Two NOR gates steer the currents and select the threshold, and two inverters buffer clk. While en is low the capacitor is held at the hold tap of the string, so the first edge after en rises comes at a known delay.
 
 Sizing and prediction
 ---------------------
 
 The resistor unit is set for 5 uA at tt and 1.2 V. The timing capacitor is set at ss_cold and 1.14 V, where the beta multiplier carries least, for a period of 11.4 ns, which puts ten phases in 114 ns against the 150 ns of tconv. The model predicts the period as the two ramps (C dV / I each, with the currents and thresholds from the tables at each corner's own temperature and supply) plus the delay of the comparator and the gates at each turn. It is never scaled from tt (finding R1): ``tests/test_selfclk.py`` weakens the pmos tables of ss_cold and ff_hot alone and shows that the prediction there moves and that of tt does not. A hand calculation of the period at tt from an operating point (the thresholds and the mirror currents) agrees with the model within 10 % in the same file. The sizing requires the period at ff_hot to stay above 5 ns, so that half a phase covers a comparison and the other half the capture, the driver and the settling of a branch.
 
-.. list-table:: Sizes (``wetcap build``, commit ce7cb96)
+The layout's wiring sets the period as much as the devices do, so the capacitor is sized on the drawn cell. The build first sizes the clock on its schematic and draws it. It then extracts the layout, adds the wiring of each switching node (every coupling taken to ground) to the model, sizes the capacitor again and draws it again, until the capacitor moves by less than 0.05 um. It fails when the capacitor has not settled in four passes or the final sizing misses the slow period. A pass that finds no capacitor fast enough takes the smallest one that the model solves, because the first layout, drawn with the schematic's larger capacitor, carries more wiring than the final one. With the wiring in the model, three effects matter that the schematic hides:
+
+* The extraction's devices carry the kit's layout form (``pre_layout=0``), whose gate overlaps are about a third smaller than those of a schematic device. A prediction with wiring therefore takes a second set of gm/ID tables swept in that form (``build/tables/*_drawn.npz``).
+* The overshoot past a threshold grows with the wiring, and at the low threshold it would run below dvss. A mirror stops at its rail, so the model ends the overshoot there, and the steered drain that joins vc shares its charge at that level.
+* The threshold select moves vr from one tap to the other at each turn. Its capacitance (the input device's gate, the two switches and 13 fF of wiring) takes charge from th and gives it to tl every period, which narrows the hysteresis by the drop of that current (0.4 uA at tt) across the four hysteresis units. The model settles this current and the period in two passes.
+
+The record holds the prediction with the wiring, so sign-off's fpred compares the extracted cell with it. The schematic carries none of the wiring and runs at about twice that frequency (5.34 ns at ss_cold and 3.98 ns at tt in a free-running run of ``build/netlist/selfclk.spice``, an uncommitted deck, at commit 916ddcd). Neither the osc bench on the schematic nor a conversion on the top cell's schematic therefore shows the converter's timing.
+
+.. list-table:: Sizes (``wetcap build``, commit 916ddcd)
    :header-rows: 1
 
    * - part
@@ -42,7 +50,7 @@ The resistor unit is set for 5 uA at tt and 1.2 V. The timing capacitor is set a
    * - bias resistor
      - 2 rppd units of 0.5 um by 21.14 um
    * - timing capacitor
-     - cap_cmim 9.54 um square, 138 fF at typical
+     - cap_cmim 4.5 um square, 31 fF at typical
    * - bias and mirror units
      - pmos 5 um by 1 um, nmos 2 um by 1 um
    * - beta ratio
@@ -50,9 +58,13 @@ The resistor unit is set for 5 uA at tt and 1.2 V. The timing capacitor is set a
    * - threshold string
      - rppd units of the bias resistor's size, 4 for the margin, 4 for the hysteresis and 1 for the hold tap
    * - comparator pair
-     - pmos 2 um by 0.13 um
+     - pmos 2 um by 0.13 um, tail of 8 mirror units
+   * - comparator loads
+     - nmos 2 um by 0.26 um
+   * - second stage
+     - 4 pmos units of 1.5 um by 0.26 um
    * - logic
-     - minimum length, 0.3 um to 2 um wide
+     - minimum length, 0.6 um to 2 um wide
 
 Layout
 ------
@@ -99,38 +111,40 @@ Layout
      - start-up pull-ups XMS1, two a row
      - NWell ties on dvdd
 
-Every pmos row is a well of one bulk net, and wells on different nets have an nmos row or a passive row between them. The timing capacitor and the bias resistor each stand between two substrate ties in a row that holds no logic. The timing capacitor is 44.9 um and the bias resistor 90.7 um from the nearest logic device. ``tests/test_selfclk_layout.py`` requires at least 20 um and a tie on each side, and it fails a plan with the timing capacitor moved into the logic row and a plan with its ties removed. Every capacitor on vc goes into the timing capacitor's row, so a netlist with the capacitor split into parallel units is still drawn whole. The four start-up pull-ups share no row, because four side by side are more than 20 um from a well tie (LU.a).
+Every pmos row is a well of one bulk net, and wells on different nets have an nmos row or a passive row between them. The timing capacitor and the bias resistor each stand between two substrate ties in a row that holds no logic. The timing capacitor is 61.3 um and the bias resistor 106.8 um from the nearest logic device. ``tests/test_selfclk_layout.py`` requires at least 20 um and a tie on each side, and it fails a plan with the timing capacitor moved into the logic row and a plan with its ties removed. Every capacitor on vc goes into the timing capacitor's row, so a netlist with the capacitor split into parallel units is still drawn whole. The four start-up pull-ups share no row, because four side by side are more than 20 um from a well tie (LU.a).
 
 The start-up pull-ups are 0.15 um wide and 10 um long. The kit's pmos PCell draws them with a 0.3 um wide Activ pad at each end of the channel and one contact on each pad, so the generator draws no contact of its own and the length stays at 10 um. LVS compares them at their drawn size.
 
-The cell measures 81.57 um by 189.37 um. ``signoff run signoff/sar10.toml --only drc,lvs,pex`` at commit 2b45370 (25 Dec 2026) passes drc, lvs and pex and gives selfclk.area_um2 = 15447. ``make rules`` on the same layout (25 Dec 2026) finds 28 N+ areas in the substrate, the farthest 9.660 um from a substrate tie (LU.b asks 20 um).
+The cell measures 89.21 um by 227.47 um. ``signoff run signoff/sar10.toml --only drc,lvs,pex`` at commit 916ddcd (26 Dec 2026) passes drc, lvs and pex and gives selfclk.area_um2 = 20293. ``rules/latchup.py`` on the same layout finds 28 N+ areas in the substrate, the farthest 9.660 um from a substrate tie (LU.b asks 20 um).
 
-The extraction adds 11 to 47 fF of wiring to each switching node, where the schematic sees a few fF of gates and junctions. ``EXTRACTED_WIRING_F`` in ``wetcap/selfclk.py`` holds these figures from ``signoff extract`` of this layout, with every coupling to another net taken to ground.
+The switching nets (vc, vr, tail, m, x, xb, xa, d, db, chg, chgb, ck, clk, cp and dn) are spaced: each has an empty track beside it in every channel and an empty line beside it in the spine, and they take the spine lines nearest the rows. Every other net keeps its neighbours at the generator's pitch. The extraction still adds 7 to 59 fF of wiring to each node, where the schematic sees a few fF of gates and junctions, and the build sizes the capacitor with it (see Sizing and prediction).
 
-.. list-table:: Wiring of the switching nodes (``signoff extract``, commit 2b45370)
+.. list-table:: Wiring of the modelled nodes in fF, every coupling taken to ground (``build/selfclk/design.json``, commit 916ddcd)
    :header-rows: 1
 
    * - node
-     - wiring in fF
-   * - vc
-     - 26.7
+     - wiring
+   * - vc, vr
+     - 23.0, 13.4
    * - tail, m, x
-     - 15.1, 13.5, 11.6
+     - 23.7, 11.2, 11.1
    * - xb, xa
-     - 25.4, 35.4
+     - 26.8, 23.8
    * - d, chg, enb
-     - 47.2, 43.3, 45.7
+     - 34.2, 32.6, 58.8
    * - ck, clk
-     - 33.4, 15.4
+     - 27.0, 14.0
    * - cp, dn
-     - 17.4, 10.6
+     - 12.7, 6.9
+
+enb carries the most, but it moves only when en does and is not in the loop.
 
 Figures
 -------
 
-The osc bench (``benches/osc.sp`` with ``python -m wetcap.post osc``) runs the clock at the corner's supply, with a 100 mV square wave at 50 MHz added to dvdd, and at 1.14, 1.2 and 1.26 V. It enables the clock 400 ns after a supply step, because the bias needs up to 200 ns to start after a step (ss_hot) and a clock enabled 20 ns after the step ran fast for its first hundred nanoseconds (periods from 9.1 ns up to the 11.6 ns of the settled bias at ss_cold). In operation the bias runs continuously and only the clock is stopped between conversions. The bench then brings dvdd up in 1 ns, 1 us and 1 ms with en low and reads the drop across the bias resistor 1 us after each ramp.
+The osc bench (``benches/osc.sp`` with ``python -m wetcap.post osc``) runs the extracted clock at the corner's supply, with a 100 mV square wave at 50 MHz added to dvdd, and at 1.14, 1.2 and 1.26 V. It enables the clock 400 ns after a supply step, because the bias needs up to 200 ns to start after a step (ss_hot) and a clock enabled 20 ns after the step runs fast for its first hundred nanoseconds. In operation the bias runs continuously and only the clock is stopped between conversions. The runs end at 1 us. The bench then brings dvdd up in 1 ns, 1 us and 1 ms with en low and reads the drop across the bias resistor 1 us after each ramp.
 
-.. list-table:: Frequency in MHz, predicted and simulated (``signoff sim signoff/sar10.toml osc --corner NAME --schematic`` at commit ce7cb96)
+.. list-table:: Frequency in MHz of the extracted cell, predicted with its wiring and simulated (``signoff sim signoff/sar10.toml osc`` at commit 916ddcd, 26 Dec 2026)
    :header-rows: 1
 
    * - corner
@@ -141,42 +155,42 @@ The osc bench (``benches/osc.sp`` with ``python -m wetcap.post osc``) runs the c
      - 1.26 V predicted
      - 1.26 V simulated
    * - tt
-     - 113.50
-     - 110.90
-     - 114.21
-     - 111.10
-     - 114.56
-     - 111.73
+     - 128.54
+     - 130.11
+     - 127.18
+     - 130.79
+     - 127.70
+     - 131.19
    * - ss_hot
-     - 107.14
-     - 105.26
-     - 104.85
-     - 102.97
-     - 102.62
-     - 101.22
+     - 129.03
+     - 129.14
+     - 127.73
+     - 129.58
+     - 126.17
+     - 129.65
    * - ff_cold
-     - 129.70
-     - 125.93
-     - 130.56
-     - 127.39
-     - 131.37
-     - 127.46
+     - 131.60
+     - 135.79
+     - 133.31
+     - 136.94
+     - 135.27
+     - 137.91
    * - ss_cold
-     - 87.71
-     - 86.23
+     - 87.73
      - 88.48
-     - 85.53
-     - 89.37
-     - 86.58
+     - 87.57
+     - 89.93
+     - 89.75
+     - 91.77
    * - ff_hot
-     - 151.66
-     - 150.38
-     - 148.74
-     - 147.82
-     - 148.18
-     - 145.38
+     - 179.68
+     - 184.57
+     - 177.53
+     - 183.79
+     - 176.00
+     - 182.58
 
-.. list-table:: Rows and figures at each corner (same runs)
+.. list-table:: Rows and figures at each corner (same run)
    :header-rows: 1
 
    * - corner
@@ -186,141 +200,46 @@ The osc bench (``benches/osc.sp`` with ``python -m wetcap.post osc``) runs the c
      - bias current, simulated and predicted
      - startup_err_pct
    * - tt
-     - 0.74
-     - 2.72
-     - 0.30
+     - 0.82
+     - 2.83
+     - 0.46
      - 5.02 uA, 5.00 uA
      - 0
    * - ss_hot
-     - 3.92
-     - 1.75
-     - 1.40
+     - 0.39
+     - 0.09
+     - 0.14
      - 5.38 uA, 5.39 uA
      - 0
    * - ff_cold
-     - 1.20
-     - 2.97
-     - 0.27
+     - 1.55
+     - 1.95
+     - 0.50
      - 5.06 uA, 5.03 uA
      - 0
    * - ss_cold
-     - 1.22
-     - 1.69
-     - 0.39
+     - 3.66
+     - 0.85
+     - 1.43
      - 3.26 uA, 3.25 uA
      - 0
    * - ff_hot
-     - 3.38
-     - 0.85
-     - 0.38
+     - 1.08
+     - 2.72
+     - 0.02
      - 7.39 uA, 7.38 uA
      - 0
 
-The simulated bias current is the drop across the bias resistor divided by the resistance of the kit's rppd law at the corner. fpred_err_pct compares the frequency at the corner's own supply. The period at ss_cold and 1.14 V is 11.60 ns, so ten phases take 116 ns. The shortest period of the table is 6.65 ns at ff_hot and 1.14 V. The model predicts every corner within 3 %, and a little fast at each.
+The simulated bias current is the drop across the bias resistor divided by the resistance of the kit's rppd law at the corner. fpred_err_pct compares the frequency at the corner's own supply. The period at ss_cold and 1.14 V is 11.30 ns, so ten phases take 113 ns. The shortest period of the table is 5.42 ns at ff_hot and 1.14 V, above the 5 ns that a phase needs. The model predicts every corner within 3 %, and a little slow at each.
 
 The drop across the bias resistor 1 us after a ramp of 1 us and of 1 ms equals the drop after a step to the printed digits at every corner (startup_err_pct 0). The bench checks that dvdd was at half the supply halfway up each ramp, so a ramp that did not take place fails the run. The start-up is printed and not a row.
 
-The predicted supply current of the clock, including its bias, is 72.5 uA at tt and 1.2 V and 107 uA at ff_hot.
+The predicted supply current of the clock, including its bias, is 141 uA at tt and 1.2 V and 207 uA at ff_hot, above the 100 uA that the sizing aims at (``checks`` in the record, and an expected failure in ``tests/test_selfclk.py``). The comparator's tail and second stage and the logic were doubled to drive the wiring, and they draw most of it.
 
-Extracted figures
------------------
+Failure notes
+-------------
 
-Sign-off runs the osc bench on the extraction of the layout. The runs end at 1 us, because the extracted clock at ss_cold needs more than the 700 ns that served the schematic for fifteen edges. The bias current and the start-up are those of the schematic. The clock runs at about half of the predicted frequency at every corner, so fpred_err_pct misses its limit of 10 %, while fchange_pct and fchange_ripple_pct hold.
-
-.. list-table:: Frequency in MHz on the extracted cell, predicted from the schematic and simulated (``signoff run signoff/sar10.toml -j 2 --only drc,lvs,pex,spec`` at commit bd771dd, 25 Dec 2026)
-   :header-rows: 1
-
-   * - corner
-     - 1.14 V predicted
-     - 1.14 V simulated
-     - 1.2 V predicted
-     - 1.2 V simulated
-     - 1.26 V predicted
-     - 1.26 V simulated
-   * - tt
-     - 113.50
-     - 56.96
-     - 114.21
-     - 57.34
-     - 114.56
-     - 57.72
-   * - ss_hot
-     - 107.14
-     - 55.60
-     - 104.85
-     - 55.49
-     - 102.62
-     - 55.32
-   * - ff_cold
-     - 129.70
-     - 61.38
-     - 130.56
-     - 62.23
-     - 131.37
-     - 62.98
-   * - ss_cold
-     - 87.71
-     - 39.24
-     - 88.48
-     - 40.05
-     - 89.37
-     - 41.09
-   * - ff_hot
-     - 151.66
-     - 81.31
-     - 148.74
-     - 80.82
-     - 148.18
-     - 80.20
-
-.. list-table:: Rows and figures at each corner on the extracted cell (same run)
-   :header-rows: 1
-
-   * - corner
-     - fchange_pct (max 10)
-     - fpred_err_pct (max 10)
-     - fchange_ripple_pct (max 10)
-     - bias current, simulated and predicted
-     - startup_err_pct
-   * - tt
-     - 1.32
-     - 49.80
-     - 0.44
-     - 5.02 uA, 5.00 uA
-     - 0
-   * - ss_hot
-     - 0.51
-     - 48.10
-     - 0.30
-     - 5.38 uA, 5.39 uA
-     - 0
-   * - ff_cold
-     - 2.58
-     - 52.06
-     - 0.04
-     - 5.06 uA, 5.03 uA
-     - 0
-   * - ss_cold
-     - 4.62
-     - 55.26
-     - 0.14
-     - 3.26 uA, 3.25 uA
-     - 0
-   * - ff_hot
-     - 1.37
-     - 46.39
-     - 0.15
-     - 7.39 uA, 7.38 uA
-     - 0
-
-The period at ss_cold and 1.14 V is 25.5 ns, so ten phases take 255 ns against the 150 ns of tconv. The wiring slows mostly the turns of the loop, and the ramps less. In a run of the extraction at tt outside sign-off (``ngspice -b`` on a deck that enables the clock at 400 ns, 25 Dec 2026), vc overshoots the thresholds by 0.13 and 0.15 V, and xb rises 2.5 ns after x falls, while the second stage's two pmos units charge its 25 fF of wiring.
-
-Attempts on fpred
-~~~~~~~~~~~~~~~~~
-
-Three attempts are recorded. The first layout placed the capacitors and resistors at the bottom and the logic at the top, so the comparator's and the logic's nets took the spine lines furthest from the rows. Its extraction ran at 46.09 MHz at tt against 114.21 MHz predicted, an fpred_err_pct of 59.6 (``signoff sim signoff/sar10.toml osc --corner tt``, 25 Dec 2026, a layout that was not committed). The second is the layout above, with the comparator and the logic at the bottom, which cut the wiring of m and x by about half, of xb by 31 % and of d by 11 %, and gives the figures above (55.26 % at ss_cold the worst).
-
-The third takes the extracted wiring into the model (``EXTRACTED_WIRING_F``, passed as ``wiring`` to ``predict``). The model then predicts the extracted cell within 7.5 % at each corner's supply: 54.56 MHz at tt, 52.19 at ss_hot, 60.53 at ff_cold, 37.42 at ss_cold and 75.68 at ff_hot (``predict`` with the sizes of the build at commit bd771dd). The sizing cannot take this wiring back, though. At ss_cold and 1.14 V the two turns alone take 2.79 and 7.55 ns with a 7 um capacitor, and the period runs from 23.2 ns at 7 um to 86.9 ns at 30 um, while below about 6.5 um vc overshoots to dvss and the model has no solution, so no timing capacitor gives the 11.4 ns period. A sizing with the wiring therefore stops the build, and ``tests/test_selfclk.py`` holds that result. An uncommitted trial of the model, with the wiring of an intermediate placement (more on the comparator's nodes and less on the logic's than this one), a second stage of twelve units, a tail of twelve units, logic three times as wide and a 5 um capacitor, still gave 11.83 ns at ss_cold and 121 uA. The sizing stays on the schematic, and fpred stays open with 55.26 % as its best figure. The clock needs a layout with far less wiring on the comparator's second stage and the steering gates before its sizing can hold the period on the extracted cell.
+The first two row layouts ran at about half of the predicted frequency on the extracted cell (46.09 MHz at tt against 114.21 MHz for the first, and 25.5 ns at ss_cold for the second, fpred_err_pct up to 55.26), because the generator put every net next to its neighbours and the steering nets coupled to each other by up to 13.5 fF. A third attempt took that wiring into the model (within 7.5 % of the extraction), but with the comparator and logic of the schematic sizing no timing capacitor gave the slow period. A conversion on that clock took 193 ns from the sample edge to eoc at tt and left 7 ns of tracking (frame bench, see SAR register). The present cell spaces the switching nets, doubles the comparator and the logic, and sizes the capacitor on its own extraction, and the model's three additions (drawn tables, the overshoot at the rail, the charge of the threshold select) took the prediction from 5 to 10 % slow to within 3 %.
 
 Crossings
 ---------
@@ -330,4 +249,4 @@ The crossings of the transistors and the passives are recorded in Crossing runs.
 Not done yet
 ------------
 
-On the extracted cell the clock runs at about half of the predicted frequency, and its period at ss_cold misses the 12 ns target. fpred stays in the pending list with its best figure, 55.26 % at ss_cold, and wetcap:cell:selfclk stays with it. fchange and fchange_ripple hold on the extracted cell at every corner and have left the list. The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (3.0 ns at ff_hot to 4.6 ns at ss_cold, predicted on the schematic) is not yet measured by a bench. The conv bench will show it in a conversion.
+The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (2.2 ns at ff_hot to 3.1 ns at ss_cold, predicted with the wiring) is measured only inside a conversion, by the frame bench at tt. The crossing runs were made on the earlier sizing and have not been repeated. The clock draws more than its 100 uA aim.
