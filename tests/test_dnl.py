@@ -1,13 +1,14 @@
-import json
-
 import numpy as np
 import pytest
+from blocks import converter
 
-from wetcap import cli, dnl, nodal, paper
+from wetcap import cli, comparator, dnl, nodal, paper, sampler
 
 CU = 27e-15
 CPARASITIC = 6e-15
 COMPARATOR_F = 51e-15
+RESET_F = 19e-15
+SAMPLER_TOP_F = 12e-15
 BINARY = np.array([2.0**k for k in range(8, -1, -1)])
 
 
@@ -27,12 +28,15 @@ def plain_array(path, cu=CU, cparasitic=CPARASITIC, cbridge=None, drop=None):
     return path
 
 
-def comparator_record(path, farads=COMPARATOR_F, corner="tt"):
-    """A comparator record holding only its input capacitance at one corner."""
-    entry = {"gate_ff": farads * 1e15, "miller_ff": 0.0, "wiring_ff": 0.0, "input_ff": farads * 1e15,
-             "full_scale_miller_ff": 0.0, "full_scale_wiring_ff": 0.0, "full_scale_ff": farads * 1e15}
-    path.write_text(json.dumps({"input": {corner: entry}}))
-    return path
+def loaded(tmp_path, **given):
+    """The plain array with stand-ins of the sampler and the comparator, in one netlist."""
+    given = {"reset": RESET_F, "top": SAMPLER_TOP_F, "comparator_f": COMPARATOR_F, **given}
+    return converter(tmp_path / "cells.spice", plain_array(tmp_path / "array.spice"), **given)
+
+
+def environment(tmp_path, header, netlist):
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}
 
 
 @pytest.fixture
@@ -116,18 +120,59 @@ def test_gain_and_full_scale(tmp_path, header):
     assert values["full_scale_v"] == pytest.approx(2 * 1.14 * values["gain"])
 
 
-def test_comparator_input_lowers_the_gain_and_leaves_the_dnl(tmp_path, header):
-    # charge of every bottom plate reaching the high top plate, over the capacitance there with the comparator on it
+def test_comparator_and_sampler_on_the_high_side_lower_the_gain_and_leave_the_dnl(tmp_path, header):
+    # charge of every bottom plate reaching the high top plate, over the capacitance there with the blocks on it
     array = plain_array(tmp_path / "array.spice")
     low = 15 * CU + CPARASITIC + CU
-    hand = (31 * CU + 15 * CU * CU / low) / (31 * CU + COMPARATOR_F + CU * (15 * CU + CPARASITIC) / low)
+    high = COMPARATOR_F + SAMPLER_TOP_F
+    hand = (31 * CU + 15 * CU * CU / low) / (31 * CU + high + CU * (15 * CU + CPARASITIC) / low)
     alone = dnl.figures(dnl.simulate(header, array, tmp_path / "alone"), 1.2)
-    loaded = dnl.figures(dnl.simulate(header, array, tmp_path / "loaded", load=COMPARATOR_F), 1.2)
-    assert loaded["gain"] == pytest.approx(hand, rel=1e-6)
-    assert loaded["gain"] < alone["gain"]
-    assert loaded["full_scale_v"] == pytest.approx(2 * 1.2 * hand, rel=1e-6)
-    assert loaded["dnl_max_lsb"] == pytest.approx(alone["dnl_max_lsb"], abs=1e-6)
-    assert loaded["inl_max_lsb"] == pytest.approx(alone["inl_max_lsb"], abs=1e-6)
+    netlist = loaded(tmp_path, reset=0.0)
+    values = dnl.figures(dnl.simulate(header, netlist, tmp_path / "loaded", nodal.PRODUCT, 1.2), 1.2)
+    assert values["gain"] == pytest.approx(hand, rel=1e-6)
+    assert values["gain"] < alone["gain"]
+    assert values["full_scale_v"] == pytest.approx(2 * 1.2 * hand, rel=1e-6)
+    assert values["dnl_max_lsb"] == pytest.approx(alone["dnl_max_lsb"], abs=1e-6)
+    assert values["inl_max_lsb"] == pytest.approx(alone["inl_max_lsb"], abs=1e-6)
+
+
+def test_reset_switch_adds_to_the_low_side_parasitic(tmp_path, header):
+    netlist = loaded(tmp_path)
+    weights = dnl.simulate(header, netlist, tmp_path / "run", nodal.PRODUCT, 1.2)
+    for side in dnl.SIDES:
+        expected = paper.branch_weights(CU, CPARASITIC + RESET_F)
+        assert weights[side] / weights[side][-1] == pytest.approx(expected / expected[-1], rel=1e-6)
+    result = nodal.linearity(differential(weights))
+    assert result.dnl[510] == pytest.approx(paper.split_dnl(CU, CPARASITIC + RESET_F), rel=0.01)
+
+
+@pytest.mark.parametrize("parasitic, binary", [(CPARASITIC, False), (CPARASITIC + RESET_F, True)])
+def test_bridge_must_take_the_reset_switch(tmp_path, header, parasitic, binary):
+    # the bridge of Eq. (9) from the array's parasitic alone leaves the carry 0.6 LSB off once the sampler is on
+    array = plain_array(tmp_path / "array.spice", cbridge=paper.binary_bridge(CU, parasitic))
+    netlist = converter(tmp_path / "cells.spice", array, reset=RESET_F, top=SAMPLER_TOP_F, comparator_f=COMPARATOR_F)
+    values = dnl.figures(dnl.simulate(header, netlist, tmp_path / "run", nodal.PRODUCT, 1.2), 1.2)
+    assert (values["dnl_max_lsb"] < 1e-4) == binary
+    assert (values["dnl_max_lsb"] > 0.5) == (not binary)
+
+
+def test_sampler_holds_and_comparator_waits(tmp_path, header):
+    # the stand-ins short the low-side top plates to vcm while trk is high and the inputs together while clk is
+    # high, so either level held wrongly would leave the low branches or the differential without weight
+    deck = dnl.deck("header.spice", "cells.spice", nodal.PRODUCT, dnl.block_ports(loaded(tmp_path)), 1.2)
+    assert "vtrk trk 0 dc 0.0" in deck and "vclk clk 0 dc 0.0" in deck
+    weights = dnl.simulate(header, loaded(tmp_path), tmp_path / "run", nodal.PRODUCT, 1.2)
+    assert weights["p"][-1] > 0.001 and weights["n"][-1] > 0.001
+
+
+def test_blocks_join_the_array_as_in_the_top_cell(tmp_path):
+    deck = dnl.deck("header.spice", "cells.spice", nodal.PRODUCT, dnl.block_ports(loaded(tmp_path)), 1.2)
+    instances = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line.startswith("x")}
+    assert instances["xsampler"] == [*sampler.PORTS, "sampler"]
+    assert instances["xcomparator"] == ["top_p", "top_n", "clk", "q", "qb", "avdd", "avss", "comparator"]
+    holds = sorted(line.split()[1] for line in deck.splitlines() if line.startswith("lhold_"))
+    assert holds == ["lowtop_n", "lowtop_p", "top_n", "top_p"]
+    assert all(line.split()[2] == "vcm" for line in deck.splitlines() if line.startswith("lhold_"))
 
 
 # failing runs
@@ -162,40 +207,54 @@ def test_missing_or_broken_weight_fails(text, message):
 
 
 def test_bench_exits_non_zero(tmp_path, header, capsys):
-    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
-                   "WETCAP_COMPARATOR": str(comparator_record(tmp_path / "comparator.json"))}
-    assert dnl.main(environment) == 1
-    assert "no such file" in capsys.readouterr().err
-    del environment["SIGNOFF_VDD"]
-    assert dnl.main(environment) == 2
+    values = environment(tmp_path, header, tmp_path / "absent.spice")
+    assert dnl.main(values) == 1
+    assert "absent.spice: cannot be read" in capsys.readouterr().err
+    del values["SIGNOFF_VDD"]
+    assert dnl.main(values) == 2
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, "cannot read the comparator design"),
-    ('{"sizes": {}}', "no input capacitance of the comparator"),
-    ('{"input": {"tt": {"gate_ff": 1, "full_scale_miller_ff": 0, "full_scale_wiring_ff": 0, "full_scale_ff": "x"}}}',
-     "garbled"),
+def without(ports, *dropped):
+    return tuple(port for port in ports if port not in dropped)
+
+
+def drop_subcircuit(path, cell):
+    text = path.read_text()
+    start = text.index(f".subckt {cell} ")
+    end = text.index(f".ends {cell}", start) + len(f".ends {cell}")
+    path.write_text(text[:start] + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("cell", ["sampler", "comparator", "cdac"])
+def test_bench_fails_without_a_cell(tmp_path, header, capsys, cell):
+    netlist = drop_subcircuit(loaded(tmp_path), cell)
+    assert dnl.main(environment(tmp_path, header, netlist)) == 1
+    assert f"0 definitions of subcircuit {cell}" in capsys.readouterr().err
+
+
+def test_bench_fails_with_a_cell_twice(tmp_path, header, capsys):
+    netlist = loaded(tmp_path)
+    netlist.write_text(netlist.read_text() + "\n" + netlist.read_text())
+    assert dnl.main(environment(tmp_path, header, netlist)) == 1
+    assert "2 definitions of subcircuit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("given, message", [
+    ({"sampler_ports": without(sampler.PORTS, "lowtop_n")}, "neither the sampler nor the comparator reaches lowtop_n"),
+    ({"sampler_ports": (*sampler.PORTS, "bias")}, "sampler: the bench holds no level on bias"),
+    ({"comparator_ports": (*without(comparator.PORTS, "clk"), "strobe")}, "comparator: the bench holds no level on strobe"),
 ])
-def test_bench_fails_without_the_comparator_record(tmp_path, header, capsys, text, message):
-    record = tmp_path / "comparator.json"
-    if text is not None:
-        record.write_text(text)
-    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(plain_array(tmp_path / "array.spice")),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
-                   "WETCAP_COMPARATOR": str(record)}
-    assert dnl.main(environment) == 1
+def test_bench_fails_on_ports_it_cannot_join(tmp_path, header, capsys, given, message):
+    assert dnl.main(environment(tmp_path, header, loaded(tmp_path, **given))) == 1
     assert message in capsys.readouterr().err
 
 
 def test_bench_prints_its_figures(tmp_path, header, capsys):
-    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(plain_array(tmp_path / "array.spice")),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
-                   "WETCAP_COMPARATOR": str(comparator_record(tmp_path / "comparator.json"))}
-    assert dnl.main(environment) == 0
+    assert dnl.main(environment(tmp_path, header, loaded(tmp_path))) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["dnl_max_lsb"]) == pytest.approx(paper.split_dnl(CU, CPARASITIC), rel=0.01)
-    assert float(printed["comparator_ff"]) == pytest.approx(COMPARATOR_F * 1e15, rel=1e-5)
+    assert float(printed["dnl_max_lsb"]) == pytest.approx(paper.split_dnl(CU, CPARASITIC + RESET_F), rel=0.01)
+    assert int(float(printed["dnl_worst_code"])) in dnl.carry_codes()
 
 
 # carry codes and the own test of the bridge fault

@@ -1,9 +1,9 @@
-import json
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
+from blocks import converter
 
 from wetcap import cli, dnl, extracted, kit, nodal, paper, spec
 
@@ -181,13 +181,10 @@ def test_bench_reads_the_split_of_its_netlist(tmp_path, capsys):
     assert values["carry_dnl_lsb"] == pytest.approx(paper.carry_dnl(weights["p"], split), rel=1e-9)
     assert values["carry_dnl_lsb"] < -0.5
 
-    # the comparator's load scales every weight alike, so the carry DNL stays as without it
-    record = tmp_path / "comparator.json"
-    load = {"gate_ff": 30.0, "miller_ff": 0.0, "wiring_ff": 0.0, "input_ff": 30.0, "full_scale_miller_ff": 0.0,
-            "full_scale_wiring_ff": 0.0, "full_scale_ff": 30.0}
-    record.write_text(json.dumps({"input": {"tt": load}}))
-    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(path), "SIGNOFF_DIR": str(tmp_path / "bench"),
-                   "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "WETCAP_COMPARATOR": str(record)}
+    # the blocks on the high side scale every weight alike, so the carry DNL stays as without them
+    netlist = converter(tmp_path / "cells.spice", path, top=12e-15, comparator_f=30e-15)
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "bench"),
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}
     assert dnl.main(environment) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["carry_dnl_lsb"]) == pytest.approx(values["carry_dnl_lsb"], rel=1e-5)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import comparator, extracted, nodal, paper, spice
+from . import extracted, nodal, paper, spice, top
 
 SIDES = nodal.SIDES
 BRANCHES = range(nodal.BRANCH_COUNT)
@@ -15,6 +15,15 @@ FREQUENCY = "1meg"
 RSHUNT = "1e15"
 NGSPICE_TIMEOUT = 300
 CARRY_LIMIT_LSB = 0.5
+VCM_V = 0.6
+
+# the blocks that sar10 joins to the array's top plates, held as through a conversion: the sampler open with trk low
+# and the comparator waiting with clk low
+LOADS = ("sampler", "comparator")
+HELD = {"trk": 0.0, "clk": 0.0, "vip": VCM_V, "vin": VCM_V, "vcm": VCM_V, "avss": 0.0}
+OUTPUTS = ("q", "qb")
+# the held top plates float; an inductor to vcm sets their operating point and is open at FREQUENCY
+HOLD_HENRY = "1e9"
 
 _WEIGHT = re.compile(r"^weight_(bot_[pn][0-9]+)_(top_[pn]) = (\S+)$")
 
@@ -30,9 +39,10 @@ def ports(split=nodal.PRODUCT):
     return names + [f"lowtop_{side}" for side in SIDES] + ["avss"]
 
 
-def deck(header, netlist, split=nodal.PRODUCT, load=0.0):
-    """ngspice deck that steps each bottom plate alone and reads both high-side top plates, each loaded by the
-    comparator's input capacitance."""
+def deck(header, netlist, split=nodal.PRODUCT, blocks=None, vdd=None):
+    """ngspice deck that steps each bottom plate alone and reads both high-side top plates. With the ports of the
+    sampler and the comparator (blocks) and the supply, the array is loaded by them as in sar10; without, it stands
+    alone."""
     branches = range(split.branches)
     lines = [
         "* dnl bench: branch weights of the extracted split array",
@@ -41,8 +51,8 @@ def deck(header, netlist, split=nodal.PRODUCT, load=0.0):
         f"xdut {' '.join(ports(split))} cdac",
         "vavss avss 0 dc 0",
     ]
-    if load:
-        lines += [f"ccomparator_{side} top_{side} avss {load!r}" for side in SIDES]
+    if blocks:
+        lines += loads(blocks, vdd)
     lines += [f"v{side}{branch} bot_{side}{branch} 0 dc 0 ac 0" for side in SIDES for branch in branches]
     lines += [f".option rshunt={RSHUNT}", ".control", "set noaskquit", "set numdgt=12"]
     for side in SIDES:
@@ -59,6 +69,39 @@ def deck(header, netlist, split=nodal.PRODUCT, load=0.0):
             ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def block_ports(netlist):
+    """Ports of the sampler and the comparator as the netlist under test defines them."""
+    found = {}
+    for cell in LOADS:
+        try:
+            found[cell] = top.ports_of(netlist, cell)
+        except top.TopError as error:
+            raise BenchError(str(error)) from None
+    return found
+
+
+def loads(blocks, vdd):
+    """The sampler and the comparator on the top plates, joined as sar10 joins them, and the levels that hold them."""
+    levels = {**HELD, "avdd": vdd}
+    plates = {f"{name}_{side}" for name in ("top", "lowtop") for side in SIDES}
+    lines, nets = [], []
+    for instance, cell, renamed in top.INSTANCES:
+        if cell not in LOADS:
+            continue
+        joined = [renamed.get(port, port) for port in blocks[cell]]
+        loose = [net for net in joined if net not in (*levels, *plates, *OUTPUTS)]
+        if loose:
+            raise BenchError(f"{cell}: the bench holds no level on {', '.join(loose)}")
+        lines.append(f"{instance} {' '.join(joined)} {cell}")
+        nets += joined
+    for plate in sorted(plates):
+        if plate not in nets:
+            raise BenchError(f"neither the sampler nor the comparator reaches {plate}")
+    lines += [f"v{net} {net} 0 dc {levels[net]!r}" for net in dict.fromkeys(nets) if net in levels and net != "avss"]
+    lines += [f"lhold_{plate} {plate} vcm {HOLD_HENRY}" for plate in sorted(plates)]
+    return lines
 
 
 def read_weights(text, split=nodal.PRODUCT):
@@ -93,13 +136,30 @@ def netlist_split(netlist):
         raise BenchError(str(error)) from None
 
 
-def simulate(header, netlist, folder, split=None, load=0.0):
+def array_of(netlist, folder):
+    """The array's subcircuit alone, written beside the run, for the split and the capacitors of the loop."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: cannot be read ({error.strerror})") from None
+    found = re.findall(r"^\.subckt\s+cdac\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise BenchError(f"{netlist}: {len(found)} definitions of subcircuit cdac, expected one")
+    path = Path(folder) / "cdac.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(found[0] + "\n")
+    return path
+
+
+def simulate(header, netlist, folder, split=None, vdd=None):
+    """Weights of both sides; with the supply vdd, the netlist's sampler and comparator load the array."""
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
     split = netlist_split(netlist) if split is None else split
+    blocks = None if vdd is None else block_ports(netlist)
     try:
-        text = deck(Path(header).resolve(), Path(netlist).resolve(), split, load)
+        text = deck(Path(header).resolve(), Path(netlist).resolve(), split, blocks, vdd)
         output = spice.run(text, folder, "dnl", timeout=NGSPICE_TIMEOUT)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
@@ -154,18 +214,15 @@ def carries(netlist, folder, kit_models, split=None):
 
 
 def main(environ=os.environ):
-    design = environ.get("WETCAP_COMPARATOR", "build/comparator/design.json")
-
-    # the gain and the full scale take the comparator's input at the full-scale input on the top plates; the weights'
-    # ratios, and so the DNL and INL, do not move
     def measure(found):
-        split = netlist_split(found["SIGNOFF_NETLIST"])
-        load = comparator.full_scale_f(design, found["SIGNOFF_CORNER"])
-        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], split, load)
-        return {**figures(weights, found["SIGNOFF_VDD"], split), "comparator_ff": load * 1e15}
+        array = array_of(found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"])
+        split = netlist_split(array)
+        weights = simulate(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], split,
+                           found["SIGNOFF_VDD"])
+        return figures(weights, found["SIGNOFF_VDD"], split)
 
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError, comparator.ComparatorError), names)
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    return spice.command("dnl", environ, measure, (BenchError, nodal.NodalError), names)
 
 
 if __name__ == "__main__":
