@@ -1,8 +1,9 @@
 from pathlib import Path
 
 import pytest
+from blocks import stand_ins
 
-from wetcap import array, bridge, spec
+from wetcap import array, bridge, kit, sampler, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = spec.load(ROOT / "specs" / "sar10.toml")
@@ -17,11 +18,13 @@ class Extractions:
 
     def __call__(self, converter):
         self.seen.append(converter.bridge_parasitic_ff)
-        return self.exact_ff[len(self.seen) - 1]
+        return bridge.Extraction(self.exact_ff[len(self.seen) - 1])
 
 
 def test_stops_once_the_bridge_moves_less_than_a_grid_step():
-    exact = array.bridge_ff(SPEC) + 1.0
+    # an exact bridge on a grid step of the drawn width, so that moves of 0.001 fF round to the same width
+    sizes = array.sizes(SPEC)
+    exact = kit.mim_cap_ff(sizes["bridge_w_um"] + 32 * SPEC.grid_um, sizes["bridge_l_um"], SPEC.kit)
     extractions = Extractions([exact, exact + 0.001, exact + 0.002])
     chosen, steps, settled = bridge.correct(SPEC, extractions)
     assert settled and len(steps) == 2
@@ -66,3 +69,55 @@ def test_write_fails_without_exactly_one_line(tmp_path, text):
     path.write_text(text)
     with pytest.raises(bridge.BridgeError, match="expected one line"):
         bridge.write(path, 1.0)
+
+
+# the sampler's load on the low-side top plates
+
+def sampler_netlist(path, extra=(), **given):
+    """A stand-in sampler of plain capacitors, with further elements inside it."""
+    text = stand_ins(**given)
+    text = text[:text.index(".ends sampler")] + "".join(f"{line}\n" for line in extra) + text[text.index(".ends sampler"):]
+    path.write_text(text)
+    return path
+
+
+def test_sampler_load_of_plain_capacitors(tmp_path):
+    path = sampler_netlist(tmp_path / "sampler.spice", reset=19.1e-15, top=4e-15)
+    loads = bridge.sampler_load(path, tmp_path / "run")
+    assert loads == {"p": pytest.approx(19.1e-15, rel=1e-6), "n": pytest.approx(19.1e-15, rel=1e-6)}
+
+
+def test_sampler_load_holds_trk_low(tmp_path):
+    bridge.sampler_load(sampler_netlist(tmp_path / "sampler.spice", reset=19.1e-15), tmp_path / "run")
+    deck = (tmp_path / "run" / "sampler_load.sp").read_text()
+    assert "vtrk trk 0 dc 0.0" in deck and "vavdd avdd 0 dc 1.2" in deck
+
+
+@pytest.mark.parametrize("coupling, fails", [(0.9e-18, False), (1.1e-18, True)])
+def test_sampler_coupling_between_top_plates(tmp_path, coupling, fails):
+    path = sampler_netlist(tmp_path / "sampler.spice", [f"ccouple lowtop_p top_n {coupling!r}"], reset=19.1e-15)
+    if fails:
+        with pytest.raises(bridge.BridgeError, match="couples 0.0011 fF"):
+            bridge.sampler_load(path, tmp_path / "run")
+    else:
+        assert bridge.sampler_load(path, tmp_path / "run")["p"] == pytest.approx(19.1e-15 + coupling, rel=1e-6)
+
+
+@pytest.mark.parametrize("given, message", [
+    ({"sampler_ports": tuple(port for port in sampler.PORTS if port != "lowtop_n")}, "are not those that the bridge reads"),
+    ({"sampler_ports": (*sampler.PORTS, "bias")}, "are not those that the bridge reads"),
+    ({"reset": 0.0}, "puts no capacitance on the low-side top plates"),
+])
+def test_sampler_load_fails(tmp_path, given, message):
+    with pytest.raises(bridge.BridgeError, match=message):
+        bridge.sampler_load(sampler_netlist(tmp_path / "sampler.spice", **given), tmp_path / "run")
+
+
+def test_sampler_load_fails_without_the_sampler(tmp_path):
+    text = stand_ins()
+    path = tmp_path / "comparator.spice"
+    path.write_text(text[text.index(".subckt comparator"):])
+    with pytest.raises(bridge.BridgeError, match="0 definitions of subcircuit sampler"):
+        bridge.sampler_load(path, tmp_path / "run")
+    with pytest.raises(bridge.BridgeError, match="absent.spice"):
+        bridge.sampler_load(tmp_path / "absent.spice", tmp_path / "run")

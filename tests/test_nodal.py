@@ -276,6 +276,27 @@ def test_exact_bridge_is_the_binary_bridge(tmp_path):
     assert np.abs(nodal.linearity(nodal.differential_weights(halves, exact)).dnl).max() < 1e-9
 
 
+def test_low_load_adds_to_the_parasitic_of_the_array(tmp_path):
+    # the sampler's reset switch on the low-side top plate, 19 fF beside 18 fF of wiring, both in Cparasitic of Eq. (9)
+    wiring = [("lowtop_p", "avss", 18e-15), ("lowtop_n", "avss", 18e-15)]
+    path = write_array(tmp_path / "bridge.spice", wiring=wiring)
+    halves = nodal.sides(path, low_loads={"p": 19e-15, "n": 19e-15})
+    assert [half.low_load for half in halves] == [19e-15, 19e-15]
+    assert nodal.exact_bridge(halves) == relative(paper.binary_bridge(CU, 37e-15), rel=1e-6)
+    assert nodal.exact_bridge(nodal.sides(path)) == relative(paper.binary_bridge(CU, 18e-15), rel=1e-6)
+    alone = nodal.differential_weights(nodal.sides(path), paper.binary_bridge(CU, 18e-15))
+    loaded = nodal.differential_weights(halves, paper.binary_bridge(CU, 18e-15))
+    # the bridge of the array alone leaves the low array light, so the carry is wide by about Eq. (8) of 19 fF
+    assert paper.carry_dnl(loaded) == pytest.approx(paper.split_dnl(CU, 19e-15), rel=0.1)
+    assert abs(paper.carry_dnl(alone)) < 1e-9
+
+
+@pytest.mark.parametrize("load", [-1e-15, float("nan"), float("inf")])
+def test_low_load_must_be_a_capacitance(tmp_path, load):
+    with pytest.raises(nodal.NodalError, match="low-side top plate"):
+        nodal.sides(write_array(tmp_path / "array.spice"), low_loads={"p": load})
+
+
 @pytest.mark.parametrize("scale, found", [(0.99, True), (1.01, False)])
 def test_exact_bridge_bracket(tmp_path, scale, found):
     # the bracket ends at twice the drawn bridge, which a low-side parasitic of 15 units needs

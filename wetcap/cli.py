@@ -38,7 +38,8 @@ def main(argv=None):
     weights.add_argument("--spec", help="specification whose bit split the netlist must have (default: the split read from the netlist)")
     unit = commands.add_parser("unit", help="unit capacitor from a Monte Carlo of the kit's cap_cmim mismatch")
     unit.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
-    correction = commands.add_parser("bridge", help="set the bridge from at most three extractions at tt")
+    correction = commands.add_parser("bridge", help="set the bridge from at most three extractions at tt of the array "
+                                                    "with the sampler on its low-side top plates")
     correction.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
     correction.add_argument("--write", action="store_true", help="write the result into the specification and build it")
     carries = commands.add_parser("carries", help="DNL at every xxxxx1111 code of an extracted array, in ngspice at tt")
@@ -105,10 +106,10 @@ def _parasitic(path, nets):
 
 def _bridge(path, write):
     converter = spec.load(path)
-    print(f"{'extraction':>10} {'parasitic fF':>12} {'drawn fF':>9} {'exact fF':>9}")
+    print(f"{'extraction':>10} {'parasitic fF':>12} {'drawn fF':>9} {'sampler fF':>10} {'exact fF':>9}")
     chosen, steps, settled = bridge.correct(converter, bridge.extract_exact)
     for number, step in enumerate(steps, 1):
-        print(f"{number:>10} {step.parasitic_ff:>12.2f} {step.drawn_ff:>9.4f} {step.exact_ff:>9.4f}")
+        print(f"{number:>10} {step.parasitic_ff:>12.2f} {step.drawn_ff:>9.4f} {step.sampler_ff:>10.3f} {step.exact_ff:>9.4f}")
     grid = bridge.grid_step_ff(chosen)
     if settled:
         print(f"settled: the next bridge moves less than one grid step ({grid:.4f} fF)")

@@ -128,9 +128,12 @@ def _listed(branches):
 
 
 class Side:
-    """One half of the split array as read from an extracted netlist, split as sides() found it or as read from this side."""
+    """One half of the split array as read from an extracted netlist, split as sides() found it or as read from this side.
 
-    def __init__(self, path, side, parsed=None, one_bridge=True, split=None):
+    low_load is capacitance in farads that other cells put from the low-side top plate to AC ground, the sampler's
+    reset switch in the converter."""
+
+    def __init__(self, path, side, parsed=None, one_bridge=True, split=None, low_load=0.0):
         if side not in SIDES:
             raise ValueError(f"side must be p or n, got {side!r}")
         parsed = extracted.netlist(path) if parsed is None else parsed
@@ -142,6 +145,9 @@ class Side:
         self.wiring = parsed.wiring
         self.devices = parsed.devices
         self.capacitors = parsed.wiring + parsed.devices
+        if not (np.isfinite(low_load) and low_load >= 0):
+            raise NodalError(f"load on the low-side top plate must be a finite capacitance, got {low_load!r}")
+        self.low_load = low_load
 
         # the weights need the one bridge that the layout draws; the switch banks only its capacitance
         bridges = [value for a, b, value in self.devices if {a, b} == {self.low, self.high}]
@@ -181,7 +187,8 @@ class Side:
 
         # both top plates float, every other net is an AC ground
         matrix = np.array([
-            [_touching(self.capacitors, self.low) - _between(self.capacitors, self.low, self.high) + joined, -joined],
+            [_touching(self.capacitors, self.low) - _between(self.capacitors, self.low, self.high) + joined + self.low_load,
+             -joined],
             [-joined, _touching(self.capacitors, self.high) - _between(self.capacitors, self.low, self.high) + joined + load],
         ])
         drive = np.array([
@@ -222,13 +229,15 @@ class Side:
         return plates
 
 
-def sides(path, names=SIDES, corner="typ", one_bridge=True, split=None):
-    """Both halves of the array in a netlist, with the split read from it and checked against `split` if given."""
+def sides(path, names=SIDES, corner="typ", one_bridge=True, split=None, low_loads=None):
+    """Both halves of the array in a netlist, with the split read from it and checked against `split` if given, and
+    each low-side top plate loaded by low_loads[side] farads where given."""
     parsed = extracted.netlist(path, corner)
     found = read_split(parsed, path, names)
     if split is not None and split != found:
         raise extracted.NetlistError(f"{path}: the array is split {found}, the specification {split}")
-    return [Side(path, name, parsed, one_bridge, found) for name in names]
+    low_loads = low_loads or {}
+    return [Side(path, name, parsed, one_bridge, found, low_loads.get(name, 0.0)) for name in names]
 
 
 def split_of(halves):
