@@ -178,10 +178,11 @@ The severities are those given by the review.
        0.02 LSB, which must end within three steps
      - Step 2, the array weights, unit size and bridge correction
      - closed by ``test_ends_within_three_extractions_while_the_residue_stays``
-       in ``tests/test_bridge.py``. The drawn array's residue at the
-       capacitance corners is 0.055 to 0.065 LSB (dnl bench, commit
-       426587f), above the 0.03 to 0.05 LSB budgeted, and is held by the
-       rows dnl_corners and inl_corners.
+       in ``tests/test_bridge.py``. With the sampler's reset switch in the
+       bridge and on the array in the dnl bench, the residue at the
+       capacitance corners is 0.095 to 0.125 LSB (commit 806f671), above
+       the 0.03 to 0.05 LSB budgeted, and is held by the rows dnl_corners
+       and inl_corners.
      - none
    * - R9
      - medium

@@ -82,7 +82,7 @@ Three array specifications besides the product are built by ``make`` (``wetcap a
 
 The ends of the reader's ranges were each built once in a scratch configuration of its own (MIM.gR counts every cell of a run together) and taken through ``signoff run --only drc,lvs,pex`` and the shield check at commit eff36e7. Every end that the reader accepts passed: 10 fF and 500 fF at 4 + 5, 10 fF and 27 fF at 2 + 7, and the largest units that fit MIM.gR, 204.83 fF at 2 + 7 and 404.70 fF at 3 + 6. A further 37 sizes, from 10 to 500 fF at 4 + 5 with the bridge parasitic at 0 and at 100 fF and some points at 3 + 6 and 2 + 7, passed the same. The splits 5 + 4 and 6 + 3 and the units past MIM.gR are refused, with cases just past each end in ``tests/cases/spec_cases.toml``.
 
-The three array specifications keep the product's ``bridge_parasitic_ff`` of 18.64 fF, so their bridges are not corrected for their own wiring, and no DNL run was made of them. ``wetcap weights build/extracted/cdac_3p6.spice`` reads the split from the netlist and gives the 3 + 6 array an exact-bridge DNL of +0.001 LSB (commit a442ce6), and ``tests/test_split.py`` holds it below 0.01 LSB.
+The three array specifications keep a ``bridge_parasitic_ff`` of 18.64 fF, the share of the product's own array wiring, so their bridges are corrected neither for their own wiring nor for a sampler, and no DNL run was made of them. ``wetcap weights build/extracted/cdac_3p6.spice`` reads the split from the netlist and gives the 3 + 6 array an exact-bridge DNL of +0.001 LSB (commit a442ce6), and ``tests/test_split.py`` holds it below 0.01 LSB.
 
 Figures
 -------
@@ -170,12 +170,17 @@ The device share is 27.0045 fF a unit. The high branches agree to within 0.0001 
    * - commit 426587f, drawn bridge (28.2457 fF)
      - 0.001 LSB at code 31
      - 0.002 LSB at code 481
+   * - commit 806f671, drawn bridge (29.5187 fF) with the sampler's 19.08 fF on each low-side top plate (``wetcap.bridge.sampler_load`` and ``wetcap.nodal`` called from Python)
+     - 0.001 LSB at code 511
+     - 0.002 LSB at code 497
 
 The exact bridge is the bridge capacitance at which the carry into the high array (the width of codes 31 and 32) is exactly one LSB. The carry of branch 8 against all lower branches is the width of codes 511 and 512, which is code 255 of a nine-bit count of the DAC steps. With the exact bridge every code stays within 0.002 LSB, against the limit of 0.03 LSB for the wiring alone.
 
-The bridge was set by ``wetcap bridge specs/sar10.toml --write``, which builds, extracts at tt and reads the exact bridge, at most three times. From the value of the previous floor plan, 23.28 fF, the first extraction gave a drawn bridge of 28.5640 fF and an exact one of 28.2427 fF. With 18.64 fF the drawn bridge is 28.2457 fF (4.385 um by 4.19 um) and the exact one 28.2435 fF, and the next bridge would move by less than one grid step (0.0318 fF for 0.005 um of width), so the loop stopped at the second extraction. The parasitic is taken in the sense of Eq. (9) of the split-capacitor 65 nm paper, 15 (Cbridge,exact - Cu). It is smaller than the wiring of lowtop_p to ground (26.30 fF), because every unit and the bridge carry wiring of their own to the top plates.
+The bridge is set by ``wetcap bridge specs/sar10.toml --write``, which builds the converter, extracts ``cdac`` and ``sampler`` with ``signoff extract`` and solves the exact bridge of the array with the sampler's load on each low-side top plate, at most three times. The load comes from an AC analysis at 1 MHz and tt of the extracted sampler holding (trk low), with every other port at an AC ground. The sampler resets each low-side top plate with a transmission gate of a 3.55 um sg13_lv_nmos and a 7.1 um sg13_lv_pmos, whose drain junctions, overlaps and wiring put 19.08 fF on each plate (18.78 fF at ff_cold and 19.47 fF at ss_hot). It couples about 2e-7 fF from a low-side top plate to any other top plate. The solve takes the load to ground alone, so the tool fails past 0.001 fF of such coupling. The parasitic is taken in the sense of Eq. (9) of the split-capacitor 65 nm paper, 15 (Cbridge,exact - Cu) with Cu at the specification's 27.0 fF, so it holds the array's wiring and the reset switch with its wiring alike.
 
-.. list-table:: dnl bench in sign-off, commit 426587f
+From 18.64 fF, the value for the array alone, the first extraction gave a drawn bridge of 28.2457 fF and an exact one of 29.5208 fF. With 37.81 fF the drawn bridge is 29.5187 fF (4.585 um by 4.19 um) and the exact one 29.5178 fF, and the next bridge would move by less than one grid step (0.0318 fF for 0.005 um of width), so the loop stopped at the second extraction. That run was made on the uncommitted tree at commit 8483147 and took 5 min 14 s. At commit 806f671 ``wetcap bridge specs/sar10.toml`` settled at the first extraction with the same figures in 99 s. ``wetcap weights build/extracted/cdac.spice`` on that build gives an exact bridge of 28.2462 fF for the array alone, which is 18.69 fF in the same sense. That share is smaller than the wiring of lowtop_p to ground (26.40 fF at commit 806f671), because every unit and the bridge carry wiring of their own to the top plates.
+
+.. list-table:: dnl bench, ``signoff sim -j 3 signoff/sar10.toml dnl`` at commit 806f671
    :header-rows: 1
 
    * - corner
@@ -185,45 +190,51 @@ The bridge was set by ``wetcap bridge specs/sar10.toml --write``, which builds, 
      - g
      - full scale
    * - tt, 40 mismatch samples
-     - 0.276 LSB (sample 8)
-     - 0.458 LSB (sample 8)
-     - not read
-     - not read
-     - not read
+     - 0.062 to 0.294 LSB (worst sample 6)
+     - 0.095 to 0.358 LSB (worst sample 21)
+     - -0.116 to +0.067 LSB
+     - 0.9022 to 0.9055
+     - 2.165 to 2.173 V
    * - tt
      - 0.001 LSB
      - 0.002 LSB
-     - -0.001 LSB
-     - 0.9357
-     - 2.246 V
+     - -0.0004 LSB
+     - 0.9043
+     - 2.170 V
    * - ss_hot
-     - 0.055 LSB
-     - 0.107 LSB
-     - -0.055 LSB
-     - 0.9410
-     - 2.146 V
+     - 0.095 LSB
+     - 0.184 LSB
+     - -0.095 LSB
+     - 0.9132
+     - 2.082 V
    * - ff_cold
-     - 0.065 LSB
-     - 0.124 LSB
-     - +0.064 LSB
-     - 0.9294
-     - 2.342 V
+     - 0.117 LSB
+     - 0.223 LSB
+     - +0.115 LSB
+     - 0.8927
+     - 2.250 V
    * - ss_cold
-     - 0.055 LSB
-     - 0.106 LSB
-     - -0.055 LSB
-     - 0.9410
-     - 2.145 V
+     - 0.100 LSB
+     - 0.194 LSB
+     - -0.100 LSB
+     - 0.9133
+     - 2.082 V
    * - ff_hot
-     - 0.065 LSB
-     - 0.123 LSB
-     - +0.063 LSB
-     - 0.9294
-     - 2.119 V
+     - 0.125 LSB
+     - 0.239 LSB
+     - +0.124 LSB
+     - 0.8943
+     - 2.039 V
 
-The dnl bench (``wetcap.dnl``, run by sign-off as a command on the extracted netlist) steps each bottom plate alone in an ngspice AC analysis and reads both high-side top plates, then converts every code by the loop of Eq. (2). The locked rows dnl and inl draw their 40 samples at tt only, so the project's own rows dnl_corners and inl_corners hold the same limits at every corner without mismatch. The corners move the MIM by 10 % and leave the wiring, which leaves the carry residue of the table, about 0.06 LSB. That is above the 0.03 to 0.05 LSB that the plan budgets for it. The nodal solve of the tt extraction with every device at the kit's bcs and wcs density gives the same residue to 0.001 LSB.
+The dnl bench (``wetcap.dnl``, run by sign-off as a command on the extracted cells ``cdac``, ``sampler`` and ``comparator``) loads the array as ``sar10`` does. The sampler holds with trk low on top_p, top_n, lowtop_p and lowtop_n, and the comparator waits with clk low on top_p and top_n, each joined by the top cell's port names. The top plates float, so an inductor of 1e9 H to vcm holds each at vcm for the operating point and is open at the 1 MHz of the analysis. The bench steps each bottom plate alone in an ngspice AC analysis, reads both high-side top plates and converts every code by the loop of Eq. (2). A netlist without one of the three cells, or a block port on which the bench holds no level, fails the run. The 40 samples with tt took 98 s of wall time and the five corners 15 s, three runs at once.
+
+The locked rows dnl and inl draw their 40 samples at tt only, so the project's own rows dnl_corners and inl_corners hold the same limits at every corner without mismatch. The corners move the MIM by 10 % and leave the wiring and the reset switch's junctions, which leaves the carry residue of the table, 0.095 to 0.125 LSB. That is above the 0.03 to 0.05 LSB that the plan budgets for it, because the share of Cparasitic that does not follow the MIM has doubled. A nodal solve of the extracted array at each corner's MIM density, with the sampler's load from ``wetcap.bridge.sampler_load`` at that corner, agrees with the bench to 0.0005 LSB at all five corners (Python calls on the build of commit 806f671).
+
+g and the full scale of the table take the comparator's small-signal input at vcm, near a decision, and the sampler's load on the high-side top plates. They therefore lie below g and the full scale of ``wetcap.fullscale``, which takes the comparator's input at full scale (see Comparator).
 
 The full scale is smallest at ff_hot, where the bcs capacitors lower g and the supply is 1.14 V, and not at ss_hot, where the plan's noise budget is written.
+
+With the bridge of the array alone (18.64 fF) and the array loaded as above, ``signoff sim`` runs of the bench on the tree committed as 8483147 gave 0.592, 0.503, 0.701, 0.498 and 0.709 LSB of DNL and 1.144, 0.971, 1.355, 0.962 and 1.371 LSB of INL at tt, ss_hot, ff_cold, ss_cold and ff_hot, each worst at code 511 or 31, and 0.594 to 0.868 LSB of DNL on the 40 samples.
 
 .. list-table:: Coupling between bottom-plate buses of one side, above 0.1 fF, commit 426587f
    :header-rows: 1
@@ -367,7 +378,7 @@ Faults
      - the comparator's predicted preamplifier noise doubled (``tests/faults/noise_prediction_doubled.patch``)
      - ``make second-method``, whose hand calculation differs from the prediction by a factor of 2.08
 
-Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault. All four listed faults were caught in the sign-off run of ``.ci/run`` at commit d88a5fb (see Run times).
+Both were caught in ``signoff run signoff/sar10.toml --only faults`` at commit 426587f, in 97 s on 8 cores. With the shield's TopVia2 ties dropped instead (the fault that survived the review's random draw), the dummy top plates float and ``rules/shield.py`` fails the same way. That change was run in a throw-away copy and is not a listed fault. All four listed faults were caught in the sign-off run of ``.ci/run`` at commit d88a5fb (see Run times). A copy of commit 806f671 with bridge_two_units planted still gave 1 LSB of DNL on all 40 samples in ``signoff sim signoff/sar10.toml dnl``, and ``make carries`` printed abs(DNL) past 0.5 LSB at every one of the 62 xxxxx1111 codes. The faults group of sign-off was not run on that commit.
 
 One conversion at transistor level
 ----------------------------------

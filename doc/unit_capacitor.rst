@@ -105,7 +105,7 @@ The DNL columns give, over the 40 seeds, the median, the 90th percentile (linear
 Chosen unit
 -----------
 
-Every Cu from 20 fF to 100 fF in 1 fF steps is tried from the bottom up, and the first whose worst seed has abs(DNL) of at most 0.35 LSB is taken. That is Cu = 27 fF, a 4.19 um square of 27.005 fF, whose worst seed gives 0.3443 LSB (seed 39, code 511). The grid point below it, 26 fF, gives 0.3509 LSB. In the Monte Carlo the bridge at this unit is 29.665 fF (27.005 fF + 39.9 fF / 15). The drawn array is smaller, and its bridge, set from its own extraction, is 28.2457 fF (see Flow figures).
+Every Cu from 20 fF to 100 fF in 1 fF steps is tried from the bottom up, and the first whose worst seed has abs(DNL) of at most 0.35 LSB is taken. That is Cu = 27 fF, a 4.19 um square of 27.005 fF, whose worst seed gives 0.3443 LSB (seed 39, code 511). The grid point below it, 26 fF, gives 0.3509 LSB. In the Monte Carlo the bridge at this unit is 29.665 fF (27.005 fF + 39.9 fF / 15). The drawn array is smaller, and its bridge, set from its own extraction with the sampler's reset switches on the low-side top plates, is 29.5187 fF (see Flow figures).
 
 ``specs/sar10.toml`` sets ``unit_cap_ff = 27.0`` and the layout follows it. The next grid point down is so close to the target (0.3509 LSB) that the choice rests on one seed. With seeds 41 to 80, or 81 to 120, in place of 1 to 40, the same rule chooses 21 fF, so the 40-seed worst is a noisy statistic and the margin to the 0.5 LSB limit, not the 0.35 LSB target, is what the sign-off samples test.
 
@@ -129,4 +129,4 @@ The Monte Carlo leaves out the following, and its worst seed is therefore not a 
 * The capacitance corners are not run. They scale every device by about 10 % while the wiring stays, which leaves the parasitic residue above.
 * The seeds are numpy's, not ngspice's, so the worst seed of the dnl bench differs from the worst seed here.
 
-The check that follows is the dnl bench of sign-off, which measures the weights of the extracted ``cdac`` with the kit's own ``_mismatch`` sections on 40 seeds and converts every code by the behavioural SAR loop. At commit 426587f, with the 27 fF unit, its worst sample gave 0.276 LSB of DNL and 0.458 LSB of INL (tt sample 8), and the corners without mismatch gave up to 0.065 LSB of DNL (ff_cold). The ngspice draws follow the order of the devices in the extracted netlist, so a change of the layout that renumbers the devices draws a new set. An earlier floor plan at the same unit gave 0.332 LSB on its worst sample.
+The check that follows is the dnl bench of sign-off, which measures the weights of the extracted ``cdac``, loaded by the extracted sampler and comparator as in ``sar10``, with the kit's own ``_mismatch`` sections on 40 seeds and converts every code by the behavioural SAR loop. At commit 806f671, with the 27 fF unit, its worst sample gave 0.294 LSB of DNL (tt sample 6) and 0.358 LSB of INL (tt sample 21), and the corners without mismatch gave up to 0.125 LSB of DNL (ff_hot). The ngspice draws follow the order of the devices in the extracted netlist, so a change of the layout that renumbers the devices draws a new set. An earlier floor plan at the same unit gave 0.332 LSB on its worst sample.
