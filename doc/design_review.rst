@@ -147,10 +147,12 @@ The severities are those given by the review.
        figure
      - Step 6, the SAR register, router and top cell
      - open. The conv bench stops at eoc or after a window of 600 ns and
-       prints the time of the tenth decision or else the window, and the
-       fault's patch (``tests/faults/timing_cap_tripled.patch``) is
-       written. Neither is in sign-off, because the bench's runs exceed the
-       CI budget (Flow figures, section CI budget).
+       prints the time of the tenth decision or else the window. It is not
+       in sign-off, because its runs exceed the CI budget (Flow figures,
+       section CI budget). The fault timing_cap_tripled is planted in
+       sign-off against fpred instead, since the tripled capacitor slows
+       the drawn clock far past its prediction (a 10.85 ns period at tt
+       against 7.86 ns, commit 48cf3d7).
      - ``wetcap:study:design_review``
    * - R7
      - medium

@@ -104,11 +104,21 @@ moves no branch.
 
 eoc rises a full period after the tenth decision, with the oscillator stop.
 The code is then settled a period before eoc, and the bottom plates have had a
-period to return to vcm before trk closes the sampling switches. At the
-self-clock's ss_cold period of 11.6 ns and a first edge 4.6 ns after en, eoc
-comes 126.4 ns after the sample edge, which leaves 73 ns of tracking in a
-200 ns frame. The code flip-flops are clocked only in their own stage, so d
-holds from eoc until the reset of the next accepted edge (finding C3).
+period to return to vcm before trk closes the sampling switches. At the drawn
+self-clock's ss_cold period of 11.40 ns (predicted with its wiring) and a first
+edge 3.1 ns after en, eoc comes about 122 ns after the sample edge, which
+leaves about 78 ns of tracking in a 200 ns frame. The code flip-flops are
+clocked only in their own stage, so d holds from eoc until the reset of the
+next accepted edge (finding C3).
+
+Each branch moves on the falling clk edge that takes the bit above it and must
+settle on the top plates before the next rising edge, within the clock's low
+phase. On the drawn switch banks this does not hold at tt: branch 8 starts to
+move about 2.4 ns after the falling edge and settles about 6 ns after it,
+while the drawn clock is low for 3.3 ns of its 7.7 ns period. Bit 8 is then
+decided on the residue before the step, and the code is wrong. The converter
+therefore takes every sample edge at 5 MS/s but does not yet convert
+correctly.
 
 Stage 10 holds itself through an OR gate once it is active. conv is the NOR of
 stage 10 and the stopped state, so it cannot pulse high at falling edge 11,
@@ -118,12 +128,29 @@ The frame bench of sign-off converts on the drawn blocks at 5 MS/s. It runs
 the top cell at tt with the sampler, array, switch banks, comparator and
 self-clock extracted and the register as its netlist of kit cells. sample
 comes from an sg13g2_buf_2, the inputs through 50 ohm a side and vcm through
-10 ohm, with 20 fF on each d and on eoc. In ``signoff sim signoff/sar10.toml
-frame --corner tt`` at commit 25d4b3b, the laid-out self-clock ran at a
-period of 17.45 ns. eoc rose 193.09 ns after the sample edge of -0.4211 V and
-trk rose 6.80 ns before the next edge, and the code was 333 where the loop on
-the extracted array gives 314. The conversion of +0.3137 V before it gave 657
-against 659, and all four sample edges were taken.
+10 ohm, with 20 fF on each d and on eoc. Its rows are stretch rows, because the
+lock holds no pending key for them.
+
+.. list-table:: Frame bench at tt, the conversion of -0.4211 V after one of +0.3137 V
+   :header-rows: 1
+
+   * - figure
+     - ``signoff sim signoff/sar10.toml frame --corner tt``, commit 3d9a70b
+   * - sample edge to eoc
+     - 87.02 ns
+   * - tracking left before the next edge (row frame_tracking, at least 50 ns)
+     - 112.86 ns
+   * - code against the loop on the extracted array (row frame_code, at most 1 LSB)
+     - 255 against 314, missed
+   * - the conversion before it
+     - 768 against 659
+   * - sample edges missed (row frame_edges, at most 0)
+     - 0
+
+The same bench on the first drawn self-clock (17.45 ns period, commit 25d4b3b)
+gave eoc 193.09 ns after the edge and 6.80 ns of tracking. A run of the deck to
+160 ns with the switch-bank nets probed (outside sign-off, same commit) shows
+the late step of branch 8 described above.
 
 Start-up
 --------
@@ -136,8 +163,9 @@ which the enable flip-flop takes from a NOR of stages 1 to 8 and the
 active-low outputs of stages 0 and 9. No clock edge makes stage 0 active, so
 every token has left stages 0 to 9 after ten falling edges, and a state that
 lost its token stops at the first edge. A state with the capture set runs as a
-conversion. The slowest start is a whole conversion from stage 0, 126.4 ns,
-inside the twelve ss_cold periods (139.2 ns) that finding C1 allows.
+conversion. The slowest start is a whole conversion from stage 0, 126.4 ns at
+the walk's clock of 11.6 ns, inside the twelve periods (139.2 ns) that finding
+C1 allows.
 
 Cells
 -----

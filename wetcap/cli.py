@@ -79,8 +79,9 @@ def _array(path, out, extract=True):
 
 
 def _tables(out, workers):
-    for path in tables.sweep(workers=workers, out=out):
-        print(path)
+    for drawn in (False, True):
+        for path in tables.sweep(workers=workers, out=out, drawn=drawn):
+            print(path)
 
 
 PREDICTION = (("bias_ua", "bias uA", "{:.2f}"), ("tail_ua", "tail uA", "{:.1f}"), ("gm_us", "gm uS", "{:.0f}"), ("gain", "gain", "{:.2f}"),

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record), and sizes, draws and extracts the comparator again with the wiring of its preamplifier outputs until its sizes stay. `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests, with the seven files whose benches and layouts take longest in six pytest runs beside the main one.
+`make` creates a virtual environment under `build/venv`, installs the package with its Python dependencies (numpy, scipy, sympy, optuna, klayout) and builds the converter from `specs/sar10.toml`: gm/ID and on-resistance tables go to `build/tables/`, netlists to `build/netlist/` and layouts to `build/gds/`. The switches are sized from the split array as extracted, and the array's gain and the switches' loads take the comparator's input capacitance from its devices and its extracted wiring, so the build runs `signoff extract` on both (the comparator's extraction stays in `build/comparator/`, beside its record), and sizes, draws and extracts the comparator again with the wiring of its preamplifier outputs until its sizes stay. The self-clock is sized, drawn and extracted in the same way until its timing capacitor stays, with the gm/ID tables swept a second time in the devices' drawn form (`build/tables/*_drawn.npz`). `make test` expects a build, as `.ci/run` makes one first. The tables are swept in ngspice with two runs at once by default (`make WORKERS=4` for more). `make test` runs the tests, with the seven files whose benches and layouts take longest in six pytest runs beside the main one.
 
 The machine must provide ngspice, Magic, Netgen, KLayout, Icarus Verilog (iverilog), Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -27,9 +27,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | result |
 |---|---|
-| `wetcap build specs/sar10.toml` | gm/ID and on-resistance tables, the extractions of the comparator and the array, every netlist and layout, the self-clock's sizes and netlist, one line a step with its time |
+| `wetcap build specs/sar10.toml` | gm/ID and on-resistance tables, the extractions of the comparator, the array and the self-clock, every netlist and layout, one line a step with its time |
 | `wetcap array specs/cdac_100ff.toml` | the netlist, layout and extraction of an array specification alone, under its cell name (`make` builds the three in `specs/`) |
-| `wetcap tables --workers 2` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the five corners, in `build/tables/` |
+| `wetcap tables --workers 2` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the five corners, as drawn in a schematic and as an extraction gives them, in `build/tables/` |
 | `wetcap comparator` | comparator sizes from the tables and their predicted figures at every corner |
 | `wetcap parasitic build/extracted/cdac.spice lowtop_p` | wiring capacitance of a net to ground in an extracted netlist |
 | `wetcap weights build/extracted/cdac.spice` | the bit split, capacitance per unit of each branch, bus coupling, bottom-plate capacitance, the exact bridge and the DNL and INL of the nodal solve; the split is read from the bottom-plate ports and the ones that reach lowtop, and `--spec` makes it agree with a specification |
