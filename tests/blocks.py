@@ -24,3 +24,18 @@ def converter(path, array, **given):
     """The array's netlist and the stand-ins in one file, as sign-off hands a bench its cells."""
     path.write_text(array.read_text() + "\n" + stand_ins(**given))
     return path
+
+
+def top_ports(comparator_ports=("vip", "vin", "clk", "q", "qb", "avdd", "avss")):
+    """Ports of each block of the top cell, by name, as the build writes them."""
+    bottoms = [f"bot_{side}{k}" for side in "pn" for k in range(9)]
+    drive = [f"hi{k}" for k in range(9)] + [f"lo{k}" for k in range(9)]
+    return {
+        "sampler": ["vip", "vin", "top_p", "top_n", "lowtop_p", "lowtop_n", "vcm", "trk", "avdd", "avss"],
+        "cdac": ["top_p", "top_n", *bottoms, "lowtop_p", "lowtop_n", "avss"],
+        "dacsw": ["conv", *drive, "vcm", *bottoms, "avdd", "avss"],
+        "comparator": list(comparator_ports),
+        "selfclk": ["en", "clk", "dvdd", "dvss"],
+        "sarlogic": ["sample", "clk", "q", "qb", "en", "trk", "conv", "eoc", *(f"d{bit}" for bit in range(10)),
+                     *drive, "dvdd", "dvss"],
+    }

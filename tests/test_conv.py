@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from blocks import top_ports
 from wetcap import conv, post, top
 
 VDD = 1.2
@@ -140,17 +141,7 @@ def block(name, ports):
 
 def blocks(folder, comparator=("vip", "vin", "clk", "q", "qb", "avdd", "avss")):
     folder.mkdir(parents=True, exist_ok=True)
-    bottoms = [f"bot_{side}{k}" for side in "pn" for k in range(9)]
-    drive = [f"hi{k}" for k in range(9)] + [f"lo{k}" for k in range(9)]
-    found = {
-        "sampler": ["vip", "vin", "top_p", "top_n", "lowtop_p", "lowtop_n", "vcm", "trk", "avdd", "avss"],
-        "cdac": ["top_p", "top_n", *bottoms, "lowtop_p", "lowtop_n", "avss"],
-        "dacsw": ["conv", *drive, "vcm", *bottoms, "avdd", "avss"],
-        "comparator": list(comparator),
-        "selfclk": ["en", "clk", "dvdd", "dvss"],
-        "sarlogic": ["sample", "clk", "q", "qb", "en", "trk", "conv", "eoc", *(f"d{bit}" for bit in range(10)),
-                     *drive, "dvdd", "dvss"],
-    }
+    found = top_ports(comparator)
     for name, ports in found.items():
         (folder / f"{name}.spice").write_text(block(name, ports))
     return folder
@@ -213,12 +204,12 @@ def test_array_of_takes_the_cdac_subcircuit(tmp_path):
 def test_array_of_fails_without_the_array(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
-    with pytest.raises(conv.ConvError, match="no subcircuit cdac"):
+    with pytest.raises(conv.ConvError, match="0 definitions of subcircuit cdac"):
         conv.array_of(netlist, tmp_path / "run")
 
 
 def test_array_of_fails_on_a_missing_netlist(tmp_path):
-    with pytest.raises(conv.ConvError, match="cannot read"):
+    with pytest.raises(conv.ConvError, match="cannot be read"):
         conv.array_of(tmp_path / "missing.spice", tmp_path / "run")
 
 
@@ -267,7 +258,7 @@ def test_bias_point_without_the_bias_nodes_sets_nothing(tmp_path):
 
 def test_bias_point_fails_without_the_comparator(tmp_path):
     header, netlist = bias_inputs(tmp_path, ".subckt other a b\nR1 a b 1k\n.ends other\n")
-    with pytest.raises(conv.ConvError, match="no subcircuit comparator"):
+    with pytest.raises(conv.ConvError, match="0 definitions of subcircuit comparator"):
         conv.bias_point(header, netlist, tmp_path / "run", VDD)
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from blocks import top_ports
 from wetcap import frame, post, top
 
 CASES = Path(__file__).parent / "cases"
@@ -86,18 +87,7 @@ def test_each_edge_samples_its_own_input():
 
 
 def blocks(path):
-    bottoms = [f"bot_{side}{k}" for side in "pn" for k in range(9)]
-    drive = [f"hi{k}" for k in range(9)] + [f"lo{k}" for k in range(9)]
-    found = {
-        "sampler": ["vip", "vin", "top_p", "top_n", "lowtop_p", "lowtop_n", "vcm", "trk", "avdd", "avss"],
-        "cdac": ["top_p", "top_n", *bottoms, "lowtop_p", "lowtop_n", "avss"],
-        "dacsw": ["conv", *drive, "vcm", *bottoms, "avdd", "avss"],
-        "comparator": ["vip", "vin", "clk", "q", "qb", "avdd", "avss"],
-        "selfclk": ["en", "clk", "dvdd", "dvss"],
-        "sarlogic": ["sample", "clk", "q", "qb", "en", "trk", "conv", "eoc", *(f"d{bit}" for bit in range(10)),
-                     *drive, "dvdd", "dvss"],
-        "sg13g2_buf_2": ["X", "A", "VDD", "VSS"],
-    }
+    found = {**top_ports(), "sg13g2_buf_2": ["X", "A", "VDD", "VSS"]}
     path.parent.mkdir(parents=True, exist_ok=True)
     for name, ports in found.items():
         (path.parent / f"{name}.spice").write_text(f".subckt {name} {' '.join(ports)}\n.ends {name}\n")

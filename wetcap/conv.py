@@ -177,13 +177,9 @@ def read(folder, case, start, vdd):
 def subcircuit(netlist, name):
     """The text of one subcircuit of a netlist, from .subckt to .ends."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise ConvError(f"{netlist}: cannot read the netlist ({error})") from None
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if found is None:
-        raise ConvError(f"{netlist}: no subcircuit {name}")
-    return found.group(0)
+        return top.definition(netlist, name)
+    except top.TopError as error:
+        raise ConvError(str(error)) from None
 
 
 def bias_point(header, netlist, folder, vdd):

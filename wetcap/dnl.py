@@ -139,15 +139,12 @@ def netlist_split(netlist):
 def array_of(netlist, folder):
     """The array's subcircuit alone, written beside the run, for the split and the capacitors of the loop."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"{netlist}: cannot be read ({error.strerror})") from None
-    found = re.findall(r"^\.subckt\s+cdac\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if len(found) != 1:
-        raise BenchError(f"{netlist}: {len(found)} definitions of subcircuit cdac, expected one")
+        body = top.definition(netlist, "cdac")
+    except top.TopError as error:
+        raise BenchError(str(error)) from None
     path = Path(folder) / "cdac.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(found[0] + "\n")
+    path.write_text(body + "\n")
     return path
 
 

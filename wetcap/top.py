@@ -35,6 +35,18 @@ def ports_of(path, cell):
     return found[0].split()
 
 
+def definition(path, cell):
+    """The text of a block's one definition in a netlist, from .subckt to .ends."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TopError(f"{path}: cannot be read ({error.strerror})") from None
+    found = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise TopError(f"{path}: {len(found)} definitions of subcircuit {cell}, expected one")
+    return found[0]
+
+
 def netlist(folder, source="wetcap"):
     """The converter's top cell from the blocks' netlists in a build folder, every block port joined to the top
     net of its name."""
