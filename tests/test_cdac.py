@@ -213,7 +213,8 @@ def test_build_command_prints_each_step(tmp_path, capsys, monkeypatch):
     names = [name for name, _ in build.steps(SPEC, tmp_path)]
     assert names == ["netlist cdac", "layout cdac", "gm/ID tables", "comparator", "layout comparator",
                      "extract comparator", "comparator wiring", "comparator input", "extract cdac", "dacsw",
-                     "layout dacsw", "sampler", "layout sampler", "selfclk", "layout selfclk", "sarlogic", "sar10"]
+                     "layout dacsw", "sampler", "layout sampler", "selfclk", "layout selfclk", "extract selfclk",
+                     "selfclk wiring", "sarlogic", "sar10"]
     ran = []
     monkeypatch.setattr(build, "steps", lambda spec, out, workers: [(name, lambda name=name: ran.append(name))
                                                                     for name in names])
