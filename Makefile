@@ -36,8 +36,8 @@ shield: array
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
 
 carries: $(VENV)/installed
-	signoff extract signoff/sar10.toml cdac
-	$(PYTHON) -m wetcap.cli carries build/extracted/cdac.spice
+	signoff extract signoff/sar10.toml cdac sampler comparator
+	$(PYTHON) -m wetcap.cli carries build/extracted/cdac.spice build/extracted/sampler.spice build/extracted/comparator.spice
 
 # the comparator's noise against a hand calculation from gm, load capacitance and integration time
 second-method: $(VENV)/installed

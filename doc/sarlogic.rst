@@ -104,19 +104,24 @@ moves no branch.
 
 eoc rises a full period after the tenth decision, with the oscillator stop.
 The code is then settled a period before eoc, and the bottom plates have had a
-period to return to vcm before trk closes the sampling switches. At the drawn
-self-clock's ss_cold period of 11.40 ns (predicted with its wiring) and a first
-edge 3.1 ns after en, eoc comes about 122 ns after the sample edge, which
-leaves about 78 ns of tracking in a 200 ns frame. The code flip-flops are
+period to return to vcm before trk closes the sampling switches. On the drawn
+blocks at 5 MS/s, eoc comes 87.0 ns after the sample edge at tt and 127.6 ns
+at ss_cold, which leaves 112.9 ns and 72.2 ns of tracking in the 200 ns frame
+(frame bench, below). The code flip-flops are
 clocked only in their own stage, so d holds from eoc until the reset of the
 next accepted edge (finding C3).
 
 Each branch moves on the falling clk edge that takes the bit above it and must
 settle on the top plates before the next rising edge, within the clock's low
-phase. On the drawn switch banks this does not hold at tt: branch 8 starts to
+phase. On the drawn switch banks this does not hold: at tt branch 8 starts to
 move about 2.4 ns after the falling edge and settles about 6 ns after it,
-while the drawn clock is low for 3.3 ns of its 7.7 ns period. Bit 8 is then
-decided on the residue before the step, and the code is wrong. The converter
+while the drawn clock is low for 3.3 ns of its 7.7 ns period, and at ss_cold
+the plate starts 4.0 ns and settles 7.7 ns after the edge, with the clock low
+for 4.5 ns. Bit 8 is then decided on the residue before the step, and the
+code is wrong. Branch 7 moves as late. By these figures, a clock low for about
+three quarters of a period of 11.5 ns at ss_cold would give a branch its
+settling time and still end a conversion within the 150 ns of tconv, an
+estimate that no run has checked. The converter
 therefore takes every sample edge at 5 MS/s but does not yet convert
 correctly.
 
@@ -131,26 +136,34 @@ comes from an sg13g2_buf_2, the inputs through 50 ohm a side and vcm through
 10 ohm, with 20 fF on each d and on eoc. Its rows are stretch rows, because the
 lock holds no pending key for them.
 
-.. list-table:: Frame bench at tt, the conversion of -0.4211 V after one of +0.3137 V
+.. list-table:: Frame bench, the conversion of -0.4211 V after one of +0.3137 V (``signoff sim signoff/sar10.toml frame --corner NAME`` with the bench of commit 3d9a70b on the build of commit 916ddcd)
    :header-rows: 1
 
    * - figure
-     - ``signoff sim signoff/sar10.toml frame --corner tt``, commit 3d9a70b
+     - tt
+     - ss_cold
    * - sample edge to eoc
      - 87.02 ns
+     - 127.63 ns
    * - tracking left before the next edge (row frame_tracking, at least 50 ns)
      - 112.86 ns
+     - 72.22 ns
    * - code against the loop on the extracted array (row frame_code, at most 1 LSB)
-     - 255 against 314, missed
+     - 255 against 314
+     - 255 against 306
    * - the conversion before it
      - 768 against 659
+     - 768 against 665
    * - sample edges missed (row frame_edges, at most 0)
      - 0
+     - 0
+
+The row is run at tt only in sign-off, and ss_cold was run with ``--corner``.
 
 The same bench on the first drawn self-clock (17.45 ns period, commit 25d4b3b)
-gave eoc 193.09 ns after the edge and 6.80 ns of tracking. A run of the deck to
-160 ns with the switch-bank nets probed (outside sign-off, same commit) shows
-the late step of branch 8 described above.
+gave eoc 193.09 ns after the edge and 6.80 ns of tracking. Runs of the decks
+of tt and ss_cold to 160 ns with the switch-bank nets probed (``ngspice -b``
+outside sign-off, same build) show the late steps described above.
 
 Start-up
 --------

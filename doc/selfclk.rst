@@ -249,4 +249,4 @@ The crossings of the transistors and the passives are recorded in Crossing runs.
 Not done yet
 ------------
 
-The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (2.2 ns at ff_hot to 3.1 ns at ss_cold, predicted with the wiring) is measured only inside a conversion, by the frame bench at tt. The crossing runs were made on the earlier sizing and have not been repeated. The clock draws more than its 100 uA aim.
+The clock is low for 3.3 ns of its 7.7 ns period at tt (4.4 ns of 11.4 ns at ss_cold, in free-running runs of ``build/selfclk/extracted.spice`` at commit 916ddcd), and a branch of the drawn switch banks settles about 6 ns after the falling edge at tt, so the converter's codes are wrong (SAR register, section Conversion). The sizing sets the period and not the low phase. The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (2.2 ns at ff_hot to 3.1 ns at ss_cold, predicted with the wiring) is measured only inside a conversion, by the frame bench at tt. The crossing runs were made on the earlier sizing and have not been repeated. The clock draws more than its 100 uA aim.

@@ -268,11 +268,27 @@ def test_carry_codes_are_the_rollovers_of_the_low_array():
 
 @pytest.mark.parametrize("bridge_units, code", [(1.0, 0), (2.0, 1)])
 def test_carries_command(tmp_path, bridge_units, code, capsys):
-    # no parasitic, so one unit is the exact bridge and two units leave every xxxxx1111 code missing
-    netlist = plain_array(tmp_path / "array.spice", cparasitic=0.0, cbridge=bridge_units * CU)
-    assert cli.main(["carries", str(netlist), "--out", str(tmp_path / "run")]) == code
+    # the reset switch's load is the only parasitic, so a bridge of one unit plus a fifteenth of it is exact and
+    # two units leave every xxxxx1111 code missing
+    array = plain_array(tmp_path / "array.spice", cparasitic=0.0, cbridge=bridge_units * CU + RESET_F / 15)
+    cells = converter(tmp_path / "cells.spice", array, reset=RESET_F)
+    assert cli.main(["carries", str(cells), "--out", str(tmp_path / "run")]) == code
     printed = capsys.readouterr().out
     if code:
         assert "at every one of the 62 xxxxx1111 codes" in printed
     else:
         assert "no xxxxx1111 code past 0.5 LSB" in printed
+
+
+def test_carries_command_loads_the_array_with_the_reset_switch(tmp_path, capsys):
+    # a bridge set for the array alone misses every carry once the sampler's reset switch loads the low side
+    array = plain_array(tmp_path / "array.spice", cparasitic=0.0, cbridge=CU)
+    cells = converter(tmp_path / "cells.spice", array, reset=RESET_F)
+    assert cli.main(["carries", str(cells), "--out", str(tmp_path / "run")]) == 1
+    assert "at every one of the 62 xxxxx1111 codes" in capsys.readouterr().out
+
+
+def test_carries_command_fails_without_the_sampler(tmp_path, capsys):
+    array = plain_array(tmp_path / "array.spice", cparasitic=0.0, cbridge=CU)
+    assert cli.main(["carries", str(array), "--out", str(tmp_path / "run")]) == 2
+    assert cli.main(["carries", str(tmp_path / "absent.spice"), "--out", str(tmp_path / "run")]) == 2

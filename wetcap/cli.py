@@ -1,14 +1,15 @@
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import bridge, build, comparator, dnl, extracted, kit, mismatch, nodal, paper, sampler, sarlogic, selfclk, spec, tables, top
+from . import bridge, build, comparator, decks, dnl, extracted, kit, mismatch, nodal, paper, sampler, sarlogic, selfclk, spec, tables, top
 
 
 ERRORS = (spec.SpecError, kit.KitError, extracted.NetlistError, nodal.NodalError, mismatch.MismatchError,
           bridge.BridgeError, dnl.BenchError, tables.TablesError, comparator.ComparatorError, build.BuildError,
-          sampler.SamplerError, sarlogic.SarlogicError, selfclk.SelfclkError, top.TopError)
+          sampler.SamplerError, sarlogic.SarlogicError, selfclk.SelfclkError, top.TopError, decks.DeckError)
 
 
 def main(argv=None):
@@ -42,8 +43,11 @@ def main(argv=None):
                                                     "with the sampler on its low-side top plates")
     correction.add_argument("spec", help="converter specification, e.g. specs/sar10.toml")
     correction.add_argument("--write", action="store_true", help="write the result into the specification and build it")
-    carries = commands.add_parser("carries", help="DNL at every xxxxx1111 code of an extracted array, in ngspice at tt")
-    carries.add_argument("netlist", help="extracted netlist, e.g. build/extracted/cdac.spice")
+    carries = commands.add_parser("carries", help="DNL at every xxxxx1111 code of an extracted array loaded by the sampler "
+                                                  "and the comparator as the converter loads it, in ngspice at tt")
+    carries.add_argument("netlists", nargs="+", help="netlists that define cdac, sampler and comparator, e.g. "
+                                                     "build/extracted/cdac.spice build/extracted/sampler.spice "
+                                                     "build/extracted/comparator.spice")
     carries.add_argument("--out", default="build/carries", help="run folder (default build/carries)")
     arguments = parser.parse_args(argv)
 
@@ -56,7 +60,7 @@ def main(argv=None):
         "weights": lambda: _weights(arguments.netlist, arguments.side, arguments.spec),
         "unit": lambda: _unit(spec.load(arguments.spec)),
         "bridge": lambda: _bridge(arguments.spec, arguments.write),
-        "carries": lambda: _carries(arguments.netlist, arguments.out),
+        "carries": lambda: _carries(arguments.netlists, arguments.out),
     }
     try:
         return handlers[arguments.command]() or 0
@@ -123,10 +127,23 @@ def _bridge(path, write):
         print(f"written to {path} and built")
 
 
-def _carries(path, out):
-    split = dnl.netlist_split(path)
+def _carries(paths, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    texts = []
+    for path in paths:
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise dnl.BenchError(f"{path}: cannot be read ({error.strerror})") from None
+    cells = out / "cells.spice"
+    cells.write_text("\n".join(texts))
+    entry = decks.corner("tt")
+    header = out / "header.spice"
+    header.write_text(decks.header(entry))
+    split = dnl.netlist_split(dnl.array_of(cells, out))
     pattern = dnl.carry_pattern(split)
-    found = dnl.carries(path, out, kit.model_dir(), split)
+    found = dnl.carries(cells, out, header, entry["vdd"], split)
     past = {code: value for code, value in found.items() if abs(value) > dnl.CARRY_LIMIT_LSB}
     code, value = max(found.items(), key=lambda item: abs(item[1]))
     print(f"largest |DNL| at an {pattern} code: {value:+.4f} LSB at code {code}")

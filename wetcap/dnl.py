@@ -194,17 +194,11 @@ def carry_pattern(split=nodal.PRODUCT):
     return "x" * split.high_bits + "1" * split.low_bits
 
 
-def typical_header(folder, kit_models):
-    path = Path(folder) / "typical.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* typical capacitors\n.lib {kit_models}/cornerCAP.lib cap_typ\n.temp 27\n")
-    return path
-
-
-def carries(netlist, folder, kit_models, split=None):
-    """DNL at every carry code of the array in an extracted netlist, from the bench's own deck at tt."""
-    split = netlist_split(netlist) if split is None else split
-    weights = simulate(typical_header(folder, kit_models), netlist, folder, split)
+def carries(netlist, folder, header, vdd, split=None):
+    """DNL at every carry code of the array in a netlist, loaded by the netlist's sampler and comparator as the
+    converter loads it, from the bench's own deck."""
+    split = netlist_split(array_of(netlist, folder)) if split is None else split
+    weights = simulate(header, netlist, folder, split, vdd)
     differential = np.mean([weights[side] for side in SIDES], axis=0)
     result = nodal.linearity(differential, split.branches)
     return {code: float(result.dnl[code - 1]) for code in carry_codes(split)}

@@ -35,7 +35,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `wetcap weights build/extracted/cdac.spice` | the bit split, capacitance per unit of each branch, bus coupling, bottom-plate capacitance, the exact bridge and the DNL and INL of the nodal solve; the split is read from the bottom-plate ports and the ones that reach lowtop, and `--spec` makes it agree with a specification |
 | `wetcap unit specs/sar10.toml` | unit capacitor from a fixed-seed Monte Carlo of the kit's cap_cmim mismatch |
 | `wetcap bridge specs/sar10.toml --write` | bridge set from at most three extractions at tt of the array with the held sampler on its low-side top plates, written into the specification |
-| `wetcap carries build/extracted/cdac.spice` | DNL at every code where the low array carries (xxxxx1111 at 4 + 5) of an extracted array, in ngspice at tt; fails past 0.5 LSB |
+| `wetcap carries build/extracted/cdac.spice build/extracted/sampler.spice build/extracted/comparator.spice` | DNL at every code where the low array carries (xxxxx1111 at 4 + 5) of an extracted array, loaded by the sampler and the comparator as the converter loads it, in ngspice at tt; fails past 0.5 LSB |
 | `make second-method` | the comparator's noise from .noise and from the tables against a hand calculation at tt |
 | `make array`, `make shield` | the split array alone, and the shield check on it |
 | `python -m wetcap.walk` | the register walked at logic level in iverilog from every start state of its control flip-flops, with the kit's cell models (the walk bench of sign-off) |
