@@ -119,9 +119,10 @@ while the drawn clock is low for 3.3 ns of its 7.7 ns period, and at ss_cold
 the plate starts 4.0 ns and settles 7.7 ns after the edge, with the clock low
 for 4.5 ns. Bit 8 is then decided on the residue before the step, and the
 code is wrong. Branch 7 moves as late. By these figures, a clock low for about
-three quarters of a period of 11.5 ns at ss_cold would give a branch its
-settling time and still end a conversion within the 150 ns of tconv, an
-estimate that no run has checked. The converter
+three quarters of its period would give a branch its settling time and still
+end a conversion within the 150 ns of tconv, but a trial of the self-clock's
+currents reached only two thirds (Self-clock, section Failure notes), so the
+switch banks' decode and tapers must also answer sooner. The converter
 therefore takes every sample edge at 5 MS/s but does not yet convert
 correctly.
 

@@ -241,6 +241,8 @@ Failure notes
 
 The first two row layouts ran at about half of the predicted frequency on the extracted cell (46.09 MHz at tt against 114.21 MHz for the first, and 25.5 ns at ss_cold for the second, fpred_err_pct up to 55.26), because the generator put every net next to its neighbours and the steering nets coupled to each other by up to 13.5 fF. A third attempt took that wiring into the model (within 7.5 % of the extraction), but with the comparator and logic of the schematic sizing no timing capacitor gave the slow period. A conversion on that clock took 193 ns from the sample edge to eoc at tt and left 7 ns of tracking (frame bench, see SAR register). The present cell spaces the switching nets, doubles the comparator and the logic, and sizes the capacitor on its own extraction, and the model's three additions (drawn tables, the overshoot at the rail, the charge of the threshold select) took the prediction from 5 to 10 % slow to within 3 %.
 
+The mended clock is low for too short a time for the switch banks (see Not done yet). A trial with one charge unit, four discharge units, eight second-stage units and a period of 12.4 ns aimed at ss_cold (an uncommitted tree at commit a2f1980, free-running runs of its extraction) was low for 5.1 ns of 7.7 ns at tt and 6.9 ns of 10.9 ns at ss_cold. That is short of the 6 ns and 7.7 ns that a branch needs, and its model ran 12 % slow at ss_cold with fchange at 7.3 %, so it was not kept.
+
 Crossings
 ---------
 

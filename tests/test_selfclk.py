@@ -211,7 +211,7 @@ def test_sizing_meets_the_slow_period_and_the_fast_phase(design):
         assert set(figures) == {"1.14", "1.2", "1.26", "fchange_pct"}, name
 
 
-@pytest.mark.xfail(strict=True, reason="the clock draws 144 uA at tt against its 100 uA target since its comparator and "
+@pytest.mark.xfail(strict=True, reason="the clock draws 141 uA at tt against its 100 uA target since its comparator and "
                                        "logic were doubled to drive the layout's wiring")
 def test_clock_current_meets_its_target(design):
     _, prediction = design
