@@ -619,7 +619,7 @@ The times below come from ``.ci/run`` on a clean clone of commit ce7cb96 in a fo
 
 The clean-clone run of commit 0141560, with the sampler, array, switch banks, comparator and self-clock drawn, took 1586 s on the 8 cores, with a pytest run on two of them for about three minutes of it: 37 s to install, 163 s to build, 129 s of tests, 4 s of rules and 1253 s of sign-off (822 s in the spec group and 430 s in the faults group). Its verdict was SIGNOFF OPEN, with every failing item in the pending list.
 
-The clean-clone run of commit 30aac19, with the self-clock sized on its own extraction and the frame bench in sign-off, took 2729 s on the 8 cores with one ngspice run of other work beside it: 31 s to install, 386 s to build (314 s of them the self-clock's sizing and its wiring passes), 92 s of tests, 4 s of rules, 1349 s in the spec group (the frame bench at tt alone runs about 13 minutes on one core) and 877 s in the faults group. That run failed, because ``make carries`` still took the array alone, which the bridge with the sampler's load leaves past 0.5 LSB at every carry, so the fault bridge_two_units_carries failed without its patch. ``make carries`` now loads the array with the extracted sampler and comparator, and the two bridge faults build the array alone (``make array``) instead of the whole converter.
+The clean-clone run of commit 30aac19, with the self-clock sized on its own extraction and the frame bench in sign-off, took 2729 s on the 8 cores with one ngspice run of other work beside it: 31 s to install, 386 s to build (314 s of them the self-clock's sizing and its wiring passes), 92 s of tests, 4 s of rules, 1349 s in the spec group (the frame bench at tt alone runs about 13 minutes on one core) and 877 s in the faults group. That run failed, because ``make carries`` still took the array alone, which the bridge with the sampler's load leaves past 0.5 LSB at every carry, so the fault bridge_two_units_carries failed without its patch. ``make carries`` now loads the array with the extracted sampler and comparator, and the two bridge faults build the array alone (``make array``) instead of the whole converter. The next clean-clone run, of commit a2f1980, was green (SIGNOFF OPEN, faults 9 of 9) in 3198 s, with 1556 s in the spec group and 1059 s in the faults group while a trial of the self-clock ran beside it. The fault noise_prediction_doubled has since built the comparator alone as well, since its hand calculation sizes the comparator from the tables.
 
 .. list-table::
    :header-rows: 1
