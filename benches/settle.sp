@@ -56,7 +56,8 @@ print gain
 alterparam amp = $&peak
 alterparam all = 0
 reset
-tran 0.01n 330n 0 0.05n
+* the branch step's tail lasts about 0.4 ns at the slowest corner, so the step is at most 30 ps
+tran 0.01n 330n 0 0.03n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(top_p) v(top_n) v(bot_p8) v(bot_n8) v(lowtop_p) v(lowtop_n) v(vip) v(vin)

@@ -200,8 +200,9 @@ def test_every_branch_has_the_target_at_the_slowest_corner(case, name, event, ta
         assert fast <= 1 + 1e-6 and slow >= 1 - 1e-6, f"branch {k} {name}: {fast:.4f} to {slow:.4f} of the target"
 
 
-def test_narrow_switch_is_lengthened(case):
-    # the array alone, without the switch banks' own wiring, leaves branch 0 light enough
+def test_narrow_switch_is_lengthened(case, monkeypatch):
+    # the array alone, without the switch banks' own wiring, and a slower rail target leave branch 0 light enough
+    monkeypatch.setattr(dacsw, "RAIL_TAU_NS", 0.5)
     folder, everywhere, _, _, _ = case
     loads = dacsw.array_loads(folder / "cdac.spice", COMPARATOR_F, wiring_ff=(0.0,) * dacsw.BRANCHES)
     sizes = dacsw.size(loads, everywhere)
@@ -397,3 +398,30 @@ def test_switch_faster_than_the_target_at_the_longest_length_fails(case):
     _, everywhere, _, _, _ = case
     with pytest.raises(dacsw.DacswError, match="faster than .* even at l = 0.5 um"):
         dacsw.size_branch(0.5e-15, everywhere)
+
+
+def test_network_prediction_with_plates_held_at_once_is_eq11(case, monkeypatch):
+    # with every vcm gate at 1 milliohm the other plates are held at once, so the network's tail is Eq. (11) on the
+    # sizing's load: the rail's resistance times the converting load with its junctions and wiring
+    folder, everywhere, sizes, loads, predictions = case
+    corner = everywhere["tt"]
+    monkeypatch.setattr(dacsw.Corner, "vcm_ohm", lambda self, n, p: 1e-3)
+    found = dacsw.network_prediction(sizes, folder / "cdac.spice", corner, "typ", COMPARATOR_F, 0.0,
+                                     (0.3, 1e-2))
+    assert found["down_ns"] == pytest.approx(predictions["tt"]["tau_down_ns"][8], rel=2e-2)
+    assert found["up_ns"] == pytest.approx(predictions["tt"]["tau_up_ns"][8], rel=2e-2)
+
+
+def test_network_prediction_is_slower_where_the_vcm_gates_are(case):
+    # at ss_cold the made-up vcm gates are slowest against the rails, so the network's tail is longer than Eq. (11)
+    folder, everywhere, sizes, _, predictions = case
+    found = dacsw.network_prediction(sizes, folder / "cdac.spice", everywhere["ss_cold"], "typ", COMPARATOR_F, 0.0,
+                                     (0.3, 1e-2))
+    assert found["down_ns"] > predictions["ss_cold"]["tau_down_ns"][8]
+
+
+def test_network_prediction_without_the_array_fails(case, tmp_path):
+    _, everywhere, sizes, _, _ = case
+    with pytest.raises(dacsw.DacswError, match="branch 8 down"):
+        dacsw.network_prediction(sizes, tmp_path / "cdac.spice", everywhere["tt"], "typ", COMPARATOR_F, 0.0,
+                                 (0.3, 1e-2))

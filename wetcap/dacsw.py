@@ -20,7 +20,7 @@ PORTS = ("conv", *(f"hi{k}" for k in range(BRANCHES)), *(f"lo{k}" for k in range
          *(f"bot_{side}{k}" for side in SIDES for k in range(BRANCHES)), "avdd", "avss")
 
 # settling targets at the slowest corner
-RAIL_TAU_NS = 0.5
+RAIL_TAU_NS = 0.15
 VCM_TAU_NS = 0.5
 VCM_V = 0.6
 
@@ -31,8 +31,8 @@ VCM_P_PER_N = 1.0
 # drivers and logic
 FAN_OUT = 4.0
 DRIVER_P_PER_N = 2.0
-LOGIC_N_UM = 0.3
-LOGIC_P_UM = 0.6
+LOGIC_N_UM = 1.2
+LOGIC_P_UM = 2.4
 
 # grid and table limits
 MIN_W_UM = 0.15
@@ -51,12 +51,12 @@ PASSES = 12
 # wiring of each branch's bottom plate in the switch banks (its switch wiring and its bus to the cell's edge) and of
 # each switch gate, the worse side, in fF; extracted from the layout drawn at the sizes taken without wiring and
 # taken into the sizing once
-BOTTOM_WIRING_FF = (56.07, 54.78, 57.82, 55.93, 39.26, 40.51, 42.25, 45.44, 48.11)
+BOTTOM_WIRING_FF = (60.22, 58.07, 57.72, 58.25, 42.27, 42.13, 42.86, 47.40, 52.43)
 GATE_WIRING_FF = {
-    "rail_n": (22.57, 22.46, 27.65, 27.76, 22.51, 25.42, 27.78, 28.12, 28.20),
-    "rail_p": (21.63, 21.52, 26.50, 26.59, 21.58, 24.86, 26.60, 27.16, 27.48),
-    "vcm_n": (17.41, 18.14, 25.91, 26.62, 17.67, 24.76, 26.63, 29.27, 31.66),
-    "vcm_p": (19.56, 20.25, 29.68, 30.39, 19.80, 25.15, 30.36, 33.38, 35.92),
+    "rail_n": (24.39, 24.72, 24.90, 24.89, 24.39, 24.87, 24.98, 25.31, 25.82),
+    "rail_p": (24.42, 25.04, 25.38, 25.95, 24.43, 25.34, 25.57, 26.39, 27.14),
+    "vcm_n": (19.89, 21.35, 22.51, 23.31, 19.94, 21.96, 23.08, 26.13, 28.17),
+    "vcm_p": (24.29, 25.54, 27.28, 28.42, 24.35, 26.70, 28.07, 31.33, 33.84),
 }
 
 
@@ -338,6 +338,30 @@ def predict(sizes, loads, corner):
     return found
 
 
+def network_prediction(sizes, array_netlist, corner, cap, comparator_f, top_wiring_f, fit, branch=BRANCHES - 1):
+    """Tails of one branch's bottom plate in ns, down through its rail nmos on the p side and up through its rail
+    pmos on the n side, in the network of the array as drawn at a capacitance corner. The other bottom plates are
+    held at vcm through their vcm gates, every plate carries its junctions and its wiring in the switch banks, and
+    the top plates float with the comparator's input and the sampler's wiring on the high-side one.
+
+    Eq. (11) takes the other plates as held at once. Where the vcm gates are slower than the rail switch (ss_cold)
+    the plate first drives the series of the array with the plates that are not held yet, then their whole load."""
+    found = {}
+    for event, side, level in (("down", "p", 0.0), ("up", "n", corner.vdd)):
+        try:
+            _, matrix = network.capacitance(array_netlist, side, cap)
+            ohms = [corner.vcm_ohm(plate.vcm_n, plate.vcm_p) for plate in sizes]
+            loads = [corner.junctions(plate, level if index == branch else VCM_V) + BOTTOM_WIRING_FF[index] * 1e-15
+                     for index, plate in enumerate(sizes)]
+            rail = (corner.rail_n_ohm(sizes[branch].rail_n) if event == "down"
+                    else corner.rail_p_ohm(sizes[branch].rail_p))
+            found[f"{event}_ns"] = network.branch_tau(matrix, branch, rail, ohms, loads,
+                                                      comparator_f + top_wiring_f, fit) * 1e9
+        except (network.NetworkError, tables.TablesError) as error:
+            raise DacswError(f"branch {branch} {event}: {error}") from None
+    return found
+
+
 # gates and netlist
 
 def inverter(name, out, source, n_um, p_um):
@@ -367,20 +391,21 @@ def switch_device(name, model, nets, switch):
     return Device(name, model, nets, switch.w_um, switch.l_um, switch.fingers)
 
 
-def stages(n_um):
-    """nmos widths of a tapered chain from a logic gate to a driver of n_um, an odd count so that the chain inverts
-    as one inverter does, each stage at most FAN_OUT times the one before."""
+def stages(n_um, inverting=True):
+    """nmos widths of a tapered chain from a logic gate to a driver of n_um, an odd count of stages where the chain
+    inverts as one inverter does and an even count where it does not, the count whose step is nearest FAN_OUT."""
     ratio = n_um / LOGIC_N_UM
-    count = max(1, math.ceil(math.log(ratio) / math.log(FAN_OUT) - 1e-9)) if ratio > 1 else 1
-    if count % 2 == 0:
-        count += 1
+    count = 1 if inverting else 2
+    while ratio > 1 and abs(math.log(ratio) / (count + 2) - math.log(FAN_OUT)) < abs(math.log(ratio) / count
+                                                                                    - math.log(FAN_OUT)):
+        count += 2
     step = ratio ** (1 / count)
     return [max(MIN_W_UM, drawable(LOGIC_N_UM * step ** (index + 1))) for index in range(count - 1)] + [n_um]
 
 
-def driver(name, out, source, n_um):
+def driver(name, out, source, n_um, inverting=True):
     """The switch gate's driver behind its taper from the logic."""
-    widths = stages(n_um)
+    widths = stages(n_um, inverting)
     nets = [source] + [f"{out}_t{index + 1}" for index in range(len(widths) - 1)] + [out]
     members = []
     for index, width in enumerate(widths):
@@ -400,7 +425,6 @@ def decode(k):
         *inverter(f"XUI{k}", f"up{k}", f"upb{k}", LOGIC_N_UM, LOGIC_P_UM),
         *inverter(f"XDI{k}", f"dn{k}", f"dnb{k}", LOGIC_N_UM, LOGIC_P_UM),
         *nand(f"XR{k}", f"rail{k}", (f"upb{k}", f"dnb{k}")),
-        *inverter(f"XRI{k}", f"mid{k}", f"rail{k}", LOGIC_N_UM, LOGIC_P_UM),
     ]
 
 
@@ -417,7 +441,7 @@ def plate(k, side, branch):
         *nand(f"XPD{s}{k}", f"pd{side}{k}", (pull_down, gate_p)),
         *driver(f"XDN{s}{k}", gate_n, f"pd{side}{k}", branch.drive_rail_n_um),
         *driver(f"XDM{s}{k}", f"gm{side}{k}", f"rail{k}", branch.drive_vcm_n_um),
-        *driver(f"XDMB{s}{k}", f"gmb{side}{k}", f"mid{k}", branch.drive_vcm_p_um),
+        *driver(f"XDMB{s}{k}", f"gmb{side}{k}", f"rail{k}", branch.drive_vcm_p_um, inverting=False),
         switch_device(f"XSP{s}{k}", PMOS, (plate_net, gate_p, "avdd", "avdd"), branch.rail_p),
         switch_device(f"XSN{s}{k}", NMOS, (plate_net, gate_n, "avss", "avss"), branch.rail_n),
         switch_device(f"XSMN{s}{k}", NMOS, (plate_net, f"gm{side}{k}", "vcm", "avss"), branch.vcm_n),

@@ -95,3 +95,21 @@ def sampling_tau(matrix, switch_ohm, plate_ohms, plate_loads, lowtop_ohm, top_lo
     times = np.linspace(0, span, points)
     top = step_response(matrix, conductance, len(matrix) - 1, len(matrix) - 1, times)
     return tail_tau(times, top, fit)
+
+
+def branch_tau(matrix, branch, rail_ohm, plate_ohms, plate_loads, top_load, fit, span=20e-9, points=20001):
+    """Tail of one bottom plate as its rail switch drives it through rail_ohm, the other bottom plates held at vcm
+    through plate_ohms, every plate loaded by plate_loads, and both top plates floating, the high-side one loaded by
+    top_load."""
+    if len(plate_ohms) != len(matrix) - 2 or len(plate_loads) != len(matrix) - 2:
+        raise NetworkError(f"{len(plate_ohms)} plate resistances and {len(plate_loads)} loads given for "
+                           f"{len(matrix) - 2} bottom plates")
+    matrix = matrix.copy()
+    conductance = np.zeros_like(matrix)
+    for index, (ohms, load) in enumerate(zip(plate_ohms, plate_loads)):
+        matrix[index, index] += load
+        conductance[index, index] = 1 / (rail_ohm if index == branch else ohms)
+    matrix[-1, -1] += top_load
+    times = np.linspace(0, span, points)
+    plate = step_response(matrix, conductance, branch, branch, times)
+    return tail_tau(times, plate, fit)

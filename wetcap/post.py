@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import comparator, decks, network, sampler, selfclk, voltages
+from . import comparator, dacsw, decks, extracted, network, sampler, selfclk, tables, voltages
 from .kit import KitError
 
 # the part of a settling tail that is fitted, as fractions of the step still to go
@@ -86,6 +86,24 @@ def subcircuit(text, name):
     raise PostError(f"no .subckt {name} in the cells of the run")
 
 
+def branch_prediction(sampler_netlist, array_netlist, corner_name, root="."):
+    """Tails of branch 8's bottom plates at one corner in the network of the run's array, the comparator's input
+    and the sampler's wiring on the top plate."""
+    root = Path(root)
+    limits = root / "signoff" / "sar10.limits.toml"
+    try:
+        entry = next((entry for entry in tables.read_corners(limits) if entry["name"] == corner_name), None)
+        if entry is None:
+            raise PostError(f"no corner named {corner_name}")
+        sizes, _, _ = dacsw.read(root / "build" / "dacsw" / "design.json")
+        corner = dacsw.Corner(entry, root / "build" / "tables")
+        comparator_f = dacsw.comparator_load(root / "build" / "comparator" / "design.json", corner_name)
+        top_f = extracted.net_wiring(sampler_netlist, "top_p")
+        return dacsw.network_prediction(sizes, array_netlist, corner, entry["cap"], comparator_f, top_f, BRANCH_FIT)
+    except (dacsw.DacswError, extracted.NetlistError, tables.TablesError) as error:
+        raise PostError(str(error)) from None
+
+
 def settle(folder, corner, root="."):
     folder = Path(folder)
     waves = read_columns(folder / "settle.txt")
@@ -104,9 +122,11 @@ def settle(folder, corner, root="."):
     switches = design(Path(root) / "build" / "dacsw" / "design.json")
     try:
         banks = switches["prediction"][corner]
-        rise_pred, fall_pred = banks["tau_up_ns"][8] * 1e-9, banks["tau_down_ns"][8] * 1e-9
+        rise_eq11, fall_eq11 = banks["tau_up_ns"][8], banks["tau_down_ns"][8]
     except (KeyError, IndexError, TypeError) as error:
         raise PostError(f"no prediction of the switch banks at {corner}: {error!r}") from None
+    branch = branch_prediction(drawn, array, corner, root)
+    rise_pred, fall_pred = branch["up_ns"] * 1e-9, branch["down_ns"] * 1e-9
 
     # sampling step, each side on its own: top_p rises to the top of the input range and top_n falls
     start, end = SAMPLE_STEP_NS * 1e-9, HOLD_NS * 1e-9 - 0.1e-9
@@ -128,12 +148,16 @@ def settle(folder, corner, root="."):
     full_scale = abs(step) * 10 ** (0.5 / 20)
     figures["sample_error_lsb"] = abs(left) / (full_scale / CODES)
 
-    # branch 8 step towards vcm: top_p falls with the rail nmos and top_n rises with the rail pmos
+    # branch 8 step towards vcm: bot_p8 falls through the rail nmos and bot_n8 rises through the rail pmos. The
+    # bottom plates are fitted, whose tails are the rail switches' own; the top plates' tails also carry the
+    # low-side plates, which float and at 125 C leak, so that their final value still moves after the step
     start, end = BRANCH_STEP_NS * 1e-9, END_NS * 1e-9 - 0.1e-9
-    down, _ = tail_tau(time, waves["v(top_p)"], start, end, BRANCH_FIT)
-    up, _ = tail_tau(time, waves["v(top_n)"], start, end, BRANCH_FIT)
+    down, _ = tail_tau(time, waves["v(bot_p8)"], start, end, BRANCH_FIT)
+    up, _ = tail_tau(time, waves["v(bot_n8)"], start, end, BRANCH_FIT)
     figures["tau_conv_down_ns"] = down * 1e9
     figures["tau_conv_up_ns"] = up * 1e9
+    figures["tau_conv_eq11_down_ns"] = fall_eq11
+    figures["tau_conv_eq11_up_ns"] = rise_eq11
     figures["tau_conv_pred_down_ns"] = fall_pred * 1e9
     figures["tau_conv_pred_up_ns"] = rise_pred * 1e9
     figures["tau_conv_err_pct"] = max(error_pct(down, fall_pred), error_pct(up, rise_pred))
