@@ -10,7 +10,8 @@ SPICE (``build/netlist/sarlogic.spice``), and records its cells and loads in
 the switch banks, the sampler and the oscillator, whose gates set the loads of
 its outputs. The register is not laid out yet.
 
-Every figure on this page comes from the build and the walk of commit 8a3a9e2.
+A figure on this page that names no run comes from the build of commit bbeca4c
+and the walk of commit 8a3a9e2.
 
 Ports
 -----
@@ -105,66 +106,73 @@ moves no branch.
 eoc rises a full period after the tenth decision, with the oscillator stop.
 The code is then settled a period before eoc, and the bottom plates have had a
 period to return to vcm before trk closes the sampling switches. On the drawn
-blocks at 5 MS/s, eoc comes 87.0 ns after the sample edge at tt and 127.6 ns
-at ss_cold, which leaves 112.9 ns and 72.2 ns of tracking in the 200 ns frame
-(frame bench, below). The code flip-flops are
-clocked only in their own stage, so d holds from eoc until the reset of the
-next accepted edge (finding C3).
+blocks at 5 MS/s, eoc comes 86.9 ns after the sample edge at tt and 127.6 ns
+at ss_cold, which leaves 113.0 ns and 72.2 ns of tracking in the 200 ns frame
+(frame bench, below). The code flip-flops are clocked only in their own stage,
+so d holds from eoc until the reset of the next accepted edge (finding C3).
 
 Each branch moves on the falling clk edge that takes the bit above it and must
 settle on the top plates before the next rising edge, within the clock's low
-phase. On the drawn switch banks this does not hold: at tt branch 8 starts to
-move about 2.4 ns after the falling edge and settles about 6 ns after it,
-while the drawn clock is low for 3.3 ns of its 7.7 ns period, and at ss_cold
-the plate starts 4.0 ns and settles 7.7 ns after the edge, with the clock low
-for 4.5 ns. Bit 8 is then decided on the residue before the step, and the
-code is wrong. Branch 7 moves as late. By these figures, a clock low for about
-three quarters of its period would give a branch its settling time and still
-end a conversion within the 150 ns of tconv, but a trial of the self-clock's
-currents reached only two thirds (Self-clock, section Failure notes), so the
-switch banks' decode and tapers must also answer sooner. The converter
-therefore takes every sample edge at 5 MS/s but does not yet convert
-correctly.
+phase: 2.29 ns at ff_hot, 3.10 ns to 3.16 ns at tt, ss_hot and ff_cold, and
+4.16 ns at ss_cold (see Self-clock). In a step deck of the extracted switch
+banks, array, sampler and comparator (``ngspice -b`` outside sign-off, build
+of commit bbeca4c), with lo8 driven by an sg13g2_buf_8, the top plates were
+within half an LSB of branch 8's step 1.37 ns after lo8 at tt, 1.94 ns at
+ss_hot, 1.03 ns at ff_cold, 2.65 ns at ss_cold and 1.95 ns at ff_hot. The
+register adds its OR gate, flip-flop and driver before lo8 (0.53 ns at tt in
+the frame deck of the earlier build).
 
 Stage 10 holds itself through an OR gate once it is active. conv is the NOR of
 stage 10 and the stopped state, so it cannot pulse high at falling edge 11,
 where stage 10 would otherwise clear while the enable flip-flop sets.
 
 The frame bench of sign-off converts on the drawn blocks at 5 MS/s. It runs
-the top cell at tt with the sampler, array, switch banks, comparator and
-self-clock extracted and the register as its netlist of kit cells. sample
-comes from an sg13g2_buf_2, the inputs through 50 ohm a side and vcm through
-10 ohm, with 20 fF on each d and on eoc. Its rows are stretch rows, because the
-lock holds no pending key for them.
+the top cell with the sampler, array, switch banks, comparator and self-clock
+extracted and the register as its netlist of kit cells. sample comes from an
+sg13g2_buf_2, the inputs through 50 ohm a side and vcm through 10 ohm, with
+20 fF on each d and on eoc. Sign-off runs it at tt; the other corners were run
+with ``--corner``. Its rows are stretch rows, because the lock holds no
+pending key for them.
 
-.. list-table:: Frame bench, the conversion of -0.4211 V after one of +0.3137 V (``signoff sim signoff/sar10.toml frame --corner NAME`` with the bench of commit 3d9a70b on the build of commit 916ddcd)
+.. list-table:: Frame bench, the conversion of -0.4211 V after one of +0.3137 V (``signoff sim signoff/sar10.toml frame --corner NAME`` on the build of commit bbeca4c)
    :header-rows: 1
 
    * - figure
      - tt
+     - ss_hot
+     - ff_cold
      - ss_cold
-   * - sample edge to eoc
-     - 87.02 ns
-     - 127.63 ns
-   * - tracking left before the next edge (row frame_tracking, at least 50 ns)
-     - 112.86 ns
-     - 72.22 ns
+     - ff_hot
+   * - sample edge to eoc, ns
+     - 86.90
+     - 88.85
+     - 81.36
+     - 127.62
+     - 61.95
+   * - tracking left before the next edge, ns (row frame_tracking, at least 50)
+     - 112.98
+     - 110.98
+     - 118.56
+     - 72.22
+     - 137.94
    * - code against the loop on the extracted array (row frame_code, at most 1 LSB)
-     - 255 against 314
-     - 255 against 306
+     - 314 against 313
+     - 305 against 305
+     - 321 against 321
+     - 306 against 305
+     - 299 against 300
    * - the conversion before it
-     - 768 against 659
-     - 768 against 665
+     - 659 against 659
+     - 666 against 665
+     - 653 against 654
+     - 665 against 665
+     - 671 against 669
    * - sample edges missed (row frame_edges, at most 0)
      - 0
      - 0
-
-The row is run at tt only in sign-off, and ss_cold was run with ``--corner``.
-
-The same bench on the first drawn self-clock (17.45 ns period, commit 25d4b3b)
-gave eoc 193.09 ns after the edge and 6.80 ns of tracking. Runs of the decks
-of tt and ss_cold to 160 ns with the switch-bank nets probed (``ngspice -b``
-outside sign-off, same build) show the late steps described above.
+     - 0
+     - 0
+     - 0
 
 Start-up
 --------
@@ -219,8 +227,8 @@ as code flip-flops.
    * - sg13g2_buf_16
      - 1
      - reset net of 31 flip-flops
-   * - sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_4
-     - 19, 11, 2
+   * - sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8
+     - 19, 10, 2, 1
      - outputs
 
 Each driver is the smallest cell of its family whose load stays within a
@@ -241,24 +249,24 @@ net inside it carries 1.5 fF of wiring for each pin, and each output carries a
      - Total load (fF)
      - Driver
    * - hi and lo
-     - 3.2
-     - 24.7
+     - 12.7
+     - 34.2
      - sg13g2_buf_1
    * - conv
-     - 28.5
-     - 50.0
-     - sg13g2_buf_4
+     - 114.4
+     - 135.9
+     - sg13g2_buf_8
    * - trk
-     - 19.2
-     - 40.7
-     - sg13g2_buf_2
+     - 28.2
+     - 49.7
+     - sg13g2_buf_4
    * - en
-     - 2.1
-     - 23.6
+     - 3.7
+     - 25.2
      - sg13g2_buf_1
    * - d and eoc
      - 20.0
-     - 41.5 and 45.6
+     - 41.5 and 46.7
      - sg13g2_buf_2 and sg13g2_buf_4
    * - clock_n
      -

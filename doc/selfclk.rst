@@ -241,7 +241,7 @@ Failure notes
 
 The first two row layouts ran at about half of the predicted frequency on the extracted cell (46.09 MHz at tt against 114.21 MHz for the first, and 25.5 ns at ss_cold for the second, fpred_err_pct up to 55.26), because the generator put every net next to its neighbours and the steering nets coupled to each other by up to 13.5 fF. A third attempt took that wiring into the model (within 7.5 % of the extraction), but with the comparator and logic of the schematic sizing no timing capacitor gave the slow period. A conversion on that clock took 193 ns from the sample edge to eoc at tt and left 7 ns of tracking (frame bench, see SAR register). The present cell spaces the switching nets, doubles the comparator and the logic, and sizes the capacitor on its own extraction, and the model's three additions (drawn tables, the overshoot at the rail, the charge of the threshold select) took the prediction from 5 to 10 % slow to within 3 %.
 
-The mended clock is low for too short a time for the switch banks (see Not done yet). A trial with one charge unit, four discharge units, eight second-stage units and a period of 12.4 ns aimed at ss_cold (an uncommitted tree at commit a2f1980, free-running runs of its extraction) was low for 5.1 ns of 7.7 ns at tt and 6.9 ns of 10.9 ns at ss_cold. That is short of the 6 ns and 7.7 ns that a branch needs, and its model ran 12 % slow at ss_cold with fchange at 7.3 %, so it was not kept.
+The mended clock was low for too short a time for the switch banks then drawn: a branch settled about 6 ns after the falling edge at tt, while the clock was low for 3.3 ns, and the codes were wrong (255 where the loop gave 314, frame bench on the build of commit 916ddcd). A trial with one charge unit, four discharge units, eight second-stage units and a period of 12.4 ns aimed at ss_cold (an uncommitted tree at commit a2f1980, free-running runs of its extraction) was low for 5.1 ns of 7.7 ns at tt and 6.9 ns of 10.9 ns at ss_cold. That is short of the 6 ns and 7.7 ns that a branch then needed, and its model ran 12 % slow at ss_cold with fchange at 7.3 %, so it was not kept. The switch banks were made to answer within the low phase instead (Switches, section Switch banks), and the clock's duty was left as it is.
 
 Crossings
 ---------
@@ -251,4 +251,4 @@ The crossings of the transistors and the passives are recorded in Crossing runs.
 Not done yet
 ------------
 
-The clock is low for 3.3 ns of its 7.7 ns period at tt (4.4 ns of 11.4 ns at ss_cold, in free-running runs of ``build/selfclk/extracted.spice`` at commit 916ddcd), and a branch of the drawn switch banks settles about 6 ns after the falling edge at tt, so the converter's codes are wrong (SAR register, section Conversion). The sizing sets the period and not the low phase. The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (2.2 ns at ff_hot to 3.1 ns at ss_cold, predicted with the wiring) is measured only inside a conversion, by the frame bench at tt. The crossing runs were made on the earlier sizing and have not been repeated. The clock draws more than its 100 uA aim.
+The sizing sets the period and not the low phase, which is 3.13 ns of 7.75 ns at tt, 3.10 ns of 7.77 ns at ss_hot, 3.16 ns of 7.45 ns at ff_cold, 4.16 ns of 11.63 ns at ss_cold and 2.29 ns of 5.44 ns at ff_hot (free-running runs of ``build/extracted/selfclk.spice`` of the build of commit 995b366 outside sign-off). The switch banks must settle a branch within it (SAR register, section Conversion). The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (2.2 ns at ff_hot to 3.1 ns at ss_cold, predicted with the wiring) is measured only inside a conversion, by the frame bench at tt. The crossing runs were made on the earlier sizing and have not been repeated. The clock draws more than its 100 uA aim.

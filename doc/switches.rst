@@ -290,24 +290,27 @@ code. Each rail switch waits until the other rail's switch is off, so the
 rails are never joined. The rail switches are an nmos and a pmos, and the vcm
 switch is a transmission gate of equal nmos and pmos widths.
 
-Every branch is sized for the same time constant at its slowest corner, 0.5 ns
+Every branch is sized for the same time constant at its slowest corner, 0.15 ns
 for the rail switches (ss_hot is slowest) and 0.5 ns for the vcm gates (ss_cold,
-where both devices of a gate at mid-supply are near threshold). The load is
+where both devices of a gate at mid-supply are near threshold). A branch moves
+on the falling clk edge and must be settled on the top plates by the next
+rising edge, so the register, the decode and the rail switch share the
+self-clock's low phase, 2.29 ns at ff_hot and 3.1 ns at tt (see Self-clock). The load is
 the capacitance that the bottom plate drives with the other plates at AC ground
 and both top plates floating, from the extracted array with the comparator's
 input near a decision at tt (46.9 fF in the build of fdbfe4f) on the high-side
 top plate, plus the junctions and gate overlaps of its four switches and the
 bottom plate's wiring in the switch banks' layout. That wiring, and the wiring
-of each switch gate, which its driver sees, were extracted once from the layout drawn at the sizes
-taken without them (see Switch-bank layout) and are constants of the sizing. A
-rail nmos that would be narrower than 0.15 um is lengthened instead, which no
-branch needs with the wiring. A width under 0.3 um is rounded up to the 10 nm
+of each switch gate, which its driver sees, were extracted from the layout
+drawn at the sizes taken before and are constants of the sizing (see
+Switch-bank layout). A rail nmos that would be narrower than 0.15 um is
+lengthened instead, which no branch needs. A width under 0.3 um is rounded up to the 10 nm
 grid and a lengthened gate is rounded to it. The kit's PCells draw a finger
 under 0.3 um off that grid without contacts, and a gate length off it put the
 row generator's gate contact off the 5 nm grid, 0.155 um wide in Metal1.
 
 .. list-table:: Sizes of ``dacsw``, the same on both sides (W / L in um, build
-   of fdbfe4f)
+   of commit bbeca4c)
    :header-rows: 1
 
    * - Branch
@@ -318,69 +321,71 @@ row generator's gate contact off the 5 nm grid, 0.155 um wide in Metal1.
      - vcm gate, each device
    * - 0
      - 42.3
-     - 56.1
-     - 0.18 / 0.13
-     - 0.64 / 0.13
-     - 15.98 / 0.13
+     - 60.2
+     - 0.88 / 0.13
+     - 2.39 / 0.13
+     - 16.775 / 0.13
    * - 1
      - 78.5
-     - 54.8
-     - 0.355 / 0.13
-     - 0.88 / 0.13
-     - 21.395 / 0.13
+     - 58.1
+     - 1.135 / 0.13
+     - 3.115 / 0.13
+     - 22.085 / 0.13
    * - 2
-     - 125.2
-     - 57.8
-     - 0.48 / 0.13
-     - 1.215 / 0.13
-     - 29.075 / 0.13
+     - 125.3
+     - 57.7
+     - 1.475 / 0.13
+     - 4.19 / 0.13
+     - 29.435 / 0.13
    * - 3
-     - 167.7
-     - 55.9
-     - 0.585 / 0.13
-     - 1.505 / 0.13
-     - 35.78 / 0.13
+     - 168.0
+     - 58.2
+     - 1.8 / 0.13
+     - 5.175 / 0.13
+     - 36.585 / 0.13
    * - 4
      - 53.8
-     - 39.3
-     - 0.16 / 0.13
-     - 0.605 / 0.13
-     - 15.3 / 0.13
+     - 42.3
+     - 0.835 / 0.13
+     - 2.245 / 0.13
+     - 15.945 / 0.13
    * - 5
      - 99.7
-     - 40.5
-     - 0.375 / 0.13
-     - 0.925 / 0.13
-     - 22.68 / 0.13
+     - 42.1
+     - 1.175 / 0.13
+     - 3.23 / 0.13
+     - 23.175 / 0.13
    * - 6
-     - 158.7
-     - 42.2
-     - 0.53 / 0.13
-     - 1.345 / 0.13
-     - 31.925 / 0.13
+     - 158.8
+     - 42.9
+     - 1.615 / 0.13
+     - 4.645 / 0.13
+     - 32.83 / 0.13
    * - 7
-     - 257.9
-     - 45.4
-     - 0.77 / 0.13
-     - 2.05 / 0.13
-     - 48.24 / 0.13
+     - 258.2
+     - 47.4
+     - 2.365 / 0.13
+     - 7.035 / 0.13
+     - 49.16 / 0.13
    * - 8
-     - 359.0
-     - 48.1
-     - 1.005 / 0.13
-     - 2.71 / 0.13
-     - 64.255 / 0.13
+     - 360.3
+     - 52.4
+     - 3.295 / 0.13
+     - 9.5 / 0.13
+     - 66.37 / 0.13
 
-The vcm gates are large, 128.5 um of gate on branch 8, because at ss_cold each
+The vcm gates are large, 132.7 um of gate on branch 8, because at ss_cold each
 device of the gate has only 0.54 V to 0.6 V of drive. With the vcm gates at
 1.0 ns instead, a branch step settled on the top plate with about 1.5 ns at
 ss_cold in a linear model of the array, because the branches that do not move
 are held by their vcm gates while the top plate moves.
 
-Each switch gate is driven through a chain of inverters tapered by 4 from the
-0.3 um logic, an odd number of stages so that the chain inverts, rather than
-by one inverter sized for the gate behind a 0.3 um logic gate as first drawn.
-The netlist holds 834 transistors.
+The decode and the gates before the drivers have 1.2 um nmos and 2.4 um pmos.
+Each switch gate is driven through a chain of inverters from them, with the
+count of stages whose step is nearest 4: an odd count where the chain inverts
+as one inverter does (the rail gates and the vcm nmos), and an even count for
+the vcm pmos, which takes the same rail net as the vcm nmos and so turns off
+with it. The netlist holds 612 transistors.
 
 Switch-bank layout
 ------------------
@@ -428,26 +433,24 @@ crossing. The top cell is not drawn yet, so that join is not checked.
      - Metal3
      - spine line of their branch
 
-The cell is 149.8 um by 828.9 um, 124131 um2 (sign-off's figure), more than
-five times the area of ``cdac``. Most of it is the channels of Metal2 tracks
+The cell is 119.3 um by 673.1 um, 80301 um2 (sign-off's figure), more than
+three times the area of ``cdac``. Most of it is the channels of Metal2 tracks
 above and below each row, one track a net, and the spine, one line a net. It
-is clean in the kit's DRC deck and in LVS and its farthest n+ area is 10.84 um
-from a substrate tie (LU.b, ``make rules``), on the layouts of fdbfe4f
-(``signoff run signoff/sar10.toml --only drawn,spec``) and 1deda67 (``signoff
-run signoff/sar10.toml --only drawn``), both on 2026-12-25.
+is clean in the kit's DRC deck and in LVS, and its farthest n+ area is 12.10 um
+from a substrate tie (LU.b, ``rules/latchup.py``), on the layout of commit
+bbeca4c (``signoff run signoff/sar10.toml --only drc,lvs,pex``, 2026-12-26).
 
-The bottom plates' wiring was extracted once with ``signoff extract`` on
-2026-12-25 from the layout drawn at the sizes taken without wiring, and the
-sizing took it back as the constants ``BOTTOM_WIRING_FF`` and
-``GATE_WIRING_FF`` of ``wetcap.dacsw``. The wider switches and drivers then
-drawn carry more wiring, which the sizing has not taken back. On branch 8 the
-bottom plate's 56 fF is mostly its coupling to vcm (34 fF) through the
-interleaved fingers of the vcm gate. Branch 0, whose bus runs 0.8 mm to the top
-edge, has 71 fF, of which 33 fF go to avss and 14 fF to the bus beside it. The
-two sides of a branch differ by at most 0.06 fF.
+The wiring of the bottom plates and of the switch gates was extracted with
+``signoff extract`` from the layout drawn at the present targets with the
+wiring of the earlier layout, and the sizing took it back as the constants
+``BOTTOM_WIRING_FF`` and ``GATE_WIRING_FF`` of ``wetcap.dacsw``. The layout
+drawn at the sizes that follow differs from them by at most 0.5 fF on a bottom
+plate and 1.2 fF on a switch gate. On branch 8 the bottom plate's wiring is
+mostly its coupling to vcm through the interleaved fingers of the vcm gate.
+The two sides of a branch differ by at most 0.04 fF.
 
-.. list-table:: Wiring of ``dacsw`` in fF, worse side (taken: the extraction the
-   sizing took; drawn: the extraction of the build of fdbfe4f)
+.. list-table:: Wiring of ``dacsw`` in fF, worse side (taken: the constants of
+   the sizing; drawn: the extraction of the build of commit bbeca4c)
    :header-rows: 1
 
    * - Branch
@@ -456,65 +459,58 @@ two sides of a branch differ by at most 0.06 fF.
      - vcm pmos gate, taken
      - vcm pmos gate, drawn
    * - 0
-     - 56.07
-     - 71.35
-     - 19.56
-     - 28.96
+     - 60.22
+     - 60.53
+     - 24.29
+     - 24.64
    * - 1
-     - 54.78
-     - 68.50
-     - 20.25
-     - 30.16
+     - 58.07
+     - 58.56
+     - 25.54
+     - 26.44
    * - 2
-     - 57.82
-     - 71.07
-     - 29.68
-     - 39.66
+     - 57.72
+     - 57.73
+     - 27.28
+     - 27.24
    * - 3
-     - 55.93
-     - 69.76
-     - 30.39
-     - 40.70
+     - 58.25
+     - 58.34
+     - 28.42
+     - 28.40
    * - 4
-     - 39.26
-     - 49.98
-     - 19.80
-     - 28.99
-   * - 5
-     - 40.51
-     - 52.42
-     - 25.15
-     - 38.72
-   * - 6
-     - 42.25
-     - 51.65
-     - 30.36
-     - 40.27
-   * - 7
-     - 45.44
-     - 54.11
-     - 33.38
+     - 42.27
      - 42.50
+     - 24.35
+     - 24.69
+   * - 5
+     - 42.13
+     - 42.19
+     - 26.70
+     - 26.73
+   * - 6
+     - 42.86
+     - 42.91
+     - 28.07
+     - 28.00
+   * - 7
+     - 47.40
+     - 47.21
+     - 31.33
+     - 30.17
    * - 8
-     - 48.11
-     - 56.15
-     - 35.92
-     - 45.53
+     - 52.43
+     - 52.56
+     - 33.84
+     - 33.84
 
 With the extracted switch banks beside the extracted sampler, array and
 comparator, the settle bench holds tau_sample_pred, tau_conv_pred and
-device_voltage at every corner. The branch prediction takes the load of the
-sizing, so the wiring that the wider switches added and the sizing did not
-take back (8 fF on branch 8) is left in its error. The largest voltage ratio
-is in the sampler at every corner, so no device of the switch banks comes
-nearer its limit. The figures come from ``signoff run signoff/sar10.toml
---only drawn,spec`` on 2026-12-25 on the layout of fdbfe4f. The layout of the
-next commit draws no Via4 at the vcm and supply lines, and its extraction
-differs from that one by at most 0.0014 fF on any bottom plate or switch gate
-and by under 1 fF on vcm, avdd and avss.
+device_voltage at every corner. The largest voltage ratio is in the sampler at
+every corner, so no device of the switch banks comes nearer its limit.
 
-.. list-table:: settle on the extracted switch banks at each corner (run of
-   2026-12-25, layout of fdbfe4f)
+.. list-table:: settle on the extracted switch banks at each corner
+   (``signoff sim signoff/sar10.toml settle`` on the build of commit bbeca4c)
    :header-rows: 1
 
    * - Figure
@@ -524,47 +520,47 @@ and by under 1 fF on vcm, avdd and avss.
      - ss_cold
      - ff_hot
    * - rising sampling tail, simulated / predicted ns
-     - 2.614 / 2.707
-     - 3.973 / 4.232
-     - 1.896 / 1.902
-     - 3.916 / 4.497
-     - 2.840 / 2.674
+     - 2.674 / 2.691
+     - 3.961 / 4.203
+     - 1.996 / 1.894
+     - 3.889 / 4.465
+     - 2.810 / 2.661
    * - falling sampling tail, simulated / predicted ns
-     - 1.818 / 1.650
-     - 2.745 / 2.555
-     - 1.365 / 1.213
-     - 2.697 / 2.540
-     - 2.042 / 1.847
+     - 1.790 / 1.643
+     - 2.715 / 2.541
+     - 1.343 / 1.210
+     - 2.689 / 2.532
+     - 2.028 / 1.841
    * - tau_sample_err_pct (limit 15)
-     - 10.15
-     - 7.43
-     - 12.50
-     - 12.92
-     - 10.54
-   * - branch 8 down, simulated / predicted ns
-     - 0.365 / 0.358
-     - 0.535 / 0.500
-     - 0.288 / 0.297
-     - 0.409 / 0.386
-     - 0.418 / 0.452
-   * - branch 8 up, simulated / predicted ns
-     - 0.362 / 0.367
-     - 0.518 / 0.500
-     - 0.239 / 0.257
-     - 0.400 / 0.423
-     - 0.313 / 0.335
+     - 8.97
+     - 6.82
+     - 10.98
+     - 12.89
+     - 10.16
+   * - branch 8 down, simulated / predicted (Eq. (11)) ns
+     - 0.110 / 0.114 (0.108)
+     - 0.164 / 0.169 (0.150)
+     - 0.085 / 0.089 (0.090)
+     - 0.148 / 0.170 (0.115)
+     - 0.130 / 0.134 (0.137)
+   * - branch 8 up, simulated / predicted (Eq. (11)) ns
+     - 0.112 / 0.116 (0.110)
+     - 0.163 / 0.169 (0.150)
+     - 0.073 / 0.076 (0.077)
+     - 0.169 / 0.187 (0.127)
+     - 0.095 / 0.099 (0.101)
    * - tau_conv_err_pct (limit 15)
-     - 2.11
-     - 6.99
-     - 6.78
-     - 5.78
-     - 7.47
+     - 3.79
+     - 3.40
+     - 4.89
+     - 12.58
+     - 4.63
    * - device_voltage (limit 1)
-     - 0.950
-     - 0.954
-     - 0.965
-     - 0.936
-     - 0.890
+     - 0.949
+     - 0.953
+     - 0.964
+     - 0.935
+     - 0.889
 
 Benches
 -------
@@ -600,8 +596,27 @@ where the vcm gates are slow (4.82 ns against 4.05 ns simulated at ss_cold,
 19 %), because the two time constants overlap in the network. The prediction
 is therefore the dominant tail of the linear network of the drawn array, the
 switch, the vcm gates of every branch and the reset gate, fitted over the same
-part of the tail as the bench. The branch prediction is Eq. (11) for branch 8,
-Ron from the tables at the corner times the load of the sizing table.
+part of the tail as the bench.
+
+The branch step is fitted on branch 8's bottom plates, from 30 % to 1 % of the
+step, bot_p8 falling through the rail nmos and bot_n8 rising through the rail
+pmos. Eq. (11), Ron from the tables at the corner times the load of the sizing
+table, takes the other bottom plates as held at once. With rails of 0.15 ns
+the vcm gates are slower than the rail switches at ss_cold (0.5 ns), so the
+plate first drives the array with the other plates not yet held, and Eq. (11)
+was 22 % and 25 % faster than the simulated tails there (table above). The
+prediction is therefore the tail of the linear network of the drawn array at
+the corner's capacitance, the moving plate driven through its rail switch, the
+other plates held through their vcm gates, every plate with its junctions and
+its wiring in the switch banks, and the top plates floating with the
+comparator's input and the sampler's wiring (``wetcap.dacsw.network_prediction``),
+fitted over the same part of the tail. The top plates are not fitted, because
+their tails also carry the floating low-side plates: at ff_hot the low-side
+plate still moves by 0.3 % of the step from 10 ns to 60 ns after it, and top_p
+passes its final value by 0.2 % of the step 1.6 ns after it. Fitted on top_p and top_n with Eq. (11) as the prediction, as
+before, the error was 17.5 % at ff_hot on the same build. The bench puts a time
+point every 20 ps on the branch step's tail through a source of no effect,
+because at its 50 ps step the tail at ff_cold holds about five points.
 
 .. list-table:: settle, ktc and hold at each corner (run of 0ecc8e9)
    :header-rows: 1
@@ -679,10 +694,11 @@ Ron from the tables at the corner times the load of the sizing table.
      - 0.0103
      - 0.0000
 
-In that run the settle rows ran on the schematic of ``dacsw`` and the extracted
-sampler, array and comparator. They now run on the extracted switch banks too,
-with the figures under Switch-bank layout. The ktc and hold rows run on
-extracted netlists only. Ctotal is
+In that run the settle rows ran on the schematic of ``dacsw`` of its time and
+the extracted sampler, array and comparator, and the branch was fitted on the
+top plates. They now run on the extracted switch banks too, with the figures
+under Switch-bank layout. The ktc and hold rows run on extracted netlists
+only, and were not run again after the switch banks of commit bbeca4c. Ctotal is
 961 fF a side at tt (876.7 fF at the bcs MIM corner, 1045.4 fF at wcs), and the
 step left after the 50 ns tracking time is under 0.0011 LSB at every corner.
 

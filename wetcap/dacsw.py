@@ -19,7 +19,8 @@ COMPARATOR = "build/comparator/design.json"
 PORTS = ("conv", *(f"hi{k}" for k in range(BRANCHES)), *(f"lo{k}" for k in range(BRANCHES)), "vcm",
          *(f"bot_{side}{k}" for side in SIDES for k in range(BRANCHES)), "avdd", "avss")
 
-# settling targets at the slowest corner
+# settling targets at the slowest corner. A branch moves on a falling clk edge and must settle on the top plates
+# within the self-clock's low phase, 2.3 ns at ff_hot, which the register and the decode share with the rail
 RAIL_TAU_NS = 0.15
 VCM_TAU_NS = 0.5
 VCM_V = 0.6
@@ -28,7 +29,8 @@ VCM_V = 0.6
 # gate areas inject roughly opposite channel charge onto the bottom plate when the gate opens
 VCM_P_PER_N = 1.0
 
-# drivers and logic
+# drivers and logic; the decode's nets cross both plates of a branch, and with 0.3 um logic a step took 1.9 ns at
+# tt from lo8 to the rail switch's gate
 FAN_OUT = 4.0
 DRIVER_P_PER_N = 2.0
 LOGIC_N_UM = 1.2
@@ -49,8 +51,8 @@ DESIGN_CORNER = "tt"
 PASSES = 12
 
 # wiring of each branch's bottom plate in the switch banks (its switch wiring and its bus to the cell's edge) and of
-# each switch gate, the worse side, in fF; extracted from the layout drawn at the sizes taken without wiring and
-# taken into the sizing once
+# each switch gate, the worse side, in fF; extracted from the layout drawn at the present targets with the wiring of
+# the layout before it, and taken into the sizing
 BOTTOM_WIRING_FF = (60.22, 58.07, 57.72, 58.25, 42.27, 42.13, 42.86, 47.40, 52.43)
 GATE_WIRING_FF = {
     "rail_n": (24.39, 24.72, 24.90, 24.89, 24.39, 24.87, 24.98, 25.31, 25.82),
