@@ -176,7 +176,7 @@ The device share is 27.0045 fF a unit. The high branches agree to within 0.0001 
 
 The exact bridge is the bridge capacitance at which the carry into the high array (the width of codes 31 and 32) is exactly one LSB. The carry of branch 8 against all lower branches is the width of codes 511 and 512, which is code 255 of a nine-bit count of the DAC steps. With the exact bridge every code stays within 0.002 LSB, against the limit of 0.03 LSB for the wiring alone.
 
-The bridge is set by ``wetcap bridge specs/sar10.toml --write``, which builds the converter, extracts ``cdac`` and ``sampler`` with ``signoff extract`` and solves the exact bridge of the array with the sampler's load on each low-side top plate, at most three times. The load comes from an AC analysis at 1 MHz and tt of the extracted sampler holding (trk low), with every other port at an AC ground. The sampler resets each low-side top plate with a transmission gate of a 3.55 um sg13_lv_nmos and a 7.1 um sg13_lv_pmos, whose drain junctions, overlaps and wiring put 19.08 fF on each plate (18.78 fF at ff_cold and 19.47 fF at ss_hot). It couples about 2e-7 fF from a low-side top plate to any other top plate. The solve takes the load to ground alone, so the tool fails past 0.001 fF of such coupling. The parasitic is taken in the sense of Eq. (9) of the split-capacitor 65 nm paper, 15 (Cbridge,exact - Cu) with Cu at the specification's 27.0 fF, so it holds the array's wiring and the reset switch with its wiring alike.
+The bridge is set by ``wetcap bridge specs/sar10.toml --write``, which builds the array, the sampler and the steps that they are sized from (every build step but the switch banks' layout, the self-clock's steps, the register and the top cell), extracts ``cdac`` and ``sampler`` with ``signoff extract`` and solves the exact bridge of the array with the sampler's load on each low-side top plate, at most three times. The load comes from an AC analysis at 1 MHz and tt of the extracted sampler holding (trk low), with every other port at an AC ground. The sampler resets each low-side top plate with a transmission gate of a 3.55 um sg13_lv_nmos and a 7.1 um sg13_lv_pmos, whose drain junctions, overlaps and wiring put 19.08 fF on each plate (18.78 fF at ff_cold and 19.47 fF at ss_hot). It couples about 2e-7 fF from a low-side top plate to any other top plate. The solve takes the load to ground alone, so the tool fails past 0.001 fF of such coupling. The parasitic is taken in the sense of Eq. (9) of the split-capacitor 65 nm paper, 15 (Cbridge,exact - Cu) with Cu at the specification's 27.0 fF, so it holds the array's wiring and the reset switch with its wiring alike.
 
 From 18.64 fF, the value for the array alone, the first extraction gave a drawn bridge of 28.2457 fF and an exact one of 29.5208 fF. With 37.81 fF the drawn bridge is 29.5187 fF (4.585 um by 4.19 um) and the exact one 29.5178 fF, and the next bridge would move by less than one grid step (0.0318 fF for 0.005 um of width), so the loop stopped at the second extraction. That run was made on the uncommitted tree at commit 8483147 and took 5 min 14 s. At commit 806f671 ``wetcap bridge specs/sar10.toml`` settled at the first extraction with the same figures in 99 s. ``wetcap weights build/extracted/cdac.spice`` on that build gives an exact bridge of 28.2462 fF for the array alone, which is 18.69 fF in the same sense. That share is smaller than the wiring of lowtop_p to ground (26.40 fF at commit 806f671), because every unit and the bridge carry wiring of their own to the top plates.
 

@@ -121,3 +121,15 @@ def test_sampler_load_fails_without_the_sampler(tmp_path):
         bridge.sampler_load(path, tmp_path / "run")
     with pytest.raises(bridge.BridgeError, match="absent.spice"):
         bridge.sampler_load(tmp_path / "absent.spice", tmp_path / "run")
+
+
+def test_extraction_builds_what_the_sampler_is_sized_from_and_no_later_step(tmp_path, monkeypatch):
+    # the build and signoff stand in; the run stops at the extraction, which the stand-in fails
+    chosen = []
+    monkeypatch.setattr(bridge.build, "run", lambda spec, out, echo, only: chosen.extend(only))
+    monkeypatch.setattr(bridge.subprocess, "run",
+                        lambda *args, **kwargs: type("Done", (), {"returncode": 1, "stdout": "", "stderr": "no"})())
+    with pytest.raises(bridge.BridgeError, match="signoff extract failed"):
+        bridge.extract_exact(SPEC, tmp_path)
+    assert {"netlist cdac", "extract cdac", "comparator", "dacsw", "sampler", "layout sampler"} <= set(chosen)
+    assert not set(chosen) & {"selfclk", "selfclk wiring", "sarlogic", "sar10", "layout dacsw"}

@@ -117,10 +117,16 @@ def sampler_load(netlist, folder, corner=CORNER):
     return loads
 
 
+# the steps that the array, the sampler and what the sampler is sized from need not wait for
+AFTER_SAMPLER = ("layout dacsw", "selfclk", "layout selfclk", "extract selfclk", "selfclk wiring", "sarlogic", "sar10")
+
+
 def extract_exact(spec, out="build", config=CONFIG):
-    """Builds the converter into `out`, extracts the array and the sampler with signoff and returns the exact bridge
-    of the array, with the held sampler on its low-side top plates, and the sampler's load, both in fF."""
-    build.run(spec, out, echo=lambda line: None)
+    """Builds the array and the sampler into `out` with every step that they are sized from, extracts them with
+    signoff and returns the exact bridge of the array, with the held sampler on its low-side top plates, and the
+    sampler's load, both in fF."""
+    needed = [name for name, _ in build.steps(spec, out) if name not in AFTER_SAMPLER]
+    build.run(spec, out, echo=lambda line: None, only=needed)
     run = subprocess.run(["signoff", "extract", config, "cdac", "sampler"], capture_output=True, text=True)
     if run.returncode != 0:
         raise BridgeError(f"signoff extract failed: {(run.stdout + run.stderr).strip().splitlines()[-1:]}")
