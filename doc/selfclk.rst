@@ -34,7 +34,7 @@ Sizing and prediction
 
 The resistor unit is set for 5 uA at tt and 1.2 V. The timing capacitor is set at ss_cold and 1.14 V, where the beta multiplier carries least, for a period of 11.4 ns, which puts ten phases in 114 ns against the 150 ns of tconv. The model predicts the period as the two ramps (C dV / I each, with the currents and thresholds from the tables at each corner's own temperature and supply) plus the delay of the comparator and the gates at each turn. It is never scaled from tt (finding R1): ``tests/test_selfclk.py`` weakens the pmos tables of ss_cold and ff_hot alone and shows that the prediction there moves and that of tt does not. A hand calculation of the period at tt from an operating point (the thresholds and the mirror currents) agrees with the model within 10 % in the same file. The sizing requires the period at ff_hot to stay above 5 ns, so that half a phase covers a comparison and the other half the capture, the driver and the settling of a branch.
 
-The layout's wiring sets the period as much as the devices do, so the capacitor is sized on the drawn cell. The build first sizes the clock on its schematic and draws it. It then extracts the layout, adds the wiring of each switching node (every coupling taken to ground) to the model, sizes the capacitor again and draws it again, until the capacitor moves by less than 0.05 um. It fails when the capacitor has not settled in four passes or the final sizing misses the slow period. A pass that finds no capacitor fast enough takes the smallest one that the model solves, because the first layout, drawn with the schematic's larger capacitor, carries more wiring than the final one. With the wiring in the model, three effects matter that the schematic hides:
+The layout's wiring sets the period as much as the devices do, so the capacitor is sized on the drawn cell. The build first sizes the clock on its schematic and draws it. It then extracts the layout, adds the wiring of each switching node (every coupling taken to ground) to the model, sizes the capacitor again and draws it again, until the capacitor moves by less than 0.05 um. A pass sizes the capacitor at the slow corner alone, and only the sizes of the last pass are predicted at every corner, on the wiring that sized them. It fails when the capacitor has not settled in four passes or the final sizing misses the slow period. A pass that finds no capacitor fast enough takes the smallest one that the model solves, because the first layout, drawn with the schematic's larger capacitor, carries more wiring than the final one. With the wiring in the model, three effects matter that the schematic hides:
 
 * The extraction's devices carry the kit's layout form (``pre_layout=0``), whose gate overlaps are about a third smaller than those of a schematic device. A prediction with wiring therefore takes a second set of gm/ID tables swept in that form (``build/tables/*_drawn.npz``).
 * The overshoot past a threshold grows with the wiring, and at the low threshold it would run below dvss. A mirror stops at its rail, so the model ends the overshoot there, and the steered drain that joins vc shares its charge at that level.

@@ -230,6 +230,12 @@ def test_written_design_reads_back(design, tmp_path):
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(selfclk.SelfclkError, match="wetcap tables"):
         selfclk.design(tmp_path / "none", LIMITS)
+    # the wiring loop's passes, which size alone and then predict the last sizes
+    with pytest.raises(selfclk.SelfclkError, match="wetcap tables"):
+        selfclk.write_sizes(tmp_path, folder=tmp_path / "none", limits=LIMITS)
+    with pytest.raises(selfclk.SelfclkError, match="wetcap tables"):
+        selfclk.write_prediction(tmp_path, selfclk.Sizes(21.14, 4.5), folder=tmp_path / "none", limits=LIMITS)
+    assert not (tmp_path / "selfclk" / "design.json").exists()
 
 
 def test_garbled_design_file_fails(tmp_path):

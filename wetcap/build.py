@@ -109,8 +109,9 @@ def steps(spec, out, workers=2):
     def selfclk_netlist():
         selfclk.write(out)
 
-    def selfclk_gds():
-        sizes, _ = selfclk.read(out / "selfclk" / "design.json")
+    def selfclk_gds(sizes=None):
+        if sizes is None:
+            sizes, _ = selfclk.read(out / "selfclk" / "design.json")
         selfclk_layout.build_file(sizes, out / "gds" / "selfclk.gds")
 
     def selfclk_extraction():
@@ -120,18 +121,22 @@ def steps(spec, out, workers=2):
     # the wiring slows the loop's turns as much as the ramps, so the timing capacitor is sized again with the
     # extracted wiring and the clock drawn again, until the capacitor moves by less than SETTLED_UM. The first
     # layout carries the schematic's larger capacitor and more wiring, so a pass may take the smallest capacitor
-    # that the model solves and try again; the last pass must meet the slow period
+    # that the model solves and try again; the last pass must meet the slow period. Only the last pass's sizes
+    # are predicted at every corner, on the wiring that sized them
     def selfclk_wiring():
+        before, _ = selfclk.read(out / "selfclk" / "design.json")
         for _ in range(4):
-            before, _ = selfclk.read(out / "selfclk" / "design.json")
-            after, prediction = selfclk.write(out, layout=out / "selfclk" / "extracted.spice", closest=True)
-            selfclk_gds()
+            wiring = selfclk.layout_wiring(out / "selfclk" / "extracted.spice")
+            after = selfclk.write_sizes(out, wiring, closest=True)
+            selfclk_gds(after)
             selfclk_extraction()
             if abs(after.cap_um - before.cap_um) < SETTLED_UM:
                 break
+            before = after
         else:
             raise BuildError(f"the self-clock's timing capacitor moved from {before.cap_um:g} to {after.cap_um:g} "
                              f"um in the fourth pass with its extracted wiring")
+        prediction = selfclk.write_prediction(out, after, wiring)
         if not selfclk.checks(prediction)["slow_period_ok"]:
             raise BuildError("the self-clock with its extracted wiring misses the slow period")
 

@@ -859,14 +859,14 @@ def cap_for(resistor_um, corner, period_s, smallest=4.0, largest=30.0, wiring=NO
     low = smallest
     while True:
         try:
-            excess(low)
+            at_low = excess(low)
             break
         except SelfclkError:
             low += 0.25
             if low >= largest:
                 raise SelfclkError(f"{corner.name}: the model finds no loop with a timing capacitor from "
                                    f"{smallest:g} to {largest:g} um") from None
-    if closest and excess(low) > 0:
+    if closest and at_low > 0:
         return snap(low)
     try:
         return snap(brentq(excess, low, largest, xtol=1e-3))
@@ -917,6 +917,11 @@ def design(folder="build/tables", limits="signoff/sar10.limits.toml", wiring=NO_
     drawn form, whose overlaps the kit makes smaller once the wiring is extracted."""
     everywhere = corners(folder, limits, drawn=bool(wiring))
     sizes = size(everywhere, wiring=wiring, closest=closest)
+    return sizes, predicted(sizes, everywhere, wiring)
+
+
+def predicted(sizes, everywhere, wiring=NO_WIRING):
+    """The prediction of the sizes at every corner, which must keep the fastest phase."""
     try:
         prediction = {name: figures(sizes, corner, wiring) for name, corner in everywhere.items()}
     except tables.TablesError as error:
@@ -925,7 +930,7 @@ def design(folder="build/tables", limits="signoff/sar10.limits.toml", wiring=NO_
     if not found["fast_period_ok"]:
         raise SelfclkError(f"{FAST_CORNER}: the period falls to {found['fast_period_ns']:.2f} ns, below the "
                            f"{PHASE_MIN_NS:g} ns that a phase needs")
-    return sizes, prediction
+    return prediction
 
 
 def write(out="build", folder=None, limits="signoff/sar10.limits.toml", layout=None, closest=False):
@@ -935,6 +940,23 @@ def write(out="build", folder=None, limits="signoff/sar10.limits.toml", layout=N
     sizes, prediction = design(folder or out / "tables", limits, wiring, closest)
     save(out, sizes, prediction, wiring)
     return sizes, prediction
+
+
+def write_sizes(out="build", wiring=NO_WIRING, folder=None, limits="signoff/sar10.limits.toml", closest=False):
+    """Sizes on the given wiring and their netlist, without the prediction, for a pass of the wiring loop that
+    another pass may follow."""
+    out = Path(out)
+    sizes = size(corners(folder or out / "tables", limits, drawn=bool(wiring)), wiring=wiring, closest=closest)
+    files.write_text(out / "netlist" / "selfclk.spice", netlist(sizes))
+    return sizes
+
+
+def write_prediction(out, sizes, wiring=NO_WIRING, folder=None, limits="signoff/sar10.limits.toml"):
+    """The prediction of sizes at every corner on the wiring that sized them, with the netlist and the record."""
+    out = Path(out)
+    prediction = predicted(sizes, corners(folder or out / "tables", limits, drawn=bool(wiring)), wiring)
+    save(out, sizes, prediction, wiring)
+    return prediction
 
 
 def save(out, sizes, prediction, wiring=NO_WIRING):
