@@ -120,7 +120,12 @@ of commit bbeca4c), with lo8 driven by an sg13g2_buf_8, the top plates were
 within half an LSB of branch 8's step 1.37 ns after lo8 at tt, 1.94 ns at
 ss_hot, 1.03 ns at ff_cold, 2.65 ns at ss_cold and 1.95 ns at ff_hot. The
 register adds its OR gate, flip-flop and driver before lo8 (0.53 ns at tt in
-the frame deck of the earlier build).
+the frame deck of the earlier build). Without the comparator on the top
+plates the same deck settled 1.33 ns after lo8 at tt and 1.39 ns at ff_hot:
+the comparator's input gives charge back to the floating top plates as its
+preamplifier follows the step, 1.5 mV (0.6 LSB) 1.5 ns after lo8 at ff_hot,
+falling to 0.45 mV by 3 ns. At ff_hot, where the low phase is shortest, this
+leaves the least margin (the ff_hot column below).
 
 Stage 10 holds itself through an OR gate once it is active. conv is the NOR of
 stage 10 and the stopped state, so it cannot pulse high at falling edge 11,
