@@ -17,7 +17,7 @@ build: $(VENV)/installed
 	$(PYTHON) -m wetcap.cli build $(SPEC) --workers $(WORKERS)
 	for spec in $(ARRAYS); do $(PYTHON) -m wetcap.cli array $$spec || exit 1; done
 
-# every drawn cell gets the latch-up measurement
+# every drawn cell gets the latch-up and wide-metal measurements
 rules: $(VENV)/installed
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
 	for spec in $(ARRAYS); do $(PYTHON) rules/shield.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
@@ -27,6 +27,12 @@ rules: $(VENV)/installed
 	$(PYTHON) rules/latchup.py build/gds/sampler.gds
 	$(PYTHON) rules/latchup.py build/gds/dacsw.gds
 	$(PYTHON) rules/latchup.py build/gds/selfclk.gds
+	for spec in $(ARRAYS); do $(PYTHON) rules/wide_metal.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
+	$(PYTHON) rules/wide_metal.py build/gds/cdac.gds
+	$(PYTHON) rules/wide_metal.py build/gds/comparator.gds
+	$(PYTHON) rules/wide_metal.py build/gds/sampler.gds
+	$(PYTHON) rules/wide_metal.py build/gds/dacsw.gds
+	$(PYTHON) rules/wide_metal.py build/gds/selfclk.gds
 
 # the array alone, for a check that needs no switch sized from it
 array: $(VENV)/installed
