@@ -4,6 +4,8 @@ ARRAYS := specs/cdac_100ff.toml specs/cdac_12um.toml specs/cdac_3p6.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 WORKERS ?= 2
+# every layout the build draws
+DRAWN := $(notdir $(ARRAYS:.toml=)) cdac comparator sampler dacsw selfclk
 
 all: build
 
@@ -21,18 +23,8 @@ build: $(VENV)/installed
 rules: $(VENV)/installed
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
 	for spec in $(ARRAYS); do $(PYTHON) rules/shield.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
-	for spec in $(ARRAYS); do $(PYTHON) rules/latchup.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
-	$(PYTHON) rules/latchup.py build/gds/cdac.gds
-	$(PYTHON) rules/latchup.py build/gds/comparator.gds
-	$(PYTHON) rules/latchup.py build/gds/sampler.gds
-	$(PYTHON) rules/latchup.py build/gds/dacsw.gds
-	$(PYTHON) rules/latchup.py build/gds/selfclk.gds
-	for spec in $(ARRAYS); do $(PYTHON) rules/wide_metal.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
-	$(PYTHON) rules/wide_metal.py build/gds/cdac.gds
-	$(PYTHON) rules/wide_metal.py build/gds/comparator.gds
-	$(PYTHON) rules/wide_metal.py build/gds/sampler.gds
-	$(PYTHON) rules/wide_metal.py build/gds/dacsw.gds
-	$(PYTHON) rules/wide_metal.py build/gds/selfclk.gds
+	for cell in $(DRAWN); do $(PYTHON) rules/latchup.py build/gds/$$cell.gds || exit 1; done
+	for cell in $(DRAWN); do $(PYTHON) rules/wide_metal.py build/gds/$$cell.gds || exit 1; done
 
 # the array alone, for a check that needs no switch sized from it
 array: $(VENV)/installed
