@@ -84,6 +84,107 @@ The ends of the reader's ranges were each built once in a scratch configuration 
 
 The three array specifications keep a ``bridge_parasitic_ff`` of 18.64 fF, the share of the product's own array wiring, so their bridges are corrected neither for their own wiring nor for a sampler, and no DNL run was made of them. ``wetcap weights build/extracted/cdac_3p6.spice`` reads the split from the netlist and gives the 3 + 6 array an exact-bridge DNL of +0.001 LSB (commit a442ce6), and ``tests/test_split.py`` holds it below 0.01 LSB.
 
+Wide-metal spacing
+------------------
+
+``rules/wide_metal.py`` measures the kit's wide-metal spacing rules on the flattened top cell of a GDS, and ``make rules`` runs it on every drawn cell after the LU.b measurement. The rules are those of SG13G2 Layout Rules Rev. 0.4, sections 5.16 Metal1, 5.17 Metal(n=2-5) and 5.25 TopMetal2, with the layer numbers of its section 2, Layer Table. Each rule asks a minimum space beside a line wider than a width, where the two lines run in parallel over more than a length.
+
+.. list-table:: Rules measured by ``rules/wide_metal.py``
+   :header-rows: 1
+
+   * - rule
+     - layer (GDS)
+     - space
+     - line wider than
+     - parallel run more than
+   * - M1.e
+     - Metal1 (8/0)
+     - 0.22 um
+     - 0.3 um
+     - 1.0 um
+   * - M1.f
+     - Metal1 (8/0)
+     - 0.60 um
+     - 10.0 um
+     - 10.0 um
+   * - M2.e to M5.e (Mn.e)
+     - Metal2 to Metal5 (10/0, 30/0, 50/0, 67/0)
+     - 0.24 um
+     - 0.39 um
+     - 1.0 um
+   * - M2.f to M5.f (Mn.f)
+     - Metal2 to Metal5
+     - 0.60 um
+     - 10.0 um
+     - 10.0 um
+   * - TM2.bR
+     - TopMetal2 (134/0), outside IND (27/0)
+     - 5.00 um
+     - 5.0 um
+     - 50.0 um
+
+TM2.bR is a recommended rule, and note 1 of section 5.25 (and section 6.12 Inductors) leaves it unchecked within IND, so the wide part of TopMetal2 is taken outside IND. Wetcap architecture (section Layout) gives the TopMetal2 rule without either condition, and the script follows the kit. TopMetal1 (126/0) has no wide-metal rule in section 5.22, only TM1.b, and is not read.
+
+The measurement follows the kit's KLayout deck, which writes each rule as a separation between the layer and its wide part with a minimum projection of the run plus 1 nm. The wide part is what survives shrinking the merged layer by half the rule width and growing it back, so a line of exactly the rule width is not wide. Shapes that touch or overlap are merged into one line first, and the Euclidian distance is measured from the wide part of one line to the facing edge of any other line, with shielding as in the deck. A notch inside one polygon is not measured, as in the deck, and is left to M1.b and Mn.b. In the deck the same shielding also hides the gap between two lines that are both wide, and the script measures that gap. The run is the projection of one facing edge onto the other, so a neighbour whose facing edge is broken by jogs into pieces no longer than the run is not measured, in the deck or in the script.
+
+The script prints one line for each rule and a summary line. A rule reads "not measured" when the cell holds none of its layer or no line wider than its width. A passing rule gives the nearest qualifying gap out to twice its space, and a failing one lists its narrowest gaps.
+
+.. list-table:: Exit status of ``rules/wide_metal.py``
+   :header-rows: 1
+
+   * - status
+     - meaning
+   * - 0
+     - no rule fails, including a cell in which nothing was measured
+   * - 1
+     - a gap is narrower than its rule's space
+   * - 2
+     - nothing could be measured: a missing or unreadable file, no GDS header, no single top cell or a missing named cell, a reference to a cell the file does not define, or a database unit too coarse for the rule widths
+
+On two throw-away layouts of test gaps (not kept), ``klayout -b -r ihp-sg13g2.drc`` with ``tables`` set to ``metal1 metaln topmetal2`` and the front end and back end off flagged M1.f, M2.e, M3.e and TM2.bR at the same places as the script, at 0.01 um under each space and at a run 1 nm over 1 um. Like the script, it passed a run of exactly 1 um, a line exactly 0.39 um wide, a line touching a wide line and two notches. It passed two wide Metal3 lines 0.23 um apart over 5 um, which the script fails. That run was made on the uncommitted tree at commit 9d9d523.
+
+.. list-table:: Wide-metal spacing of the drawn cells (``make rules`` at commit cedb4c0, on the layouts of the build in the work tree, not rebuilt at that commit)
+   :header-rows: 1
+
+   * - cell
+     - nearest gap of each rule with a qualifying gap within twice its space
+     - rules with wide lines and no qualifying gap within twice their space
+     - worst margin
+   * - cdac
+     - M3.e 0.300 um, M5.e 0.350 um
+     - M4.e, TM2.bR
+     - 0.060 um (M3.e)
+   * - cdac_100ff
+     - M3.e 0.300 um, M5.e 0.350 um
+     - M4.e, TM2.bR
+     - 0.060 um (M3.e)
+   * - cdac_12um
+     - M3.e 0.300 um, M5.f 0.600 um
+     - M4.e, M5.e, TM2.bR
+     - 0.000 um (M5.f)
+   * - cdac_3p6
+     - M3.e 0.300 um, M5.e 0.350 um
+     - M4.e, TM2.bR
+     - 0.060 um (M3.e)
+   * - comparator
+     - none
+     - M1.e, M3.e, M4.e, M5.e, M5.f
+     - not found within the search range
+   * - sampler
+     - none
+     - M1.e, M3.e, M4.e, M5.e, M5.f
+     - not found within the search range
+   * - dacsw
+     - none
+     - M1.e, M4.e, M5.e
+     - not found within the search range
+   * - selfclk
+     - none
+     - M1.e, M3.e, M4.e, M5.e, M5.f
+     - not found within the search range
+
+No cell fails. Every rule not named for a cell was not measured on it. In ``cdac_12um`` a Metal5 gap at x = 1000.5 um beside a line wider than 10 um is exactly 0.600 um, at the limit of M5.f. The eight cells took 5 s together on two cores.
+
 Figures
 -------
 
