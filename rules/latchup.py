@@ -49,11 +49,17 @@ def load(path, name=None):
         cell = layout.cell(name)
         if cell is None:
             raise LatchupError(f"{path} has no cell {name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LatchupError(f"{path} has {len(tops)} top cells, name one on the command line")
-    return layout, tops[0]
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise LatchupError(f"{path} has {len(tops)} top cells, name one on the command line")
+        cell = tops[0]
+
+    # a cell that is referenced but never defined reads as empty, and its N+ would be missed
+    ghosts = sorted(layout.cell(index).name for index in cell.called_cells() if layout.cell(index).is_ghost_cell())
+    if ghosts:
+        raise LatchupError(f"{path} references cells it does not define: {', '.join(ghosts)}")
+    return layout, cell
 
 
 def substrate(layout, cell):

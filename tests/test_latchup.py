@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from gds import without_structure
 
 from wetcap import build, spec
 
@@ -200,6 +201,20 @@ def test_two_top_cells(tmp_path, capsys):
     code, lines = check(tmp_path, capsys, layout, "missing")
     assert code == 2
     assert lines == [f"latchup: {tmp_path / 'sample.gds'} has no cell missing"]
+
+
+def test_reference_to_undefined_cell(tmp_path, capsys):
+    layout, _ = diagonal(WITHIN)
+    top = layout.top_cell()
+    child = layout.create_cell("child")
+    child.shapes(layout.layer(*ACTIV)).insert(box(0.5, 0.5, *BEYOND))
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(100, 50))))
+    whole = tmp_path / "whole.gds"
+    layout.write(str(whole))
+    path = tmp_path / "ghost.gds"
+    path.write_bytes(without_structure(whole.read_bytes(), "child"))
+    assert latchup.main(["latchup.py", str(path)]) == 2
+    assert capsys.readouterr().out == f"latchup: {path} references cells it does not define: child\n"
 
 
 def test_no_cell(tmp_path, capsys):

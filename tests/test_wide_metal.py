@@ -1,10 +1,10 @@
 import importlib.util
 import random
-import struct
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from gds import without_structure
 
 ROOT = Path(__file__).resolve().parent.parent
 RULE = ROOT / "rules" / "wide_metal.py"
@@ -244,27 +244,8 @@ def test_reference_to_undefined_cell(tmp_path, capsys):
     whole = tmp_path / "whole.gds"
     layout.write(str(whole))
 
-    # drop the child's structure and keep the reference to it
-    data = whole.read_bytes()
-    records, offset = [], 0
-    while offset < len(data):
-        length = struct.unpack(">H", data[offset:offset + 2])[0]
-        records.append(data[offset:offset + length])
-        offset += length
-    kept, structure = [], None
-    for record in records:
-        if record[2] == 0x05:
-            structure = [record]
-        elif structure is not None:
-            structure.append(record)
-            if record[2] == 0x07:
-                if structure[1][4:].rstrip(b"\0") != b"child":
-                    kept += structure
-                structure = None
-        else:
-            kept.append(record)
     path = tmp_path / "ghost.gds"
-    path.write_bytes(b"".join(kept))
+    path.write_bytes(without_structure(whole.read_bytes(), "child"))
 
     assert wide_metal.main(["wide_metal.py", str(path)]) == 2
     assert capsys.readouterr().out == f"wide_metal: {path} references cells it does not define: child\n"
