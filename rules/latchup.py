@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+import gdsfile
+
 # front-end layers of SG13G2 (sg13g2.lyp)
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
@@ -18,9 +20,6 @@ DIGISUB = (60, 0)
 # LU.b, "Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie", in um
 LIMIT = 20.0
 
-# first record of every GDS stream
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 # resolution of the farthest point in um, and the splits allowed per N+ area
 TOLERANCE = 1e-5
 REFINEMENTS = 20000
@@ -31,35 +30,7 @@ class LatchupError(Exception):
 
 
 def load(path, name=None):
-    path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise LatchupError(f"cannot read {path}: {error.strerror}") from None
-    if header != GDS_HEADER:
-        raise LatchupError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LatchupError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
-
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise LatchupError(f"{path} has no cell {name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise LatchupError(f"{path} has {len(tops)} top cells, name one on the command line")
-        cell = tops[0]
-
-    # a cell that is referenced but never defined reads as empty, and its N+ would be missed
-    ghosts = sorted(layout.cell(index).name for index in cell.called_cells() if layout.cell(index).is_ghost_cell())
-    if ghosts:
-        raise LatchupError(f"{path} references cells it does not define: {', '.join(ghosts)}")
-    return layout, cell
+    return gdsfile.load(path, name, LatchupError)
 
 
 def substrate(layout, cell):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+import gdsfile
+
 # back-end layers of SG13G2 (sg13g2.lyp)
 LAYERS = {
     "Metal1": (8, 0),
@@ -26,9 +28,6 @@ RULES = (
     Rule("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0, IND),
 )
 
-# first record of every GDS stream
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 # a passing rule also reports its nearest qualifying neighbour out to this many times its space
 SEARCH = 2.0
 
@@ -43,35 +42,7 @@ class WideMetalError(Exception):
 
 
 def load(path, name=None):
-    path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise WideMetalError(f"cannot read {path}: {error.strerror}") from None
-    if header != GDS_HEADER:
-        raise WideMetalError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WideMetalError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
-
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise WideMetalError(f"{path} has no cell {name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise WideMetalError(f"{path} has {len(tops)} top cells, name one on the command line")
-        cell = tops[0]
-
-    # A cell that is referenced but never defined reads as empty, and its metal would be missed.
-    ghosts = sorted(layout.cell(index).name for index in cell.called_cells() if layout.cell(index).is_ghost_cell())
-    if ghosts:
-        raise WideMetalError(f"{path} references cells it does not define: {', '.join(ghosts)}")
-    return layout, cell
+    return gdsfile.load(path, name, WideMetalError)
 
 
 def to_dbu(layout, value):

@@ -11,6 +11,7 @@ from gds import without_structure
 from wetcap import build, spec
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "rules"))
 RULE = ROOT / "rules" / "latchup.py"
 loader = importlib.util.spec_from_file_location("latchup", RULE)
 latchup = importlib.util.module_from_spec(loader)

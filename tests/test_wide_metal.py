@@ -1,5 +1,6 @@
 import importlib.util
 import random
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +8,7 @@ import pytest
 from gds import without_structure
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "rules"))
 RULE = ROOT / "rules" / "wide_metal.py"
 loader = importlib.util.spec_from_file_location("wide_metal", RULE)
 wide_metal = importlib.util.module_from_spec(loader)
