@@ -722,6 +722,8 @@ The clean-clone run of commit 0141560, with the sampler, array, switch banks, co
 
 The clean-clone run of commit 30aac19, with the self-clock sized on its own extraction and the frame bench in sign-off, took 2729 s on the 8 cores with one ngspice run of other work beside it: 31 s to install, 386 s to build (314 s of them the self-clock's sizing and its wiring passes), 92 s of tests, 4 s of rules, 1349 s in the spec group (the frame bench at tt alone runs about 13 minutes on one core) and 877 s in the faults group. That run failed, because ``make carries`` still took the array alone, which the bridge with the sampler's load leaves past 0.5 LSB at every carry, so the fault bridge_two_units_carries failed without its patch. ``make carries`` now loads the array with the extracted sampler and comparator, and the two bridge faults build the array alone (``make array``) instead of the whole converter. The next clean-clone run, of commit a2f1980, was green (SIGNOFF OPEN, faults 9 of 9) in 3198 s, with 1556 s in the spec group and 1059 s in the faults group while a trial of the self-clock ran beside it. The fault noise_prediction_doubled has since built the comparator alone as well, since its hand calculation sizes the comparator from the tables.
 
+The clean-clone run of commit 97adb79, with the switch banks that settle within the clock's low phase, was green (SIGNOFF OPEN, faults 9 of 9) in 2819 s on the 8 cores, with a few single-thread runs of other work beside it for part of the time: 29 s to install, 368 s to build (210 s of them the self-clock's wiring passes), 88 s of tests, 4 s of rules, 1452 s in the spec group and 877 s in the faults group. The self-clock's wiring loop has since predicted only its last pass at every corner, and ``make rules`` runs the wide-metal measurement as well.
+
 .. list-table::
    :header-rows: 1
 
