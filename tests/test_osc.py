@@ -46,6 +46,14 @@ def test_figures_against_a_hand_calculation(tmp_path):
     assert 15e3 < ohms < 30e3
 
 
+def test_figures_without_a_prediction_leave_the_prediction_out():
+    # a crossing where the model finds no loop keeps its simulated figures and has no prediction error
+    found = post.osc_figures(PRINTED, None, 20e3)
+    assert "fpred_err_pct" not in found and "f_pred_mhz" not in found
+    assert found["fchange_pct"] == pytest.approx((118.0 - 114.0) / 115.0 * 100)
+    assert found["bias_ua"] == pytest.approx(0.110 / 20e3 * 1e6)
+
+
 @pytest.mark.parametrize("low, high", [("f_1v14_mhz", "f_1v26_mhz"), ("f_1v26_mhz", "f_1v14_mhz")])
 def test_change_takes_the_extremes_in_either_order(tmp_path, low, high):
     printed = {**PRINTED, low: 100.0, high: 110.0, "f_1v20_mhz": 105.0}

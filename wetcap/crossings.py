@@ -27,7 +27,13 @@ def entry(name, base, passives, root="."):
 
 def run(name, base, passives, folder, root="."):
     crossing = entry(name, base, passives, root)
-    deck, netlists = decks.assemble(Path(root) / BENCH, crossing, ["selfclk"], root, schematic=("selfclk",))
+
+    # the clock is sized on its drawn cell, whose wiring sets the period as much as the devices do
+    drawn, reason = decks.chosen("selfclk", root)
+    if reason != "extraction":
+        raise decks.DeckError(f"selfclk: {drawn} is the {reason}; the crossings run on the extracted cell "
+                              f"(signoff extract signoff/sar10.toml selfclk)")
+    deck, netlists = decks.assemble(Path(root) / BENCH, crossing, ["selfclk"], root)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlists)
@@ -37,10 +43,14 @@ def run(name, base, passives, folder, root="."):
     # the model takes the transistor tables of the base corner, whose name the tables carry, and the passives of
     # the crossing
     sizes, _ = selfclk.read(Path(root) / "build" / "selfclk" / "design.json")
-    model = selfclk.Corner({**crossing, "name": base}, Path(root) / "build" / "tables")
-    predicted = selfclk.predict(sizes, model, printed["supply_corner"])
-    figures = post.osc_figures(printed, predicted["frequency_mhz"], post.bias_resistor_ohm(sizes, crossing))
-    return {"f_corner_mhz": printed["f_corner_mhz"], **figures}
+    model = selfclk.Corner({**crossing, "name": base}, Path(root) / "build" / "tables", drawn=True)
+    try:
+        predicted = selfclk.predict(sizes, model, printed["supply_corner"], wiring=selfclk.layout_wiring(drawn))
+        frequency, missing = predicted["frequency_mhz"], None
+    except selfclk.SelfclkError as error:
+        frequency, missing = None, str(error)
+    figures = post.osc_figures(printed, frequency, post.bias_resistor_ohm(sizes, crossing))
+    return {"f_corner_mhz": printed["f_corner_mhz"], **figures}, missing
 
 
 def main(argv=None):
@@ -52,7 +62,7 @@ def main(argv=None):
 
     def one(crossing):
         name, base, passives = crossing
-        return name, run(name, base, passives, Path(arguments.out) / name)
+        return (name, *run(name, base, passives, Path(arguments.out) / name))
 
     try:
         with ThreadPoolExecutor(arguments.workers) as pool:
@@ -61,9 +71,15 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     print(f"{'crossing':<12} " + " ".join(f"{column:>18}" for column in COLUMNS))
-    for name, figures in results:
-        print(f"{name:<12} " + " ".join(f"{figures[column]:18.4g}" for column in COLUMNS))
-    return 0
+    for name, figures, _ in results:
+        print(f"{name:<12} " + " ".join(f"{figures[column]:18.4g}" if column in figures else f"{'none':>18}"
+                                        for column in COLUMNS))
+
+    # the simulated figures stand, but a crossing without its prediction leaves the study incomplete
+    unpredicted = [(name, missing) for name, _, missing in results if missing]
+    for name, missing in unpredicted:
+        print(f"crossings: {name} has no prediction: {missing}", file=sys.stderr)
+    return 1 if unpredicted else 0
 
 
 if __name__ == "__main__":

@@ -238,14 +238,17 @@ def osc_figures(printed, predicted_mhz, resistor_ohm):
     for name in ("ramp_middle_1us", "ramp_middle_1ms"):
         if abs(printed[name] / printed["supply_corner"] - 0.5) > 0.05:
             raise PostError(f"dvdd was {printed[name]:g} V halfway up the ramp of {name[12:]}, not half the supply")
-    return {
-        "f_pred_mhz": predicted_mhz,
+    found = {
         "fchange_pct": (max(frequencies) - min(frequencies)) / printed["f_1v20_mhz"] * 100,
-        "fpred_err_pct": error_pct(printed["f_corner_mhz"], predicted_mhz),
         "fchange_ripple_pct": abs(printed["f_ripple_mhz"] - printed["f_corner_mhz"]) / printed["f_corner_mhz"] * 100,
         "bias_ua": steady / resistor_ohm * 1e6,
         "startup_err_pct": max(abs(printed[name] - steady) / steady * 100 for name in ("drop_ramp_1us", "drop_ramp_1ms")),
     }
+
+    # a study may run where the model finds no loop, and then has no prediction to compare
+    if predicted_mhz is not None:
+        found.update(f_pred_mhz=predicted_mhz, fpred_err_pct=error_pct(printed["f_corner_mhz"], predicted_mhz))
+    return found
 
 
 def bias_resistor_ohm(sizes, entry):
