@@ -6,9 +6,9 @@ The specification table holds three corners at which the transistors and the pas
 Self-clock
 ----------
 
-The self-clock's bias current follows the rppd resistor, and its period follows the timing capacitor and the current. ``python -m wetcap.crossings`` runs the osc bench on the schematic with the transistors of ss_cold, ss_hot, ff_cold and ff_hot and the resistor and capacitor corners reversed (bcs for ss, wcs for ff), at the supply and temperature of the transistor corner. The prediction uses the tables of the transistor corner with the passives of the crossing.
+The self-clock's bias current follows the rppd resistor, and its period follows the timing capacitor and the current. ``python -m wetcap.crossings`` runs the osc bench on the extracted self-clock (``build/extracted/selfclk.spice``, from ``signoff extract signoff/sar10.toml selfclk``) with the transistors of ss_cold, ss_hot, ff_cold and ff_hot and the resistor and capacitor corners reversed (bcs for ss, wcs for ff), at the supply and temperature of the transistor corner. The prediction uses the drawn-form tables of the transistor corner, the passives of the crossing and the wiring of the extraction, as the build's sizing does. A crossing that the model cannot predict keeps its simulated figures, and the command then exits with 1.
 
-.. list-table:: ``python -m wetcap.crossings`` at commit ce7cb96
+.. list-table:: ``python -m wetcap.crossings`` on the self-clock built at commit 862e215, with the command of commit 0bf24d5
    :header-rows: 1
 
    * - crossing
@@ -22,42 +22,42 @@ The self-clock's bias current follows the rppd resistor, and its period follows 
      - startup_err_pct
    * - ss, -40 C, bcs
      - 1.14 V
-     - 123.6 MHz
-     - 122.2 MHz
-     - 1.07
-     - 3.51
-     - 1.32
+     - 121.2 MHz
+     - 119.5 MHz
+     - 1.39
+     - 2.44
+     - 1.73
      - 4.30 uA
      - 0
    * - ss, 125 C, bcs
      - 1.14 V
-     - 155.5 MHz
-     - 153.2 MHz
-     - 1.48
-     - 6.69
-     - 0.11
+     - 168.4 MHz
+     - none
+     - none
+     - 0.92
+     - 0.52
      - 7.03 uA
      - 0
    * - ff, -40 C, wcs
      - 1.26 V
-     - 92.25 MHz
-     - 94.78 MHz
-     - 2.67
-     - 1.46
-     - 0.05
+     - 106.0 MHz
+     - 105.2 MHz
+     - 0.79
+     - 2.15
+     - 0.01
      - 3.85 uA
      - 0
    * - ff, 125 C, wcs
      - 1.14 V
-     - 104.7 MHz
-     - 106.2 MHz
-     - 1.38
-     - 2.59
-     - 0.88
+     - 142.4 MHz
+     - 138.2 MHz
+     - 3.04
+     - 1.61
+     - 0.08
      - 5.68 uA
      - 0
 
-Every crossing stays within the 10 % of fchange and fpred, and the bias starts at both ramps. The fastest clock of all runs is ss at 125 C with bcs passives, 155.5 MHz or 6.43 ns, which is faster than ff_hot (6.65 ns) and still above the 5 ns that the sizing holds at ff_hot. The slowest is ss_cold itself at 11.60 ns. A phase at 6.43 ns leaves 3.2 ns for a comparison and as much for the capture and the settling of a branch, which the conv bench must show at the crossing once it exists.
+Every crossing stays within the 10 % of fchange, and the bias starts at both ramps. At ss, 125 C with bcs passives the model finds no period, because the steering switch of 1 um that it takes would have to pass 14.9 uA, so that crossing has no prediction. The fastest crossing, ss at 125 C with bcs passives (5.94 ns), is slower than ff_hot of the table (184.57 MHz, 5.42 ns), and the slowest, ss at -40 C with bcs passives (8.25 ns), is faster than ss_cold (11.30 ns), so the clock's shortest low phase and its longest conversion stay at the corners of the table, where the frame bench runs (SAR register, section Conversion).
 
 Not run yet
 -----------
