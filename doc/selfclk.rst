@@ -251,4 +251,4 @@ The crossings of the transistors and the passives are recorded in Crossing runs.
 Not done yet
 ------------
 
-The sizing sets the period and not the low phase, which is 3.13 ns of 7.75 ns at tt, 3.10 ns of 7.77 ns at ss_hot, 3.16 ns of 7.45 ns at ff_cold, 4.16 ns of 11.63 ns at ss_cold and 2.29 ns of 5.44 ns at ff_hot (free-running runs of ``build/extracted/selfclk.spice`` of the build of commit 995b366 outside sign-off). The switch banks must settle a branch within it (SAR register, section Conversion). The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (2.2 ns at ff_hot to 3.1 ns at ss_cold, predicted with the wiring) is measured only inside a conversion, by the frame bench at tt. The crossing runs were made on the earlier sizing and have not been repeated. The clock draws more than its 100 uA aim.
+The sizing sets the period and not the low phase, which is 3.13 ns of 7.75 ns at tt, 3.10 ns of 7.77 ns at ss_hot, 3.16 ns of 7.45 ns at ff_cold, 4.16 ns of 11.63 ns at ss_cold and 2.29 ns of 5.44 ns at ff_hot (free-running runs of ``build/extracted/selfclk.spice`` of the build of commit 995b366 outside sign-off). The switch banks must settle a branch within it (SAR register, section Conversion). The start-up figure is 0 at every corner on the extracted cell, and it is printed and not yet a row. The first edge after en (2.2 ns at ff_hot to 3.1 ns at ss_cold, predicted with the wiring) is measured only inside a conversion, by the frame bench (at tt in sign-off). The crossing runs on the extracted cell have no prediction at ss with 125 C and bcs passives, where the model finds no period (Crossing runs). The clock draws more than its 100 uA aim.
