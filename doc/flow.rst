@@ -724,6 +724,8 @@ The clean-clone run of commit 30aac19, with the self-clock sized on its own extr
 
 The clean-clone run of commit 97adb79, with the switch banks that settle within the clock's low phase, was green (SIGNOFF OPEN, faults 9 of 9) in 2819 s on the 8 cores, with a few single-thread runs of other work beside it for part of the time: 29 s to install, 368 s to build (210 s of them the self-clock's wiring passes), 88 s of tests, 4 s of rules, 1452 s in the spec group and 877 s in the faults group. The self-clock's wiring loop has since predicted only its last pass at every corner, and ``make rules`` runs the wide-metal measurement as well.
 
+The clean-clone run of commit ad7541a, with that loop and the wide-metal measurement, was green (SIGNOFF OPEN, faults 9 of 9) in 2720 s on the 8 cores, with a pytest run of other work beside it for about two minutes: 34 s to install, 294 s to build (127 s of them the self-clock's wiring passes), 103 s of tests, 10 s of rules, 1517 s in the spec group and 761 s in the faults group.
+
 .. list-table::
    :header-rows: 1
 
