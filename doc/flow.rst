@@ -183,7 +183,7 @@ On two throw-away layouts of test gaps (not kept), ``klayout -b -r ihp-sg13g2.dr
      - M1.e, M3.e, M4.e, M5.e, M5.f
      - not found within the search range
 
-No cell fails. Every rule not named for a cell was not measured on it. In ``cdac_12um`` a Metal5 gap at x = 1000.5 um beside a line wider than 10 um is exactly 0.600 um, at the limit of M5.f. The eight cells took 5 s together on two cores.
+No cell fails. Every rule not named for a cell was not measured on it. Because sign-off's drc runs the kit's deck, which passes two wide lines that are too close, the pending row wetcap:rule:wide_metal stays open with a reason that starts with 'tool:', and this script stands in for that part of the rules. In ``cdac_12um`` a Metal5 gap at x = 1000.5 um beside a line wider than 10 um is exactly 0.600 um, at the limit of M5.f. The eight cells took 5 s together on two cores.
 
 Figures
 -------
@@ -725,6 +725,8 @@ The clean-clone run of commit 30aac19, with the self-clock sized on its own extr
 The clean-clone run of commit 97adb79, with the switch banks that settle within the clock's low phase, was green (SIGNOFF OPEN, faults 9 of 9) in 2819 s on the 8 cores, with a few single-thread runs of other work beside it for part of the time: 29 s to install, 368 s to build (210 s of them the self-clock's wiring passes), 88 s of tests, 4 s of rules, 1452 s in the spec group and 877 s in the faults group. The self-clock's wiring loop has since predicted only its last pass at every corner, and ``make rules`` runs the wide-metal measurement as well.
 
 The clean-clone run of commit ad7541a, with that loop and the wide-metal measurement, was green (SIGNOFF OPEN, faults 9 of 9) in 2720 s on the 8 cores, with a pytest run of other work beside it for about two minutes: 34 s to install, 294 s to build (127 s of them the self-clock's wiring passes), 103 s of tests, 10 s of rules, 1517 s in the spec group and 761 s in the faults group.
+
+The clean-clone run of commit afd7445 was green as well (SIGNOFF OPEN, faults 9 of 9) in 2513 s on an otherwise idle machine: 32 s to install, 282 s to build, 87 s of tests, 9 s of rules, 1350 s in the spec group and 751 s in the faults group.
 
 .. list-table::
    :header-rows: 1
