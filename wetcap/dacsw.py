@@ -349,10 +349,13 @@ def network_prediction(sizes, array_netlist, corner, cap, comparator_f, top_wiri
     Eq. (11) takes the other plates as held at once. Where the vcm gates are slower than the rail switch (ss_cold)
     the plate first drives the series of the array with the plates that are not held yet, then their whole load."""
     found = {}
+    try:
+        ohms = [corner.vcm_ohm(plate.vcm_n, plate.vcm_p) for plate in sizes]
+    except tables.TablesError as error:
+        raise DacswError(f"branch {branch}: {error}") from None
     for event, side, level in (("down", "p", 0.0), ("up", "n", corner.vdd)):
         try:
             _, matrix = network.capacitance(array_netlist, side, cap)
-            ohms = [corner.vcm_ohm(plate.vcm_n, plate.vcm_p) for plate in sizes]
             loads = [corner.junctions(plate, level if index == branch else VCM_V) + BOTTOM_WIRING_FF[index] * 1e-15
                      for index, plate in enumerate(sizes)]
             rail = (corner.rail_n_ohm(sizes[branch].rail_n) if event == "down"

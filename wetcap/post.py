@@ -90,17 +90,14 @@ def branch_prediction(sampler_netlist, array_netlist, corner_name, root="."):
     """Tails of branch 8's bottom plates at one corner in the network of the run's array, the comparator's input
     and the sampler's wiring on the top plate."""
     root = Path(root)
-    limits = root / "signoff" / "sar10.limits.toml"
     try:
-        entry = next((entry for entry in tables.read_corners(limits) if entry["name"] == corner_name), None)
-        if entry is None:
-            raise PostError(f"no corner named {corner_name}")
+        entry = decks.corner(corner_name, root / "signoff" / "sar10.limits.toml")
         sizes, _, _ = dacsw.read(root / "build" / "dacsw" / "design.json")
         corner = dacsw.Corner(entry, root / "build" / "tables")
         comparator_f = dacsw.comparator_load(root / "build" / "comparator" / "design.json", corner_name)
         top_f = extracted.net_wiring(sampler_netlist, "top_p")
         return dacsw.network_prediction(sizes, array_netlist, corner, entry["cap"], comparator_f, top_f, BRANCH_FIT)
-    except (dacsw.DacswError, extracted.NetlistError, tables.TablesError) as error:
+    except (decks.DeckError, dacsw.DacswError, extracted.NetlistError, tables.TablesError) as error:
         raise PostError(str(error)) from None
 
 
