@@ -19,12 +19,13 @@ build: $(VENV)/installed
 	$(PYTHON) -m wetcap.cli build $(SPEC) --workers $(WORKERS)
 	for spec in $(ARRAYS); do $(PYTHON) -m wetcap.cli array $$spec || exit 1; done
 
-# every drawn cell gets the latch-up and wide-metal measurements
+# every drawn cell gets the latch-up, wide-metal and via-landing measurements
 rules: $(VENV)/installed
 	$(PYTHON) rules/shield.py build/gds/cdac.gds
 	for spec in $(ARRAYS); do $(PYTHON) rules/shield.py build/gds/$$(basename $$spec .toml).gds || exit 1; done
 	for cell in $(DRAWN); do $(PYTHON) rules/latchup.py build/gds/$$cell.gds || exit 1; done
 	for cell in $(DRAWN); do $(PYTHON) rules/wide_metal.py build/gds/$$cell.gds || exit 1; done
+	for cell in $(DRAWN); do $(PYTHON) rules/via_landing.py build/gds/$$cell.gds || exit 1; done
 
 # the array alone, for a check that needs no switch sized from it
 array: $(VENV)/installed

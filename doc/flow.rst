@@ -13,7 +13,7 @@ Magic couples two conductors only where one lies in front of an edge of the othe
 * Neighbouring top plates of a row are joined by 2 um TopMetal1 joints, and no other top-plate wiring passes a used unit.
 * A flank is a cap_cmim with both plates on top_p, a shorted device that LVS drops. Its top plate and its joint give the end unit of the row the neighbour that every other high unit has. The outer flank's plates are joined by one TopVia1 in the left margin, under a TopMetal1 tab shaped as a joint that reaches past the first unit's 8 um. The inner flank's TopVia1 sits under its joint to the bridge, which covers it.
 * The bridge's MIM plate is on top_p, joined to the inner flank like any unit, and its Metal5 plate is on lowtop_p. It keeps the unit's height and grows to the right, into a margin sized for the largest bridge, Cu + 100 fF / 15, so its size never reaches the last unit's 8 um. The kit's PCell covers only its via array with TopMetal1, so the generator covers every MIM plate with TopMetal1 to 15 nm beyond it.
-* top_p leaves the bridge to the right at the height of a joint. lowtop_p leaves the bridge's Metal5 through a TopVia1 above the exit, and runs up the right margin and along the 4 um gap above the low row to the last low unit.
+* top_p leaves the bridge to the right at the height of a joint. lowtop_p leaves the bridge's Metal5 by a Metal5 leg to a TopVia1 above the exit (the leg runs up from the plate's top edge for small units, and down beside the plate for large ones, where the via stands below that edge), and runs up the right margin and along the 4 um gap above the low row to the last low unit.
 * The bottom plates leave on Metal4 lines from a Via4 in the plate border, up from the low row and down from the high row. They run only under grounded dummies.
 * Dummy top plates are tied to the TopMetal2 shield by one TopVia2 each, and the shield is tied to the Metal5 ring by two pads in the left margin. Dummy bottom plates are tied to the strip on their left. No dummy tie needs a wide gap, so the gaps are 1.2 um except the 4 um gap above the low row (the route) and the 2.5 um gap below it (the shield slits).
 
@@ -184,6 +184,37 @@ On two throw-away layouts of test gaps (not kept), ``klayout -b -r ihp-sg13g2.dr
      - not found within the search range
 
 No cell fails. Every rule not named for a cell was not measured on it. Because sign-off's drc runs the kit's deck, which passes two wide lines that are too close, the pending row wetcap:rule:wide_metal stays open with a reason that starts with 'tool:', and this script stands in for that part of the rules. In ``cdac_12um`` a Metal5 gap at x = 1000.5 um beside a line wider than 10 um is exactly 0.600 um, at the limit of M5.f. The eight cells took 5 s together on two cores.
+
+Via landing
+-----------
+
+``rules/via_landing.py`` checks that every contact and via of the flattened top cell lies wholly on the layers it joins, and ``make rules`` runs it on every drawn cell after the wide-metal measurement. Cont must lie on Activ or GatPoly and on Metal1, Via1 to Via4 on the metals below and above them, TopVia1 on Metal5 and TopMetal1, Vmim on MIM and TopMetal1, and TopVia2 on TopMetal1 and TopMetal2. The kit's deck writes each enclosure rule (TV1.c, TV1.d and the like) as an enclosed check, which measures only the edges of a cut that lie inside its metal, so sign-off's drc passes a cut that lies partly or wholly off its metal. The script stands in for that part of the rules, and measures no enclosure width, which the deck measures.
+
+On a throw-away layout of four TopVia1 on TopMetal1 (not kept), ``klayout -b -r ihp-sg13g2.drc`` with ``tables`` set to ``topvia1`` and the front end and back end off flagged TV1.c on the via with 0.05 um of Metal5 around it, and passed the via with 0.10 um, the via with Metal5 moved 0.36 um to one side and the via 2 um from any Metal5. That run was made on the uncommitted tree at commit 80f1a5d.
+
+.. list-table:: Contacts and vias of the drawn cells (``make rules`` on the build of the uncommitted tree at commit 80f1a5d, with the lowtop leg mended)
+   :header-rows: 1
+
+   * - cell
+     - cuts, each wholly on both its layers
+   * - cdac
+     - 96 Via3, 96 Via4, 10 TopVia1, 2,988 Vmim, 238 TopVia2
+   * - cdac_100ff
+     - 96 Via3, 96 Via4, 10 TopVia1, 11,952 Vmim, 238 TopVia2
+   * - cdac_12um
+     - 96 Via3, 96 Via4, 10 TopVia1, 26,892 Vmim, 238 TopVia2
+   * - cdac_3p6
+     - 144 Via3, 144 Via4, 10 TopVia1, 5,868 Vmim, 510 TopVia2
+   * - comparator
+     - 1,787 Cont, 244 Via1, 178 Via2, 36 Via3, 36 Via4, 2 TopVia1, 128 Vmim
+   * - sampler
+     - 650 Cont, 226 Via1, 128 Via2, 8 Via3, 8 Via4, 4 TopVia1, 680 Vmim
+   * - dacsw
+     - 12,476 Cont, 3,348 Via1, 981 Via2, 72 Via3, 72 Via4
+   * - selfclk
+     - 988 Cont, 246 Via1, 136 Via2, 10 Via3, 10 Via4, 5 TopVia1, 299 Vmim
+
+No cell fails. The exit status is 0 when every cut lies wholly on both its layers (or the cell holds none), 1 when one does not, and 2 for an input that cannot be measured, as for ``rules/wide_metal.py``. The eight cells took 2.5 s together.
 
 Figures
 -------
@@ -475,6 +506,9 @@ Faults
    * - shield_removed
      - the TopMetal2 shield left out (``tests/faults/shield_removed.patch``)
      - ``make shield`` after ``make array``, which prints that no TopMetal2 lies on avss. Without the shield the dummy top plates float and the array fails LVS, so the switches cannot be sized from its extraction and the fault builds the array alone
+   * - lowtop_via_off_metal5
+     - the Metal5 leg to the lowtop TopVia1 drawn from the bridge plate's top edge up at every unit size (``tests/faults/lowtop_via_off_metal5.patch``), so that the via lands on no Metal5 in cdac_100ff
+     - ``rules/via_landing.py`` on cdac_100ff, which prints that TopVia1 is not wholly on Metal5; sign-off's drc passes it
    * - noise_prediction_doubled
      - the comparator's predicted preamplifier noise doubled (``tests/faults/noise_prediction_doubled.patch``)
      - ``make second-method``, whose hand calculation differs from the prediction by a factor of 2.08

@@ -37,3 +37,21 @@ def load(path, name, error):
     if ghosts:
         raise error(f"{path} references cells it does not define: {', '.join(ghosts)}")
     return layout, cell
+
+
+def measured(argv, script, error, measure):
+    """Load the GDS file and cell that a rule script's command line names and measure them.
+
+    Return (layout, cell, results), or None after printing why nothing could be measured: a wrong command line,
+    an input that load refuses, a measurement that raises error, or a KLayout failure."""
+    if len(argv) not in (2, 3):
+        print(f"usage: {script}.py GDS [CELL]")
+        return None
+    try:
+        layout, cell = load(argv[1], argv[2] if len(argv) == 3 else None, error)
+        return layout, cell, measure(layout, cell)
+    except error as failure:
+        print(f"{script}: {failure}")
+    except RuntimeError as failure:
+        print(f"{script}: cannot measure {argv[1]}: {str(failure).splitlines()[0]}")
+    return None

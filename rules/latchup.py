@@ -29,10 +29,6 @@ class LatchupError(Exception):
     pass
 
 
-def load(path, name=None):
-    return gdsfile.load(path, name, LatchupError)
-
-
 def substrate(layout, cell):
     """Return the N+ Activ and the substrate ties in the p-substrate of the flattened cell, merged."""
 
@@ -177,16 +173,10 @@ def measure(layout, cell):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: latchup.py GDS [CELL]")
+    found = gdsfile.measured(argv, "latchup", LatchupError, measure)
+    if found is None:
         return 2
-    try:
-        layout, cell = load(*argv[1:])
-    except LatchupError as error:
-        print(f"latchup: {error}")
-        return 2
-
-    areas = measure(layout, cell)
+    layout, cell, areas = found
     if not areas:
         print(f"latchup: no N+ area outside an NWell in {cell.name}")
         return 0

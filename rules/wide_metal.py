@@ -41,10 +41,6 @@ class WideMetalError(Exception):
     pass
 
 
-def load(path, name=None):
-    return gdsfile.load(path, name, WideMetalError)
-
-
 def to_dbu(layout, value):
     units = value / layout.dbu
     if abs(units - round(units)) > 1e-6:
@@ -119,18 +115,10 @@ def describe(layout, pair):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: wide_metal.py GDS [CELL]")
+    found = gdsfile.measured(argv, "wide_metal", WideMetalError, measure)
+    if found is None:
         return 2
-    try:
-        layout, cell = load(*argv[1:])
-        results = measure(layout, cell)
-    except WideMetalError as error:
-        print(f"wide_metal: {error}")
-        return 2
-    except RuntimeError as error:
-        print(f"wide_metal: cannot measure {argv[1]}: {str(error).splitlines()[0]}")
-        return 2
+    layout, cell, results = found
 
     failed = 0
     worst = None

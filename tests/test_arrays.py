@@ -1,6 +1,7 @@
 import dataclasses
 import hashlib
 import importlib.util
+import sys
 import tomllib
 from pathlib import Path
 
@@ -12,10 +13,14 @@ from wetcap.layout import cdac
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAYS = ("cdac_100ff", "cdac_12um", "cdac_3p6")
+sys.path.insert(0, str(ROOT / "rules"))
 PRODUCT = tomllib.loads((ROOT / "tests" / "cases" / "cdac_layout.toml").read_text())
 loader = importlib.util.spec_from_file_location("shield", ROOT / "rules" / "shield.py")
 shield = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(shield)
+loader = importlib.util.spec_from_file_location("via_landing", ROOT / "rules" / "via_landing.py")
+via_landing = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(via_landing)
 
 
 def load(name, **changes):
@@ -92,6 +97,21 @@ def test_shield_check_passes(drawn, name, capsys):
     assert shield.main(["shield.py", str(drawn / "gds" / f"{name}.gds")]) == 0
     assert capsys.readouterr().out.splitlines() == ["shield: 4 top-plate nets, all shapes under the grounded shield",
                                                     "shield: no TopMetal2 wider than 30 um without a slit"]
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_every_via_lands_on_its_layers(drawn, name, capsys):
+    assert via_landing.main(["via_landing.py", str(drawn / "gds" / f"{name}.gds")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == f"via_landing: every contact and via in {name} lies wholly on both its layers"
+
+
+@pytest.mark.parametrize("unit_ff", [10.0, 27.0, 60.0, 100.0, 217.92, 500.0])
+def test_lowtop_via_on_metal5_at_every_unit_size(unit_ff):
+    # the lowtop via stands above the bridge for small units and beside it for large ones
+    layout, _ = cdac.build(load("cdac_100ff", unit_cap_ff=unit_ff))
+    results = {result.cut.name: result for result in via_landing.measure(layout, layout.top_cell())}
+    assert results["TopVia1"].count == 10
+    assert all(places == [] for places in results["TopVia1"].off.values())
 
 
 @pytest.mark.parametrize("name, changes", [("cdac_100ff", {}), ("cdac_12um", {}), ("cdac_100ff", {"unit_cap_ff": 500.0})])

@@ -357,7 +357,10 @@ class Half:
         via_x = self.route_x + TV1_TM1 + TV1 / 2
         leg = TV1 + 2 * TV1_M5
         self.shape(L.METAL5, box(right - 0.1, top - leg, via_x + leg / 2, top))
-        self.shape(L.METAL5, box(via_x - leg / 2, top - leg, via_x + leg / 2, via_y + leg / 2))
+        # the leg runs from the lead to the via, which stands above the plate's top edge for small units and beside
+        # the plate, below that edge, for large ones
+        self.shape(L.METAL5, box(via_x - leg / 2, min(top - leg, via_y - leg / 2), via_x + leg / 2,
+                                 max(top, via_y + leg / 2)))
         self.shape(L.TOPVIA1, box(via_x - TV1 / 2, via_y - TV1 / 2, via_x + TV1 / 2, via_y + TV1 / 2))
         self.route_bottom = via_y - TV1 / 2 - TV1_TM1
 

@@ -43,7 +43,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `python -m wetcap.frame` | the frame bench, a command bench that signoff runs at tt: the top cell at 5 MS/s on the blocks as signoff hands them (extracted where drawn), with the sample edge to eoc, the tracking left before the next edge, the code against the loop and the edges taken |
 | `python -m wetcap.timing tt` | one conversion at transistor level with the SAR sequence from the bench, at several maximum steps, timed |
 | `python -m wetcap.voltages NETLIST RAWFILE [--top xsampler]` | VGS, VGD, VDS, gate to bulk and junctions of every kit device (or of one instance) against the kit's stated maxima |
-| `make rules` | the project's shield check on every array (`rules/shield.py`), and the LU.b measurement (`rules/latchup.py`) and the wide-metal spacing (`rules/wide_metal.py`) on every drawn cell, on the build as it is |
+| `make rules` | the project's shield check on every array (`rules/shield.py`), and the LU.b measurement (`rules/latchup.py`), the wide-metal spacing (`rules/wide_metal.py`) and the via landing (`rules/via_landing.py`) on every drawn cell, on the build as it is |
 | `python -m wetcap.crossings` | the osc bench at the crossings of the self-clock's transistors and passives, outside CI |
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
