@@ -48,6 +48,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `signoff extract signoff/sar10.toml cdac` | the extracted netlist `build/extracted/cdac.spice` |
 | `.ci/run` | installation, tests, build and the whole sign-off run, as CI runs them |
 
+## Known issues
+
+Found in the kit's DRC deck, which sign-off's drc runs and this project does not change. Each stays listed while the deck is as it is.
+
+| name | issue | what stands in |
+|---|---|---|
+| sar10:drc:*/TV1.c and every other enclosure rule of a contact or via | the deck measures only the edges of a cut that lie inside its metal, so a cut partly or wholly off its metal passes | `rules/via_landing.py` in `make rules`; no drawn cell fails (doc/flow.rst, Via landing) |
+
 ## Documents
 
 | document | contents |
