@@ -1,12 +1,10 @@
 import importlib.util
-import random
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
-from gds import without_structure
 
 from wetcap import build, spec
 
@@ -166,62 +164,14 @@ def test_place_in_top_cell_coordinates(tmp_path, capsys):
     assert lines[0] == "latchup: N+ at (112.006, 66.008) um is 20.010 um from the nearest substrate tie"
 
 
-# inputs that cannot be checked
+# a cell named on the command line is measured when the file has two top cells (tests/test_rule_inputs.py
+# holds the inputs that cannot be measured)
 
-def test_missing_file(tmp_path, capsys):
-    assert latchup.main(["latchup.py", str(tmp_path / "absent.gds")]) == 2
-    assert capsys.readouterr().out == f"latchup: cannot read {tmp_path / 'absent.gds'}: No such file or directory\n"
-
-
-def test_garbled_file(tmp_path, capsys):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(1).randbytes(4096))
-    assert latchup.main(["latchup.py", str(path)]) == 2
-    assert capsys.readouterr().out == f"latchup: {path} is not a GDS file\n"
-
-
-def test_truncated_file(tmp_path, capsys):
-    layout, _ = diagonal(WITHIN)
-    whole = tmp_path / "whole.gds"
-    layout.write(str(whole))
-    path = tmp_path / "truncated.gds"
-    path.write_bytes(whole.read_bytes()[:120])
-    assert latchup.main(["latchup.py", str(path)]) == 2
-    assert capsys.readouterr().out.startswith(f"latchup: cannot read {path}: ")
-
-
-def test_two_top_cells(tmp_path, capsys):
+def test_named_top_cell_is_measured(tmp_path, capsys):
     layout, _ = diagonal(BEYOND)
     layout.create_cell("spare")
-    code, lines = check(tmp_path, capsys, layout)
-    assert code == 2
-    assert lines == [f"latchup: {tmp_path / 'sample.gds'} has 2 top cells, name one on the command line"]
-
     code, lines = check(tmp_path, capsys, layout, "top")
     assert code == 1
-    code, lines = check(tmp_path, capsys, layout, "missing")
-    assert code == 2
-    assert lines == [f"latchup: {tmp_path / 'sample.gds'} has no cell missing"]
-
-
-def test_reference_to_undefined_cell(tmp_path, capsys):
-    layout, _ = diagonal(WITHIN)
-    top = layout.top_cell()
-    child = layout.create_cell("child")
-    child.shapes(layout.layer(*ACTIV)).insert(box(0.5, 0.5, *BEYOND))
-    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(100, 50))))
-    whole = tmp_path / "whole.gds"
-    layout.write(str(whole))
-    path = tmp_path / "ghost.gds"
-    path.write_bytes(without_structure(whole.read_bytes(), "child"))
-    assert latchup.main(["latchup.py", str(path)]) == 2
-    assert capsys.readouterr().out == f"latchup: {path} references cells it does not define: child\n"
-
-
-def test_no_cell(tmp_path, capsys):
-    code, lines = check(tmp_path, capsys, db.Layout())
-    assert code == 2
-    assert lines == [f"latchup: {tmp_path / 'sample.gds'} has 0 top cells, name one on the command line"]
 
 
 # the split array

@@ -1,11 +1,9 @@
 import importlib.util
-import random
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
-from gds import without_structure
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "rules"))
@@ -161,56 +159,12 @@ def test_cell_without_cuts(tmp_path, capsys):
     assert lines[-1] == "via_landing: nothing measured in top, it holds no contact or via"
 
 
-# inputs that cannot be checked
+# a cell named on the command line is measured when the file has two top cells (tests/test_rule_inputs.py
+# holds the inputs that cannot be measured)
 
-def test_missing_file(tmp_path, capsys):
-    assert via_landing.main(["via_landing.py", str(tmp_path / "absent.gds")]) == 2
-    assert capsys.readouterr().out == f"via_landing: cannot read {tmp_path / 'absent.gds'}: No such file or directory\n"
-
-
-def test_file_that_is_not_gds(tmp_path, capsys):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(1).randbytes(4096))
-    assert via_landing.main(["via_landing.py", str(path)]) == 2
-    assert capsys.readouterr().out == f"via_landing: {path} is not a GDS file\n"
-
-
-def test_truncated_file(tmp_path, capsys):
-    layout, _ = sample(*landed("Via1"))
-    whole = tmp_path / "whole.gds"
-    layout.write(str(whole))
-    path = tmp_path / "truncated.gds"
-    path.write_bytes(whole.read_bytes()[:120])
-    assert via_landing.main(["via_landing.py", str(path)]) == 2
-    assert capsys.readouterr().out.startswith(f"via_landing: cannot read {path}: ")
-
-
-def test_top_cell_named_or_missing(tmp_path, capsys):
+def test_named_top_cell_is_measured(tmp_path, capsys):
     layout, _ = sample(("Via1", box(0, 0, 0.19, 0.19)))
     layout.create_cell("spare")
-    code, lines = check(tmp_path, capsys, layout)
-    assert code == 2
-    assert lines == [f"via_landing: {tmp_path / 'sample.gds'} has 2 top cells, name one on the command line"]
     code, lines = check(tmp_path, capsys, layout, "top")
     assert code == 1
-    code, lines = check(tmp_path, capsys, layout, "missing")
-    assert code == 2
-    assert lines == [f"via_landing: {tmp_path / 'sample.gds'} has no cell missing"]
-
-
-def test_reference_to_undefined_cell(tmp_path, capsys):
-    layout, top = sample(*landed("Via1"))
-    child = layout.create_cell("child")
-    child.shapes(layout.layer(*LAYERS["Via1"])).insert(box(3, 0, 3.19, 0.19))
-    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans()))
-    whole = tmp_path / "whole.gds"
-    layout.write(str(whole))
-    path = tmp_path / "ghost.gds"
-    path.write_bytes(without_structure(whole.read_bytes(), "child"))
-    assert via_landing.main(["via_landing.py", str(path)]) == 2
-    assert capsys.readouterr().out == f"via_landing: {path} references cells it does not define: child\n"
-
-
-def test_usage(capsys):
-    assert via_landing.main(["via_landing.py"]) == 2
-    assert capsys.readouterr().out == "usage: via_landing.py GDS [CELL]\n"
+    assert lines[-1] == "via_landing: 2 places in top where a cut is not wholly on its layers"

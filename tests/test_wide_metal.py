@@ -1,11 +1,9 @@
 import importlib.util
-import random
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
-from gds import without_structure
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "rules"))
@@ -200,57 +198,14 @@ def test_cell_without_metal_measures_nothing(tmp_path, capsys):
     assert lines[-1] == "wide_metal: nothing measured in top, it holds no wide metal"
 
 
-# inputs that cannot be checked
+# a cell named on the command line is measured when the file has two top cells (tests/test_rule_inputs.py
+# holds the inputs that cannot be measured)
 
-def test_missing_file(tmp_path, capsys):
-    assert wide_metal.main(["wide_metal.py", str(tmp_path / "absent.gds")]) == 2
-    assert capsys.readouterr().out == f"wide_metal: cannot read {tmp_path / 'absent.gds'}: No such file or directory\n"
-
-
-def test_file_that_is_not_gds(tmp_path, capsys):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(1).randbytes(4096))
-    assert wide_metal.main(["wide_metal.py", str(path)]) == 2
-    assert capsys.readouterr().out == f"wide_metal: {path} is not a GDS file\n"
-
-
-def test_truncated_file(tmp_path, capsys):
-    layout, _ = sample(*beside(RULES["M1.e"]))
-    whole = tmp_path / "whole.gds"
-    layout.write(str(whole))
-    path = tmp_path / "truncated.gds"
-    path.write_bytes(whole.read_bytes()[:120])
-    assert wide_metal.main(["wide_metal.py", str(path)]) == 2
-    assert capsys.readouterr().out.startswith(f"wide_metal: cannot read {path}: ")
-
-
-def test_top_cell_named_or_missing(tmp_path, capsys):
+def test_named_top_cell_is_measured(tmp_path, capsys):
     layout, _ = sample(*beside(RULES["M1.e"], gap=0.21))
     layout.create_cell("spare")
-    code, lines = check(tmp_path, capsys, layout)
-    assert code == 2
-    assert lines == [f"wide_metal: {tmp_path / 'sample.gds'} has 2 top cells, name one on the command line"]
-
     code, lines = check(tmp_path, capsys, layout, "top")
     assert code == 1
-    code, lines = check(tmp_path, capsys, layout, "missing")
-    assert code == 2
-    assert lines == [f"wide_metal: {tmp_path / 'sample.gds'} has no cell missing"]
-
-
-def test_reference_to_undefined_cell(tmp_path, capsys):
-    layout, top = sample()
-    child = layout.create_cell("child")
-    child.shapes(layout.layer(*LAYERS["Metal1"])).insert(box(0, 0, 5, 0.4))
-    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans()))
-    whole = tmp_path / "whole.gds"
-    layout.write(str(whole))
-
-    path = tmp_path / "ghost.gds"
-    path.write_bytes(without_structure(whole.read_bytes(), "child"))
-
-    assert wide_metal.main(["wide_metal.py", str(path)]) == 2
-    assert capsys.readouterr().out == f"wide_metal: {path} references cells it does not define: child\n"
 
 
 def test_coarse_grid(tmp_path, capsys):
